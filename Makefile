@@ -1,0 +1,43 @@
+# ==========================================================================
+# Makefile  sulvo build, test and sign-off steps
+# ==========================================================================
+
+KIT      ?= sky130
+STAGES   ?= 13
+CONFIG   ?= adc_clock
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+# the source tree goes first so that a patched copy of the project runs its own code
+RUN      := PYTHONPATH=$(CURDIR) $(PY)
+SIGNOFF  := signoff/$(CONFIG)_$(subst ihp-,,$(KIT))
+OUT      := build/$(CONFIG)
+
+.PHONY: setup ring test signoff signoff-ci osc clean
+
+setup: $(VENV)/installed
+
+$(VENV)/installed:
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+ring: setup
+	$(RUN) -m sulvo ring --kit $(KIT) --stages $(STAGES) --config $(CONFIG) --out $(OUT)
+
+test: setup
+	$(RUN) -m pytest -q
+
+signoff: ring
+	signoff run $(SIGNOFF).toml
+
+signoff-ci: ring
+	signoff run $(SIGNOFF)_ci.toml
+
+osc: ring
+	signoff extract $(SIGNOFF)_ci.toml ring_core
+	$(RUN) -m sulvo.osc --kit $(KIT) --netlist build/extracted/ring_core.spice --run build/osc
+
+clean:
+	rm -rf build

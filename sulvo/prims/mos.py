@@ -1,0 +1,173 @@
+# ==========================================================================
+# mos.py  multi-finger MOS transistor
+# ==========================================================================
+
+import klayout.db as db
+
+from sulvo.cell import Cell, Primitive
+
+
+class SizeError(ValueError):
+    pass
+
+
+class Mos:
+    """Gates run vertically and the width is drawn along y.
+
+    Sources sit on the even diffusion columns and drains on the odd ones. The
+    source strap, the poly gate bar and the gate pad lie below the diffusion,
+    the drain strap above it, so a mirrored copy stacks on a neighbour's strap.
+    """
+
+    def __init__(self, kit, kind, w, l, fingers=1, tie=False, gate_via=False):
+        self.kit = kit
+        self.device = kit.device(kind)
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise SizeError(f"fingers must be a whole number from 1, not {fingers!r}")
+        for key, value, least in (("w", w, self.device.min_w), ("l", l, self.device.min_l)):
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise SizeError(f"{key} must be an integer in nm, not {value!r}")
+            if value < least:
+                raise SizeError(f"{key} = {value} nm is under the {kind} minimum of {least} nm")
+            if value % kit.grid:
+                raise SizeError(f"{key} = {value} nm is off the {kit.grid} nm grid")
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.fingers = fingers
+        self.tie = tie
+        self.gate_via = gate_via
+
+    @property
+    def name(self):
+        tie = "_t" if self.tie else ""
+        via = "_v" if self.gate_via else ""
+        return f"{self.kind}_w{self.w}_l{self.l}_f{self.fingers}{tie}{via}"
+
+    # ----------------------------------------------------------------------
+    # derived dimensions
+    # ----------------------------------------------------------------------
+    def pitch(self):
+        rule = self.kit.rule
+        return self.l + 2 * rule("licon_to_gate") + rule("licon_size")
+
+    def column(self, index):
+        rule = self.kit.rule
+        return rule("diff_enclose_licon_end") + rule("licon_size") // 2 + index * self.pitch()
+
+    def diff_length(self):
+        rule = self.kit.rule
+        return 2 * rule("diff_enclose_licon_end") + rule("licon_size") + self.fingers * self.pitch()
+
+    def contacts(self, span, enclosure, size, spacing):
+        count = max(1, (span - 2 * enclosure + spacing) // (size + spacing))
+        stack = count * size + (count - 1) * spacing
+        start = (span - stack) // 2 // self.kit.grid * self.kit.grid
+        return [start + index * (size + spacing) for index in range(count)]
+
+    # ----------------------------------------------------------------------
+    # layout
+    # ----------------------------------------------------------------------
+    def build(self):
+        kit, rule = self.kit, self.kit.rule
+        cell = Cell(kit, self.name, ports=("d", "g", "s", "b"))
+        w, length = self.w, self.diff_length()
+        contact = rule("licon_size")
+        half = contact // 2
+        mcon_half = rule("mcon_size") // 2
+        strap_half = mcon_half + rule("met1_enclose_mcon_end")
+        implant = "nsdm" if self.device.polarity == "n" else "psdm"
+
+        # diffusion and implant
+        cell.anchors["diff"] = cell.rect("diff", 0, 0, length, w)
+        grow = rule("implant_enclose_diff")
+        cell.rect(implant, -grow, -grow, length + grow, w + grow)
+        if self.device.polarity == "p":
+            well = rule("nwell_enclose_pdiff")
+            cell.rect("nwell", -well, -well, length + well, w + well)
+
+        # gate bar and gate pad below the diffusion
+        bar_top = -(rule("poly_licon_to_diff") - rule("poly_enclose_licon"))
+        bar_top = min(bar_top, -rule("poly_endcap"))
+        bar_bottom = bar_top - contact - 2 * rule("poly_enclose_licon")
+        pad_y = (bar_top + bar_bottom) // 2
+        pad_half_x = rule("via1_size") // 2 + rule("met1_enclose_via1_end")
+        pad_half_y = max(mcon_half + rule("met1_enclose_mcon_end"), rule("via1_size") // 2 + rule("met1_enclose_via1"))
+        pad_right = -rule("met1_spacing")
+        pad_x = pad_right - pad_half_x
+        gate_x0 = self.column(0) + half + rule("licon_to_gate")
+        last_gate = gate_x0 + (self.fingers - 1) * self.pitch() + self.l
+        cell.rect("poly", pad_x - half - rule("poly_enclose_licon_end"), bar_bottom, last_gate, bar_top)
+        for finger in range(self.fingers):
+            left = gate_x0 + finger * self.pitch()
+            cell.rect("poly", left, bar_top, left + self.l, w + rule("poly_endcap"))
+        gate_contact = db.Box(pad_x - half, pad_y - half, pad_x + half, pad_y + half)
+        cell.box("licon", gate_contact)
+        npc = rule("npc_enclose_licon")
+        cell.box("npc", gate_contact.enlarged(npc, npc))
+        li_end = rule("li_enclose_licon_end")
+        cell.box("li", gate_contact.enlarged(0, li_end))
+        cell.box("mcon", gate_contact)
+        cell.anchors["g_pad"] = cell.rect("met1", pad_x - pad_half_x, pad_y - pad_half_y,
+                                          pad_x + pad_half_x, pad_y + pad_half_y)
+        if self.gate_via:
+            via = rule("via1_size") // 2
+            cell.rect("via1", pad_x - via, pad_y - via, pad_x + via, pad_y + via)
+        cell.anchors["poly_bar"] = db.Box(pad_x - half - rule("poly_enclose_licon_end"), bar_bottom, last_gate, bar_top)
+
+        # source and drain columns
+        rows = self.contacts(w, rule("diff_enclose_licon_end"), contact, rule("licon_spacing"))
+        stack_bottom, stack_top = rows[0], rows[-1] + contact
+        drain_y = w + rule("diff_enclose_licon_end")
+        source_columns, drain_columns = [], []
+        for index in range(self.fingers + 1):
+            x = self.column(index)
+            for y in rows:
+                cell.rect("licon", x - half, y, x + half, y + contact)
+            if index % 2 == 0:
+                source_columns.append(x)
+                cell.rect("li", x - half, pad_y - mcon_half, x + half, stack_top + li_end)
+                cell.rect("mcon", x - mcon_half, pad_y - mcon_half, x + mcon_half, pad_y + mcon_half)
+            else:
+                drain_columns.append(x)
+                cell.rect("li", x - half, stack_bottom - li_end, x + half, drain_y + mcon_half)
+                cell.rect("mcon", x - mcon_half, drain_y - mcon_half, x + mcon_half, drain_y + mcon_half)
+
+        # straps: a single mcon needs a square strap to reach the metal area rule
+        cell.anchors["s_bar"] = cell.rect("met1", source_columns[0] - strap_half, pad_y - strap_half,
+                                          source_columns[-1] + strap_half, pad_y + strap_half)
+        cell.anchors["d_bar"] = cell.rect("met1", drain_columns[0] - strap_half, drain_y - strap_half,
+                                          drain_columns[-1] + strap_half, drain_y + strap_half)
+
+        if self.tie:
+            self.draw_tie(cell)
+
+        width, length_um = self.w / 1000, self.l / 1000
+        cell.primitive = Primitive(self.device.model, ("d", "g", "s", "b"),
+                                   {"w": f"{width:g}", "l": f"{length_um:g}"}, self.fingers)
+        return cell
+
+    def draw_tie(self, cell):
+        rule = self.kit.rule
+        contact = rule("licon_size")
+        half = contact // 2
+        mcon_half = rule("mcon_size") // 2
+        left = self.diff_length() + rule("diff_spacing")
+        right = left + contact + 2 * rule("diff_enclose_licon_end")
+        cell.anchors["tap"] = cell.rect("tap", left, 0, right, self.w)
+        implant = "psdm" if self.device.polarity == "n" else "nsdm"
+        grow = rule("implant_enclose_diff")
+        cell.rect(implant, self.diff_length() + grow, -grow, right + grow, self.w + grow)
+        if self.device.polarity == "p":
+            well = rule("nwell_enclose_ntap")
+            cell.rect("nwell", left - well, -well, right + well, self.w + well)
+        x = (left + right) // 2
+        taps = self.contacts(self.w, rule("tap_enclose_licon"), contact, rule("licon_spacing"))
+        for y in taps:
+            cell.rect("licon", x - half, y, x + half, y + contact)
+        top = taps[-1] + contact
+        cell.rect("li", x - half, taps[0] - rule("li_enclose_licon_end"), x + half, top + rule("li_enclose_licon_end"))
+        strap_half = mcon_half + rule("met1_enclose_mcon_end")
+        y = (taps[0] + top) // 2 // self.kit.grid * self.kit.grid
+        cell.rect("mcon", x - mcon_half, y - mcon_half, x + mcon_half, y + mcon_half)
+        cell.anchors["b_pad"] = cell.rect("met1", x - strap_half, y - strap_half, x + strap_half, y + strap_half)

@@ -1,0 +1,164 @@
+# ==========================================================================
+# stage.py  current-starved inverter stage
+# ==========================================================================
+
+import klayout.db as db
+
+from sulvo.cell import Cell
+from sulvo.prims.mos import Mos
+
+PORTS = ("IN", "OUT", "VBP", "VBN", "VDD", "VSS")
+
+
+class Stage:
+    """Mncs, Mn, Mp and Mpcs stacked in one column between the VSS and VDD rails.
+
+    The NMOS pair is drawn upright and the PMOS pair mirrored, so facing straps
+    merge into the ns, OUT and ps nodes. Gate pads line up on the left, where
+    the IN track joins Mn and Mp. Rails, taps, implants and the bias buses span
+    the full cell width and continue in the neighbour.
+    """
+
+    def __init__(self, kit, sizes):
+        self.kit = kit
+        self.sizes = sizes
+        self.mncs = Mos(kit, "nfet", sizes.wncs, sizes.lcs, sizes.fncs, gate_via=True)
+        self.mn = Mos(kit, "nfet", sizes.wn, sizes.l, sizes.fn)
+        self.mp = Mos(kit, "pfet", sizes.wp, sizes.l, sizes.fp)
+        self.mpcs = Mos(kit, "pfet", sizes.wpcs, sizes.lcs, sizes.fpcs, gate_via=True)
+
+    @property
+    def name(self):
+        return "starved_stage"
+
+    # ----------------------------------------------------------------------
+    # spacing between stacked devices
+    # ----------------------------------------------------------------------
+    def stack_gap(self):
+        rule = self.kit.rule
+        bar_depth = rule("poly_licon_to_diff") - rule("poly_enclose_licon") + rule("licon_size") \
+            + 2 * rule("poly_enclose_licon")
+        return rule("poly_endcap") + rule("poly_spacing") + bar_depth
+
+    def well_gap(self):
+        rule = self.kit.rule
+        return max(rule("ndiff_to_nwell") + rule("nwell_enclose_pdiff"),
+                   2 * rule("poly_endcap") + rule("poly_spacing"), rule("diff_spacing"))
+
+    def rail_half(self):
+        return 240
+
+    def rail_gap(self, pad_depth):
+        rule = self.kit.rule
+        return self.rail_half() + rule("met1_spacing") + pad_depth
+
+    # ----------------------------------------------------------------------
+    # layout
+    # ----------------------------------------------------------------------
+    def build(self):
+        kit, rule = self.kit, self.kit.rule
+        cell = Cell(kit, self.name, ports=PORTS)
+        devices = {key: getattr(self, key).build() for key in ("mncs", "mn", "mp", "mpcs")}
+        pad_depth = -devices["mncs"].anchors["g_pad"].bottom
+
+        # vertical placement
+        y_ncs = self.rail_gap(pad_depth)
+        y_n = y_ncs + self.mncs.w + self.stack_gap()
+        y_p = y_n + self.mn.w + self.well_gap()
+        y_pcs = y_p + self.mp.w + self.stack_gap()
+        height = y_pcs + self.mpcs.w + self.rail_gap(pad_depth)
+        self.height = height
+
+        # horizontal extent: the neighbour's straps end at its diffusion
+        longest = max(device.diff_length() for device in (self.mncs, self.mn, self.mp, self.mpcs))
+        pad_left = devices["mncs"].anchors["g_pad"].left
+        left = pad_left - rule("met1_spacing") // 2
+        right = longest + rule("met1_spacing") // 2
+        if (left + right) % (2 * kit.grid):
+            right += kit.grid
+        self.left, self.right = left, right
+        self.pitch = right - left
+
+        nets = {"mncs": {"d": "ns", "g": "VBN", "s": "VSS", "b": "VSS"},
+                "mn": {"d": "OUT", "g": "IN", "s": "ns", "b": "VSS"},
+                "mp": {"d": "OUT", "g": "IN", "s": "ps", "b": "VDD"},
+                "mpcs": {"d": "ps", "g": "VBP", "s": "VDD", "b": "VDD"}}
+        placed = {
+            "mncs": cell.place(devices["mncs"], "mncs", nets["mncs"], db.Trans(0, y_ncs)),
+            "mn": cell.place(devices["mn"], "mn", nets["mn"], db.Trans(0, y_n)),
+            "mp": cell.place(devices["mp"], "mp", nets["mp"], db.Trans(db.Trans.M0, 0, y_p + self.mp.w)),
+            "mpcs": cell.place(devices["mpcs"], "mpcs", nets["mpcs"],
+                               db.Trans(db.Trans.M0, 0, y_pcs + self.mpcs.w)),
+        }
+
+        def anchor(device, key):
+            return cell.anchor(placed[device], key)
+
+        # merged straps
+        ns = cell.box("met1", anchor("mncs", "d_bar") + anchor("mn", "s_bar"))
+        out = cell.box("met1", anchor("mn", "d_bar") + anchor("mp", "d_bar"))
+        ps = cell.box("met1", anchor("mp", "s_bar") + anchor("mpcs", "d_bar"))
+        cell.label("ns", "met1", ns)
+        cell.label("ps", "met1", ps)
+        cell.pin("OUT", "met1", out)
+        cell.anchors["out"] = out
+
+        # input track
+        track = cell.box("met1", anchor("mn", "g_pad") + anchor("mp", "g_pad"))
+        cell.pin("IN", "met1", track)
+        cell.anchors["in"] = track
+
+        # rails with taps
+        vss = self.rail(cell, 0, "p")
+        vdd = self.rail(cell, height, "n")
+        cell.box("met1", anchor("mncs", "s_bar") + db.Box(anchor("mncs", "s_bar").left, vss.bottom,
+                                                           anchor("mncs", "s_bar").right, vss.top))
+        cell.box("met1", anchor("mpcs", "s_bar") + db.Box(anchor("mpcs", "s_bar").left, vdd.bottom,
+                                                           anchor("mpcs", "s_bar").right, vdd.top))
+        cell.pin("VSS", "met1", vss)
+        cell.pin("VDD", "met1", vdd)
+        cell.anchors["vss"], cell.anchors["vdd"] = vss, vdd
+
+        # implants and well between the rails
+        boundary = y_n + self.mn.w + rule("ndiff_to_nwell")
+        tap_implant = self.rail_half() + 30
+        cell.rect("nsdm", left, tap_implant, right, boundary)
+        cell.rect("psdm", left, boundary, right, height - tap_implant)
+        tap_top = rule("licon_size") // 2 + rule("diff_enclose_licon_end")
+        cell.anchors["nwell"] = cell.rect("nwell", left, boundary, right,
+                                          height + tap_top + rule("nwell_enclose_ntap"))
+
+        # bias buses on met2
+        for net, device in (("VBN", "mncs"), ("VBP", "mpcs")):
+            pad = anchor(device, "g_pad")
+            middle = pad.center().y
+            half = rule("via1_size") // 2 + rule("met2_enclose_via1")
+            bus = cell.rect("met2", left, middle - half, right, middle + half)
+            cell.pin(net, "met2", bus)
+            cell.anchors[net.lower()] = bus
+
+        cell.anchors["cell"] = db.Box(left, -self.rail_half(), right, height + self.rail_half())
+        return cell
+
+    def rail(self, cell, middle, polarity):
+        kit, rule = self.kit, self.kit.rule
+        left, right = self.left, self.right
+        half = self.rail_half()
+        contact = rule("licon_size")
+        tap_half = contact // 2 + rule("diff_enclose_licon_end")
+        inset = rule("nwell_enclose_ntap") if polarity == "n" else rule("implant_enclose_diff") + 10
+        tap = cell.rect("tap", left + inset, middle - tap_half, right - inset, middle + tap_half)
+        implant = "nsdm" if polarity == "n" else "psdm"
+        cell.rect(implant, left, middle - half - 30, right, middle + half + 30)
+        cell.rect("li", tap.left, middle - contact // 2, tap.right, middle + contact // 2)
+
+        # contacts placed symmetrically so that a rotated neighbour row lands on the same spots
+        center = (left + right) // 2 // kit.grid * kit.grid
+        reach = tap.width() // 2 - rule("tap_enclose_licon") - contact // 2
+        step = contact + rule("mcon_spacing")
+        count = max(0, reach // step)
+        for index in range(-count, count + 1):
+            x = center + index * step
+            cell.rect("licon", x - contact // 2, middle - contact // 2, x + contact // 2, middle + contact // 2)
+            cell.rect("mcon", x - contact // 2, middle - contact // 2, x + contact // 2, middle + contact // 2)
+        return cell.rect("met1", left, middle - half, right, middle + half)

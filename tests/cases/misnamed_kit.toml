@@ -1,0 +1,3 @@
+name = "sky130"
+grid = 5
+vdd  = 1.8

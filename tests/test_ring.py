@@ -1,0 +1,120 @@
+# ==========================================================================
+# test_ring.py  ring tiler, grid and command line
+# ==========================================================================
+
+import hashlib
+import json
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from sulvo.cell import Cell, GridError
+from sulvo.vco.ring import Ring, RingError
+
+from conftest import ROOT
+
+
+def sulvo(*arguments):
+    return subprocess.run([sys.executable, "-m", "sulvo", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+def every_point(layout):
+    for cell in layout.each_cell():
+        for layer in layout.layer_indexes():
+            for shape in cell.shapes(layer).each():
+                if shape.is_text():
+                    yield shape.text.x, shape.text.y
+                    continue
+                for point in shape.polygon.each_point_hull():
+                    yield point.x, point.y
+        for instance in cell.each_inst():
+            yield instance.trans.disp.x, instance.trans.disp.y
+
+
+def test_every_coordinate_on_grid(kit, ring13):
+    _, cell = ring13
+    layout = cell.layout()
+    points = list(every_point(layout))
+    assert len(points) > 500
+    assert all(x % kit.grid == 0 and y % kit.grid == 0 for x, y in points)
+
+
+def test_off_grid_shape_is_refused(kit):
+    cell = Cell(kit, "probe")
+    with pytest.raises(GridError):
+        cell.rect("met1", 0, 0, 142, 290)
+
+
+@pytest.mark.parametrize("stages", [3, 4, 14, 22, 23])
+def test_stage_count_refused(tmp_path, stages):
+    out = tmp_path / "out"
+    result = sulvo("ring", "--kit", "sky130", "--stages", str(stages), "--config", "adc_clock", "--out", str(out))
+    assert result.returncode == 2
+    assert result.stderr.strip().splitlines() == [
+        f"sulvo: --stages must be odd from 5 to 21, not {stages}"]
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("stages", [5, 21])
+def test_stage_count_bounds_build(tmp_path, stages):
+    out = tmp_path / "out"
+    result = sulvo("ring", "--kit", "sky130", "--stages", str(stages), "--config", "adc_clock", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    summary = json.loads((out / "build.json").read_text())
+    assert summary["stages"] == stages
+    spice = (out / "ring_core.spice").read_text()
+    assert spice.count(" starved_stage\n") == stages + 1
+
+
+def test_python_bounds(kit, sizes):
+    for stages in (3, 4, 22, 23, True, 13.0):
+        with pytest.raises(RingError):
+            Ring(kit, stages, **sizes)
+
+
+def test_bad_sizes_refused(kit, sizes):
+    with pytest.raises(RingError, match="unknown size"):
+        Ring(kit, 13, **sizes, wcs=1000)
+    with pytest.raises(RingError, match="does not split"):
+        Ring(kit, 13, **dict(sizes, wpcs=1685, fpcs=2))
+
+
+def test_missing_config(tmp_path):
+    out = tmp_path / "out"
+    result = sulvo("ring", "--kit", "sky130", "--config", "noconfig", "--out", str(out))
+    assert result.returncode == 2
+    assert "noconfig" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+def test_two_builds_identical(tmp_path):
+    digests = []
+    for run in ("first", "second"):
+        out = tmp_path / run
+        assert sulvo("ring", "--kit", "sky130", "--config", "adc_clock", "--out", str(out)).returncode == 0
+        digests.append({path.name: hashlib.sha256(path.read_bytes()).hexdigest()
+                        for path in sorted(out.iterdir())})
+    assert digests[0] == digests[1]
+    assert "ring_core.gds" in digests[0]
+
+
+def test_second_row_runs_back(ring13):
+    ring, cell = ring13
+    first, second = ring.rows()
+    assert (first, second) == (7, 6)
+    lower = [instance for instance in cell.instances if instance.trans.rot == 0]
+    upper = [instance for instance in cell.instances if instance.trans.rot == 2]
+    assert len(lower) == first and len(upper) == second
+    assert [i.trans.disp.x for i in lower] == sorted(i.trans.disp.x for i in lower)
+    assert [i.trans.disp.x for i in upper] == sorted((i.trans.disp.x for i in upper), reverse=True)
+
+
+def test_every_net_labelled(ring13):
+    ring, cell = ring13
+    named = {net for net, _, _ in cell.labels} | {net for net, _, _ in cell.pins}
+    assert {ring.node(index) for index in range(1, ring.stages + 1)} <= named
+    stage = ring.stage_cell
+    assert {net for net, _, _ in stage.labels} == {"ns", "ps"}
+    assert {net for net, _, _ in stage.pins} == set(stage.ports)

@@ -1,0 +1,12 @@
+* starved_stage
+* written by sulvo for kit sky130
+
+.subckt starved_stage IN OUT VBP VBN VDD VSS
+xmncs ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5
+xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmpcs_0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+xmpcs_1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+.ends starved_stage
+
+.end
