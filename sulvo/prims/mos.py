@@ -2,6 +2,8 @@
 # mos.py  multi-finger MOS transistor
 # ==========================================================================
 
+import math
+
 import klayout.db as db
 
 from sulvo.cell import Cell, Primitive
@@ -51,13 +53,25 @@ class Mos:
         rule = self.kit.rule
         return self.l + 2 * rule("licon_to_gate") + rule("licon_size")
 
+    def end(self):
+        """Diffusion past the outer contacts, long enough for the diffusion past the gate."""
+        rule = self.kit.rule
+        past_gate = rule("diff_past_gate") - rule("licon_to_gate") - rule("licon_size")
+        return max(rule("diff_enclose_licon_end"), past_gate)
+
     def column(self, index):
         rule = self.kit.rule
-        return rule("diff_enclose_licon_end") + rule("licon_size") // 2 + index * self.pitch()
+        return self.end() + rule("licon_size") // 2 + index * self.pitch()
 
     def diff_length(self):
         rule = self.kit.rule
-        return 2 * rule("diff_enclose_licon_end") + rule("licon_size") + self.fingers * self.pitch()
+        return 2 * self.end() + rule("licon_size") + self.fingers * self.pitch()
+
+    def strap_half(self):
+        """Half the side of a strap or pad, wide enough for one mcon and the metal area rule."""
+        rule = self.kit.rule
+        square = self.kit.snap(math.isqrt(rule("met1_area") - 1) + 1)
+        return max(rule("mcon_size") // 2 + rule("met1_enclose_mcon_end"), -(-square // 2))
 
     def contacts(self, span, enclosure, size, spacing):
         count = max(1, (span - 2 * enclosure + spacing) // (size + spacing))
@@ -75,7 +89,7 @@ class Mos:
         contact = rule("licon_size")
         half = contact // 2
         mcon_half = rule("mcon_size") // 2
-        strap_half = mcon_half + rule("met1_enclose_mcon_end")
+        strap_half = self.strap_half()
         implant = "nsdm" if self.device.polarity == "n" else "psdm"
 
         # diffusion and implant
@@ -92,7 +106,7 @@ class Mos:
         bar_bottom = bar_top - contact - 2 * rule("poly_enclose_licon")
         pad_y = (bar_top + bar_bottom) // 2
         pad_half_x = rule("via1_size") // 2 + rule("met1_enclose_via1_end")
-        pad_half_y = max(mcon_half + rule("met1_enclose_mcon_end"), rule("via1_size") // 2 + rule("met1_enclose_via1"))
+        pad_half_y = max(strap_half, rule("via1_size") // 2 + rule("met1_enclose_via1"))
         pad_right = -rule("met1_spacing")
         pad_x = pad_right - pad_half_x
         gate_x0 = self.column(0) + half + rule("licon_to_gate")
@@ -167,7 +181,7 @@ class Mos:
             cell.rect("licon", x - half, y, x + half, y + contact)
         top = taps[-1] + contact
         cell.rect("li", x - half, taps[0] - rule("li_enclose_licon_end"), x + half, top + rule("li_enclose_licon_end"))
-        strap_half = mcon_half + rule("met1_enclose_mcon_end")
+        strap_half = self.strap_half()
         y = (taps[0] + top) // 2 // self.kit.grid * self.kit.grid
         cell.rect("mcon", x - mcon_half, y - mcon_half, x + mcon_half, y + mcon_half)
         cell.anchors["b_pad"] = cell.rect("met1", x - strap_half, y - strap_half, x + strap_half, y + strap_half)

@@ -99,7 +99,8 @@ class Ring:
             trans = db.Trans(db.Trans.R180, slot * pitch + left + right, 2 * height)
             placed.append(cell.place(stage, f"s{number}", self.stage_nets(number), trans))
 
-        half = 145
+        half = self.stage.wire_half()
+        track = self.stage.track_width()
 
         # the second row is one stage short, so its empty slot gets the well to keep it in one piece
         well = cell.anchor(placed[-1], "nwell")
@@ -123,7 +124,7 @@ class Ring:
         out = cell.anchor(placed[first - 1], "out")
         target = cell.anchor(placed[first], "in")
         turn_left = row_end + spacing
-        turn_right = turn_left + 2 * half + 30
+        turn_right = turn_left + track
         low, high = out.center().y, target.center().y
         cell.label(self.node(first), "met1",
                    cell.rect("met1", out.left, low - half, turn_right, low + half))
@@ -134,7 +135,7 @@ class Ring:
         out = cell.anchor(placed[-1], "out")
         target = cell.anchor(placed[0], "in")
         close_right = row_start - spacing
-        close_left = close_right - 2 * half - 30
+        close_left = close_right - track
         high, low = out.center().y, target.center().y
         cell.rect("met1", close_left, high - half, out.right, high + half)
         closing = cell.rect("met1", close_left, low - half, close_right, high + half)
@@ -143,7 +144,7 @@ class Ring:
 
         # VSS rails joined past the turn
         join_left = turn_right + spacing
-        join_right = join_left + 2 * 240
+        join_right = join_left + 2 * self.stage.rail_half()
         bottom = cell.anchor(placed[0], "vss")
         top = cell.anchor(placed[first], "vss")
         cell.rect("met1", bottom.left, bottom.bottom, join_right, bottom.top)

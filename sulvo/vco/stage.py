@@ -8,6 +8,7 @@ from sulvo.cell import Cell
 from sulvo.prims.mos import Mos
 
 PORTS = ("IN", "OUT", "VBP", "VBN", "VDD", "VSS")
+RAIL_WIDTH = 480
 
 
 class Stage:
@@ -46,7 +47,18 @@ class Stage:
                    2 * rule("poly_endcap") + rule("poly_spacing"), rule("diff_spacing"))
 
     def rail_half(self):
-        return 240
+        return RAIL_WIDTH // 2
+
+    def tap_half(self):
+        rule = self.kit.rule
+        return rule("licon_size") // 2 + rule("diff_enclose_licon_end")
+
+    def wire_half(self):
+        return self.mncs.strap_half()
+
+    def track_width(self):
+        rule = self.kit.rule
+        return rule("via1_size") + 2 * rule("met1_enclose_via1_end")
 
     def rail_gap(self, pad_depth):
         rule = self.kit.rule
@@ -121,12 +133,11 @@ class Stage:
 
         # implants and well between the rails
         boundary = y_n + self.mn.w + rule("ndiff_to_nwell")
-        tap_implant = self.rail_half() + 30
+        tap_implant = self.tap_half() + rule("implant_enclose_diff")
         cell.rect("nsdm", left, tap_implant, right, boundary)
         cell.rect("psdm", left, boundary, right, height - tap_implant)
-        tap_top = rule("licon_size") // 2 + rule("diff_enclose_licon_end")
         cell.anchors["nwell"] = cell.rect("nwell", left, boundary, right,
-                                          height + tap_top + rule("nwell_enclose_ntap"))
+                                          height + self.tap_half() + rule("nwell_enclose_ntap"))
 
         # bias buses on met2
         for net, device in (("VBN", "mncs"), ("VBP", "mpcs")):
@@ -145,11 +156,15 @@ class Stage:
         left, right = self.left, self.right
         half = self.rail_half()
         contact = rule("licon_size")
-        tap_half = contact // 2 + rule("diff_enclose_licon_end")
-        inset = rule("nwell_enclose_ntap") if polarity == "n" else rule("implant_enclose_diff") + 10
+        tap_half = self.tap_half()
+        # taps of neighbouring cells keep the diffusion spacing between them
+        inset = max(kit.snap(-(-rule("diff_spacing") // 2)), rule("implant_enclose_diff"))
+        if polarity == "n":
+            inset = max(inset, rule("nwell_enclose_ntap"))
         tap = cell.rect("tap", left + inset, middle - tap_half, right - inset, middle + tap_half)
         implant = "nsdm" if polarity == "n" else "psdm"
-        cell.rect(implant, left, middle - half - 30, right, middle + half + 30)
+        grow = tap_half + rule("implant_enclose_diff")
+        cell.rect(implant, left, middle - grow, right, middle + grow)
         cell.rect("li", tap.left, middle - contact // 2, tap.right, middle + contact // 2)
 
         # contacts placed symmetrically so that a rotated neighbour row lands on the same spots
