@@ -9,7 +9,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from sulvo.cell import GridError
-from sulvo.config import ConfigError, load_config
+from sulvo.config import ConfigError
 from sulvo.kits import KitError, load_kit
 from sulvo.prims.mos import SizeError
 from sulvo.vco.ring import Ring, RingError
@@ -37,13 +37,9 @@ def parser():
 
 def build_ring(arguments):
     kit = load_kit(arguments.kit)
-    sizes = load_config(arguments.config, kit.name)
-    stages = arguments.stages if arguments.stages is not None else sizes.pop("stages", None)
-    sizes.pop("stages", None)
-    if stages is None:
-        raise RingError("--stages is not given and the configuration has none")
-    ring = Ring(kit, stages, **sizes)
+    ring = Ring(kit, stages=arguments.stages, config=arguments.config)
     top = ring.build()
+    stages = ring.stages
 
     # every view is made before anything is written
     views = {}

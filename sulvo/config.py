@@ -5,8 +5,6 @@
 import tomllib
 from pathlib import Path
 
-from sulvo.vco.ring import Sizes
-
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG_DIR = ROOT / "configs"
 
@@ -19,7 +17,7 @@ def known_configs(directory=CONFIG_DIR):
     return sorted(path.stem for path in Path(directory).glob("*.toml"))
 
 
-def load_config(name, kit, directory=CONFIG_DIR):
+def load_config(name, kit, allowed=None, directory=CONFIG_DIR):
     path = Path(directory) / f"{name}.toml"
     if not path.is_file():
         allowed = ", ".join(known_configs(directory)) or "none"
@@ -31,8 +29,7 @@ def load_config(name, kit, directory=CONFIG_DIR):
     if kit not in table:
         raise ConfigError(f"--config {name}: configs/{name}.toml has no table for kit {kit}")
     sizes = dict(table[kit])
-    allowed = set(Sizes.keys()) | {"stages"}
-    unknown = sorted(set(sizes) - allowed)
+    unknown = sorted(set(sizes) - set(allowed)) if allowed is not None else []
     if unknown:
         raise ConfigError(f"--config {name}: unknown key {', '.join(unknown)} in [{kit}]")
     for key, value in sizes.items():

@@ -27,5 +27,5 @@ def sizes():
 
 @pytest.fixture(scope="session")
 def ring13(kit, sizes):
-    ring = Ring(kit, 13, **sizes)
+    ring = Ring(kit, 13, config=None, **sizes)
     return ring, ring.build()

@@ -11,9 +11,10 @@ import klayout.db as db
 import pytest
 
 from sulvo.cell import Cell, GridError
+from sulvo.config import ConfigError, load_config
 from sulvo.vco.ring import Ring, RingError
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 
 def sulvo(*arguments):
@@ -118,3 +119,21 @@ def test_every_net_labelled(ring13):
     stage = ring.stage_cell
     assert {net for net, _, _ in stage.labels} == {"ns", "ps"}
     assert {net for net, _, _ in stage.pins} == set(stage.ports)
+
+
+def test_configuration_and_overrides(kit):
+    ring = Ring(kit, stages=13)
+    assert ring.sizes.wpcs == 1680 and ring.stages == 13
+    wider = Ring(kit, stages=13, wpcs=2000)
+    assert wider.sizes.wpcs == 2000 and wider.sizes.wn == ring.sizes.wn
+    _, lines = wider.build().spice().split(".subckt starved_stage", 1)
+    assert "xmpcs_0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
+
+
+def test_garbled_configuration():
+    with pytest.raises(ConfigError, match="garbled"):
+        load_config("garbled_config", "sky130", directory=CASES)
+    with pytest.raises(ConfigError, match="positive integer"):
+        load_config("float_config", "sky130", directory=CASES)
+    with pytest.raises(ConfigError, match="no table for kit nokit"):
+        load_config("adc_clock", "nokit")

@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass, fields
 import klayout.db as db
 
 from sulvo.cell import Cell
+from sulvo.config import load_config
 from sulvo.vco.stage import Stage
 
 MIN_STAGES = 5
@@ -50,7 +51,13 @@ def finger_sizes(sizes, grid):
 
 
 class Ring:
-    def __init__(self, kit, stages, **sizes):
+    """Sizes come from a configuration, and keywords override them."""
+
+    def __init__(self, kit, stages=None, config="adc_clock", **sizes):
+        if config is not None:
+            sizes = {**load_config(config, kit.name, Sizes.keys() + ["stages"]), **sizes}
+        table_stages = sizes.pop("stages", None)
+        stages = table_stages if stages is None else stages
         if isinstance(stages, bool) or not isinstance(stages, int) \
                 or stages < MIN_STAGES or stages > MAX_STAGES or stages % 2 == 0:
             raise RingError(f"--stages must be odd from {MIN_STAGES} to {MAX_STAGES}, not {stages!r}")

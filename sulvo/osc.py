@@ -1,0 +1,143 @@
+# ==========================================================================
+# osc.py  ring oscillation check against the hand estimate
+# ==========================================================================
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from sulvo import hand
+from sulvo.config import ROOT, ConfigError, load_config
+from sulvo.kits import KitError, load_kit
+from sulvo.measure import MeasureError, frequency, read_wrdata
+
+DECK = ROOT / "benches" / "ring_osc.sp"
+WAVEFORM = "ring_osc.txt"
+LOG = "ngspice.log"
+TIMEOUT = 900
+RATIO_LIMITS = (0.5, 2.0)
+# print prefixes a vector with its plot (const., tran1.) when it mixes plots
+PRINTED = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$")
+
+
+class OscError(Exception):
+    pass
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m sulvo.osc",
+                                  description="oscillation of the extracted ring core")
+    top.add_argument("--kit", required=True)
+    top.add_argument("--config", default="adc_clock")
+    top.add_argument("--netlist", required=True, help="extracted ring_core netlist")
+    top.add_argument("--stage", required=True, help="extracted starved_stage netlist")
+    top.add_argument("--deck", default=str(DECK))
+    top.add_argument("--run", required=True, help="run folder")
+    return top
+
+
+# --------------------------------------------------------------------------
+# run folder
+# --------------------------------------------------------------------------
+def prepare(arguments, kit):
+    deck = Path(arguments.deck)
+    sources = {"ring_core.spice": Path(arguments.netlist), "starved_stage.spice": Path(arguments.stage)}
+    for path in (deck, *sources.values()):
+        if not path.is_file():
+            raise OscError(f"{path}: no such file")
+    library = kit.model_library()
+    if not Path(library).is_file():
+        raise OscError(f"model library {library} not found (is PDK_ROOT set?)")
+
+    run = Path(arguments.run)
+    run.mkdir(parents=True, exist_ok=True)
+    for name, source in sources.items():
+        shutil.copyfile(source, run / name)
+    for stale in (WAVEFORM, LOG):
+        (run / stale).unlink(missing_ok=True)
+
+    # the title line must stay first, so the setup goes right below it
+    title, _, body = deck.read_text().partition("\n")
+    setup = [f'.lib "{library}" {kit.models.get("typical", "tt")}']
+    setup += [f'.include "{name}"' for name in sources]
+    (run / deck.name).write_text("\n".join([title, *setup, body]))
+    return run, deck.name
+
+
+def simulate(run, deck):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(run / LOG, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=run, env=environment, stdin=subprocess.DEVNULL,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        except FileNotFoundError:
+            raise OscError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise OscError(f"ngspice ran over {TIMEOUT} s, see {run / LOG}") from None
+    if result.returncode < 0:
+        raise OscError(f"ngspice crashed with signal {-result.returncode}, see {run / LOG}")
+    if result.returncode:
+        raise OscError(f"ngspice failed with exit code {result.returncode}, see {run / LOG}")
+
+    printed = {}
+    for line in (run / LOG).read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                printed[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    for name in ("window_start", "window_stop", "i_d"):
+        value = printed.get(name)
+        if value is None or not math.isfinite(value):
+            raise OscError(f"ngspice printed no {name}, see {run / LOG}")
+    if not (run / WAVEFORM).is_file():
+        raise OscError(f"ngspice wrote no {run / WAVEFORM}, see {run / LOG}")
+    return printed
+
+
+# --------------------------------------------------------------------------
+# figures
+# --------------------------------------------------------------------------
+def figures(kit, sizes, printed, waveform):
+    time, value = read_wrdata(waveform)
+    f_sim = frequency(time, value, kit.vdd / 2, printed["window_start"], printed["window_stop"])
+
+    i_d = printed["i_d"]
+    length = sizes["l"] * 1e-9
+    c_tot = hand.total_capacitance(hand.kit_oxide_capacitance(kit), sizes["wp"] * 1e-9, length,
+                                   sizes["wn"] * 1e-9, length)
+    f_hand = hand.frequency(i_d, sizes["stages"], c_tot, kit.vdd)
+    return {"f_mhz": f_sim / 1e6, "i_d_ua": i_d * 1e6, "c_tot_ff": c_tot * 1e15,
+            "f_hand_mhz": f_hand / 1e6, "ratio": f_sim / f_hand}
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        kit = load_kit(arguments.kit)
+        sizes = load_config(arguments.config, kit.name)
+        run, deck = prepare(arguments, kit)
+        printed = simulate(run, deck)
+        result = figures(kit, sizes, printed, run / WAVEFORM)
+    except (OscError, KitError, ConfigError, MeasureError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+    low, high = RATIO_LIMITS
+    if not low < result["ratio"] < high:
+        print(f"osc: ratio {result['ratio']:.3g} is outside {low} to {high}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

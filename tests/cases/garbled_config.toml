@@ -1,0 +1,2 @@
+[sky130
+wn = 420

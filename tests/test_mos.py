@@ -1,0 +1,51 @@
+# ==========================================================================
+# test_mos.py  MOS primitive
+# ==========================================================================
+
+import klayout.db as db
+import pytest
+
+from sulvo.prims.mos import Mos, SizeError
+
+
+def test_fingers_alternate_source_and_drain(kit):
+    cell = Mos(kit, "nfet", 840, 150, fingers=3).build()
+    licon = cell.region("licon")
+    diff = cell.anchors["diff"]
+    columns = sorted({shape.bbox().center().x for shape in (licon & db.Region(diff)).each()})
+    assert len(columns) == 4
+    s_bar, d_bar = cell.anchors["s_bar"], cell.anchors["d_bar"]
+    assert s_bar.top < diff.bottom and d_bar.bottom < diff.top < d_bar.top
+    assert s_bar.left < columns[0] < columns[2] < s_bar.right
+    assert d_bar.left < columns[1] < columns[3] < d_bar.right
+    assert cell.primitive.fingers == 3
+    assert cell.primitive.params == {"w": "0.84", "l": "0.15"}
+
+
+def test_gate_contact_clear_of_diffusion(kit):
+    cell = Mos(kit, "pfet", 420, 150).build()
+    diff = db.Region(cell.anchors["diff"])
+    contacts = cell.region("licon") - cell.region("licon").interacting(diff)
+    assert contacts.count() == 1
+    assert contacts.separation_check(diff, kit.rule("poly_licon_to_diff")).count() == 0
+    assert cell.region("npc").count() == 1
+    assert not cell.region("nwell").is_empty()
+
+
+def test_body_tie(kit):
+    plain = Mos(kit, "nfet", 840, 150).build()
+    tied = Mos(kit, "nfet", 840, 150, tie=True).build()
+    assert plain.region("tap").is_empty()
+    tap = tied.anchors["tap"]
+    assert tap.left - tied.anchors["diff"].right == kit.rule("diff_spacing")
+    assert not (tied.region("psdm") & db.Region(tap)).is_empty()
+    assert (tied.region("nsdm") & tied.region("psdm")).is_empty()
+    assert "b_pad" in tied.anchors and "b_pad" not in plain.anchors
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", [
+    ("nfet", 415, 150, 1), ("nfet", 420, 145, 1), ("pfet", 842, 150, 1), ("nfet", 420, 150, 0), ("bjt", 420, 150, 1)])
+def test_bad_sizes(kit, kind, w, l, fingers):
+    with pytest.raises(Exception) as caught:
+        Mos(kit, kind, w, l, fingers)
+    assert caught.type.__name__ in ("SizeError", "KitError")
