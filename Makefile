@@ -36,8 +36,9 @@ signoff-ci: ring
 	signoff run $(SIGNOFF)_ci.toml
 
 osc: ring
-	signoff extract $(SIGNOFF)_ci.toml ring_core
-	$(RUN) -m sulvo.osc --kit $(KIT) --netlist build/extracted/ring_core.spice --run build/osc
+	signoff extract $(SIGNOFF)_ci.toml ring_core starved_stage
+	$(RUN) -m sulvo.osc --kit $(KIT) --config $(CONFIG) --netlist build/extracted/ring_core.spice \
+		--stage build/extracted/starved_stage.spice --run build/osc
 
 clean:
 	rm -rf build

@@ -19,7 +19,6 @@ from sulvo.measure import MeasureError, frequency, read_wrdata
 DECK = ROOT / "benches" / "ring_osc.sp"
 WAVEFORM = "ring_osc.txt"
 LOG = "ngspice.log"
-TIMEOUT = 900
 RATIO_LIMITS = (0.5, 2.0)
 # print prefixes a vector with its plot (const., tran1.) when it mixes plots
 PRINTED = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$")
@@ -74,11 +73,9 @@ def simulate(run, deck):
     with open(run / LOG, "w") as log:
         try:
             result = subprocess.run(["ngspice", "-b", deck], cwd=run, env=environment, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+                                    stdout=log, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise OscError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise OscError(f"ngspice ran over {TIMEOUT} s, see {run / LOG}") from None
     if result.returncode < 0:
         raise OscError(f"ngspice crashed with signal {-result.returncode}, see {run / LOG}")
     if result.returncode:

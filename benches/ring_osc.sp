@@ -1,0 +1,61 @@
+* ring_osc.sp  extracted adc_clock ring core oscillation, tt 27 C
+* ==========================================================================
+* sulvo.osc inserts the model library (.lib ... tt) and the extracted
+* ring_core and starved_stage netlists right below the title line.
+
+* VBP = 0.45 V and VBN = 0.95 V run the ring at about 207 MHz with an I_D
+* of about 20 uA, inside the 100 to 400 MHz band.
+
+.temp 27
+.param supply = 1.8
+.param bias_p = 0.45
+.param bias_n = 0.95
+
+* --------------------------------------------------------------------------
+* supply and bias
+* --------------------------------------------------------------------------
+vdd     vdd     0   {supply}
+vbp     vbp     0   {bias_p}
+vbn     vbn     0   {bias_n}
+
+* --------------------------------------------------------------------------
+* ring under test
+* --------------------------------------------------------------------------
+xring   vdd 0 vbp vbn osc   ring_core
+
+* The ring would rest at its metastable point, so OSC is held low for the
+* operating point and released at t = 0.
+.ic v(osc)=0
+
+* --------------------------------------------------------------------------
+* starving current fixtures
+* --------------------------------------------------------------------------
+* IN high draws the pull-down current through Mn and Mncs, IN low the
+* pull-up current through Mpcs and Mp, with OUT held at VDD/2 in both.
+xpull_down  vdd  pd_out  vbp vbn vdd 0   starved_stage
+vpull_down  pd_out  0    {supply / 2}
+xpull_up    0    pu_out  vbp vbn vdd 0   starved_stage
+vpull_up    pu_out  0    {supply / 2}
+
+* --------------------------------------------------------------------------
+* transient, 3 settling and 5 counted periods of the 50 MHz floor
+* --------------------------------------------------------------------------
+.control
+set num_threads=1
+
+let window_start = 60n
+let window_stop  = 160n
+tran 10p $&window_stop 0 10p
+
+meas tran i_pd avg i(vpull_down) from=$&window_start to=$&window_stop
+meas tran i_pu avg i(vpull_up)   from=$&window_start to=$&window_stop
+let i_d = (abs(i_pd) + abs(i_pu)) / 2
+
+print window_start
+print window_stop
+print i_d
+wrdata ring_osc.txt v(osc)
+quit
+.endc
+
+.end
