@@ -40,6 +40,24 @@ The ports of `ring_core` are listed below.
 The stage cell `starved_stage` has the ports IN, OUT, VBP, VBN, VDD and VSS. Sizes are kept in
 `configs/adc_clock.toml`, one table per kit, in nm. Widths are totals over the fingers of a device.
 
+The measured figures of the 13-stage SKY130 ring core are given below. The sign-off figures come
+from the short-form `signoff run` of `.ci/run` on a clean clone of commit 6dcac8d, and the
+oscillation figures from `make osc KIT=sky130` at the same commit, at tt 27 C with VBP = 0.45 V
+and VBN = 0.95 V from the bench.
+
+| Figure                                   | Value      |
+|------------------------------------------|------------|
+| ring_core area (bounding box)            | 255.31 um2 |
+| ring_core extracted wiring capacitance   | 61.04 fF   |
+| starving current I_D of one stage        | 19.76 uA   |
+| oscillation frequency, extracted         | 206.9 MHz  |
+| hand estimate f0 = I_D / (N C_TOT VDD)   | 214.7 MHz  |
+
+The hand estimate takes C_TOT from equation (1) of "Design of Parasitic and Process-Variation
+Aware Nano-CMOS RF Circuits: A VCO Case Study" (section III.A) with the gate oxide of the kit
+table, so it leaves out junction and wiring capacitance. Its agreement within 4 % is partly a
+cancellation, and only agreement within a factor of 2 is claimed.
+
 ## 3. Command line
 
 `sulvo ring --kit sky130 --stages 13 --config adc_clock --out build/adc_clock` writes
