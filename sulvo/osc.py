@@ -81,8 +81,15 @@ def simulate(run, deck):
     if result.returncode:
         raise OscError(f"ngspice failed with exit code {result.returncode}, see {run / LOG}")
 
+    printed = printed_values((run / LOG).read_text(errors="replace"), f"see {run / LOG}")
+    if not (run / WAVEFORM).is_file():
+        raise OscError(f"ngspice wrote no {run / WAVEFORM}, see {run / LOG}")
+    return printed
+
+
+def printed_values(text, where=""):
     printed = {}
-    for line in (run / LOG).read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = PRINTED.match(line)
         if match:
             try:
@@ -92,10 +99,13 @@ def simulate(run, deck):
     for name in ("window_start", "window_stop", "i_d"):
         value = printed.get(name)
         if value is None or not math.isfinite(value):
-            raise OscError(f"ngspice printed no {name}, see {run / LOG}")
-    if not (run / WAVEFORM).is_file():
-        raise OscError(f"ngspice wrote no {run / WAVEFORM}, see {run / LOG}")
+            raise OscError(f"ngspice printed no {name}{', ' + where if where else ''}")
     return printed
+
+
+def ratio_agrees(ratio):
+    low, high = RATIO_LIMITS
+    return low < ratio < high
 
 
 # --------------------------------------------------------------------------
@@ -129,8 +139,8 @@ def main(argv=None):
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 
-    low, high = RATIO_LIMITS
-    if not low < result["ratio"] < high:
+    if not ratio_agrees(result["ratio"]):
+        low, high = RATIO_LIMITS
         print(f"osc: ratio {result['ratio']:.3g} is outside {low} to {high}", file=sys.stderr)
         return 1
     return 0
