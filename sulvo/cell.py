@@ -6,7 +6,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-METALS = ("li", "met1", "met2")
+METALS = ("li", "met1", "met2", "met3")
+# metal pairs joined by each cut layer
+VIAS = {"via1": ("met1", "met2"), "via2": ("met2", "met3")}
 
 
 class GridError(ValueError):
@@ -57,6 +59,27 @@ class Cell:
 
     def box(self, layer, box):
         return self.rect(layer, box.left, box.bottom, box.right, box.top)
+
+    def via(self, cut, x, y, horizontal=True):
+        """One cut centred on (x, y) with a landing pad on each metal.
+
+        The wider enclosure of each pad runs along x, or along y when
+        horizontal is False. Returns the pads, lower metal first.
+        """
+        rule = self.kit.rule
+        half = rule(f"{cut}_size") // 2
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        pads = []
+        for metal in VIAS[cut]:
+            side = half + rule(f"{metal}_enclose_{cut}")
+            end = half + rule(f"{metal}_enclose_{cut}_end") if f"{metal}_enclose_{cut}_end" in self.kit.rules else side
+            area = self.kit.rules.get(f"{metal}_area", 0)
+            while 4 * side * end < area:
+                side += self.kit.grid
+                end = max(end, side)
+            along, across = (end, side) if horizontal else (side, end)
+            pads.append(self.rect(metal, x - along, y - across, x + along, y + across))
+        return pads
 
     def label(self, net, layer, box):
         self.labels.append((net, layer, db.Box(box)))

@@ -62,3 +62,22 @@ def test_unknown_kit_on_the_command_line(tmp_path):
     assert len(result.stderr.strip().splitlines()) == 1
     assert "nokit" in result.stderr
     assert not out.exists()
+
+
+def test_roles_name_known_devices(kit, tmp_path):
+    assert kit.role("bias_p") == "pfet_lvt"
+    assert kit.device(kit.role("bias_p")).vt_layer == "lvtn"
+    assert kit.device("pfet").vt_layer == ""
+    text = (ROOT / "sulvo" / "kits" / "sky130.toml").read_text().replace('bias_p  = "pfet_lvt"', 'bias_p  = "pfet_hvt"')
+    (tmp_path / "sky130.toml").write_text(text)
+    with pytest.raises(KitError, match="role bias_p names the unknown device pfet_hvt"):
+        load_kit("sky130", tmp_path)
+    with pytest.raises(KitError, match="no device role"):
+        kit.role("bias_q")
+
+
+def test_vt_layer_must_be_a_layer(tmp_path):
+    text = (ROOT / "sulvo" / "kits" / "sky130.toml").read_text().replace('vt_layer = "lvtn"', 'vt_layer = "hvtp"')
+    (tmp_path / "sky130.toml").write_text(text)
+    with pytest.raises(KitError, match="unknown layer hvtp"):
+        load_kit("sky130", tmp_path)

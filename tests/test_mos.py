@@ -49,3 +49,27 @@ def test_bad_sizes(kit, kind, w, l, fingers):
     with pytest.raises(Exception) as caught:
         Mos(kit, kind, w, l, fingers)
     assert caught.type.__name__ in ("SizeError", "KitError")
+
+
+def test_low_vt_device_encloses_its_gates(kit):
+    cell = Mos(kit, "pfet_lvt", 2000, 500, fingers=2).build()
+    gates = cell.region("poly") & cell.region("diff")
+    vt = cell.region("lvtn")
+    assert vt.count() == 1
+    assert (gates.sized(kit.rule("lvtn_enclose_gate")) - vt).is_empty()
+    assert (gates.sized(kit.rule("lvtn_enclose_gate") + kit.grid) - vt).count() > 0
+    assert cell.primitive.model == "sky130_fd_pr__pfet_01v8_lvt"
+    assert Mos(kit, "pfet", 2000, 500).build().region("lvtn").is_empty()
+    with pytest.raises(SizeError):
+        Mos(kit, "pfet_lvt", 2000, 345)
+
+
+def test_via_pads_meet_enclosure_and_area(kit):
+    from sulvo.cell import Cell
+    cell = Cell(kit, "probe")
+    for cut in ("via1", "via2"):
+        pads = cell.via(cut, 1000, 1000)
+        half = kit.rule(f"{cut}_size") // 2
+        for pad, metal in zip(pads, {"via1": ("met1", "met2"), "via2": ("met2", "met3")}[cut]):
+            assert pad.width() * pad.height() >= kit.rules.get(f"{metal}_area", 0)
+            assert min(pad.width(), pad.height()) // 2 - half >= kit.rule(f"{metal}_enclose_{cut}")

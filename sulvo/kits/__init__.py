@@ -21,6 +21,7 @@ class Device:
     polarity: str
     min_w: int
     min_l: int
+    vt_layer: str = ""
 
 
 class Kit:
@@ -36,12 +37,19 @@ class Kit:
             self.devices = {key: _device(key, value) for key, value in table["devices"].items()}
             self.models = dict(table["models"])
             self.lef_layers = {key: str(value) for key, value in table["lef"].items()}
+            self.roles = {key: str(value) for key, value in table.get("roles", {}).items()}
         except KeyError as missing:
             raise KitError(f"kit table {path.name}: missing key {missing}") from None
         except (TypeError, ValueError) as error:
             raise KitError(f"kit table {path.name}: {error}") from None
         if self.grid <= 0:
             raise KitError(f"kit table {path.name}: grid must be positive")
+        for key, device in self.devices.items():
+            if device.vt_layer and device.vt_layer not in self.layers:
+                raise KitError(f"kit table {path.name}: device {key} names the unknown layer {device.vt_layer}")
+        for role, device in self.roles.items():
+            if device not in self.devices:
+                raise KitError(f"kit table {path.name}: role {role} names the unknown device {device}")
         for key, value in self.rules.items():
             if key.endswith("area"):
                 continue
@@ -65,6 +73,12 @@ class Kit:
             return self.devices[key]
         except KeyError:
             raise KitError(f"kit {self.name}: no device {key}; allowed: {', '.join(sorted(self.devices))}") from None
+
+    def role(self, key):
+        try:
+            return self.roles[key]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no device role {key}; allowed: {', '.join(sorted(self.roles))}") from None
 
     def model_library(self):
         library = self.models["library"]
@@ -100,7 +114,8 @@ def _rule(key, value):
 def _device(key, value):
     try:
         return Device(key, str(value["model"]), str(value["polarity"]),
-                      _integer(value["min_w"], f"{key}.min_w"), _integer(value["min_l"], f"{key}.min_l"))
+                      _integer(value["min_w"], f"{key}.min_w"), _integer(value["min_l"], f"{key}.min_l"),
+                      str(value.get("vt_layer", "")))
     except KeyError as missing:
         raise ValueError(f"device {key}: missing {missing}") from None
 

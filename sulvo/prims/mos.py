@@ -99,6 +99,9 @@ class Mos:
         if self.device.polarity == "p":
             well = rule("nwell_enclose_pdiff")
             cell.rect("nwell", -well, -well, length + well, w + well)
+        if self.device.vt_layer:
+            grow = rule(f"{self.device.vt_layer}_enclose_gate")
+            cell.anchors["vt"] = cell.rect(self.device.vt_layer, -grow, -grow, length + grow, w + grow)
 
         # gate bar and gate pad below the diffusion
         bar_top = -(rule("poly_licon_to_diff") - rule("poly_enclose_licon"))
