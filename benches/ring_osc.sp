@@ -3,13 +3,13 @@
 * sulvo.osc inserts the model library (.lib ... tt) and the extracted
 * ring_core and starved_stage netlists right below the title line.
 
-* VBP = 0.45 V and VBN = 0.95 V run the ring at about 207 MHz with an I_D
-* of about 20 uA, inside the 100 to 400 MHz band.
+* VBP = 1.05 V and VBN = 0.75 V run the ring at about 135 MHz with an I_D
+* of about 34 uA, inside the 100 to 400 MHz band.
 
 .temp 27
 .param supply = 1.8
-.param bias_p = 0.45
-.param bias_n = 0.95
+.param bias_p = 1.05
+.param bias_n = 0.75
 
 * --------------------------------------------------------------------------
 * supply and bias
@@ -21,7 +21,7 @@ vbn     vbn     0   {bias_n}
 * --------------------------------------------------------------------------
 * ring under test
 * --------------------------------------------------------------------------
-xring   vdd 0 vbp vbn osc   ring_core
+xring   vdd 0 vbp vbn osc oscb   ring_core
 
 * The ring would rest at its metastable point, so OSC is held low for the
 * operating point and released at t = 0.
@@ -32,9 +32,9 @@ xring   vdd 0 vbp vbn osc   ring_core
 * --------------------------------------------------------------------------
 * IN high draws the pull-down current through Mn and Mncs, IN low the
 * pull-up current through Mpcs and Mp, with OUT held at VDD/2 in both.
-xpull_down  vdd  pd_out  vbp vbn vdd 0   starved_stage
+xpull_down  vdd  pd_out  pd_load  vbp vbn vdd 0   starved_stage
 vpull_down  pd_out  0    {supply / 2}
-xpull_up    0    pu_out  vbp vbn vdd 0   starved_stage
+xpull_up    0    pu_out  pu_load  vbp vbn vdd 0   starved_stage
 vpull_up    pu_out  0    {supply / 2}
 
 * --------------------------------------------------------------------------

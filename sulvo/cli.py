@@ -27,7 +27,7 @@ class Parser(argparse.ArgumentParser):
 def parser():
     top = Parser(prog="sulvo", description="layout primitives and ring compiler")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
-    ring = commands.add_parser("ring", help="build the ring core of a configuration")
+    ring = commands.add_parser("ring", help="build the adc_clock block of a configuration")
     ring.add_argument("--kit", required=True)
     ring.add_argument("--stages", type=int)
     ring.add_argument("--config", required=True)
@@ -42,17 +42,18 @@ def build_ring(arguments):
     stages = ring.stages
 
     # every view is made before anything is written
+    cells = ring.cells()
     views = {}
-    for cell in (ring.stage_cell, top):
+    for cell in cells:
         views[f"{cell.name}.spice"] = cell.spice().encode()
         views[f"{cell.name}.lef"] = cell.lef().encode()
     summary = {"kit": kit.name, "config": arguments.config, "stages": stages, "sizes": asdict(ring.sizes),
-               "cells": [ring.stage_cell.name, top.name], "top": top.name}
+               "bias": asdict(ring.bias_sizes), "cells": [cell.name for cell in cells], "top": top.name}
     views["build.json"] = (json.dumps(summary, indent=2, sort_keys=True) + "\n").encode()
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for cell in (ring.stage_cell, top):
+    for cell in cells:
         cell.write_gds(out / f"{cell.name}.gds")
     for name, data in views.items():
         (out / name).write_bytes(data)

@@ -23,21 +23,34 @@ def pins(text):
     return found
 
 
-def test_lef_pins_on_their_own_metal(ring13):
-    _, cell = ring13
-    text = cell.lef()
-    found = pins(text)
-    assert list(found) == ["VDD", "VSS", "VBP", "VBN", "OSC"]
-    assert set(found["VBP"]) == {"met2"} and set(found["VBN"]) == {"met2"}
-    assert set(found["VDD"]) == {"met1"} and set(found["OSC"]) == {"met1"}
+def pins_on_metal(cell, found):
     for name, layers in found.items():
         for lef_layer, boxes in layers.items():
-            layer = {"met1": "met1", "met2": "met2"}[lef_layer]
+            layer = {"met1": "met1", "met2": "met2", "met3": "met3"}[lef_layer]
             metal = cell.region(layer)
             for box in boxes:
                 assert (db.Region(box) - metal).is_empty(), name
+
+
+def test_lef_pins_on_their_own_metal(ring13):
+    ring, _ = ring13
+    cell = ring.core_cell
+    text = cell.lef()
+    found = pins(text)
+    assert list(found) == ["VDD", "VSS", "VBP", "VBN", "OSC", "OSCB"]
+    assert set(found["VBP"]) == {"met2"} and set(found["VBN"]) == {"met2"}
+    assert set(found["VDD"]) == {"met1"} and set(found["OSC"]) == {"met1"}
+    pins_on_metal(cell, found)
     assert "USE POWER" in text.split("PIN VDD")[1].split("END VDD")[0]
     assert "USE GROUND" in text.split("PIN VSS")[1].split("END VSS")[0]
+
+
+def test_top_pins(ring13):
+    _, cell = ring13
+    found = pins(cell.lef())
+    assert list(found) == ["VDD", "VSS", "VSUB", "VCTRL", "OUT"]
+    assert set(found["VCTRL"]) == {"met2"} and set(found["OUT"]) == {"met1"}
+    pins_on_metal(cell, found)
 
 
 def test_lef_size_and_origin(ring13):

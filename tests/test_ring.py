@@ -102,7 +102,8 @@ def test_two_builds_identical(tmp_path):
 
 
 def test_second_row_runs_back(ring13):
-    ring, cell = ring13
+    ring, _ = ring13
+    cell = ring.core_cell
     first, second = ring.rows()
     assert (first, second) == (7, 6)
     lower = [instance for instance in cell.instances if instance.trans.rot == 0]
@@ -113,21 +114,24 @@ def test_second_row_runs_back(ring13):
 
 
 def test_every_net_labelled(ring13):
-    ring, cell = ring13
+    ring, _ = ring13
+    cell = ring.core_cell
     named = {net for net, _, _ in cell.labels} | {net for net, _, _ in cell.pins}
     assert {ring.node(index) for index in range(1, ring.stages + 1)} <= named
     stage = ring.stage_cell
     assert {net for net, _, _ in stage.labels} == {"ns", "ps"}
+    assert {f"ld{number}" for number in range(1, ring.stages)} <= named
     assert {net for net, _, _ in stage.pins} == set(stage.ports)
 
 
 def test_configuration_and_overrides(kit):
     ring = Ring(kit, stages=13)
-    assert ring.sizes.wpcs == 1680 and ring.stages == 13
+    assert ring.sizes.wpcs == 8000 and ring.stages == 13
     wider = Ring(kit, stages=13, wpcs=2000)
     assert wider.sizes.wpcs == 2000 and wider.sizes.wn == ring.sizes.wn
+    assert wider.bias_sizes == ring.bias_sizes
     _, lines = wider.build().spice().split(".subckt starved_stage", 1)
-    assert "xmpcs_0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
+    assert "xmpcs_0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5" in lines
 
 
 def test_garbled_configuration():

@@ -5,27 +5,40 @@ DIVIDERCHAR "/" ;
 MACRO ring_core
   CLASS BLOCK ;
   FOREIGN ring_core 0 0 ;
-  ORIGIN 0.990 0.270 ;
-  SIZE 18.690 BY 13.660 ;
+  ORIGIN 0.930 0.270 ;
+  SIZE 21.950 BY 23.880 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 5.890 1.850 6.320 ;
-        RECT 2.450 5.890 4.300 6.320 ;
-        RECT 4.900 5.890 6.750 6.320 ;
-        RECT 7.350 5.890 9.200 6.320 ;
-        RECT 9.800 5.890 11.650 6.320 ;
-        RECT 12.250 5.890 14.100 6.320 ;
-        RECT 14.700 5.890 16.550 6.320 ;
-        RECT -0.530 6.320 16.620 6.800 ;
-        RECT 1.990 6.800 3.840 7.230 ;
-        RECT 4.440 6.800 6.290 7.230 ;
-        RECT 6.890 6.800 8.740 7.230 ;
-        RECT 9.340 6.800 11.190 7.230 ;
-        RECT 11.790 6.800 13.640 7.230 ;
-        RECT 14.240 6.800 16.090 7.230 ;
+        RECT 1.670 5.590 1.960 11.000 ;
+        RECT 4.660 5.590 4.950 11.000 ;
+        RECT 7.650 5.590 7.940 11.000 ;
+        RECT 10.640 5.590 10.930 11.000 ;
+        RECT 13.630 5.590 13.920 11.000 ;
+        RECT 16.620 5.590 16.910 11.000 ;
+        RECT 19.610 5.590 19.900 11.000 ;
+        RECT 0.000 11.000 1.960 11.430 ;
+        RECT 2.990 11.000 4.950 11.430 ;
+        RECT 5.980 11.000 7.940 11.430 ;
+        RECT 8.970 11.000 10.930 11.430 ;
+        RECT 11.960 11.000 13.920 11.430 ;
+        RECT 14.950 11.000 16.910 11.430 ;
+        RECT 17.940 11.000 19.900 11.430 ;
+        RECT -0.530 11.430 20.400 11.910 ;
+        RECT 2.960 11.910 4.920 12.340 ;
+        RECT 5.950 11.910 7.910 12.340 ;
+        RECT 8.940 11.910 10.900 12.340 ;
+        RECT 11.930 11.910 13.890 12.340 ;
+        RECT 14.920 11.910 16.880 12.340 ;
+        RECT 17.910 11.910 19.870 12.340 ;
+        RECT 2.960 12.340 3.250 17.750 ;
+        RECT 5.950 12.340 6.240 17.750 ;
+        RECT 8.940 12.340 9.230 17.750 ;
+        RECT 11.930 12.340 12.220 17.750 ;
+        RECT 14.920 12.340 15.210 17.750 ;
+        RECT 17.910 12.340 18.200 17.750 ;
     END
   END VDD
   PIN VSS
@@ -33,22 +46,35 @@ MACRO ring_core
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.530 -0.240 17.700 0.240 ;
-        RECT 0.000 0.240 0.290 0.670 ;
-        RECT 2.450 0.240 2.740 0.670 ;
-        RECT 4.900 0.240 5.190 0.670 ;
-        RECT 7.350 0.240 7.640 0.670 ;
-        RECT 9.800 0.240 10.090 0.670 ;
-        RECT 12.250 0.240 12.540 0.670 ;
-        RECT 14.700 0.240 14.990 0.670 ;
-        RECT 3.550 12.450 3.840 12.880 ;
-        RECT 6.000 12.450 6.290 12.880 ;
-        RECT 8.450 12.450 8.740 12.880 ;
-        RECT 10.900 12.450 11.190 12.880 ;
-        RECT 13.350 12.450 13.640 12.880 ;
-        RECT 15.800 12.450 16.090 12.880 ;
-        RECT 17.220 0.240 17.700 12.880 ;
-        RECT 1.920 12.880 17.700 13.360 ;
+        RECT -0.530 -0.240 21.020 0.240 ;
+        RECT 0.000 0.240 1.960 0.670 ;
+        RECT 2.990 0.240 4.950 0.670 ;
+        RECT 5.980 0.240 7.940 0.670 ;
+        RECT 8.970 0.240 10.930 0.670 ;
+        RECT 11.960 0.240 13.920 0.670 ;
+        RECT 14.950 0.240 16.910 0.670 ;
+        RECT 17.940 0.240 19.900 0.670 ;
+        RECT 1.670 0.670 1.960 3.420 ;
+        RECT 4.660 0.670 4.950 3.420 ;
+        RECT 7.650 0.670 7.940 3.420 ;
+        RECT 10.640 0.670 10.930 3.420 ;
+        RECT 13.630 0.670 13.920 3.420 ;
+        RECT 16.620 0.670 16.910 3.420 ;
+        RECT 19.610 0.670 19.900 3.420 ;
+        RECT 2.960 19.920 3.250 22.670 ;
+        RECT 5.950 19.920 6.240 22.670 ;
+        RECT 8.940 19.920 9.230 22.670 ;
+        RECT 11.930 19.920 12.220 22.670 ;
+        RECT 14.920 19.920 15.210 22.670 ;
+        RECT 17.910 19.920 18.200 22.670 ;
+        RECT 2.960 22.670 4.920 23.100 ;
+        RECT 5.950 22.670 7.910 23.100 ;
+        RECT 8.940 22.670 10.900 23.100 ;
+        RECT 11.930 22.670 13.890 23.100 ;
+        RECT 14.920 22.670 16.880 23.100 ;
+        RECT 17.910 22.670 19.870 23.100 ;
+        RECT 20.540 0.240 21.020 23.100 ;
+        RECT 2.460 23.100 21.020 23.580 ;
     END
   END VSS
   PIN VBP
@@ -56,9 +82,9 @@ MACRO ring_core
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.530 5.905 17.020 6.165 ;
-        RECT 16.760 6.165 17.020 6.955 ;
-        RECT 1.920 6.955 17.020 7.215 ;
+        RECT -0.530 11.015 20.800 11.275 ;
+        RECT 20.540 11.275 20.800 12.065 ;
+        RECT 2.460 12.065 20.800 12.325 ;
     END
   END VBP
   PIN VBN
@@ -66,9 +92,13 @@ MACRO ring_core
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.930 0.395 16.620 0.655 ;
-        RECT -0.930 0.655 -0.670 12.465 ;
-        RECT -0.930 12.465 16.620 12.725 ;
+        RECT -0.930 0.395 20.400 0.655 ;
+        RECT -0.930 0.655 -0.670 22.685 ;
+        RECT -0.930 22.685 20.400 22.945 ;
+      LAYER met2 ;
+        RECT -0.930 0.395 20.400 0.655 ;
+        RECT -0.930 0.655 -0.670 22.685 ;
+        RECT -0.930 22.685 20.400 22.945 ;
     END
   END VBN
   PIN OSC
@@ -76,321 +106,442 @@ MACRO ring_core
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT -0.460 1.970 -0.140 3.135 ;
-        RECT -0.990 3.135 -0.140 3.425 ;
-        RECT -0.460 3.425 -0.140 4.590 ;
-        RECT -0.990 3.425 -0.670 9.905 ;
-        RECT 3.120 9.705 3.410 9.905 ;
-        RECT -0.990 9.905 3.410 10.195 ;
-        RECT 3.120 10.195 3.410 10.395 ;
+        RECT 3.390 17.460 3.710 18.635 ;
+        RECT 3.390 18.635 4.490 19.325 ;
+        RECT 3.390 19.325 3.710 20.210 ;
     END
   END OSC
+  PIN OSCB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 2.530 18.635 2.820 19.455 ;
+    END
+  END OSCB
   OBS
     LAYER li1 ;
-      RECT 6.955 -0.085 9.135 0.085 ;
-      RECT -0.350 6.475 1.740 6.645 ;
-      RECT 2.100 6.475 4.190 6.645 ;
-      RECT 4.550 6.475 6.640 6.645 ;
-      RECT 7.000 6.475 9.090 6.645 ;
-      RECT 9.450 6.475 11.540 6.645 ;
-      RECT 11.900 6.475 13.990 6.645 ;
-      RECT 14.350 6.475 16.440 6.645 ;
-      RECT 6.955 13.035 9.135 13.205 ;
-      RECT 11.405 6.920 11.575 7.250 ;
-      RECT 13.855 6.920 14.025 7.250 ;
-      RECT 16.305 6.920 16.475 7.250 ;
-      RECT 8.510 7.000 8.680 8.115 ;
-      RECT 9.400 7.000 9.570 8.115 ;
-      RECT 10.960 7.000 11.130 8.115 ;
-      RECT 11.850 7.000 12.020 8.115 ;
-      RECT 13.410 7.000 13.580 8.115 ;
-      RECT 14.300 7.000 14.470 8.115 ;
-      RECT 15.860 7.000 16.030 8.115 ;
-      RECT 10.180 7.445 10.350 8.345 ;
-      RECT 12.630 7.445 12.800 8.345 ;
-      RECT 15.080 7.445 15.250 8.345 ;
-      RECT 8.955 8.510 9.125 8.840 ;
-      RECT 11.405 8.510 11.575 8.840 ;
-      RECT 13.855 8.510 14.025 8.840 ;
-      RECT 16.305 8.510 16.475 8.840 ;
-      RECT 8.510 8.590 8.680 9.705 ;
-      RECT 10.960 8.590 11.130 9.705 ;
-      RECT 13.410 8.590 13.580 9.705 ;
-      RECT 15.860 8.590 16.030 9.705 ;
-      RECT 8.080 9.035 8.250 9.935 ;
-      RECT 10.530 9.035 10.700 9.935 ;
-      RECT 12.980 9.035 13.150 9.935 ;
-      RECT 15.430 9.035 15.600 9.935 ;
-      RECT 8.080 10.165 8.250 10.685 ;
-      RECT 10.530 10.165 10.700 10.685 ;
-      RECT 12.980 10.165 13.150 10.685 ;
-      RECT 15.430 10.165 15.600 10.685 ;
-      RECT 8.510 10.355 8.680 11.090 ;
-      RECT 10.960 10.355 11.130 11.090 ;
-      RECT 13.410 10.355 13.580 11.090 ;
-      RECT 15.860 10.355 16.030 11.090 ;
-      RECT 8.955 10.840 9.125 11.170 ;
-      RECT 11.405 10.840 11.575 11.170 ;
-      RECT 13.855 10.840 14.025 11.170 ;
-      RECT 16.305 10.840 16.475 11.170 ;
-      RECT 10.180 11.335 10.350 12.235 ;
-      RECT 12.630 11.335 12.800 12.235 ;
-      RECT 15.080 11.335 15.250 12.235 ;
-      RECT 8.510 11.565 8.680 12.680 ;
-      RECT 10.960 11.565 11.130 12.680 ;
-      RECT 13.410 11.565 13.580 12.680 ;
-      RECT 15.860 11.565 16.030 12.680 ;
-      RECT 8.955 12.430 9.125 12.760 ;
-      RECT 11.405 12.430 11.575 12.760 ;
-      RECT 13.855 12.430 14.025 12.760 ;
-      RECT 16.305 12.430 16.475 12.760 ;
-      RECT 8.955 6.920 9.125 7.250 ;
-      RECT 9.405 13.035 11.585 13.205 ;
-      RECT 11.855 13.035 14.035 13.205 ;
-      RECT 14.305 13.035 16.485 13.205 ;
-      RECT 5.280 7.445 5.450 8.345 ;
-      RECT 4.055 10.840 4.225 11.170 ;
-      RECT 6.505 10.840 6.675 11.170 ;
-      RECT 7.730 7.445 7.900 8.345 ;
-      RECT 4.055 6.920 4.225 7.250 ;
-      RECT 3.180 9.035 3.350 9.935 ;
-      RECT 5.630 9.035 5.800 9.935 ;
-      RECT 2.830 11.335 3.000 12.235 ;
-      RECT 5.280 11.335 5.450 12.235 ;
-      RECT 7.730 11.335 7.900 12.235 ;
-      RECT 6.505 6.920 6.675 7.250 ;
-      RECT 2.050 7.000 2.220 8.115 ;
-      RECT 4.055 8.510 4.225 8.840 ;
-      RECT 3.610 11.565 3.780 12.680 ;
-      RECT 6.060 11.565 6.230 12.680 ;
-      RECT 6.505 8.510 6.675 8.840 ;
-      RECT 3.180 10.165 3.350 10.685 ;
-      RECT 5.630 10.165 5.800 10.685 ;
-      RECT 3.610 7.000 3.780 8.115 ;
-      RECT 4.055 12.430 4.225 12.760 ;
-      RECT 6.505 12.430 6.675 12.760 ;
-      RECT 4.500 7.000 4.670 8.115 ;
-      RECT 6.060 7.000 6.230 8.115 ;
-      RECT 6.950 7.000 7.120 8.115 ;
-      RECT 3.610 10.355 3.780 11.090 ;
-      RECT 2.055 13.035 4.235 13.205 ;
-      RECT 4.505 13.035 6.685 13.205 ;
-      RECT 6.060 10.355 6.230 11.090 ;
-      RECT 3.610 8.590 3.780 9.705 ;
-      RECT 6.060 8.590 6.230 9.705 ;
-      RECT 2.830 7.445 3.000 8.345 ;
-      RECT 3.290 4.775 3.460 5.675 ;
-      RECT 5.740 4.775 5.910 5.675 ;
-      RECT 0.060 5.005 0.230 6.120 ;
-      RECT 1.620 5.005 1.790 6.120 ;
-      RECT 2.510 5.005 2.680 6.120 ;
-      RECT 4.070 5.005 4.240 6.120 ;
-      RECT 4.960 5.005 5.130 6.120 ;
-      RECT 6.520 5.005 6.690 6.120 ;
-      RECT 7.410 5.005 7.580 6.120 ;
-      RECT -0.385 5.870 -0.215 6.200 ;
-      RECT 2.065 5.870 2.235 6.200 ;
-      RECT 4.515 5.870 4.685 6.200 ;
-      RECT 6.965 5.870 7.135 6.200 ;
-      RECT 2.055 -0.085 4.235 0.085 ;
-      RECT 4.505 -0.085 6.685 0.085 ;
-      RECT -0.395 -0.085 1.785 0.085 ;
+      RECT 8.575 -0.085 11.295 0.085 ;
+      RECT 9.810 0.785 9.980 2.945 ;
+      RECT 9.810 6.725 9.980 10.735 ;
+      RECT -0.350 11.585 2.280 11.755 ;
+      RECT 2.640 11.585 5.270 11.755 ;
+      RECT 5.630 11.585 8.260 11.755 ;
+      RECT 8.620 11.585 11.250 11.755 ;
+      RECT 11.610 11.585 14.240 11.755 ;
+      RECT 14.600 11.585 17.230 11.755 ;
+      RECT 17.590 11.585 20.220 11.755 ;
+      RECT 9.890 12.605 10.060 16.615 ;
+      RECT 9.890 20.395 10.060 22.555 ;
+      RECT 8.575 23.255 11.295 23.425 ;
+      RECT 20.085 12.030 20.255 12.360 ;
+      RECT 10.670 12.110 10.840 16.335 ;
+      RECT 12.100 12.110 12.270 16.335 ;
+      RECT 13.660 12.110 13.830 16.335 ;
+      RECT 15.090 12.110 15.260 16.335 ;
+      RECT 16.650 12.110 16.820 16.335 ;
+      RECT 18.080 12.110 18.250 16.335 ;
+      RECT 19.640 12.110 19.810 16.335 ;
+      RECT 11.115 12.030 11.285 12.360 ;
+      RECT 12.880 12.605 13.050 16.615 ;
+      RECT 15.870 12.605 16.040 16.615 ;
+      RECT 18.860 12.605 19.030 16.615 ;
+      RECT 11.115 16.780 11.285 17.110 ;
+      RECT 14.105 16.780 14.275 17.110 ;
+      RECT 17.095 16.780 17.265 17.110 ;
+      RECT 20.085 16.780 20.255 17.110 ;
+      RECT 12.435 17.440 12.605 17.770 ;
+      RECT 15.425 17.440 15.595 17.770 ;
+      RECT 18.415 17.440 18.585 17.770 ;
+      RECT 11.990 17.520 12.160 18.635 ;
+      RECT 14.980 17.520 15.150 18.635 ;
+      RECT 17.970 17.520 18.140 18.635 ;
+      RECT 10.670 16.860 10.840 18.645 ;
+      RECT 13.660 16.860 13.830 18.645 ;
+      RECT 16.650 16.860 16.820 18.645 ;
+      RECT 19.640 16.860 19.810 18.645 ;
+      RECT 10.240 17.295 10.410 18.865 ;
+      RECT 11.560 17.965 11.730 18.865 ;
+      RECT 13.230 17.295 13.400 18.865 ;
+      RECT 14.550 17.965 14.720 18.865 ;
+      RECT 16.220 17.295 16.390 18.865 ;
+      RECT 17.540 17.965 17.710 18.865 ;
+      RECT 19.210 17.295 19.380 18.865 ;
+      RECT 10.240 19.095 10.410 19.680 ;
+      RECT 13.230 19.095 13.400 19.680 ;
+      RECT 16.220 19.095 16.390 19.680 ;
+      RECT 19.210 19.095 19.380 19.680 ;
+      RECT 11.560 19.225 11.730 19.745 ;
+      RECT 14.550 19.225 14.720 19.745 ;
+      RECT 17.540 19.225 17.710 19.745 ;
+      RECT 10.670 19.350 10.840 20.150 ;
+      RECT 11.990 19.415 12.160 20.150 ;
+      RECT 13.660 19.350 13.830 20.150 ;
+      RECT 14.980 19.415 15.150 20.150 ;
+      RECT 16.650 19.350 16.820 20.150 ;
+      RECT 17.970 19.415 18.140 20.150 ;
+      RECT 19.640 19.350 19.810 20.150 ;
+      RECT 11.115 19.900 11.285 20.230 ;
+      RECT 12.435 19.900 12.605 20.230 ;
+      RECT 14.105 19.900 14.275 20.230 ;
+      RECT 15.425 19.900 15.595 20.230 ;
+      RECT 17.095 19.900 17.265 20.230 ;
+      RECT 18.415 19.900 18.585 20.230 ;
+      RECT 20.085 19.900 20.255 20.230 ;
+      RECT 14.105 12.030 14.275 12.360 ;
+      RECT 12.880 20.395 13.050 22.555 ;
+      RECT 15.870 20.395 16.040 22.555 ;
+      RECT 18.860 20.395 19.030 22.555 ;
+      RECT 10.670 20.525 10.840 22.900 ;
+      RECT 12.100 20.525 12.270 22.900 ;
+      RECT 13.660 20.525 13.830 22.900 ;
+      RECT 15.090 20.525 15.260 22.900 ;
+      RECT 16.650 20.525 16.820 22.900 ;
+      RECT 18.080 20.525 18.250 22.900 ;
+      RECT 19.640 20.525 19.810 22.900 ;
+      RECT 11.115 22.650 11.285 22.980 ;
+      RECT 14.105 22.650 14.275 22.980 ;
+      RECT 17.095 22.650 17.265 22.980 ;
+      RECT 20.085 22.650 20.255 22.980 ;
+      RECT 17.095 12.030 17.265 12.360 ;
+      RECT 11.565 23.255 14.285 23.425 ;
+      RECT 14.555 23.255 17.275 23.425 ;
+      RECT 17.545 23.255 20.265 23.425 ;
+      RECT 9.000 19.415 9.170 20.150 ;
+      RECT 7.680 16.860 7.850 18.645 ;
+      RECT 8.125 16.780 8.295 17.110 ;
+      RECT 6.120 12.110 6.290 16.335 ;
+      RECT 7.680 12.110 7.850 16.335 ;
+      RECT 9.110 12.110 9.280 16.335 ;
+      RECT 2.590 17.965 2.760 18.865 ;
+      RECT 4.260 17.295 4.430 18.865 ;
+      RECT 3.465 19.900 3.635 20.230 ;
+      RECT 5.135 19.900 5.305 20.230 ;
+      RECT 6.455 19.900 6.625 20.230 ;
+      RECT 8.125 19.900 8.295 20.230 ;
+      RECT 9.445 19.900 9.615 20.230 ;
+      RECT 5.580 17.965 5.750 18.865 ;
+      RECT 7.250 17.295 7.420 18.865 ;
+      RECT 8.570 17.965 8.740 18.865 ;
+      RECT 3.910 12.605 4.080 16.615 ;
+      RECT 3.465 17.440 3.635 17.770 ;
+      RECT 6.455 17.440 6.625 17.770 ;
+      RECT 9.445 17.440 9.615 17.770 ;
+      RECT 3.910 20.395 4.080 22.555 ;
+      RECT 6.900 20.395 7.070 22.555 ;
+      RECT 6.900 12.605 7.070 16.615 ;
+      RECT 5.135 12.030 5.305 12.360 ;
+      RECT 8.125 12.030 8.295 12.360 ;
+      RECT 4.260 19.095 4.430 19.680 ;
+      RECT 3.130 20.525 3.300 22.900 ;
+      RECT 4.690 20.525 4.860 22.900 ;
+      RECT 6.120 20.525 6.290 22.900 ;
+      RECT 7.680 20.525 7.850 22.900 ;
+      RECT 9.110 20.525 9.280 22.900 ;
+      RECT 7.250 19.095 7.420 19.680 ;
+      RECT 3.020 17.520 3.190 18.635 ;
+      RECT 6.010 17.520 6.180 18.635 ;
+      RECT 9.000 17.520 9.170 18.635 ;
+      RECT 3.130 12.110 3.300 16.335 ;
+      RECT 2.590 19.225 2.760 19.745 ;
+      RECT 5.580 19.225 5.750 19.745 ;
+      RECT 5.135 22.650 5.305 22.980 ;
+      RECT 8.125 22.650 8.295 22.980 ;
+      RECT 8.570 19.225 8.740 19.745 ;
+      RECT 4.690 12.110 4.860 16.335 ;
+      RECT 5.135 16.780 5.305 17.110 ;
+      RECT 4.690 16.860 4.860 18.645 ;
+      RECT 2.595 23.255 5.315 23.425 ;
+      RECT 5.585 23.255 8.305 23.425 ;
+      RECT 3.020 19.415 3.190 20.150 ;
+      RECT 4.690 19.350 4.860 20.150 ;
+      RECT 6.010 19.415 6.180 20.150 ;
+      RECT 7.680 19.350 7.850 20.150 ;
+      RECT 6.820 6.725 6.990 10.735 ;
+      RECT 5.585 -0.085 8.305 0.085 ;
+      RECT 0.060 7.005 0.230 11.230 ;
+      RECT 1.620 7.005 1.790 11.230 ;
+      RECT 3.050 7.005 3.220 11.230 ;
+      RECT 4.610 7.005 4.780 11.230 ;
+      RECT 6.040 7.005 6.210 11.230 ;
+      RECT 7.600 7.005 7.770 11.230 ;
+      RECT 9.030 7.005 9.200 11.230 ;
+      RECT -0.385 10.980 -0.215 11.310 ;
+      RECT 2.605 10.980 2.775 11.310 ;
+      RECT 5.595 10.980 5.765 11.310 ;
+      RECT 8.585 10.980 8.755 11.310 ;
+      RECT -0.395 -0.085 2.325 0.085 ;
       RECT -0.385 0.360 -0.215 0.690 ;
-      RECT 2.065 0.360 2.235 0.690 ;
-      RECT 4.515 0.360 4.685 0.690 ;
-      RECT 6.965 0.360 7.135 0.690 ;
-      RECT 0.060 0.440 0.230 1.555 ;
-      RECT 2.510 0.440 2.680 1.555 ;
-      RECT 4.960 0.440 5.130 1.555 ;
-      RECT 7.410 0.440 7.580 1.555 ;
-      RECT 0.840 0.885 1.010 1.785 ;
-      RECT 3.290 0.885 3.460 1.785 ;
-      RECT 5.740 0.885 5.910 1.785 ;
-      RECT -0.385 1.950 -0.215 2.280 ;
-      RECT 2.065 1.950 2.235 2.280 ;
-      RECT 4.515 1.950 4.685 2.280 ;
-      RECT 6.965 1.950 7.135 2.280 ;
-      RECT 0.060 2.030 0.230 2.765 ;
-      RECT 2.510 2.030 2.680 2.765 ;
-      RECT 4.960 2.030 5.130 2.765 ;
-      RECT 7.410 2.030 7.580 2.765 ;
-      RECT 0.490 2.435 0.660 2.955 ;
-      RECT 2.940 2.435 3.110 2.955 ;
-      RECT 5.390 2.435 5.560 2.955 ;
-      RECT 7.840 2.435 8.010 2.955 ;
-      RECT 0.490 3.185 0.660 4.085 ;
-      RECT 2.940 3.185 3.110 4.085 ;
-      RECT 5.390 3.185 5.560 4.085 ;
-      RECT 7.840 3.185 8.010 4.085 ;
-      RECT 0.060 3.415 0.230 4.530 ;
-      RECT 2.510 3.415 2.680 4.530 ;
-      RECT 4.960 3.415 5.130 4.530 ;
-      RECT 7.410 3.415 7.580 4.530 ;
-      RECT -0.385 4.280 -0.215 4.610 ;
-      RECT 2.065 4.280 2.235 4.610 ;
-      RECT 4.515 4.280 4.685 4.610 ;
-      RECT 6.965 4.280 7.135 4.610 ;
-      RECT 0.840 4.775 1.010 5.675 ;
-      RECT 12.740 3.185 12.910 4.085 ;
-      RECT 15.190 3.185 15.360 4.085 ;
-      RECT 9.860 0.440 10.030 1.555 ;
-      RECT 9.415 1.950 9.585 2.280 ;
-      RECT 11.865 1.950 12.035 2.280 ;
-      RECT 14.315 1.950 14.485 2.280 ;
-      RECT 9.860 3.415 10.030 4.530 ;
-      RECT 12.310 3.415 12.480 4.530 ;
-      RECT 14.760 3.415 14.930 4.530 ;
-      RECT 12.310 0.440 12.480 1.555 ;
-      RECT 14.760 0.440 14.930 1.555 ;
-      RECT 11.865 0.360 12.035 0.690 ;
-      RECT 14.315 0.360 14.485 0.690 ;
-      RECT 9.415 4.280 9.585 4.610 ;
-      RECT 11.865 4.280 12.035 4.610 ;
-      RECT 14.315 4.280 14.485 4.610 ;
-      RECT 9.860 2.030 10.030 2.765 ;
-      RECT 12.310 2.030 12.480 2.765 ;
-      RECT 14.760 2.030 14.930 2.765 ;
-      RECT 8.190 4.775 8.360 5.675 ;
-      RECT 10.640 4.775 10.810 5.675 ;
-      RECT 13.090 4.775 13.260 5.675 ;
-      RECT 15.540 4.775 15.710 5.675 ;
-      RECT 11.855 -0.085 14.035 0.085 ;
-      RECT 8.190 0.885 8.360 1.785 ;
-      RECT 10.640 0.885 10.810 1.785 ;
-      RECT 13.090 0.885 13.260 1.785 ;
-      RECT 10.290 2.435 10.460 2.955 ;
-      RECT 12.740 2.435 12.910 2.955 ;
-      RECT 15.190 2.435 15.360 2.955 ;
-      RECT 8.970 5.005 9.140 6.120 ;
-      RECT 9.860 5.005 10.030 6.120 ;
-      RECT 11.420 5.005 11.590 6.120 ;
-      RECT 12.310 5.005 12.480 6.120 ;
-      RECT 13.870 5.005 14.040 6.120 ;
-      RECT 14.760 5.005 14.930 6.120 ;
-      RECT 16.320 5.005 16.490 6.120 ;
-      RECT 15.540 0.885 15.710 1.785 ;
-      RECT 14.305 -0.085 16.485 0.085 ;
-      RECT 9.405 -0.085 11.585 0.085 ;
-      RECT 9.415 0.360 9.585 0.690 ;
-      RECT 9.415 5.870 9.585 6.200 ;
-      RECT 11.865 5.870 12.035 6.200 ;
-      RECT 14.315 5.870 14.485 6.200 ;
-      RECT 10.290 3.185 10.460 4.085 ;
+      RECT 2.605 0.360 2.775 0.690 ;
+      RECT 5.595 0.360 5.765 0.690 ;
+      RECT 8.585 0.360 8.755 0.690 ;
+      RECT 0.060 0.440 0.230 2.815 ;
+      RECT 1.620 0.440 1.790 2.815 ;
+      RECT 3.050 0.440 3.220 2.815 ;
+      RECT 4.610 0.440 4.780 2.815 ;
+      RECT 6.040 0.440 6.210 2.815 ;
+      RECT 7.600 0.440 7.770 2.815 ;
+      RECT 9.030 0.440 9.200 2.815 ;
+      RECT 0.840 0.785 1.010 2.945 ;
+      RECT 3.830 0.785 4.000 2.945 ;
+      RECT 6.820 0.785 6.990 2.945 ;
+      RECT 2.595 -0.085 5.315 0.085 ;
+      RECT -0.385 3.110 -0.215 3.440 ;
+      RECT 1.285 3.110 1.455 3.440 ;
+      RECT 2.605 3.110 2.775 3.440 ;
+      RECT 4.275 3.110 4.445 3.440 ;
+      RECT 5.595 3.110 5.765 3.440 ;
+      RECT 7.265 3.110 7.435 3.440 ;
+      RECT 8.585 3.110 8.755 3.440 ;
+      RECT 1.730 3.190 1.900 3.925 ;
+      RECT 4.720 3.190 4.890 3.925 ;
+      RECT 7.710 3.190 7.880 3.925 ;
+      RECT 0.060 3.190 0.230 3.990 ;
+      RECT 3.050 3.190 3.220 3.990 ;
+      RECT 6.040 3.190 6.210 3.990 ;
+      RECT 9.030 3.190 9.200 3.990 ;
+      RECT 2.160 3.595 2.330 4.115 ;
+      RECT 5.150 3.595 5.320 4.115 ;
+      RECT 8.140 3.595 8.310 4.115 ;
+      RECT 0.490 3.660 0.660 4.245 ;
+      RECT 3.480 3.660 3.650 4.245 ;
+      RECT 6.470 3.660 6.640 4.245 ;
+      RECT 9.460 3.660 9.630 4.245 ;
+      RECT 2.160 4.475 2.330 5.375 ;
+      RECT 5.150 4.475 5.320 5.375 ;
+      RECT 8.140 4.475 8.310 5.375 ;
+      RECT 1.730 4.705 1.900 5.820 ;
+      RECT 4.720 4.705 4.890 5.820 ;
+      RECT 7.710 4.705 7.880 5.820 ;
+      RECT 1.285 5.570 1.455 5.900 ;
+      RECT 4.275 5.570 4.445 5.900 ;
+      RECT 7.265 5.570 7.435 5.900 ;
+      RECT 0.490 4.475 0.660 6.045 ;
+      RECT 3.480 4.475 3.650 6.045 ;
+      RECT 6.470 4.475 6.640 6.045 ;
+      RECT 9.460 4.475 9.630 6.045 ;
+      RECT 0.060 4.695 0.230 6.480 ;
+      RECT 3.050 4.695 3.220 6.480 ;
+      RECT 6.040 4.695 6.210 6.480 ;
+      RECT 9.030 4.695 9.200 6.480 ;
+      RECT -0.385 6.230 -0.215 6.560 ;
+      RECT 2.605 6.230 2.775 6.560 ;
+      RECT 5.595 6.230 5.765 6.560 ;
+      RECT 8.585 6.230 8.755 6.560 ;
+      RECT 0.840 6.725 1.010 10.735 ;
+      RECT 3.830 6.725 4.000 10.735 ;
+      RECT 18.000 7.005 18.170 11.230 ;
+      RECT 19.560 7.005 19.730 11.230 ;
+      RECT 12.020 0.440 12.190 2.815 ;
+      RECT 13.580 0.440 13.750 2.815 ;
+      RECT 12.450 3.660 12.620 4.245 ;
+      RECT 15.440 3.660 15.610 4.245 ;
+      RECT 11.575 10.980 11.745 11.310 ;
+      RECT 14.565 10.980 14.735 11.310 ;
+      RECT 17.555 10.980 17.725 11.310 ;
+      RECT 18.430 3.660 18.600 4.245 ;
+      RECT 15.010 0.440 15.180 2.815 ;
+      RECT 16.570 0.440 16.740 2.815 ;
+      RECT 10.255 3.110 10.425 3.440 ;
+      RECT 11.130 4.475 11.300 5.375 ;
+      RECT 14.120 4.475 14.290 5.375 ;
+      RECT 17.110 4.475 17.280 5.375 ;
+      RECT 20.100 4.475 20.270 5.375 ;
+      RECT 11.575 3.110 11.745 3.440 ;
+      RECT 13.245 3.110 13.415 3.440 ;
+      RECT 14.565 3.110 14.735 3.440 ;
+      RECT 10.700 4.705 10.870 5.820 ;
+      RECT 13.690 4.705 13.860 5.820 ;
+      RECT 16.680 4.705 16.850 5.820 ;
+      RECT 19.670 4.705 19.840 5.820 ;
+      RECT 16.235 3.110 16.405 3.440 ;
+      RECT 17.555 3.110 17.725 3.440 ;
+      RECT 19.225 3.110 19.395 3.440 ;
+      RECT 10.255 5.570 10.425 5.900 ;
+      RECT 13.245 5.570 13.415 5.900 ;
+      RECT 16.235 5.570 16.405 5.900 ;
+      RECT 19.225 5.570 19.395 5.900 ;
+      RECT 18.000 0.440 18.170 2.815 ;
+      RECT 19.560 0.440 19.730 2.815 ;
+      RECT 17.545 -0.085 20.265 0.085 ;
+      RECT 10.700 3.190 10.870 3.925 ;
+      RECT 12.450 4.475 12.620 6.045 ;
+      RECT 15.440 4.475 15.610 6.045 ;
+      RECT 18.430 4.475 18.600 6.045 ;
+      RECT 13.690 3.190 13.860 3.925 ;
+      RECT 16.680 3.190 16.850 3.925 ;
+      RECT 19.670 3.190 19.840 3.925 ;
+      RECT 11.565 -0.085 14.285 0.085 ;
+      RECT 12.020 4.695 12.190 6.480 ;
+      RECT 15.010 4.695 15.180 6.480 ;
+      RECT 18.000 4.695 18.170 6.480 ;
+      RECT 11.575 0.360 11.745 0.690 ;
+      RECT 14.565 0.360 14.735 0.690 ;
+      RECT 12.800 0.785 12.970 2.945 ;
+      RECT 12.020 3.190 12.190 3.990 ;
+      RECT 11.575 6.230 11.745 6.560 ;
+      RECT 14.565 6.230 14.735 6.560 ;
+      RECT 17.555 6.230 17.725 6.560 ;
+      RECT 15.010 3.190 15.180 3.990 ;
+      RECT 18.000 3.190 18.170 3.990 ;
+      RECT 15.790 0.785 15.960 2.945 ;
+      RECT 18.780 0.785 18.950 2.945 ;
+      RECT 12.800 6.725 12.970 10.735 ;
+      RECT 15.790 6.725 15.960 10.735 ;
+      RECT 18.780 6.725 18.950 10.735 ;
+      RECT 17.555 0.360 17.725 0.690 ;
+      RECT 11.130 3.595 11.300 4.115 ;
+      RECT 14.120 3.595 14.290 4.115 ;
+      RECT 17.110 3.595 17.280 4.115 ;
+      RECT 20.100 3.595 20.270 4.115 ;
+      RECT 14.555 -0.085 17.275 0.085 ;
+      RECT 10.590 0.440 10.760 2.815 ;
+      RECT 10.590 7.005 10.760 11.230 ;
+      RECT 12.020 7.005 12.190 11.230 ;
+      RECT 13.580 7.005 13.750 11.230 ;
+      RECT 15.010 7.005 15.180 11.230 ;
+      RECT 16.570 7.005 16.740 11.230 ;
     LAYER met1 ;
-      RECT 7.350 1.555 8.420 2.260 ;
-      RECT 7.780 2.925 9.660 3.215 ;
-      RECT 7.350 4.300 8.420 5.005 ;
-      RECT 7.670 8.115 8.740 8.820 ;
-      RECT 16.760 3.215 17.080 9.695 ;
-      RECT 7.670 10.860 8.740 11.565 ;
-      RECT 16.230 6.940 16.550 7.230 ;
-      RECT 8.880 6.940 9.200 7.230 ;
-      RECT 10.120 8.115 11.190 8.820 ;
-      RECT 12.570 8.115 13.640 8.820 ;
-      RECT 15.020 8.115 16.090 8.820 ;
-      RECT 8.880 8.530 9.200 9.905 ;
-      RECT 10.470 9.705 10.760 9.905 ;
-      RECT 8.880 9.905 10.760 10.195 ;
-      RECT 10.470 10.195 10.760 10.395 ;
-      RECT 8.880 10.195 9.200 11.150 ;
-      RECT 11.330 8.530 11.650 9.905 ;
-      RECT 12.920 9.705 13.210 9.905 ;
-      RECT 11.330 9.905 13.210 10.195 ;
-      RECT 12.920 10.195 13.210 10.395 ;
-      RECT 11.330 10.195 11.650 11.150 ;
-      RECT 13.780 8.530 14.100 9.905 ;
-      RECT 15.370 9.705 15.660 9.905 ;
-      RECT 13.780 9.905 15.660 10.195 ;
-      RECT 15.370 10.195 15.660 10.395 ;
-      RECT 13.780 10.195 14.100 11.150 ;
-      RECT 16.230 8.530 16.550 9.695 ;
-      RECT 11.330 6.940 11.650 7.230 ;
-      RECT 16.230 9.695 17.080 9.985 ;
-      RECT 16.230 9.985 16.550 11.150 ;
-      RECT 13.780 6.940 14.100 7.230 ;
-      RECT 10.120 10.860 11.190 11.565 ;
-      RECT 12.570 10.860 13.640 11.565 ;
-      RECT 15.020 10.860 16.090 11.565 ;
-      RECT 8.880 12.450 9.200 12.740 ;
-      RECT 11.330 12.450 11.650 12.740 ;
-      RECT 13.780 12.450 14.100 12.740 ;
-      RECT 16.230 12.450 16.550 12.740 ;
-      RECT 6.430 10.195 6.750 11.150 ;
-      RECT 3.980 6.940 4.300 7.230 ;
-      RECT 6.430 6.940 6.750 7.230 ;
-      RECT 2.770 8.115 3.840 8.820 ;
-      RECT 5.220 8.115 6.290 8.820 ;
-      RECT 3.980 8.530 4.300 9.905 ;
-      RECT 2.770 10.860 3.840 11.565 ;
-      RECT 5.220 10.860 6.290 11.565 ;
-      RECT 5.570 9.705 5.860 9.905 ;
-      RECT 3.980 9.905 5.860 10.195 ;
-      RECT 5.570 10.195 5.860 10.395 ;
-      RECT 3.980 10.195 4.300 11.150 ;
-      RECT 3.980 12.450 4.300 12.740 ;
-      RECT 6.430 12.450 6.750 12.740 ;
-      RECT 6.430 8.530 6.750 9.905 ;
-      RECT 8.020 9.705 8.310 9.905 ;
-      RECT 6.430 9.905 8.310 10.195 ;
-      RECT 8.020 10.195 8.310 10.395 ;
-      RECT 7.780 3.215 8.070 3.415 ;
-      RECT 0.000 4.300 1.070 5.005 ;
-      RECT 2.450 4.300 3.520 5.005 ;
-      RECT 4.900 4.300 5.970 5.005 ;
-      RECT 4.440 0.380 4.760 0.670 ;
-      RECT -0.460 5.890 -0.140 6.180 ;
-      RECT 1.990 5.890 2.310 6.180 ;
-      RECT 4.440 5.890 4.760 6.180 ;
-      RECT 6.890 5.890 7.210 6.180 ;
-      RECT 6.890 0.380 7.210 0.670 ;
-      RECT 0.000 1.555 1.070 2.260 ;
-      RECT 2.450 1.555 3.520 2.260 ;
-      RECT 4.900 1.555 5.970 2.260 ;
+      RECT 8.970 2.715 10.040 3.420 ;
+      RECT 9.400 4.015 10.500 4.705 ;
+      RECT 8.970 6.250 10.040 6.955 ;
+      RECT 9.830 16.385 10.900 17.090 ;
+      RECT 9.370 18.635 10.470 19.325 ;
+      RECT 9.830 19.920 10.900 20.625 ;
+      RECT 20.010 12.050 20.330 12.340 ;
+      RECT 11.040 12.050 11.360 12.340 ;
+      RECT 12.820 16.385 13.890 17.090 ;
+      RECT 15.810 16.385 16.880 17.090 ;
+      RECT 18.800 16.385 19.870 17.090 ;
+      RECT 11.500 18.635 11.790 19.455 ;
+      RECT 14.490 18.635 14.780 19.455 ;
+      RECT 17.480 18.635 17.770 19.455 ;
+      RECT 14.030 12.050 14.350 12.340 ;
+      RECT 11.040 16.800 11.360 20.210 ;
+      RECT 12.360 17.460 12.680 18.635 ;
+      RECT 12.360 18.635 13.460 19.325 ;
+      RECT 12.360 19.325 12.680 20.210 ;
+      RECT 14.030 16.800 14.350 20.210 ;
+      RECT 15.350 17.460 15.670 18.635 ;
+      RECT 15.350 18.635 16.450 19.325 ;
+      RECT 15.350 19.325 15.670 20.210 ;
+      RECT 17.020 16.800 17.340 20.210 ;
+      RECT 18.340 17.460 18.660 18.635 ;
+      RECT 18.340 18.635 19.440 19.325 ;
+      RECT 18.340 19.325 18.660 20.210 ;
+      RECT 20.010 16.800 20.330 20.210 ;
+      RECT 17.020 12.050 17.340 12.340 ;
+      RECT 12.820 19.920 13.890 20.625 ;
+      RECT 15.810 19.920 16.880 20.625 ;
+      RECT 18.800 19.920 19.870 20.625 ;
+      RECT 11.040 22.670 11.360 22.960 ;
+      RECT 14.030 22.670 14.350 22.960 ;
+      RECT 17.020 22.670 17.340 22.960 ;
+      RECT 20.010 22.670 20.330 22.960 ;
+      RECT 6.380 19.325 6.700 20.210 ;
+      RECT 8.050 16.800 8.370 20.210 ;
+      RECT 9.370 17.460 9.690 18.635 ;
+      RECT 6.840 16.385 7.910 17.090 ;
+      RECT 9.370 19.325 9.690 20.210 ;
+      RECT 3.850 19.920 4.920 20.625 ;
+      RECT 6.840 19.920 7.910 20.625 ;
+      RECT 5.520 18.635 5.810 19.455 ;
+      RECT 8.510 18.635 8.800 19.455 ;
+      RECT 5.060 12.050 5.380 12.340 ;
+      RECT 8.050 12.050 8.370 12.340 ;
+      RECT 5.060 22.670 5.380 22.960 ;
+      RECT 8.050 22.670 8.370 22.960 ;
+      RECT 3.850 16.385 4.920 17.090 ;
+      RECT 5.060 16.800 5.380 20.210 ;
+      RECT 6.380 17.460 6.700 18.635 ;
+      RECT 6.380 18.635 7.480 19.325 ;
+      RECT 5.520 3.130 5.840 6.540 ;
+      RECT 8.510 3.130 8.830 6.540 ;
+      RECT 0.000 6.250 1.070 6.955 ;
+      RECT 2.990 6.250 4.060 6.955 ;
+      RECT 5.980 6.250 7.050 6.955 ;
+      RECT 5.520 0.380 5.840 0.670 ;
+      RECT -0.460 11.000 -0.140 11.290 ;
+      RECT 2.530 11.000 2.850 11.290 ;
+      RECT 5.520 11.000 5.840 11.290 ;
+      RECT 8.510 11.000 8.830 11.290 ;
+      RECT 8.510 0.380 8.830 0.670 ;
+      RECT 0.000 2.715 1.070 3.420 ;
+      RECT 2.990 2.715 4.060 3.420 ;
+      RECT 5.980 2.715 7.050 3.420 ;
       RECT -0.460 0.380 -0.140 0.670 ;
-      RECT 0.430 2.725 0.720 2.925 ;
-      RECT 1.990 1.970 2.310 2.925 ;
-      RECT 0.430 2.925 2.310 3.215 ;
-      RECT 0.430 3.215 0.720 3.415 ;
-      RECT 1.990 3.215 2.310 4.590 ;
-      RECT 2.880 2.725 3.170 2.925 ;
-      RECT 4.440 1.970 4.760 2.925 ;
-      RECT 2.880 2.925 4.760 3.215 ;
-      RECT 2.880 3.215 3.170 3.415 ;
-      RECT 4.440 3.215 4.760 4.590 ;
-      RECT 5.330 2.725 5.620 2.925 ;
-      RECT 6.890 1.970 7.210 2.925 ;
-      RECT 5.330 2.925 7.210 3.215 ;
-      RECT 5.330 3.215 5.620 3.415 ;
-      RECT 6.890 3.215 7.210 4.590 ;
-      RECT 7.780 2.725 8.070 2.925 ;
-      RECT 1.990 0.380 2.310 0.670 ;
-      RECT 12.680 2.725 12.970 2.925 ;
-      RECT 14.240 1.970 14.560 2.925 ;
-      RECT 12.680 2.925 14.560 3.215 ;
-      RECT 12.680 3.215 12.970 3.415 ;
-      RECT 14.240 3.215 14.560 4.590 ;
-      RECT 11.790 0.380 12.110 0.670 ;
-      RECT 14.240 0.380 14.560 0.670 ;
-      RECT 9.340 0.380 9.660 0.670 ;
-      RECT 15.130 2.725 15.420 2.925 ;
-      RECT 15.130 2.925 17.080 3.215 ;
-      RECT 15.130 3.215 15.420 3.415 ;
-      RECT 9.800 1.555 10.870 2.260 ;
-      RECT 9.800 4.300 10.870 5.005 ;
-      RECT 12.250 4.300 13.320 5.005 ;
-      RECT 14.700 4.300 15.770 5.005 ;
-      RECT 9.340 1.970 9.660 2.925 ;
-      RECT 12.250 1.555 13.320 2.260 ;
-      RECT 14.700 1.555 15.770 2.260 ;
-      RECT 9.340 3.215 9.660 4.590 ;
-      RECT 9.340 5.890 9.660 6.180 ;
-      RECT 11.790 5.890 12.110 6.180 ;
-      RECT 14.240 5.890 14.560 6.180 ;
-      RECT 10.230 2.725 10.520 2.925 ;
-      RECT 11.790 1.970 12.110 2.925 ;
-      RECT 10.230 2.925 12.110 3.215 ;
-      RECT 10.230 3.215 10.520 3.415 ;
-      RECT 11.790 3.215 12.110 4.590 ;
+      RECT 2.100 3.885 2.390 4.705 ;
+      RECT 5.090 3.885 5.380 4.705 ;
+      RECT 8.080 3.885 8.370 4.705 ;
+      RECT 1.210 3.130 1.530 4.015 ;
+      RECT 0.430 4.015 1.530 4.705 ;
+      RECT 1.210 4.705 1.530 5.880 ;
+      RECT 4.200 3.130 4.520 4.015 ;
+      RECT 3.420 4.015 4.520 4.705 ;
+      RECT 4.200 4.705 4.520 5.880 ;
+      RECT 7.190 3.130 7.510 4.015 ;
+      RECT 6.410 4.015 7.510 4.705 ;
+      RECT 7.190 4.705 7.510 5.880 ;
+      RECT 2.530 0.380 2.850 0.670 ;
+      RECT -0.460 3.130 -0.140 6.540 ;
+      RECT 2.530 3.130 2.850 6.540 ;
+      RECT 11.960 6.250 13.030 6.955 ;
+      RECT 14.950 6.250 16.020 6.955 ;
+      RECT 17.940 6.250 19.010 6.955 ;
+      RECT 17.050 3.885 17.340 4.705 ;
+      RECT 10.180 3.130 10.500 4.015 ;
+      RECT 20.040 3.885 20.330 4.705 ;
+      RECT 10.180 4.705 10.500 5.880 ;
+      RECT 11.500 11.000 11.820 11.290 ;
+      RECT 14.490 11.000 14.810 11.290 ;
+      RECT 17.480 11.000 17.800 11.290 ;
+      RECT 13.170 3.130 13.490 4.015 ;
+      RECT 12.390 4.015 13.490 4.705 ;
+      RECT 13.170 4.705 13.490 5.880 ;
+      RECT 16.160 3.130 16.480 4.015 ;
+      RECT 15.380 4.015 16.480 4.705 ;
+      RECT 16.160 4.705 16.480 5.880 ;
+      RECT 19.150 3.130 19.470 4.015 ;
+      RECT 18.370 4.015 19.470 4.705 ;
+      RECT 19.150 4.705 19.470 5.880 ;
+      RECT 11.960 2.715 13.030 3.420 ;
+      RECT 14.950 2.715 16.020 3.420 ;
+      RECT 17.940 2.715 19.010 3.420 ;
+      RECT 14.490 0.380 14.810 0.670 ;
+      RECT 11.500 3.130 11.820 6.540 ;
+      RECT 14.490 3.130 14.810 6.540 ;
+      RECT 17.480 3.130 17.800 6.540 ;
+      RECT 17.480 0.380 17.800 0.670 ;
+      RECT 11.500 0.380 11.820 0.670 ;
+      RECT 11.070 3.885 11.360 4.705 ;
+      RECT 14.060 3.885 14.350 4.705 ;
+    LAYER met2 ;
+      RECT 1.210 4.230 2.850 4.490 ;
+      RECT 4.200 4.230 5.840 4.490 ;
+      RECT 7.190 4.230 8.830 4.490 ;
+      RECT 10.180 4.230 11.820 4.490 ;
+      RECT 13.170 4.230 14.810 4.490 ;
+      RECT 16.160 4.230 17.800 4.490 ;
+      RECT -0.485 4.220 -0.115 4.500 ;
+      RECT 19.125 4.220 19.495 4.500 ;
+      RECT 5.060 18.850 6.700 19.110 ;
+      RECT 8.050 18.850 9.690 19.110 ;
+      RECT 11.040 18.850 12.680 19.110 ;
+      RECT 14.030 18.850 15.670 19.110 ;
+      RECT 17.020 18.850 18.660 19.110 ;
+      RECT 3.365 18.840 3.735 19.120 ;
+      RECT 19.985 18.840 20.355 19.120 ;
+    LAYER met3 ;
+      RECT -0.545 4.115 -0.055 4.210 ;
+      RECT -0.545 4.210 3.700 4.510 ;
+      RECT -0.545 4.510 -0.055 4.605 ;
+      RECT 3.400 4.510 3.700 18.735 ;
+      RECT 3.305 18.735 3.795 19.225 ;
+      RECT 19.065 4.115 19.555 4.605 ;
+      RECT 19.160 4.605 19.460 18.830 ;
+      RECT 19.925 18.735 20.415 18.830 ;
+      RECT 19.160 18.830 20.415 19.130 ;
+      RECT 19.925 19.130 20.415 19.225 ;
   END
 END ring_core
 

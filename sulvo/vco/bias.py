@@ -1,0 +1,355 @@
+# ==========================================================================
+# bias.py  V-to-I stage and cascoded bias mirrors
+# ==========================================================================
+
+from dataclasses import dataclass, fields
+
+import klayout.db as db
+
+from sulvo.cell import Cell
+from sulvo.prims.mos import Mos, SizeError
+from sulvo.vco.stage import RAIL_WIDTH
+
+PORTS = ("VCTRL", "VBP", "VBN", "VDD", "VSS")
+INNER_NETS = ("sd", "p1", "p2", "n1", "vcp", "vcn")
+
+
+@dataclass(frozen=True)
+class BiasSizes:
+    """Widths are totals over all fingers, in nm like the lengths."""
+
+    wvi: int = 2000
+    lvi: int = 500
+    fvi: int = 1
+    wdeg: int = 840
+    ldeg: int = 1000
+    fdeg: int = 1
+    wrp: int = 4000
+    lref: int = 500
+    frp: int = 2
+    wbp: int = 1000
+    lbp: int = 1000
+    fbp: int = 1
+    wrn: int = 2000
+    frn: int = 1
+    wcn: int = 840
+    lcn: int = 1500
+    fcn: int = 1
+
+    @classmethod
+    def keys(cls):
+        return [item.name for item in fields(cls)]
+
+
+# --------------------------------------------------------------------------
+# devices
+# --------------------------------------------------------------------------
+# name    role      d      g        s      b      width   length  fingers
+DEVICES = (
+    ("mvi",  "bias_n", "VBP", "VCTRL", "sd",  "VSS", "wvi",  "lvi",  "fvi"),
+    ("mdeg", "bias_n", "sd",  "VDD",   "VSS", "VSS", "wdeg", "ldeg", "fdeg"),
+    ("mrp",  "bias_p", "p1",  "VBP",   "VDD", "VDD", "wrp",  "lref", "frp"),
+    ("mrpc", "bias_p", "VBP", "vcp",   "p1",  "VDD", "wrp",  "lref", "frp"),
+    ("mop",  "bias_p", "p2",  "VBP",   "VDD", "VDD", "wrp",  "lref", "frp"),
+    ("mopc", "bias_p", "VBN", "vcp",   "p2",  "VDD", "wrp",  "lref", "frp"),
+    ("mcp",  "bias_p", "vcn", "VBP",   "VDD", "VDD", "wrp",  "lref", "frp"),
+    ("mbp",  "bias_p", "vcp", "vcp",   "VDD", "VDD", "wbp",  "lbp",  "fbp"),
+    ("mrnc", "bias_n", "VBN", "vcn",   "n1",  "VSS", "wrn",  "lref", "frn"),
+    ("mrn",  "bias_n", "n1",  "VBN",   "VSS", "VSS", "wrn",  "lref", "frn"),
+    ("mbn",  "bias_n", "vcp", "VBN",   "VSS", "VSS", "wrn",  "lref", "frn"),
+    ("mcn",  "bias_n", "vcn", "vcn",   "VSS", "VSS", "wcn",  "lcn",  "fcn"),
+)
+
+# gate pads that carry a via1 up to met2
+GATE_VIAS = ("mvi", "mrp", "mrpc", "mop", "mopc", "mcp", "mrn", "mbn")
+
+# rows from left to right: device, gate pad on the right, gate pad and source on top
+PMOS_ROW = (("mbp", False, False), ("mopc", False, True), ("mrpc", False, True),
+            ("mrp", True, False), ("mop", True, False), ("mcp", True, False))
+NMOS_ROW = (("mcn", False, True), ("mrnc", False, False), ("mrn", True, True),
+            ("mbn", True, True), ("mdeg", True, True), ("mvi", True, False))
+
+ORIENTATIONS = {(False, False): db.Trans.R0, (False, True): db.Trans.M0,
+                (True, False): db.Trans.M90, (True, True): db.Trans.R180}
+
+
+def split_width(sizes, width, count, grid):
+    total, fingers = getattr(sizes, width), getattr(sizes, count)
+    for key, value in ((width, total), (count, fingers)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizeError(f"{key} must be an integer, not {value!r}")
+    if fingers < 1:
+        raise SizeError(f"{count} must be a whole number from 1, not {fingers}")
+    if total % (fingers * grid):
+        raise SizeError(f"{width} = {total} nm does not split into {fingers} fingers on the {grid} nm grid")
+    return total // fingers
+
+
+class Bias:
+    """The bias block, one PMOS row over its VDD rail and one NMOS row under its VSS rail.
+
+    Facing straps meet directly for the p1, n1 and sd nodes. The VBP gate
+    bus runs on met2 along the PMOS gate pads at the bottom and the VBN gate bus
+    along the NMOS gate pads at the top. The p2, vcp and vcn nets cross on three
+    met1 tracks in the channel between the rows, and met2 climbs over the
+    devices wherever a track or a bus is crossed.
+    """
+
+    def __init__(self, kit, sizes=None):
+        self.kit = kit
+        self.sizes = sizes or BiasSizes()
+        self.mos = {}
+        self.nets = {}
+        for name, role, drain, gate, source, body, width, length, count in DEVICES:
+            per_finger = split_width(self.sizes, width, count, kit.grid)
+            try:
+                self.mos[name] = Mos(kit, kit.role(role), per_finger, getattr(self.sizes, length),
+                                     getattr(self.sizes, count), gate_via=name in GATE_VIAS)
+            except SizeError as error:
+                raise SizeError(f"{name} ({width}, {length}, {count}): {error}") from None
+            self.nets[name] = {"d": drain, "g": gate, "s": source, "b": body}
+
+    @property
+    def name(self):
+        return "bias_block"
+
+    # ----------------------------------------------------------------------
+    # helpers
+    # ----------------------------------------------------------------------
+    def place(self, cell, name, left, bottom, pad_right, on_top):
+        mos = self.mos[name]
+        x = left + (mos.diff_length() if pad_right else 0)
+        y = bottom + (mos.w if on_top else 0)
+        trans = db.Trans(ORIENTATIONS[(pad_right, on_top)], x, y)
+        self.placed[name] = cell.place(self.built[mos.name], name, self.nets[name], trans)
+
+    def anchor(self, name, key):
+        return self.cell.anchor(self.placed[name], key)
+
+    def column(self, name, index):
+        point = self.placed[name].trans * db.Point(self.mos[name].column(index), 0)
+        return point.x
+
+    def right_of(self, name):
+        return self.anchor(name, "diff").right
+
+    def tap_half(self):
+        rule = self.kit.rule
+        return rule("licon_size") // 2 + rule("diff_enclose_licon_end")
+
+    # ----------------------------------------------------------------------
+    # layout
+    # ----------------------------------------------------------------------
+    def build(self):
+        kit, rule = self.kit, self.kit.rule
+        cell = Cell(kit, self.name, ports=PORTS)
+        self.cell = cell
+        self.built, self.placed = {}, {}
+        for mos in self.mos.values():
+            if mos.name not in self.built:
+                self.built[mos.name] = mos.build()
+
+        spacing = rule("met1_spacing")
+        m2_spacing = rule("met2_spacing")
+        half = self.mos["mrp"].strap_half()
+        wire = rule("via1_size") // 2 + rule("met2_enclose_via1")
+        wire_end = rule("via1_size") // 2 + rule("met2_enclose_via1_end")
+        pad = self.built[self.mos["mrp"].name].anchors["g_pad"]
+        pad_depth = -pad.bottom
+        gap = -pad.left + spacing
+        rail_half = RAIL_WIDTH // 2
+
+        # PMOS row on the VDD rail
+        y_p = rail_half + spacing + pad_depth
+        x = 0
+        for name, pad_right, on_top in PMOS_ROW:
+            self.place(cell, name, x, y_p, pad_right, on_top)
+            x = self.right_of(name) + gap
+
+        # channel tracks and NMOS row
+        p_top = max(self.anchor(name, key).top for name, _, _ in PMOS_ROW for key in ("g_pad", "s_bar", "d_bar"))
+        pitch = 2 * half + spacing
+        tracks = {"p2": p_top + spacing + half}
+        tracks["vcp"] = tracks["p2"] + pitch
+        tracks["vcn"] = tracks["vcp"] + pitch
+        y_n = tracks["vcn"] + half + spacing + pad_depth
+        # mrnc stands under the drain column of mopc, so the VBN climb runs straight
+        x_vbn = self.column("mopc", 1)
+        x = x_vbn - self.mos["mrnc"].column(1)
+        self.place(cell, "mrnc", x, y_n, False, False)
+        self.place(cell, "mcn", x - gap - self.mos["mcn"].diff_length(), y_n, False, True)
+        for previous, name in (("mrnc", "mrn"), ("mrn", "mbn")):
+            self.place(cell, name, self.right_of(previous) + gap, y_n, True, True)
+
+        # VCTRL drops to the bottom edge, so the mvi gate pad must clear the VBP gate bus
+        mvi, mdeg = self.mos["mvi"], self.mos["mdeg"]
+        bus_end = self.anchor("mcp", "g_pad").center().x + wire_end
+        x_vctrl = bus_end + m2_spacing + wire
+        packed = self.right_of("mbn") + gap + mdeg.diff_length() + gap
+        x_mvi = max(packed, x_vctrl + pad.center().x - mvi.diff_length())
+        self.place(cell, "mvi", x_mvi, y_n, True, False)
+        self.place(cell, "mdeg", x_mvi - gap - mdeg.diff_length(), y_n, True, True)
+        x_vbp = self.column("mvi", 1)
+        x_vctrl = self.anchor("mvi", "g_pad").center().x
+
+        # mbp diode
+        gate = self.anchor("mbp", "g_pad")
+        drain = self.anchor("mbp", "d_bar")
+        cell.rect("met1", gate.left, gate.bottom, gate.right, tracks["vcp"] + half)
+        cell.rect("met1", gate.left, drain.bottom, drain.right, drain.top)
+        reach = {"vcp": [gate.left, gate.right], "p2": [], "vcn": []}
+
+        # p1 joins the facing straps of mrp and mrpc
+        source, drain = self.anchor("mrpc", "s_bar"), self.anchor("mrp", "d_bar")
+        cell.label("p1", "met1", cell.rect("met1", source.left, source.bottom, drain.right, source.top))
+
+        # p2 from the last source column of mopc and the drain of mop
+        mopc = self.mos["mopc"]
+        last_source = mopc.fingers - mopc.fingers % 2
+        for name, key, index in (("mopc", "s_bar", last_source), ("mop", "d_bar", 1)):
+            x = self.column(name, index)
+            strap = self.anchor(name, key)
+            cell.rect("met1", x - half, strap.bottom, x + half, tracks["p2"] + half)
+            reach["p2"] += [x - half, x + half]
+
+        # cascode gates over the p2 track on met2
+        for name in ("mopc", "mrpc"):
+            center = self.anchor(name, "g_pad").center()
+            cell.rect("met2", center.x - wire, center.y - wire_end, center.x + wire, tracks["vcp"])
+            pads = cell.via("via1", center.x, tracks["vcp"])
+            reach["vcp"] += [pads[0].left, pads[0].right]
+
+        # mcp drain to vcn
+        x = self.column("mcp", 1)
+        strap = self.anchor("mcp", "d_bar")
+        cell.rect("met1", x - half, strap.bottom, x + half, tracks["vcn"] + half)
+        reach["vcn"] += [x - half, x + half]
+
+        # mcn diode and the mrnc gate
+        gate = self.anchor("mcn", "g_pad")
+        cascode_gate = self.anchor("mrnc", "g_pad")
+        cell.rect("met1", gate.left, tracks["vcn"] - half, gate.right, gate.top)
+        cell.rect("met1", gate.left, cascode_gate.bottom, cascode_gate.right, cascode_gate.top)
+        reach["vcn"] += [gate.left, gate.right]
+
+        # n1 and sd join facing straps
+        source, drain = self.anchor("mrnc", "s_bar"), self.anchor("mrn", "d_bar")
+        cell.label("n1", "met1", cell.rect("met1", source.left, source.bottom, drain.right, source.top))
+        drain, source = self.anchor("mdeg", "d_bar"), self.anchor("mvi", "s_bar")
+        cell.label("sd", "met1", cell.rect("met1", drain.left, source.bottom, source.right, source.top))
+
+        # mbn drain to vcp on met2, across the vcn track
+        x = self.column("mbn", 1)
+        y = self.anchor("mbn", "d_bar").center().y
+        cell.via("via1", x, y, horizontal=False)
+        cell.rect("met2", x - wire, tracks["vcp"], x + wire, y)
+        pads = cell.via("via1", x, tracks["vcp"])
+        reach["vcp"] += [pads[0].left, pads[0].right]
+
+        # channel tracks
+        for net in ("p2", "vcp", "vcn"):
+            y = tracks[net]
+            cell.label(net, "met1", cell.rect("met1", min(reach[net]), y - half, max(reach[net]), y + half))
+
+        # drain vias of the VBN and VBP wires
+        for name, x in (("mopc", x_vbn), ("mrnc", x_vbn), ("mrpc", self.column("mrpc", 1)), ("mvi", x_vbp)):
+            cell.via("via1", x, self.anchor(name, "d_bar").center().y, horizontal=False)
+
+        # The VDD wire to the mdeg gate crosses mvi between its straps where they leave
+        # room, and runs above the NMOS row otherwise.
+        gate = self.anchor("mdeg", "g_pad")
+        clear_below = self.anchor("mvi", "s_bar").top + spacing
+        clear_above = self.anchor("mvi", "d_bar").center().y - wire_end - spacing
+        n_top = cell.region("met1").bbox().top
+        vdd_left = self.anchor("mvi", "g_pad").right + spacing
+        vdd_right = vdd_left + 2 * half
+        if clear_below <= gate.bottom and gate.top <= clear_above:
+            lane = cell.rect("met1", gate.left, gate.bottom, vdd_right, gate.top)
+        else:
+            lane = cell.rect("met1", gate.left, n_top + spacing, vdd_right, n_top + spacing + 2 * half)
+            cell.rect("met1", gate.left, gate.bottom, gate.right, lane.top)
+            n_top = lane.top
+
+        # frame
+        y_vss = n_top + spacing + rail_half
+        top = y_vss + self.tap_half() + rule("implant_enclose_diff")
+        bottom = -(self.tap_half() + rule("nwell_enclose_ntap"))
+        box = cell.bbox()
+        left = box.left - spacing // 2
+        right = box.right + spacing // 2
+        self.left, self.right = left, right
+
+        # VBN from the mopc drain to the top edge, with the gate bus of mrn and mbn
+        vbn = cell.rect("met2", x_vbn - wire, self.anchor("mopc", "d_bar").center().y - wire_end,
+                        x_vbn + wire, top)
+        y = self.anchor("mrn", "g_pad").center().y
+        cell.rect("met2", x_vbn - wire, y - wire, self.anchor("mbn", "g_pad").center().x + wire_end, y + wire)
+
+        # VBP gate bus of the PMOS mirrors, up past the mvi drain to the top edge
+        y = self.anchor("mrp", "g_pad").center().y
+        x = self.column("mrpc", 1)
+        cell.rect("met2", x - wire, y - wire, max(bus_end, x_vbp + wire), y + wire)
+        cell.rect("met2", x - wire, y, x + wire, self.anchor("mrpc", "d_bar").center().y)
+        vbp = cell.rect("met2", x_vbp - wire, y - wire, x_vbp + wire, top)
+
+        # VCTRL down to the bottom edge
+        y = self.anchor("mvi", "g_pad").center().y
+        vctrl = cell.rect("met2", x_vctrl - wire, bottom, x_vctrl + wire, y + wire_end)
+
+        # rails with taps, sources tied
+        vdd = self.rail(cell, 0, "n")
+        vss = self.rail(cell, y_vss, "p")
+        cell.rect("met1", vdd_left, vdd.bottom, vdd_right, lane.top)
+        for name in ("mbp", "mrp", "mop", "mcp"):
+            strap = self.anchor(name, "s_bar")
+            cell.rect("met1", strap.left, vdd.bottom, strap.right, strap.top)
+        for name in ("mcn", "mrn", "mbn", "mdeg"):
+            strap = self.anchor(name, "s_bar")
+            cell.rect("met1", strap.left, strap.bottom, strap.right, vss.top)
+
+        # implants, well and low-Vt layer
+        grow = rule("implant_enclose_diff")
+        for row, implant in ((PMOS_ROW, "psdm"), (NMOS_ROW, "nsdm")):
+            area = db.Box()
+            for name, _, _ in row:
+                area += self.anchor(name, "diff")
+            cell.box(implant, area.enlarged(grow, grow))
+            if row is PMOS_ROW:
+                well = rule("nwell_enclose_pdiff")
+                cell.anchors["nwell"] = cell.rect("nwell", left, bottom, right, area.top + well)
+                grow_vt = rule("lvtn_enclose_gate")
+                cell.box("lvtn", area.enlarged(grow_vt, grow_vt))
+
+        # pins and frame
+        for net, layer, shape in (("VCTRL", "met2", vctrl), ("VBP", "met2", vbp), ("VBN", "met2", vbn),
+                                  ("VDD", "met1", vdd), ("VSS", "met1", vss)):
+            cell.pin(net, layer, shape)
+            cell.anchors[net.lower()] = shape
+        cell.anchors["cell"] = db.Box(left, bottom, right, top)
+        return cell
+
+    def rail(self, cell, middle, polarity):
+        kit, rule = self.kit, self.kit.rule
+        left, right = self.left, self.right
+        half = RAIL_WIDTH // 2
+        contact = rule("licon_size")
+        tap_half = self.tap_half()
+        inset = max(kit.snap(-(-rule("diff_spacing") // 2)), rule("implant_enclose_diff"))
+        if polarity == "n":
+            inset = max(inset, rule("nwell_enclose_ntap"))
+        tap = cell.rect("tap", left + inset, middle - tap_half, right - inset, middle + tap_half)
+        implant = "nsdm" if polarity == "n" else "psdm"
+        grow = tap_half + rule("implant_enclose_diff")
+        cell.rect(implant, left, middle - grow, right, middle + grow)
+        cell.rect("li", tap.left, middle - contact // 2, tap.right, middle + contact // 2)
+
+        # contacts in step from the rail centre
+        center = (left + right) // 2 // kit.grid * kit.grid
+        reach = tap.width() // 2 - rule("tap_enclose_licon") - contact // 2
+        step = contact + rule("mcon_spacing")
+        count = max(0, reach // step)
+        for index in range(-count, count + 1):
+            x = center + index * step
+            for layer in ("licon", "mcon"):
+                cell.rect(layer, x - contact // 2, middle - contact // 2, x + contact // 2, middle + contact // 2)
+        return cell.rect("met1", left, middle - half, right, middle + half)

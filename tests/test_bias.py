@@ -1,0 +1,222 @@
+# ==========================================================================
+# test_bias.py  bias block netlist, pins, grid and sizes
+# ==========================================================================
+
+from dataclasses import asdict
+
+import klayout.db as db
+import pytest
+
+from sulvo.prims.mos import SizeError
+from sulvo.vco.bias import Bias, BiasSizes
+from sulvo.vco.ring import Ring, Sizes
+
+PORTS = ["VCTRL", "VBP", "VBN", "VDD", "VSS"]
+INNER_NETS = {"sd", "p1", "p2", "n1", "vcp", "vcn"}
+
+# name    role      d      g        s      b      W     L     fingers
+TABLE = {
+    "mvi":  ("bias_n", "VBP", "VCTRL", "sd",  "VSS", 2000, 500,  1),
+    "mdeg": ("bias_n", "sd",  "VDD",   "VSS", "VSS", 840,  1000, 1),
+    "mrp":  ("bias_p", "p1",  "VBP",   "VDD", "VDD", 4000, 500,  2),
+    "mrpc": ("bias_p", "VBP", "vcp",   "p1",  "VDD", 4000, 500,  2),
+    "mop":  ("bias_p", "p2",  "VBP",   "VDD", "VDD", 4000, 500,  2),
+    "mopc": ("bias_p", "VBN", "vcp",   "p2",  "VDD", 4000, 500,  2),
+    "mcp":  ("bias_p", "vcn", "VBP",   "VDD", "VDD", 4000, 500,  2),
+    "mbp":  ("bias_p", "vcp", "vcp",   "VDD", "VDD", 1000, 1000, 1),
+    "mrnc": ("bias_n", "VBN", "vcn",   "n1",  "VSS", 2000, 500,  1),
+    "mrn":  ("bias_n", "n1",  "VBN",   "VSS", "VSS", 2000, 500,  1),
+    "mbn":  ("bias_n", "vcp", "VBN",   "VSS", "VSS", 2000, 500,  1),
+    "mcn":  ("bias_n", "vcn", "vcn",   "VSS", "VSS", 840,  1500, 1),
+}
+
+# defaults, mvi pushed right by the mdeg length, VDD wire above the NMOS row
+REGIMES = [BiasSizes(), BiasSizes(ldeg=8000), BiasSizes(wdeg=2000)]
+
+
+@pytest.fixture(scope="module")
+def bias(kit):
+    return Bias(kit).build()
+
+
+def gds(cell, path):
+    cell.write_gds(path)
+    return path.read_bytes()
+
+
+def metal_nets(kit, cell):
+    """Metal connectivity of a built cell, with net names from its labels and pins."""
+    layout = cell.layout()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(cell.name), []))
+    stack = ("li", "mcon", "met1", "via1", "met2")
+    layers = {key: extractor.make_layer(layout.layer(*kit.layer(key)), key) for key in stack}
+    for key in stack:
+        extractor.connect(layers[key])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for metal in ("li", "met1", "met2"):
+        for kind in ("label", "pin"):
+            texts = extractor.make_text_layer(layout.layer(*kit.layer(f"{metal}_{kind}")), f"{metal}_{kind}")
+            extractor.connect(layers[metal], texts)
+    extractor.extract_netlist()
+    return extractor, layers["met1"]
+
+
+def terminal_faults(kit, cell):
+    """Every strap and gate pad must sit on the net of its terminal."""
+    extractor, met1 = metal_nets(kit, cell)
+    faults = []
+    for instance in cell.instances:
+        for terminal, key in (("d", "d_bar"), ("s", "s_bar"), ("g", "g_pad")):
+            point = instance.cell.anchors[key].transformed(instance.trans).center()
+            net = extractor.probe_net(met1, point)
+            found = net.expanded_name() if net else None
+            if found != instance.nets[terminal]:
+                faults.append(f"{instance.name}.{terminal} on {found}, not {instance.nets[terminal]}")
+    return faults
+
+
+# --------------------------------------------------------------------------
+# netlist
+# --------------------------------------------------------------------------
+def test_netlist_reads_as_the_device_table(kit, bias):
+    lines = bias.spice().splitlines()
+    assert ".subckt bias_block VCTRL VBP VBN VDD VSS" in lines
+    devices = sorted(line.split() for line in lines if line.startswith("x"))
+    expected = []
+    for name, (role, drain, gate, source, body, width, length, fingers) in TABLE.items():
+        model = kit.device(kit.role(role)).model
+        size = [f"w={width / fingers / 1000:g}", f"l={length / 1000:g}"]
+        names = [f"x{name}"] if fingers == 1 else [f"x{name}_{index}" for index in range(fingers)]
+        expected += [[item, drain, gate, source, body, model, *size] for item in names]
+    assert devices == sorted(expected)
+    assert len(devices) == 17
+
+
+def test_roles_set_the_models(kit, bias):
+    models = {line.split()[5] for line in bias.spice().splitlines() if line.startswith("x")}
+    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
+
+
+@pytest.mark.parametrize("sizes", REGIMES, ids=["defaults", "long_mdeg", "wide_mdeg"])
+def test_every_terminal_on_its_net(kit, sizes):
+    cell = Bias(kit, sizes).build()
+    assert terminal_faults(kit, cell) == []
+    extractor, _ = metal_nets(kit, cell)
+    names = [net.name for net in extractor.netlist().circuit_by_name(cell.name).each_net() if net.name]
+    assert sorted(names) == sorted(PORTS + list(INNER_NETS))
+
+
+def test_planted_short_and_open_are_caught(kit):
+    shorted = Bias(kit).build()
+    vbp, vctrl = shorted.anchors["vbp"], shorted.anchors["vctrl"]
+    shorted.rect("met2", vbp.left, vbp.bottom, vctrl.right, vbp.bottom + 300)
+    assert any("VCTRL" in fault for fault in terminal_faults(kit, shorted))
+    opened = Bias(kit).build()
+    track = next(box for net, layer, box in opened.labels if net == "vcn")
+    middle = track.center().x
+    opened.shapes["met1"] -= db.Region(db.Box(middle - 100, track.bottom, middle + 100, track.top))
+    assert any(fault.startswith("mcp.d") for fault in terminal_faults(kit, opened))
+
+
+# --------------------------------------------------------------------------
+# pins, labels and frame
+# --------------------------------------------------------------------------
+def test_ports_pins_and_labels(bias):
+    assert bias.ports == PORTS
+    pins = {net: (layer, box) for net, layer, box in bias.pins}
+    assert sorted(pins) == sorted(PORTS) and len(bias.pins) == len(PORTS)
+    assert {net: layer for net, (layer, _) in pins.items()} == {
+        "VCTRL": "met2", "VBP": "met2", "VBN": "met2", "VDD": "met1", "VSS": "met1"}
+    for net, (layer, box) in pins.items():
+        assert (db.Region(box) - bias.region(layer)).is_empty()
+        assert bias.anchors[net.lower()] == box
+    labels = {net for net, _, _ in bias.labels}
+    assert labels == INNER_NETS
+    for net, layer, box in bias.labels:
+        point = box.center()
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not bias.region(layer).interacting(probe).is_empty()
+
+
+def test_pins_reach_their_edges(bias):
+    frame = bias.anchors["cell"]
+    assert frame == bias.bbox()
+    assert frame.width() <= 24000
+    vbn, vbp, vctrl = bias.anchors["vbn"], bias.anchors["vbp"], bias.anchors["vctrl"]
+    assert vbn.top == frame.top and vbp.top == frame.top
+    assert vctrl.bottom == frame.bottom
+    assert vbn.center().x < frame.center().x < vbp.center().x
+    assert bias.anchors["vdd"].center().y < bias.anchors["vss"].center().y
+    assert bias.anchors["vdd"].width() == bias.anchors["vss"].width() == frame.width()
+
+
+def test_one_lvtn_box_over_the_pmos_row(kit, bias):
+    lvtn = bias.region("lvtn")
+    assert lvtn.count() == 1
+    pdiff = bias.region("diff") & bias.region("psdm")
+    ndiff = bias.region("diff") & bias.region("nsdm")
+    assert (pdiff - lvtn).is_empty()
+    assert lvtn.separation_check(ndiff, 415).count() == 0
+    assert (lvtn & bias.region("tap")).is_empty()
+
+
+# --------------------------------------------------------------------------
+# grid
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("sizes", REGIMES, ids=["defaults", "long_mdeg", "wide_mdeg"])
+def test_every_coordinate_on_grid(kit, sizes):
+    layout = Bias(kit, sizes).build().layout()
+    points = []
+    for cell in layout.each_cell():
+        for layer in layout.layer_indexes():
+            for shape in cell.shapes(layer).each():
+                if shape.is_text():
+                    points.append((shape.text.x, shape.text.y))
+                else:
+                    points += [(point.x, point.y) for point in shape.polygon.each_point_hull()]
+        points += [(instance.trans.disp.x, instance.trans.disp.y) for instance in cell.each_inst()]
+    assert len(points) > 500
+    assert all(x % kit.grid == 0 and y % kit.grid == 0 for x, y in points)
+
+
+# --------------------------------------------------------------------------
+# sizes
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("change", [
+    {"lvi": 145}, {"ldeg": 145}, {"lcn": 145}, {"lbp": 345}, {"lref": 345}, {"wcn": 415}, {"wdeg": 415},
+    {"wbp": 415}, {"wrp": 830}, {"wrp": 835}, {"wrn": 2002}, {"frp": 0}, {"fvi": -1}, {"wvi": "2000"},
+    {"lvi": 500.0}, {"fcn": True}])
+def test_size_past_a_limit_stops(kit, change):
+    with pytest.raises(SizeError):
+        Bias(kit, BiasSizes(**change))
+
+
+@pytest.mark.parametrize("change", [
+    {"lvi": 150}, {"lbp": 350}, {"lref": 350}, {"wcn": 420}, {"wbp": 420}, {"wrp": 840}])
+def test_size_at_a_limit_builds(kit, change):
+    cell = Bias(kit, BiasSizes(**change)).build()
+    assert terminal_faults(kit, cell) == []
+
+
+def test_unknown_size_is_refused():
+    with pytest.raises(TypeError):
+        BiasSizes(wref=2000)
+    assert BiasSizes.keys() == ["wvi", "lvi", "fvi", "wdeg", "ldeg", "fdeg", "wrp", "lref", "frp", "wbp", "lbp",
+                                "fbp", "wrn", "frn", "wcn", "lcn", "fcn"]
+
+
+# --------------------------------------------------------------------------
+# the reference depends only on its own sizes
+# --------------------------------------------------------------------------
+def test_stage_sizes_never_move_the_reference(kit, sizes, tmp_path):
+    stage = {key: value for key, value in sizes.items() if key in Sizes.keys()}
+    reference = asdict(BiasSizes())
+    baseline = gds(Bias(kit, BiasSizes()).build(), tmp_path / "baseline.gds")
+    for index, change in enumerate(({"wpcs": stage["wpcs"] // 2}, {"wncs": 2 * stage["wncs"], "lcs": 1000},
+                                    {"l": 180})):
+        ring = Ring(kit, 13, config=None, **{**stage, **change}, **reference)
+        ring.stage.build()
+        assert gds(Bias(kit, ring.bias_sizes).build(), tmp_path / f"after{index}.gds") == baseline
+    for index, change in enumerate(({"wrp": 4200}, {"lref": 550}, {"wcn": 1000})):
+        assert gds(Bias(kit, BiasSizes(**change)).build(), tmp_path / f"sized{index}.gds") != baseline

@@ -1,0 +1,11 @@
+* out_buffer
+* written by sulvo for kit sky130
+
+.subckt out_buffer A Y VDD VSS
+xmon_0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmon_1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmop_0 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xmop_1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+.ends out_buffer
+
+.end
