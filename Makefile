@@ -13,14 +13,14 @@ RUN      := PYTHONPATH=$(CURDIR) $(PY)
 SIGNOFF  := signoff/$(CONFIG)_$(subst ihp-,,$(KIT))
 OUT      := build/$(CONFIG)
 
-.PHONY: setup ring test signoff signoff-ci osc clean
+.PHONY: setup ring test signoff signoff-ci osc crosscheck datasheet clean
 
 setup: $(VENV)/installed
 
 $(VENV)/installed:
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PY) -m pip install --quiet -e '.[test,doc]'
 	touch $@
 
 ring: setup
@@ -39,6 +39,17 @@ osc: ring
 	signoff extract $(SIGNOFF)_ci.toml ring_core starved_stage
 	$(RUN) -m sulvo.osc --kit $(KIT) --config $(CONFIG) --netlist build/extracted/ring_core.spice \
 		--stage build/extracted/starved_stage.spice --run build/osc
+
+# a second reading of range_high at tt 27 C from a plain transient, after signoff-ci
+crosscheck: setup
+	signoff extract $(SIGNOFF)_ci.toml adc_clock
+	$(RUN) -m sulvo.crosscheck --values build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci/spec/values.csv \
+		--netlist build/extracted/adc_clock.spice --kit $(KIT) --run build/crosscheck
+
+# RUN_DIR names the finished signoff run folder that the datasheet is written from
+datasheet: setup
+	$(RUN) -m sulvo.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
+		--out doc/datasheet-$(subst ihp-,,$(KIT)).md
 
 clean:
 	rm -rf build

@@ -1,10 +1,15 @@
 # ==========================================================================
-# measure.py  oscillation frequency from simulated waveforms
+# measure.py  oscillation frequency, wrdata files and printed values
 # ==========================================================================
 
+import math
+import re
 from pathlib import Path
 
 import numpy as np
+
+# print prefixes a vector with its plot (const., tran1.) when it mixes plots
+PRINTED = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(Exception):
@@ -29,11 +34,16 @@ def _checked(time, value):
     return time, value
 
 
-def rising_crossings(time, value, threshold, start, stop):
+def rising_crossings(time, value, threshold, start, stop, slack=0.0):
+    """Rising crossings inside the window, linearly interpolated.
+
+    The waveform may begin up to slack after start and end up to slack
+    before stop.
+    """
     time, value = _checked(time, value)
     if not start < stop:
         raise MeasureError(f"window start {start:.6g} s is not before stop {stop:.6g} s")
-    if time[0] > start or time[-1] < stop:
+    if time[0] > start + slack or time[-1] < stop - slack:
         raise MeasureError(f"waveform spans {time[0]:.6g} s to {time[-1]:.6g} s, "
                            f"short of the window {start:.6g} s to {stop:.6g} s")
 
@@ -44,8 +54,8 @@ def rising_crossings(time, value, threshold, start, stop):
     return crossings[(crossings >= start) & (crossings <= stop)]
 
 
-def frequency(time, value, threshold, start, stop):
-    crossings = rising_crossings(time, value, threshold, start, stop)
+def frequency(time, value, threshold, start, stop, slack=0.0):
+    crossings = rising_crossings(time, value, threshold, start, stop, slack)
     if crossings.size < 2:
         return 0.0
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
@@ -54,12 +64,7 @@ def frequency(time, value, threshold, start, stop):
 # --------------------------------------------------------------------------
 # ngspice wrdata files
 # --------------------------------------------------------------------------
-def read_wrdata(path, signal=0):
-    """Return time and the value of one signal from a wrdata file.
-
-    The file holds one (time, value) column pair per vector, without the
-    header that `set wr_vecnames` would add.
-    """
+def _table(path, columns_ok, expected):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -72,18 +77,66 @@ def read_wrdata(path, signal=0):
             row = [float(field) for field in line.split()]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-        if len(row) < 2 * (signal + 1) or len(row) % 2:
-            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected time/value pairs "
-                               f"for signal {signal}")
+        if not columns_ok(len(row)):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {expected}")
         if rows and len(row) != len(rows[0]):
             raise MeasureError(f"{path}:{number}: {len(row)} columns after {len(rows[0])}")
         rows.append(row)
     if not rows:
         raise MeasureError(f"{path}: empty")
+    return path, np.array(rows)
 
-    table = np.array(rows)
+
+def read_wrdata(path, signal=0):
+    """Return time and the value of one signal from a wrdata file.
+
+    The file holds one (time, value) column pair per vector, without the
+    header that `set wr_vecnames` would add.
+    """
+    path, table = _table(path, lambda count: count >= 2 * (signal + 1) and count % 2 == 0,
+                         f"time/value pairs for signal {signal}")
     time, value = table[:, 2 * signal], table[:, 2 * signal + 1]
     try:
         return _checked(time, value)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
+
+
+def read_wrdata_signals(path, signals):
+    """Return time and a list of every signal of a wrdata file of exactly that many signals."""
+    path, table = _table(path, lambda count: count == 2 * signals, f"{signals} time/value pairs")
+    time = table[:, 0]
+    values = []
+    for signal in range(signals):
+        if not np.array_equal(table[:, 2 * signal], time, equal_nan=True):
+            raise MeasureError(f"{path}: time column of signal {signal} differs from that of signal 0")
+        try:
+            time, value = _checked(time, table[:, 2 * signal + 1])
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        values.append(value)
+    return time, values
+
+
+# --------------------------------------------------------------------------
+# printed lines
+# --------------------------------------------------------------------------
+def printed_lines(text):
+    """Name and value text of every `name = value` line."""
+    return [match.groups() for match in map(PRINTED.match, text.splitlines()) if match]
+
+
+def printed_once(text, name, where):
+    """The finite value printed exactly once under name."""
+    found = [value for key, value in printed_lines(text) if key == name]
+    if not found:
+        raise MeasureError(f"{where}: no line {name} = value")
+    if len(found) > 1:
+        raise MeasureError(f"{where}: {name} is printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{where}: {name} = {found[0][:40]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {name} is {found[0]}")
+    return value

@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -14,14 +13,12 @@ from pathlib import Path
 from sulvo import hand
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.kits import KitError, load_kit
-from sulvo.measure import MeasureError, frequency, read_wrdata
+from sulvo.measure import MeasureError, frequency, printed_lines, read_wrdata
 
 DECK = ROOT / "benches" / "ring_osc.sp"
 WAVEFORM = "ring_osc.txt"
 LOG = "ngspice.log"
 RATIO_LIMITS = (0.5, 2.0)
-# print prefixes a vector with its plot (const., tran1.) when it mixes plots
-PRINTED = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$")
 
 
 class OscError(Exception):
@@ -89,13 +86,11 @@ def simulate(run, deck):
 
 def printed_values(text, where=""):
     printed = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            try:
-                printed[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    for name, value in printed_lines(text):
+        try:
+            printed[name] = float(value)
+        except ValueError:
+            pass
     for name in ("window_start", "window_stop", "i_d"):
         value = printed.get(name)
         if value is None or not math.isfinite(value):

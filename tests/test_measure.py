@@ -1,11 +1,12 @@
 # ==========================================================================
-# test_measure.py  crossing frequency and wrdata reader
+# test_measure.py  crossing frequency, wrdata reader, printed values
 # ==========================================================================
 
 import numpy as np
 import pytest
 
-from sulvo.measure import MeasureError, frequency, read_wrdata, rising_crossings
+from sulvo.measure import (MeasureError, frequency, printed_lines, printed_once, read_wrdata, read_wrdata_signals,
+                           rising_crossings)
 
 from conftest import CASES
 
@@ -86,6 +87,14 @@ def test_waveform_short_of_the_window():
         frequency(time, value, HALF, 60e-9, 160e-9)
 
 
+def test_slack_at_the_window_ends():
+    time = np.linspace(60.005e-9, 159.995e-9, 10001)
+    value = HALF * (1 + np.sin(2 * np.pi * 100e6 * time))
+    assert frequency(time, value, HALF, 60e-9, 160e-9, slack=5e-12) == pytest.approx(100e6, rel=1e-6)
+    with pytest.raises(MeasureError, match="short of the window"):
+        frequency(time, value, HALF, 60e-9, 160e-9, slack=4e-12)
+
+
 # --------------------------------------------------------------------------
 # wrdata reader
 # --------------------------------------------------------------------------
@@ -131,3 +140,53 @@ def test_odd_column_count(tmp_path):
     path.write_text(" 0  0.1  0\n 1e-9  0.2  1e-9\n")
     with pytest.raises(MeasureError, match="columns"):
         read_wrdata(path)
+
+
+def test_read_three_signals(tmp_path):
+    path = tmp_path / "tune_00.txt"
+    path.write_text(" 0  0.1  0  0.18  0  1.8\n 1e-9  0.2  1e-9  0.18  1e-9  1.8\n")
+    time, (out, vctrl, vdd) = read_wrdata_signals(path, 3)
+    assert list(time) == [0, 1e-9]
+    assert list(out) == [0.1, 0.2] and list(vctrl) == [0.18, 0.18] and list(vdd) == [1.8, 1.8]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 0  0.1  0  0.18\n 1e-9  0.2  1e-9  0.18\n", "4 columns, expected 3"),
+    (" 0  0.1  0  0.18  0  1.8\n 1e-9  0.2  2e-9  0.18  1e-9  1.8\n", "signal 1 differs"),
+    (" 0  0.1  0  0.18  0  1.8\n 1e-9  0.2  1e-9  0.18  1e-9  nan\n", "NaN")])
+def test_broken_three_signals(tmp_path, text, message):
+    path = tmp_path / "tune_00.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata_signals(path, 3)
+
+
+# --------------------------------------------------------------------------
+# printed values
+# --------------------------------------------------------------------------
+LOG = """Circuit: adc_clock range
+No. of Data Rows : 10277
+window_start = 6.000000e-08
+const.window_stop = 1.600000e-07
+p5                  =  2.150000e-08 targ=  8.744739e-08 trig=  6.594739e-08
+"""
+
+
+def test_printed_lines():
+    assert printed_lines(LOG) == [("window_start", "6.000000e-08"), ("window_stop", "1.600000e-07")]
+
+
+def test_printed_once():
+    assert printed_once(LOG, "window_start", "run.log") == 6e-8
+    assert printed_once(LOG, "window_stop", "run.log") == 1.6e-7
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG, "no line p5 = value"),
+    (LOG + "p5 = 2.15e-08\np5 = 2.15e-08\n", "printed 2 times"),
+    (LOG + "p5 = garbled\n", "not a number"),
+    (LOG + "p5 = nan\n", "p5 is nan"),
+    (LOG + "p5 = inf\n", "p5 is inf")])
+def test_printed_once_broken(text, message):
+    with pytest.raises(MeasureError, match=message):
+        printed_once(text, "p5", "run.log")

@@ -1,0 +1,57 @@
+# ==========================================================================
+# test_faults.py  planted faults applied to a copy of the project
+# ==========================================================================
+
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+FAULTS = ROOT / "tests" / "faults"
+
+
+def project_copy(tmp_path, patch=None):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "sulvo", copy / "sulvo", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "configs", copy / "configs")
+    if patch:
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / patch)], cwd=copy, check=True)
+    return copy
+
+
+def build(copy):
+    out = copy / "build"
+    subprocess.run([sys.executable, "-m", "sulvo", "ring", "--kit", "sky130", "--config", "adc_clock",
+                    "--out", str(out)], cwd=copy, check=True, capture_output=True)
+    return (out / "adc_clock.spice").read_text()
+
+
+def total_width(text, subcircuit, device):
+    body = re.search(rf"^\.subckt {subcircuit} .*?$(.*?)^\.ends {subcircuit}$", text, re.M | re.S).group(1)
+    widths = [float(match) for match in re.findall(rf"^x{device}(?:_\d+)? .* w=(\S+) ", body, re.M)]
+    assert widths, device
+    return sum(widths)
+
+
+def stage_to_reference(text):
+    return total_width(text, "starved_stage", "mpcs") / total_width(text, "bias_block", "mrp")
+
+
+def test_every_patch_says_it_is_a_test_bug():
+    for patch in FAULTS.glob("*.patch"):
+        assert patch.read_text().startswith("Deliberate test bug"), patch.name
+
+
+def test_half_wpcs_halves_the_stage_to_reference_ratio(tmp_path):
+    clean = stage_to_reference(build(project_copy(tmp_path / "clean")))
+    halved = stage_to_reference(build(project_copy(tmp_path / "fault", "half_wpcs.patch")))
+    assert halved == clean / 2
+
+
+@pytest.mark.parametrize("patch", ["half_wpcs.patch", "open_stage.patch", "cut_spacing.patch"])
+def test_patch_applies_to_the_sources(tmp_path, patch):
+    project_copy(tmp_path, patch)
