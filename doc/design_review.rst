@@ -17,17 +17,18 @@ review of the sulvo plan", section 2. The plan was changed to remove each of the
 the specification was eased. A second review of the plan, filed as issue 5, added two cases (S1 and
 S2).
 
-This edition stands at step 1 of the plan's order of work ("Sulvo architecture", section 11), the
-first central cells on SKY130. The kit table, the cell views, ``Mos``, the starved stage and the
-two-row ring core are built. The bias block, the ``adc_clock`` top and every bench of the
-specification are not, so every specification row stands on a row of ``signoff/pending``. A
-finding whose part is not built yet names the step that will cover it.
+This edition stands at step 2 of the plan's order of work ("Sulvo architecture", section 11). The
+bias block, the output buffer, the ``adc_clock`` top and the range and tune benches are built on
+SKY130, and the rows range_low, range_high, monotonic and kvco_ratio are measured after extraction.
+The push, power and mc benches, the guard ring and the primitives are not, so their rows stand on
+``signoff/pending``. A finding whose part is not built yet names the step that will cover it.
 
 2. Tests and runs
 =================
 
-The tests and runs that exist at this step are listed in the following table. No other test or
-run exists yet.
+The tests and runs that exist at this step are listed in the following table. Figures of a run
+are given in the closing note of the step that made them and in ``doc/datasheet-sky130.md``, which
+names its run.
 
 .. list-table::
    :header-rows: 1
@@ -36,33 +37,44 @@ run exists yet.
    * - Test or run
      - Content
      - Figure
-   * - ``tests/test_measure.py``
-     - Unit tests of the frequency measure in ``sulvo/measure.py`` with no crossing, one crossing,
-       many crossings and garbled input.
+   * - ``tests/test_measure.py``, ``tests/test_bench.py``
+     - The frequency measure with no crossing, one crossing and many crossings, just under and over
+       the 50 MHz floor; steps_down and kvco_ratio with steps just inside and outside the 100 to
+       300 MHz band and unequal Kvco values in both orders; missing, garbled and short inputs,
+       which must fail through the command line.
      -
-   * - ``benches/ring_osc.sp``
-     - Oscillation of the extracted ring core at tt 27 C with bias voltages from the bench. The
-       window is fixed at 3 settling and 5 counted periods of the 50 MHz floor (160 ns), and f is
-       taken from interpolated crossings by ``sulvo/measure.py``.
-     - f = 206.9 MHz at VBP 0.45 V and VBN 0.95 V (``make osc KIT=sky130`` at commit 6dcac8d)
-   * - Hand estimate
-     - f0 = I_D / (N C_TOT VDD) from ``sulvo/hand.py`` for the same ring. It must agree with the
-       oscillation bench within a factor of 2.
-     - f0 = 214.7 MHz from I_D = 19.76 uA and C_TOT = 3.93 fF, ratio 0.96 (same run)
+   * - ``benches/range.sp``
+     - Two fixed-window transients (3 settling and 5 counted periods of the 50 MHz floor, 160 ns)
+       of the extracted ``adc_clock`` at VCTRL = 0.1 VDD and 0.9 VDD, OUT on 50 fF.
+     - range_low and range_high at every corner of the run
+   * - ``benches/tune.sp``
+     - 33 fixed-window transients over the VCTRL grid; ``sulvo.bench`` prints steps_down and
+       kvco_ratio and writes the curve for the datasheet.
+     - monotonic and kvco_ratio at every corner of the run
+   * - ``make crosscheck``
+     - range_high at tt 27 C read again from a plain ngspice transient of the extracted block, by
+       ``meas`` between the 2nd and 7th rising edges after 60 ns. It must agree within 5 %.
+     - the ratio of the two readings
+   * - ``tests/test_faults.py``
+     - The half_wpcs patch halves the stage-to-reference width ratio exactly; every patch says it
+       is a deliberate test bug and applies to the sources.
+     -
+   * - ``tests/test_bias.py``
+     - The bias block's twelve devices on their nets, checked on the drawn metal, its pins and
+       labels, and that stage sizes never change it.
+     -
    * - Short-form signoff
-     - ``signoff/adc_clock_sky130_ci.toml`` with drc, lvs, pex, lef, rebuilt, lock and faults on
-       ``starved_stage`` and ``ring_core``.
+     - ``signoff/adc_clock_sky130_ci.toml``: drc, lvs, pex, lef, rebuilt, lock, spec and faults on
+       ``starved_stage``, ``ring_core``, ``bias_block``, ``out_buffer`` and ``adc_clock``.
      -
-   * - Fault ``cut_spacing``
-     - A patch that cuts poly.2 in the kit table. It must fail drc.
-     -
-   * - Fault ``open_stage`` (lvs)
-     - A patch that leaves out the output wire of one stage in the tiler. It must fail lvs.
+   * - Faults
+     - ``cut_spacing`` must fail drc, ``open_stage`` must fail lvs, its second entry
+       ``open_stage_osc`` and ``half_wpcs`` must fail spec:range_high.
      -
    * - ``.ci/run``
-     - Runs ``make test``, builds the cells, runs the short form whole and prints
-       ``signoff/pending``. It must end within 60 minutes on 2 cores.
-     - 38 s on 2 cores with an empty HOME (clean clone of commit 6dcac8d under ``taskset -c 0,1``)
+     - Runs ``make test``, builds the block, runs the short form whole, runs ``make crosscheck``
+       and prints ``signoff/pending``. It must end within 60 minutes on 2 cores.
+     - the wall time in the closing note
 
 3. Findings
 ===========
@@ -88,9 +100,9 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - Every transient has a fixed window of 3 settling and 5 counted periods of the 50 MHz floor.
        The frequency comes from interpolated crossings, fewer than two crossings print 0, and such
        measures are listed in ``may_fail``.
-     - The measure is covered by ``tests/test_measure.py``, and the oscillation bench already uses
-       the fixed window. The range bench at ss -40 C and under the second ``open_stage`` entry,
-       each ending in its window, comes with step 2.
+     - The measure is covered by ``tests/test_measure.py`` and ``tests/test_bench.py``. The range
+       and tune benches use the fixed window at every corner, and the range bench ends inside its
+       window at ss -40 C and under the ``open_stage_osc`` fault, where the stopped ring prints 0.
      - 1, 2
    * - R2
      - Nine corners with 40 mismatch samples each, a bisection in every sample and faults that
@@ -109,10 +121,9 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - high
      - range_low and range_high come from a range bench of two transients, and the faults fail
        range_high.
-     - The faults check of the short form runs ``cut_spacing`` and ``open_stage`` (lvs) inside
-       ``.ci/run``. The range_high entries of ``open_stage`` and ``half_wpcs`` come with the range
-       bench of step 2.
-     - 1, 2
+     - The faults ``open_stage_osc`` and ``half_wpcs`` fail range_high and run only the two
+       transients of the range bench at each corner inside ``.ci/run``.
+     - 2
    * - R4
      - The reference devices were sized from ``wpcs``, so halving ``wpcs`` halved the reference
        too and the stage current stayed. A patch on the configuration would also stop applying
@@ -120,9 +131,10 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - high
      - The reference is sized apart from the stage devices, and the patch halves the stage
        current-source units of the tiler.
-     - A unit test that the patched netlist has exactly half the stage-to-reference width ratio of
-       the clean one, and ``half_wpcs`` failing range_high at ss. Both come with the bias block of
-       step 2.
+     - The bias block's references have sizes of their own (``wrp``, ``wrn``), and the patch
+       ``half_wpcs`` halves the stage's Mpcs fingers. ``tests/test_faults.py`` shows that the
+       patched netlist has exactly half the stage-to-reference width ratio, and the fault fails
+       range_high at ss 125 C in the short form.
      - 2
    * - R5
      - A search whose target lies beyond the window stops at its edge, so the row is judged at
@@ -137,12 +149,16 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - With f0 = I_D / (N C_TOT VDD) the pushing is S_I - 1, so a supply-independent starving
        current gives about -1 and fails the pushing row. Cascoded stage sources make it worse.
      - high
-     - The bias block carries a deliberate part of the starving current that grows with VDD,
-       sized in the pushing study, and ``sulvo hand`` reports S_I - 1.
-     - The hand estimate of f0 is held to the oscillation bench now (section 2). The push bench
-       against the hand figure at one point, within a factor of 2 and with the right sign, needs
-       the bias block of step 2, the push bench and pushing study of step 4 and ``sulvo hand`` of
-       step 6.
+     - The bias block carries a deliberate part of the starving current that grows with VDD: the
+       V-to-I device is degenerated by an NMOS in triode with its gate on VDD, so the part is a
+       share of the V-to-I current and vanishes with it at 0.1 VDD (T4). ``sulvo hand`` reports
+       S_I - 1.
+     - S_I - 1 from a DC run of the bias block is -0.24 to -0.35 at the 200 MHz points of the
+       short-form corners (a scratch run of step 2, given in its closing note). A transient probe
+       of the extracted block at the same points gave +0.57 to +1.04 at four corners and -0.09 at
+       ff 125 C, so this ring adds a VDD sensitivity of its own and the relation does not hold for
+       it. The push bench and pushing study of step 4 measure and size both, and ``sulvo hand``
+       comes with step 6.
      - 2, 4, 6
    * - R7
      - A samples row without a corner list runs only at the first typical corner.

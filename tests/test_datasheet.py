@@ -386,3 +386,13 @@ def test_bad_arguments(words, tmp_path, capsys):
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and lines[0].startswith("datasheet: ")
     assert list(tmp_path.iterdir()) == []
+
+
+def test_layout_row_stands_apart_from_the_corners(run, tmp_path):
+    with open(run / "spec" / "values.csv", "a") as values:
+        values.write("area,the bounding box of adc_clock,900,um2,layout\n")
+    out = tmp_path / "doc" / "datasheet-sky130.md"
+    assert main(arguments(run, out)) == 0
+    found = tables(section(out.read_text(), "## 4. Specification"))
+    assert ["area", "um2", "900"] in found[-1]
+    assert all(row[0] != "area" for row in found[1])
