@@ -2,13 +2,13 @@
 # bench.py  range and tune figures from the bench waveforms
 # ==========================================================================
 
-import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from sulvo.args import Parser, UsageError
 from sulvo.measure import MeasureError, frequency, printed_once, read_wrdata_signals
 
 LOG              = "run.log"
@@ -23,15 +23,6 @@ TABLE            = "tune.csv"
 
 class BenchError(Exception):
     pass
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 def parser():

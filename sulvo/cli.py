@@ -2,26 +2,17 @@
 # cli.py  sulvo command line
 # ==========================================================================
 
-import argparse
 import json
 import sys
 from dataclasses import asdict
 from pathlib import Path
 
+from sulvo.args import Parser, UsageError
 from sulvo.cell import GridError
 from sulvo.config import ConfigError
 from sulvo.kits import KitError, load_kit
 from sulvo.prims.mos import SizeError
 from sulvo.vco.ring import Ring, RingError
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 def parser():

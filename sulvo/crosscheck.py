@@ -2,7 +2,6 @@
 # crosscheck.py  range_high against a plain ngspice measure
 # ==========================================================================
 
-import argparse
 import csv
 import math
 import os
@@ -12,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sulvo.args import Parser, UsageError
 from sulvo.kits import KitError, load_kit
 from sulvo.measure import MeasureError, printed_once
 
@@ -33,15 +33,6 @@ MEASURE        = "five_periods"
 
 class CrosscheckError(Exception):
     pass
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 def parser():

@@ -2,7 +2,6 @@
 # datasheet.py  adc_clock datasheet from a signoff run
 # ==========================================================================
 
-import argparse
 import csv
 import io
 import json
@@ -13,6 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from sulvo.args import Parser, UsageError
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.kits import KitError, load_kit
 
@@ -42,15 +42,6 @@ DASHES      = {-40: "--", 27: "-", 125: ":"}
 
 class DatasheetError(Exception):
     pass
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 @dataclass

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from sulvo.cell import Cell
 from sulvo.prims.mos import Mos, SizeError
-from sulvo.vco.stage import RAIL_WIDTH
+from sulvo.vco.stage import RAIL_WIDTH, tap_half, tap_rail
 
 PORTS = ("VCTRL", "VBP", "VBN", "VDD", "VSS")
 INNER_NETS = ("sd", "p1", "p2", "n1", "vcp", "vcn")
@@ -134,8 +134,7 @@ class Bias:
         return self.anchor(name, "diff").right
 
     def tap_half(self):
-        rule = self.kit.rule
-        return rule("licon_size") // 2 + rule("diff_enclose_licon_end")
+        return tap_half(self.kit)
 
     # ----------------------------------------------------------------------
     # layout
@@ -329,27 +328,4 @@ class Bias:
         return cell
 
     def rail(self, cell, middle, polarity):
-        kit, rule = self.kit, self.kit.rule
-        left, right = self.left, self.right
-        half = RAIL_WIDTH // 2
-        contact = rule("licon_size")
-        tap_half = self.tap_half()
-        inset = max(kit.snap(-(-rule("diff_spacing") // 2)), rule("implant_enclose_diff"))
-        if polarity == "n":
-            inset = max(inset, rule("nwell_enclose_ntap"))
-        tap = cell.rect("tap", left + inset, middle - tap_half, right - inset, middle + tap_half)
-        implant = "nsdm" if polarity == "n" else "psdm"
-        grow = tap_half + rule("implant_enclose_diff")
-        cell.rect(implant, left, middle - grow, right, middle + grow)
-        cell.rect("li", tap.left, middle - contact // 2, tap.right, middle + contact // 2)
-
-        # contacts in step from the rail centre
-        center = (left + right) // 2 // kit.grid * kit.grid
-        reach = tap.width() // 2 - rule("tap_enclose_licon") - contact // 2
-        step = contact + rule("mcon_spacing")
-        count = max(0, reach // step)
-        for index in range(-count, count + 1):
-            x = center + index * step
-            for layer in ("licon", "mcon"):
-                cell.rect(layer, x - contact // 2, middle - contact // 2, x + contact // 2, middle + contact // 2)
-        return cell.rect("met1", left, middle - half, right, middle + half)
+        return tap_rail(cell, self.left, self.right, middle, polarity)
