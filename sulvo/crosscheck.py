@@ -4,13 +4,12 @@
 
 import csv
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from sulvo import ngspice
 from sulvo.args import Parser, UsageError
 from sulvo.kits import KitError, load_kit
 from sulvo.measure import MeasureError, printed_once
@@ -163,19 +162,10 @@ def prepare(run, netlist, kit):
 
 
 def simulate(run):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run / LOG, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", DECK], cwd=run, env=environment, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise CrosscheckError("ngspice is not on PATH") from None
-    if result.returncode < 0:
-        raise CrosscheckError(f"ngspice crashed with signal {-result.returncode}, see {run / LOG}")
-    if result.returncode:
-        raise CrosscheckError(f"ngspice failed with exit code {result.returncode}, see {run / LOG}")
-
-    text = (run / LOG).read_text(errors="replace")
+    try:
+        text = ngspice.run(run, DECK, LOG)
+    except ngspice.NgspiceError as error:
+        raise CrosscheckError(str(error)) from None
     errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
     if errors:
         raise CrosscheckError(f"ngspice reported {errors[0][:80]!r}, see {run / LOG}")

@@ -4,13 +4,11 @@
 
 import argparse
 import math
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from sulvo import hand
+from sulvo import hand, ngspice
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.kits import KitError, load_kit
 from sulvo.measure import MeasureError, frequency, printed_lines, read_wrdata
@@ -66,19 +64,11 @@ def prepare(arguments, kit):
 
 
 def simulate(run, deck):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run / LOG, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=run, env=environment, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise OscError("ngspice is not on PATH") from None
-    if result.returncode < 0:
-        raise OscError(f"ngspice crashed with signal {-result.returncode}, see {run / LOG}")
-    if result.returncode:
-        raise OscError(f"ngspice failed with exit code {result.returncode}, see {run / LOG}")
-
-    printed = printed_values((run / LOG).read_text(errors="replace"), f"see {run / LOG}")
+    try:
+        text = ngspice.run(run, deck, LOG)
+    except ngspice.NgspiceError as error:
+        raise OscError(str(error)) from None
+    printed = printed_values(text, f"see {run / LOG}")
     if not (run / WAVEFORM).is_file():
         raise OscError(f"ngspice wrote no {run / WAVEFORM}, see {run / LOG}")
     return printed

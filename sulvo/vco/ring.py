@@ -60,10 +60,6 @@ def finger_sizes(sizes, grid):
     return Sizes(**{**asdict(sizes), **per_finger})
 
 
-def bias_keys():
-    return [item.name for item in fields(BiasSizes)]
-
-
 class Ring:
     """The adc_clock block: ring core, bias block and output buffer.
 
@@ -74,9 +70,9 @@ class Ring:
 
     def __init__(self, kit, stages=None, config="adc_clock", **sizes):
         if config is not None:
-            sizes = {**load_config(config, kit.name, Sizes.keys() + bias_keys() + ["stages"]), **sizes}
-        bias = {key: sizes.pop(key) for key in bias_keys() if key in sizes}
-        missing = [key for key in bias_keys() if key not in bias]
+            sizes = {**load_config(config, kit.name, Sizes.keys() + BiasSizes.keys() + ["stages"]), **sizes}
+        bias = {key: sizes.pop(key) for key in BiasSizes.keys() if key in sizes}
+        missing = [key for key in BiasSizes.keys() if key not in bias]
         if missing:
             raise RingError(f"missing bias size {', '.join(missing)}")
         table_stages = sizes.pop("stages", None)
