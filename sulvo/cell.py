@@ -130,12 +130,22 @@ class Cell:
                 if cell not in order:
                     order.append(cell)
         order.append(self)
-        seen = {}
+        # equal cells built twice share their name, and the first one stands
+        seen, unique = {}, []
         for cell in order:
             other = seen.setdefault(cell.name, cell)
-            if other is not cell:
+            if other is cell:
+                unique.append(cell)
+            elif other.signature() != cell.signature():
                 raise ValueError(f"two different cells are named {cell.name}")
-        return order
+        return unique
+
+    def signature(self):
+        shapes = tuple(sorted((layer, str(region.merged())) for layer, region in self.shapes.items()))
+        texts = tuple((net, layer, str(box)) for net, layer, box in self.labels + self.pins)
+        children = tuple((item.name, item.cell.name, str(item.trans), tuple(sorted(item.nets.items())))
+                         for item in self.instances)
+        return (tuple(self.ports), shapes, texts, children, self.primitive)
 
     # ----------------------------------------------------------------------
     # GDS

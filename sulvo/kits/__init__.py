@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT_DIR = Path(__file__).resolve().parent
+# kits that the plan names and whose tables are not written yet
+PLANNED = ("ihp-sg13g2",)
 
 
 class KitError(Exception):
@@ -128,6 +130,8 @@ def load_kit(name, directory=None):
     folder = Path(directory) if directory else KIT_DIR
     path = folder / f"{name}.toml"
     if not path.is_file():
+        if name in PLANNED and directory is None:
+            raise KitError(f"kit {name} has no table yet; allowed: {', '.join(known_kits())}")
         raise KitError(f"unknown kit {name!r}; allowed: {', '.join(known_kits())}")
     try:
         table = tomllib.loads(path.read_text())

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from sulvo.cell import Cell
 from sulvo.prims.mos import Mos, SizeError
-from sulvo.vco.stage import RAIL_WIDTH, tap_half, tap_rail
+from sulvo.prims.tap import RAIL_WIDTH, tap_half, tap_rail
 
 PORTS = ("VCTRL", "VBP", "VBN", "VDD", "VSS")
 INNER_NETS = ("sd", "p1", "p2", "n1", "vcp", "vcn")
