@@ -12,8 +12,11 @@ PY       := $(VENV)/bin/python
 RUN      := PYTHONPATH=$(CURDIR) $(PY)
 SIGNOFF  := signoff/$(CONFIG)_$(subst ihp-,,$(KIT))
 OUT      := build/$(CONFIG)
+PRIMS    := build/prims
+MIRROR   := mirror_nfet_1x4_w4000_l4000_d2_ring
+MIRROR_P := mirror_pfet_1x4_w4000_l4000_d2_ring
 
-.PHONY: setup ring test signoff signoff-ci osc crosscheck datasheet clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck datasheet clean
 
 setup: $(VENV)/installed
 
@@ -26,14 +29,29 @@ $(VENV)/installed:
 ring: setup
 	$(RUN) -m sulvo ring --kit $(KIT) --stages $(STAGES) --config $(CONFIG) --out $(OUT)
 
+# the primitives that prims_KIT signs off: the 1:4 mirror in each polarity and the ABBA pair
+prims: setup
+	rm -rf $(PRIMS)
+	$(RUN) -m sulvo prim mirror --kit $(KIT) --ratio 1:4 --dummies 2 --guard ring --out $(PRIMS)
+	$(RUN) -m sulvo prim mirror --kit $(KIT) --device pfet --ratio 1:4 --dummies 2 --guard ring --out $(PRIMS)
+	$(RUN) -m sulvo prim pair --kit $(KIT) --w 2 --l 0.15 --centroid ABBA --out $(PRIMS)
+
+guard-check: prims
+	$(RUN) -m sulvo check guard-ring $(PRIMS)/$(MIRROR).gds --cell $(MIRROR) --kit $(KIT)
+	$(RUN) -m sulvo check guard-ring $(PRIMS)/$(MIRROR_P).gds --cell $(MIRROR_P) --kit $(KIT)
+
 test: setup
 	$(RUN) -m pytest -q
 
-signoff: ring
+signoff: ring guard-check
 	signoff run $(SIGNOFF).toml
+	signoff run signoff/prims_$(subst ihp-,,$(KIT)).toml
 
 signoff-ci: ring
 	signoff run $(SIGNOFF)_ci.toml
+
+signoff-prims: guard-check
+	signoff run signoff/prims_$(subst ihp-,,$(KIT)).toml
 
 osc: ring
 	signoff extract $(SIGNOFF)_ci.toml ring_core starved_stage
@@ -45,6 +63,11 @@ crosscheck: setup
 	signoff extract $(SIGNOFF)_ci.toml adc_clock
 	$(RUN) -m sulvo.crosscheck --values build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci/spec/values.csv \
 		--netlist build/extracted/adc_clock.spice --kit $(KIT) --run build/crosscheck
+
+# a second reading of mirror_ratio at tt 27 C from a plain operating point, after signoff-prims
+mirror-check: setup
+	$(RUN) -m sulvo.mirror_check --values build/signoff/prims_$(subst ihp-,,$(KIT))/spec/values.csv \
+		--netlist views/$(subst ihp-,,$(KIT))/prims/$(MIRROR).spice --kit $(KIT) --run build/mirror_check
 
 # RUN_DIR names the finished signoff run folder that the datasheet is written from
 datasheet: setup

@@ -47,8 +47,12 @@ def parser():
 # --------------------------------------------------------------------------
 # signoff figure
 # --------------------------------------------------------------------------
-def signoff_figure(path, row=ROW, corner=CORNER):
-    """The value in MHz of one row and corner of a values.csv, extracted netlist only."""
+def signoff_figure(path, row=ROW, corner=CORNER, unit="MHz", positive=True):
+    """The value of one row and corner of a values.csv, extracted netlist only.
+
+    The row must be given in unit, and with positive a value of zero or
+    below is refused as well.
+    """
     path = Path(path)
     if not path.is_file():
         raise CrosscheckError(f"{path}: no such file")
@@ -81,14 +85,14 @@ def signoff_figure(path, row=ROW, corner=CORNER):
                               f"{', '.join(str(number) for number, _ in chosen)}")
 
     number, line = chosen[0]
-    if line["unit"] != "MHz":
-        raise CrosscheckError(f"{path}:{number}: unit is {line['unit']!r}, not MHz")
+    if line["unit"] != unit:
+        raise CrosscheckError(f"{path}:{number}: unit is {line['unit']!r}, not {unit}")
     try:
         value = float(line["value"])
     except ValueError:
         raise CrosscheckError(f"{path}:{number}: value {line['value']!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise CrosscheckError(f"{path}:{number}: {row} at {corner} is {line['value']} MHz, nothing to compare")
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise CrosscheckError(f"{path}:{number}: {row} at {corner} is {line['value']} {unit}, nothing to compare")
     return value
 
 

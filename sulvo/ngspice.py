@@ -1,9 +1,14 @@
 # ==========================================================================
-# ngspice.py  batch ngspice run in its own folder
+# ngspice.py  batch ngspice runs and standalone bench decks
 # ==========================================================================
 
 import os
+import re
 import subprocess
+from pathlib import Path
+
+PARAM    = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+ASSIGNED = re.compile(r"(\w+)\s*=(?!=)")
 
 
 class NgspiceError(Exception):
@@ -24,3 +29,45 @@ def run(folder, deck, log):
     if result.returncode:
         raise NgspiceError(f"ngspice failed with exit code {result.returncode}, see {folder / log}")
     return (folder / log).read_text(errors="replace")
+
+
+# --------------------------------------------------------------------------
+# standalone bench decks
+# --------------------------------------------------------------------------
+def standalone(deck, kit=None, temperature=None, parameters=None, includes=()):
+    """The text of a bench deck with the setup that signoff supplies.
+
+    The kit's typical model section, the temperature, the parameters and
+    the netlists go right below the title line.
+    """
+    parameters = dict(parameters or {})
+    title, _, body = deck.partition("\n")
+
+    setup = []
+    if kit is not None:
+        library = kit.model_library()
+        if not Path(library).is_file():
+            raise NgspiceError(f"model library {library} not found (is PDK_ROOT set?)")
+        setup.append(f'.lib "{library}" {kit.models.get("typical", "tt")}')
+    setup += [f'.include "{path}"' for path in includes]
+    if temperature is not None:
+        setup.append(f".temp {temperature:g}")
+    setup += [f".param {name} = {_number(value)}" for name, value in parameters.items()]
+
+    # ngspice takes the last of two definitions without a warning, so the
+    # deck's own line of an overridden parameter is dropped
+    overridden = {name.lower() for name in parameters}
+    kept = []
+    for line in body.splitlines():
+        if PARAM.match(line):
+            names = {name.lower() for name in ASSIGNED.findall(line)}
+            if names & overridden:
+                if len(names) > 1:
+                    raise NgspiceError(f"cannot override one parameter of {line.strip()!r}")
+                continue
+        kept.append(line)
+    return "\n".join([title, *setup, *kept, ""])
+
+
+def _number(value):
+    return value if isinstance(value, str) else f"{value:.12g}"
