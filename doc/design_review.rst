@@ -17,11 +17,15 @@ review of the sulvo plan", section 2. The plan was changed to remove each of the
 the specification was eased. A second review of the plan, filed as issue 5, added two cases (S1 and
 S2).
 
-This edition stands at step 2 of the plan's order of work ("Sulvo architecture", section 11). The
-bias block, the output buffer, the ``adc_clock`` top and the range and tune benches are built on
+This edition stands inside step 3 of the plan's order of work ("Sulvo architecture", section 11).
+The bias block, the output buffer, the ``adc_clock`` top and the range and tune benches are built on
 SKY130, and the rows range_low, range_high, monotonic and kvco_ratio are measured after extraction.
-The push, power and mc benches, the guard ring and the primitives are not, so their rows stand on
-``signoff/pending``. A finding whose part is not built yet names the step that will cover it.
+The primitives ``Array``, ``Mirror``, ``Pair`` and ``GuardRing``, the command ``sulvo prim`` and the
+project's own guard-ring check are built, and ``signoff/prims_sky130.toml`` signs off the mirror and
+the pair. The tiler's common-centroid arrays, the block's guard ring and the push, power and mc
+benches are not, so their rows stand on ``signoff/pending``. A finding whose part is not built yet
+names the step that will cover it. The review of the drafted issues ("Design review of the sulvo
+plan", section 3) is taken up in section 5.
 
 2. Tests and runs
 =================
@@ -71,9 +75,43 @@ names its run.
      - ``cut_spacing`` must fail drc, ``open_stage`` must fail lvs, its second entry
        ``open_stage_osc`` and ``half_wpcs`` must fail spec:range_high.
      -
+   * - ``tests/test_prims.py``
+     - Centroids of common-centroid rows coincide within one grid step (mirror ratios from 1:1 to
+       16:16, the ABBA pair), ``AABB`` and ``ABAB`` are reported off centre by two and one pitch,
+       every mirror row from 1:1 to 16:16 is a palindrome, bad patterns, ratios and kinds stop
+       with one line, two different mirrors share one GDS, and ``sulvo prim`` stops with exit 2
+       and writes nothing on bad input.
+     -
+   * - ``tests/test_guard_ring_check.py``
+     - The own guard-ring check on drawn test rings: a gap of one grid step, a missing side, a
+       device outside the ring, a contact gap of one pitch and one grid step, an n-well that misses
+       the deep n-well's edge by one grid step, and a missing file, cell or kit or a garbled GDS,
+       which are errors.
+     -
+   * - ``make guard-check``
+     - ``sulvo check guard-ring`` on the ringed 1:4 mirror of each polarity.
+     - ``guard.closed``
+   * - ``benches/mirror.sp``, ``benches/pair.sp``
+     - The 1:4 mirror at 10 uA in with OUT held at V(IN), and the ABBA pair at a 20 uA tail with
+       40 kohm loads, whose balancing input is found by at most eight secant steps on operating
+       points.
+     - mirror_ratio, pair_offset and both mismatch rows at every corner of the run
+   * - ``make mirror-check``
+     - mirror_ratio at tt 27 C read again from a plain operating point of the schematic, with the
+       output current summed from the output devices' drain currents. It must agree within 5 %.
+     - the agreement of the two readings
+   * - ``tests/test_pair_bench.py``
+     - The pair bench on the committed schematic reads a known shift of +2 mV and -2 mV in series
+       with GA back within 0.2 mV and with its sign, and a pair that never balances fails the run.
+     -
+   * - Primitive signoff
+     - ``signoff/prims_sky130.toml``: drc, lvs, pex, lef, rebuilt, lock and spec on the ringed 1:4
+       mirror of each polarity and the ABBA pair, with wire resistance on the benched cells.
+     -
    * - ``.ci/run``
-     - Runs ``make test``, builds the block, runs the short form whole, runs ``make crosscheck``
-       and prints ``signoff/pending``. It must end within 60 minutes on 2 cores.
+     - Runs ``make test``, builds the block, runs the short form whole and ``make crosscheck``,
+       then ``make guard-check``, the primitive signoff whole and ``make mirror-check``, and prints
+       ``signoff/pending``. It must end within 60 minutes on 2 cores.
      - the wall time in the closing note
 
 3. Findings
@@ -218,8 +256,8 @@ of the plan's order of work that completes the cover, where step 1 is this one.
 4. Second review
 ================
 
-The two cases of the second review are listed in the following table. Both hold for the plan and
-are not built yet, and both parts are listed in ``signoff/pending``.
+The two cases of the second review are listed in the following table. S1 is not built yet. S2 is
+covered for the primitives, and its check on the block waits for the block's guard ring.
 
 .. list-table::
    :header-rows: 1
@@ -247,5 +285,43 @@ are not built yet, and both parts are listed in ``signoff/pending``.
      - ``.ci/run`` and ``make signoff`` also run signoff on ``prims_KIT`` and the guard-ring check
        on the built blocks. On SG13G2 they also run the KLayout rule script of the project and
        the KLayout LVS of the kit.
-     - The step that builds the primitives and the guard ring, with the SG13G2 checks in step 7.
+     - ``.ci/run`` and ``make signoff KIT=sky130`` run ``signoff/prims_sky130.toml`` whole and
+       ``make guard-check`` on the ringed mirrors. The check on ``adc_clock`` comes with the
+       block's guard ring later in step 3, and the SG13G2 checks with step 7.
      - 3, 7
+
+5. Review of the drafted issues
+===============================
+
+The cases of the review of the drafted issues that this step covers are listed in the following
+table. T1 (the block's guard-ring fault) comes with the block's guard ring, and T4 and T5 with the
+push, power and mc benches of step 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 22 8
+
+   * - No.
+     - Failing case
+     - Fix
+     - Cover
+     - Step
+   * - T2
+     - Around an NMOS mirror the p+ ring and the body are both the substrate, and around a PMOS
+       mirror the n+ ring sits in the devices' n-well. A ring port beside B is shorted to it, and
+       extraction refuses the cell.
+     - Around a primitive the ring is the body tie and carries B. Only a ring over a deep n-well
+       (``GuardRing`` with ``dnw``) has a net of its own.
+     - LVS of the ringed 1:4 mirror of each polarity in ``signoff/prims_sky130.toml``, and the ring
+       polarity test of ``tests/test_prims.py``.
+     - 3
+   * - T3
+     - With primitive views in ``views/sky130`` the block's ``[[rebuilt]]`` entries find more
+       committed files than built ones. Two different mirrors under one generic name collide in
+       one GDS.
+     - Primitives build into ``build/prims`` and are committed in ``views/sky130/prims``, each
+       folder with its own ``[[rebuilt]]`` entries. Cell names carry the device, the ratio or
+       pattern and the sizes, and two different cells of one name are refused.
+     - ``rebuilt`` of both configurations in ``.ci/run``, and the tests of ``tests/test_prims.py``
+       that build one top with two different mirrors and refuse two different cells of one name.
+     - 3

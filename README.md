@@ -4,7 +4,8 @@ sulvo is a Python layout-primitive library and ring compiler for open PDKs. Its 
 `adc_clock`, a current-starved ring VCO with its bias block, the clock source of a mixed-signal tile
 that shares its supply with digital logic. One description builds on SKY130 (1.8 V) and, later,
 SG13G2 (1.2 V). On SKY130 the bias block, the 13-stage ring, the output buffer and the `adc_clock`
-top are drawn; the guard ring and the primitives `Mirror`, `Pair` and `Array` follow.
+top are drawn, and so are the primitives `Array`, `Mirror`, `Pair` and `GuardRing`. The block's
+common-centroid arrays and its guard ring follow.
 
 ## 1. Getting started
 
@@ -15,8 +16,11 @@ make ring KIT=sky130     # .venv with the package, then the ring core in build/a
 make test                # .venv with the package, then the unit tests
 ```
 
-`make signoff KIT=sky130` runs the full specification table and `make signoff-ci KIT=sky130` the
-short form that CI runs. After the short form, `make crosscheck KIT=sky130` reads range_high at
+`make signoff KIT=sky130` runs the full specification table and the primitives' table, and
+`make signoff-ci KIT=sky130` the short form of the block that CI runs. `make signoff-prims
+KIT=sky130` builds the primitives into `build/prims`, runs the guard-ring check on the ringed
+mirrors and signs them off, and `make mirror-check KIT=sky130` then reads mirror_ratio again from a
+plain operating point. After the short form, `make crosscheck KIT=sky130` reads range_high at
 tt 27 C again from a plain transient, and `make datasheet KIT=sky130` writes
 `doc/datasheet-sky130.md` from the run. `make osc KIT=sky130` extracts the ring core and runs its
 oscillation bench against the hand estimate.
@@ -95,7 +99,45 @@ from equation (1) of "Design of Parasitic and Process-Variation Aware Nano-CMOS 
 Case Study" (section III.A). The ratio of 0.60 is inside the factor of 2 that the check allows,
 because the equation leaves out the load inverter, the junction and the wiring capacitance.
 
-## 3. Command line
+## 3. Primitives
+
+The primitives are drawn from unit devices of one size in one row, at one pitch and in one
+orientation. `Array` places the units in the order of a pattern, one letter a group and `D` a dummy,
+and joins each group's gates, drains and sources on met2 tracks above and below the row. Dummies are
+off, with gate, drain and source on the dummy net. `Mirror` puts the diode-connected reference
+(A) on the centroid of the outputs (B), as in `DDBBABBDD` for 1:4 with two dummies at each end; a
+ratio of two odd numbers is drawn with twice the units on each side. `Pair` places ABBA or ABAB with a
+dummy at each end. `GuardRing` closes a tap ring around a cell, p+ for NMOS and n+ in an n-well for
+PMOS, with contacts at the licon pitch on every side and its sides sized to whole pitches. Around a
+primitive the ring is the body tie and carries B. With `dnw` the ring sits in an n-well ring over a
+deep n-well, which isolates the p-well inside and gives the ring a net of its own. Without a ring,
+a tap rail under the row carries B. Cell names carry the device, the ratio or pattern and the sizes
+(`mirror_nfet_1x4_w4000_l4000_d2_ring`, `pair_nfet_abba_w2000_l150`).
+
+The ports of the primitives are listed below.
+
+| Cell   | Ports              | Unit size by default          |
+|--------|--------------------|-------------------------------|
+| mirror | IN OUT S B         | w 4 um, l 4 um                |
+| pair   | GA GB DA DB S B    | w 2 um, l 0.15 um             |
+
+`signoff/prims_sky130.toml` signs off the ringed 1:4 mirror of each polarity and the ABBA pair,
+with wire resistance extracted on the two benched cells. The mirror bench holds OUT at V(IN) at
+10 uA in, and the pair bench finds the input that balances the drains at a 20 uA tail with 40 kohm
+loads. The figures below come from `signoff run signoff/prims_sky130.toml` at commit 5f41f1f.
+
+| Row             | Limit                  | tt 27 C    | ss 125 C   | ff -40 C   |
+|-----------------|------------------------|------------|------------|------------|
+| mirror_ratio    | -2 to 2 %              | -0.035 %   | -0.028 %   | -0.043 %   |
+| pair_offset     | -1 to 1 mV             | -0.0038 mV | -0.0039 mV | -0.0038 mV |
+| mirror_mismatch | at most 0.01 (stretch) | 0.0070     |            |            |
+| pair_mismatch   | printed (stretch)      | 11.5 mV    |            |            |
+
+The mismatch rows are sigma/mean of Iout/Iin and sigma of the offset over 40 samples at tt 27 C.
+The pair's minimum length (0.15 um) gives it a large offset sigma; a pair for a comparator would
+be drawn longer.
+
+## 4. Command line
 
 `sulvo ring --kit sky130 --stages 13 --config adc_clock --out build/adc_clock` writes every cell
 of the block as GDS, SPICE and LEF, and `build.json` with the kit, the configuration and every
@@ -103,7 +145,20 @@ size. `--stages` overrides the configuration. Bad input stops with one line
 that names the argument and its allowed values, exit code 2, and nothing is written. In Python the
 same build is `Ring(load_kit("sky130"), stages=13, **sizes).build()`, which returns `adc_clock`.
 
-## 4. Tools
+`sulvo prim mirror --kit sky130 --ratio 1:4 --dummies 2 --guard ring --out DIR` and
+`sulvo prim pair --kit sky130 --w 2 --l 0.15 --centroid ABBA --out DIR` write CELL.gds, CELL.spice
+and CELL.lef, and add the cell's sizes to `build.json` in DIR. `--device nfet` is the default and
+`--device pfet` the other polarity, and `--w` and `--l` are the unit size in um. In Python the same
+cells are `Mirror(kit, "nfet", ratio=(1, 4), guard="ring").build()` and
+`Pair(kit, "nfet", 2000, 150).build()`, with sizes in nm.
+
+`sulvo check guard-ring GDS --cell NAME --kit KIT` is the project's own guard-ring check. It
+prints `guard.closed = 1` and exits 0 only when one closed, rectangular tap ring encloses every
+diffusion of the cell, with no gap between contacts along the ring wider than the licon pitch, and
+when every deep n-well's edge lies under n-well. Otherwise it prints `guard.closed = 0` with the
+reason and exits 1, and an input that it cannot read is an error (exit 2).
+
+## 5. Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every layout,
 netlist and figure. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -111,16 +166,16 @@ everything that failed stands on `signoff/pending`, which lists every figure not
 part of the specification not yet built. The other tools are Magic, Netgen, KLayout, ngspice 45
 and the SKY130 PDK under `$PDK_ROOT`.
 
-## 5. Repository
+## 6. Repository
 
 The folders are listed below.
 
 | Folder          | Contents                                                        |
 |-----------------|-----------------------------------------------------------------|
-| `sulvo`         | the library: `kits`, `prims`, `vco`, cells and views            |
+| `sulvo`         | the library: `kits`, `prims`, `vco`, `checks`, cells and views  |
 | `configs`       | design configurations                                           |
 | `benches`       | ngspice decks                                                   |
 | `signoff`       | configurations, copies of the locked limits, `pending`          |
-| `views/sky130`  | committed SPICE and LEF, held to the built ones by signoff      |
+| `views/sky130`  | committed SPICE and LEF of the block, and of the primitives in `prims` |
 | `doc`           | `datasheet-sky130.md` with its plot, `design_review.rst`        |
 | `tests`         | pytest, `cases` (own inputs), `faults` (planted test bugs)      |
