@@ -36,9 +36,11 @@ prims: setup
 	$(RUN) -m sulvo prim mirror --kit $(KIT) --device pfet --ratio 1:4 --dummies 2 --guard ring --out $(PRIMS)
 	$(RUN) -m sulvo prim pair --kit $(KIT) --w 2 --l 0.15 --centroid ABBA --out $(PRIMS)
 
-guard-check: prims
+# the own guard-ring check on the ringed mirrors and on the block
+guard-check: prims ring
 	$(RUN) -m sulvo check guard-ring $(PRIMS)/$(MIRROR).gds --cell $(MIRROR) --kit $(KIT)
 	$(RUN) -m sulvo check guard-ring $(PRIMS)/$(MIRROR_P).gds --cell $(MIRROR_P) --kit $(KIT)
+	$(RUN) -m sulvo check guard-ring $(OUT)/adc_clock.gds --cell adc_clock --kit $(KIT)
 
 test: setup
 	$(RUN) -m pytest -q

@@ -29,6 +29,7 @@ class Primitive:
     terminals: tuple
     params: dict = field(default_factory=dict)
     fingers: int = 1
+    finger_params: tuple = ()
 
 
 class Cell:
@@ -200,9 +201,10 @@ class Cell:
                 continue
             device = child.primitive
             nets = " ".join(instance.nets[terminal] for terminal in device.terminals)
-            params = " ".join(f"{key}={value}" for key, value in device.params.items())
             for finger in range(device.fingers):
                 suffix = f"_{finger}" if device.fingers > 1 else ""
+                own = device.finger_params[finger] if device.finger_params else {}
+                params = " ".join(f"{key}={value}" for key, value in {**device.params, **own}.items())
                 lines.append(f"x{instance.name}{suffix} {nets} {device.model} {params}")
         lines += [f".ends {self.name}", ""]
         return lines

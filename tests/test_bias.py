@@ -82,7 +82,8 @@ def terminal_faults(kit, cell):
 def test_netlist_reads_as_the_device_table(kit, bias):
     lines = bias.spice().splitlines()
     assert ".subckt bias_block VCTRL VBP VBN VDD VSS" in lines
-    devices = sorted(line.split() for line in lines if line.startswith("x"))
+    # the diffusion parameters after w and l are covered in tests/test_mos.py
+    devices = sorted(line.split()[:8] for line in lines if line.startswith("x"))
     expected = []
     for name, (role, drain, gate, source, body, width, length, fingers) in TABLE.items():
         model = kit.device(kit.role(role)).model

@@ -73,3 +73,32 @@ def test_via_pads_meet_enclosure_and_area(kit):
         for pad, metal in zip(pads, {"via1": ("met1", "met2"), "via2": ("met2", "met3")}[cut]):
             assert pad.width() * pad.height() >= kit.rules.get(f"{metal}_area", 0)
             assert min(pad.width(), pad.height()) // 2 - half >= kit.rule(f"{metal}_enclose_{cut}")
+
+
+def test_diffusion_of_one_finger(kit):
+    # by hand: 60 nm past the contact, a 170 nm contact and 55 nm to the gate, 1 um wide
+    cell = Mos(kit, "nfet", 1000, 150).build()
+    assert cell.primitive.finger_params == ({"ad": "0.285", "as": "0.285", "pd": "2.57", "ps": "2.57"},)
+
+
+@pytest.mark.parametrize("fingers", [2, 3, 4])
+def test_diffusion_adds_up_to_the_drawn_area(kit, fingers):
+    mos = Mos(kit, "nfet", 840, 150, fingers=fingers)
+    cell = mos.build()
+    params = cell.primitive.finger_params
+    assert len(params) == fingers
+    total = sum(float(finger["ad"]) + float(finger["as"]) for finger in params)
+    drawn = (cell.anchors["diff"].area() - fingers * mos.l * mos.w) / 1e6
+    assert total == pytest.approx(drawn, rel=1e-5)
+    # the outer columns are whole and the inner ones shared
+    assert params[0]["as"] == params[-1]["ad" if fingers % 2 else "as"]
+    assert float(params[0]["ad"]) < float(params[0]["as"])
+
+
+def test_finger_lines_carry_diffusion(kit):
+    cell = Mos(kit, "nfet", 840, 150, fingers=2).build()
+    top = type(cell)(kit, "holder", ports=["d", "g", "s", "b"])
+    top.place(cell, "m", {"d": "d", "g": "g", "s": "s", "b": "b"})
+    lines = [line for line in top.spice().splitlines() if line.startswith("xm_")]
+    assert len(lines) == 2
+    assert all(" ad=" in line and " as=" in line and " pd=" in line and " ps=" in line for line in lines)

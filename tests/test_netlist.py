@@ -25,8 +25,8 @@ def test_stage_devices_ports_and_sizes(kit, sizes):
     assert devices["xmp"][1:6] == ["OUT", "IN", "ps", "VDD", "sky130_fd_pr__pfet_01v8"]
     assert devices["xmpcs_0"][1:6] == ["ps", "VBP", "VDD", "VDD", "sky130_fd_pr__pfet_01v8_lvt"]
     assert devices["xmpcs_1"][1:6] == devices["xmpcs_0"][1:6]
-    assert devices["xmpcs_0"][6:] == ["w=0.84", "l=0.5"]
-    assert devices["xmn"][6:] == [f"w={sizes['wn'] / 1000:g}", f"l={sizes['l'] / 1000:g}"]
+    assert devices["xmpcs_0"][6:8] == ["w=0.84", "l=0.5"]
+    assert devices["xmn"][6:8] == [f"w={sizes['wn'] / 1000:g}", f"l={sizes['l'] / 1000:g}"]
     assert devices["xmln"][1:6] == ["LD", "OUT", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
     assert devices["xmlp"][1:6] == ["LD", "OUT", "VDD", "VDD", "sky130_fd_pr__pfet_01v8"]
     assert len(devices) == 7

@@ -301,3 +301,30 @@ def test_guard_ring_check_on_the_mirror(kit, tmp_path, capsys, device, guard, cl
     code = guard_ring.run(tmp_path / "mirror.gds", cell.name, "sky130")
     assert f"guard.closed = {closed}" in capsys.readouterr().out.splitlines()
     assert code == (0 if closed else 1)
+
+
+def test_block_without_its_guard_ring(kit, tmp_path, capsys, monkeypatch):
+    from sulvo.vco.ring import Ring
+    monkeypatch.setattr(Ring, "guard", lambda self, top, inner: None)
+    ring = Ring(kit, 13)
+    top = ring.build()
+    for cell in ring.cells():
+        cell.write_gds(tmp_path / f"{cell.name}.gds")
+        (tmp_path / f"{cell.name}.spice").write_text(cell.spice())
+        (tmp_path / f"{cell.name}.lef").write_text(cell.lef())
+    assert "PIN VSUB" in (tmp_path / "adc_clock.lef").read_text()
+    code = guard_ring.run(tmp_path / "adc_clock.gds", top.name, "sky130")
+    assert "guard.closed = 0" in capsys.readouterr().out.splitlines()
+    assert code == 1
+
+
+def test_block_guard_ring(kit, ring13, tmp_path, capsys):
+    _, top = ring13
+    top.write_gds(tmp_path / "adc_clock.gds")
+    assert guard_ring.run(tmp_path / "adc_clock.gds", top.name, "sky130") == 0
+    assert "guard.rings = 2" in capsys.readouterr().out.splitlines()
+    deep = top.region("dnwell")
+    band = deep.sized(kit.rule("nwell_enclose_dnwell")) - deep.sized(-kit.rule("dnwell_enclose_nwell_hole"))
+    assert (band - top.region("nwell")).is_empty()
+    vsub = [box for net, layer, box in top.pins if net == "VSUB"]
+    assert len(vsub) == 1 and vsub[0].left < top.region("tap").bbox().left

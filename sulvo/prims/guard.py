@@ -67,7 +67,8 @@ class GuardRing:
         """The tap ring's inner edge, grown so that each side is whole pitches."""
         rule = self.kit.rule
         if self.dnw:
-            clear = rule("ndiff_to_nwell") + (self.well_band() - self.width()) // 2
+            # the n-well ring keeps the well spacing from any n-well inside
+            clear = max(rule("ndiff_to_nwell"), rule("nwell_spacing")) + (self.well_band() - self.width()) // 2
         else:
             clear = self.clearance()
         hole = inner.enlarged(clear, clear)
@@ -83,15 +84,37 @@ class GuardRing:
     # layout
     # ----------------------------------------------------------------------
     def build(self):
-        kit, rule = self.kit, self.kit.rule
         around = self.around
         ports = list(around.ports) + ([self.net] if self.net not in around.ports else [])
-        cell = Cell(kit, self.name, ports=ports)
+        cell = Cell(self.kit, self.name, ports=ports)
         cell.place(around, "core", {port: port for port in around.ports})
         for net, layer, box in around.pins:
             cell.pin(net, layer, box)
+        ring = self.draw(cell, around.bbox())
+        cell.pin(self.net, "met1", ring)
+        cell.anchors["hole"], cell.anchors["outer"] = self.hole(around.bbox()), self.outer(around.bbox())
+        cell.anchors["ring"] = ring
+        return cell
 
-        hole = self.hole(around.bbox())
+    def outer(self, inner):
+        width = self.width()
+        return self.hole(inner).enlarged(width, width)
+
+    def extent(self, inner):
+        """The outermost edge that the ring draws: its well, or its implant."""
+        rule = self.kit.rule
+        outer = self.outer(inner)
+        if self.dnw:
+            spare = (self.well_band() - self.width()) // 2
+            return outer.enlarged(spare, spare)
+        if self.kind == "n":
+            return outer.enlarged(rule("nwell_enclose_ntap"), rule("nwell_enclose_ntap"))
+        return outer.enlarged(rule("implant_enclose_diff"), rule("implant_enclose_diff"))
+
+    def draw(self, cell, inner):
+        """Draw the ring around the box inner into cell; returns the ring's bottom met1 side."""
+        kit, rule = self.kit, self.kit.rule
+        hole = self.hole(inner)
         width = self.width()
         outer = hole.enlarged(width, width)
         band(cell, "tap", outer, hole)
@@ -124,10 +147,7 @@ class GuardRing:
             if index % 2 == 0:
                 cell.rect("mcon", x - half, y - half, x + half, y + half)
 
-        cell.pin(self.net, "met1", ring[0])
-        cell.anchors["hole"], cell.anchors["outer"] = hole, outer
-        cell.anchors["ring"] = ring[0]
-        return cell
+        return ring[0]
 
 
 def band(cell, layer, outer, inner):

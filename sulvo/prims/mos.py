@@ -161,8 +161,30 @@ class Mos:
 
         width, length_um = self.w / 1000, self.l / 1000
         cell.primitive = Primitive(self.device.model, ("d", "g", "s", "b"),
-                                   {"w": f"{width:g}", "l": f"{length_um:g}"}, self.fingers)
+                                   {"w": f"{width:g}", "l": f"{length_um:g}"}, self.fingers, self.diffusion())
         return cell
+
+    def diffusion(self):
+        """ad, as, pd and ps of each finger in um2 and um, from the drawn columns.
+
+        A column between two gates is shared, so each finger takes half of its
+        area and perimeter. The perimeter runs all round the column, gate edge
+        included, as the kit's models count it.
+        """
+        gate_x0 = self.column(0) + self.kit.rule("licon_size") // 2 + self.kit.rule("licon_to_gate")
+        edges = [0] + [gate_x0 + index * self.pitch() + (0 if side else self.l)
+                       for index in range(self.fingers) for side in (1, 0)] + [self.diff_length()]
+        columns = []
+        for index in range(self.fingers + 1):
+            length = edges[2 * index + 1] - edges[2 * index]
+            shares = 1 if index in (0, self.fingers) else 2
+            columns.append((length * self.w / 1e6 / shares, 2 * (length + self.w) / 1e3 / shares))
+        params = []
+        for finger in range(self.fingers):
+            source, drain = (finger, finger + 1) if finger % 2 == 0 else (finger + 1, finger)
+            params.append({"ad": f"{columns[drain][0]:.6g}", "as": f"{columns[source][0]:.6g}",
+                           "pd": f"{columns[drain][1]:.6g}", "ps": f"{columns[source][1]:.6g}"})
+        return tuple(params)
 
     def draw_tie(self, cell):
         rule = self.kit.rule

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from sulvo.cell import Cell
 from sulvo.config import load_config
+from sulvo.prims.guard import GuardRing
 from sulvo.vco.bias import Bias, BiasSizes
 from sulvo.vco.buffer import Buffer
 from sulvo.vco.stage import Stage
@@ -298,11 +299,31 @@ class Ring:
         top.label("OSC", "met1", at(ring, "osc"))
         top.label("OSCB", "met1", load)
 
-        # VSUB stands on metal of its own beside the block until the guard ring is drawn
-        box = top.bbox()
+        # guard rings, and VSUB on a pad of its own outside them, so the block
+        # still has its port when the rings are left out
+        inner = top.bbox()
+        self.guard(top, inner)
+        isolation = GuardRing(kit, None, "n", net="VDD", dnw=True)
+        substrate = GuardRing(kit, None, "p", net="VSUB")
+        outer = substrate.outer(isolation.extent(inner))
         size = 2 * self.stage.rail_half()
-        top.pin("VSUB", "met1", top.rect("met1", box.left, box.bottom - 2 * size, box.left + size,
-                                         box.bottom - size))
+        middle = outer.center().y // kit.grid * kit.grid
+        top.pin("VSUB", "met1", top.rect("met1", outer.left - size, middle - size // 2,
+                                         outer.left + substrate.width() // 2, middle + size // 2))
+
+    def guard(self, top, inner):
+        """Deep n-well under the block with its n-well ring on VDD, and a p+ ring on VSUB outside."""
+        kit = self.kit
+        isolation = GuardRing(kit, None, "n", net="VDD", dnw=True)
+        ring = isolation.draw(top, inner)
+        substrate = GuardRing(kit, None, "p", net="VSUB")
+        top.label("VSUB", "met1", substrate.draw(top, isolation.extent(inner)))
+
+        # the n-well ring reaches VDD along the shared rail, clear of the VSS join on the right
+        vdd = top.anchor(top.instances[0], "vdd")
+        hole = isolation.hole(inner)
+        top.rect("met1", hole.left - isolation.width() // 2, vdd.bottom, vdd.left, vdd.top)
+        top.label("VDD", "met1", ring)
 
     def stage_nets(self, number):
         load = "OSCB" if number == self.stages else f"ld{number}"

@@ -5,13 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO adc_clock
   CLASS BLOCK ;
   FOREIGN adc_clock 0 0 ;
-  ORIGIN 4.950 10.375 ;
-  SIZE 25.970 BY 33.985 ;
+  ORIGIN 8.970 12.950 ;
+  SIZE 33.655 BY 40.100 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met1 ;
+        RECT -7.240 -11.575 23.310 -11.285 ;
         RECT 1.670 5.590 1.960 11.000 ;
         RECT 4.660 5.590 4.950 11.000 ;
         RECT 7.650 5.590 7.940 11.000 ;
@@ -19,6 +20,7 @@ MACRO adc_clock
         RECT 13.630 5.590 13.920 11.000 ;
         RECT 16.620 5.590 16.910 11.000 ;
         RECT 19.610 5.590 19.900 11.000 ;
+        RECT -7.240 -11.285 -6.950 11.430 ;
         RECT 0.000 11.000 1.960 11.430 ;
         RECT 2.990 11.000 4.950 11.430 ;
         RECT 5.980 11.000 7.940 11.430 ;
@@ -26,7 +28,7 @@ MACRO adc_clock
         RECT 11.960 11.000 13.920 11.430 ;
         RECT 14.950 11.000 16.910 11.430 ;
         RECT 17.940 11.000 19.900 11.430 ;
-        RECT -0.530 11.430 20.400 11.910 ;
+        RECT -7.240 11.430 20.400 11.910 ;
         RECT 0.780 11.910 1.930 12.340 ;
         RECT 2.960 11.910 4.920 12.340 ;
         RECT 5.950 11.910 7.910 12.340 ;
@@ -40,6 +42,9 @@ MACRO adc_clock
         RECT 11.930 12.340 12.220 17.750 ;
         RECT 14.920 12.340 15.210 17.750 ;
         RECT 17.910 12.340 18.200 17.750 ;
+        RECT -7.240 11.910 -6.950 25.485 ;
+        RECT 23.020 -11.285 23.310 25.485 ;
+        RECT -7.240 25.485 23.310 25.775 ;
     END
   END VDD
   PIN VSS
@@ -90,7 +95,12 @@ MACRO adc_clock
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT -4.950 -10.375 -4.470 -9.895 ;
+        RECT -8.430 -12.765 24.500 -12.475 ;
+        RECT -8.430 -12.475 -8.140 6.860 ;
+        RECT -8.970 6.860 -8.140 7.340 ;
+        RECT -8.430 7.340 -8.140 26.675 ;
+        RECT 24.210 -12.475 24.500 26.675 ;
+        RECT -8.430 26.675 24.500 26.965 ;
     END
   END VSUB
   PIN VCTRL
@@ -114,12 +124,8 @@ MACRO adc_clock
   OBS
     LAYER li1 ;
       RECT -4.770 -9.175 11.135 -9.005 ;
-      RECT 7.690 -8.730 7.860 -8.400 ;
       RECT -4.815 -0.705 11.180 -0.535 ;
       RECT 5.585 -0.085 8.305 0.085 ;
-      RECT 7.600 0.440 7.770 2.815 ;
-      RECT 7.710 3.190 7.880 3.925 ;
-      RECT 7.710 4.705 7.880 5.820 ;
       RECT 0.840 6.725 1.010 10.735 ;
       RECT 3.830 6.725 4.000 10.735 ;
       RECT 6.820 6.725 6.990 10.735 ;
@@ -142,11 +148,17 @@ MACRO adc_clock
       RECT 18.000 7.005 18.170 11.230 ;
       RECT 19.560 7.005 19.730 11.230 ;
       RECT 5.630 11.585 8.260 11.755 ;
-      RECT 7.680 12.110 7.850 16.335 ;
-      RECT 7.680 16.860 7.850 18.645 ;
-      RECT 7.680 19.350 7.850 20.150 ;
-      RECT 7.680 20.525 7.850 22.900 ;
       RECT 5.585 23.255 8.305 23.425 ;
+      RECT -7.260 -11.595 23.330 -11.265 ;
+      RECT -7.260 -11.265 -6.930 25.465 ;
+      RECT 23.000 -11.265 23.330 25.465 ;
+      RECT -7.260 25.465 23.330 25.795 ;
+      RECT -8.450 -12.785 24.520 -12.455 ;
+      RECT -8.450 -12.455 -8.120 26.655 ;
+      RECT 24.190 -12.455 24.520 26.655 ;
+      RECT -8.450 26.655 24.520 26.985 ;
+      RECT 8.585 10.980 8.755 11.310 ;
+      RECT 8.620 11.585 11.250 11.755 ;
       RECT 11.610 11.585 14.240 11.755 ;
       RECT 14.600 11.585 17.230 11.755 ;
       RECT 17.590 11.585 20.220 11.755 ;
@@ -155,7 +167,6 @@ MACRO adc_clock
       RECT 14.105 12.030 14.275 12.360 ;
       RECT 17.095 12.030 17.265 12.360 ;
       RECT 20.085 12.030 20.255 12.360 ;
-      RECT 11.575 10.980 11.745 11.310 ;
       RECT 9.110 12.110 9.280 16.335 ;
       RECT 10.670 12.110 10.840 16.335 ;
       RECT 12.100 12.110 12.270 16.335 ;
@@ -181,7 +192,6 @@ MACRO adc_clock
       RECT 11.990 17.520 12.160 18.635 ;
       RECT 14.980 17.520 15.150 18.635 ;
       RECT 17.970 17.520 18.140 18.635 ;
-      RECT 14.565 10.980 14.735 11.310 ;
       RECT 10.670 16.860 10.840 18.645 ;
       RECT 13.660 16.860 13.830 18.645 ;
       RECT 16.650 16.860 16.820 18.645 ;
@@ -202,7 +212,6 @@ MACRO adc_clock
       RECT 11.560 19.225 11.730 19.745 ;
       RECT 14.550 19.225 14.720 19.745 ;
       RECT 17.540 19.225 17.710 19.745 ;
-      RECT 17.555 10.980 17.725 11.310 ;
       RECT 9.000 19.415 9.170 20.150 ;
       RECT 10.670 19.350 10.840 20.150 ;
       RECT 11.990 19.415 12.160 20.150 ;
@@ -224,7 +233,6 @@ MACRO adc_clock
       RECT 12.880 20.395 13.050 22.555 ;
       RECT 15.870 20.395 16.040 22.555 ;
       RECT 18.860 20.395 19.030 22.555 ;
-      RECT 8.585 10.980 8.755 11.310 ;
       RECT 9.110 20.525 9.280 22.900 ;
       RECT 10.670 20.525 10.840 22.900 ;
       RECT 12.100 20.525 12.270 22.900 ;
@@ -238,58 +246,74 @@ MACRO adc_clock
       RECT 14.105 22.650 14.275 22.980 ;
       RECT 17.095 22.650 17.265 22.980 ;
       RECT 20.085 22.650 20.255 22.980 ;
-      RECT 8.620 11.585 11.250 11.755 ;
+      RECT 11.575 10.980 11.745 11.310 ;
       RECT 8.575 23.255 11.295 23.425 ;
       RECT 11.565 23.255 14.285 23.425 ;
       RECT 14.555 23.255 17.275 23.425 ;
       RECT 17.545 23.255 20.265 23.425 ;
+      RECT 14.565 10.980 14.735 11.310 ;
+      RECT 17.555 10.980 17.725 11.310 ;
+      RECT 5.135 16.780 5.305 17.110 ;
+      RECT 2.590 17.965 2.760 18.865 ;
       RECT 3.465 19.900 3.635 20.230 ;
       RECT 5.135 19.900 5.305 20.230 ;
       RECT 6.455 19.900 6.625 20.230 ;
+      RECT 4.260 17.295 4.430 18.865 ;
+      RECT 5.580 17.965 5.750 18.865 ;
+      RECT 7.250 17.295 7.420 18.865 ;
+      RECT 6.120 12.110 6.290 16.335 ;
+      RECT 7.680 12.110 7.850 16.335 ;
+      RECT 2.145 12.030 2.315 12.360 ;
+      RECT 5.135 12.030 5.305 12.360 ;
       RECT 2.605 10.980 2.775 11.310 ;
-      RECT 5.595 10.980 5.765 11.310 ;
-      RECT -0.385 10.980 -0.215 11.310 ;
       RECT 3.465 17.440 3.635 17.770 ;
-      RECT 6.455 17.440 6.625 17.770 ;
-      RECT -0.350 11.585 2.280 11.755 ;
-      RECT 2.640 11.585 5.270 11.755 ;
-      RECT 0.840 12.110 1.010 14.155 ;
-      RECT 4.260 19.095 4.430 19.680 ;
       RECT 1.270 21.555 1.440 22.455 ;
       RECT 3.910 20.395 4.080 22.555 ;
       RECT 6.900 20.395 7.070 22.555 ;
+      RECT 6.455 17.440 6.625 17.770 ;
+      RECT 5.595 10.980 5.765 11.310 ;
+      RECT 4.260 19.095 4.430 19.680 ;
       RECT 7.250 19.095 7.420 19.680 ;
-      RECT 1.700 12.110 1.870 14.155 ;
-      RECT 3.020 17.520 3.190 18.635 ;
-      RECT 6.010 17.520 6.180 18.635 ;
       RECT 0.840 21.785 1.010 22.900 ;
       RECT 1.700 21.785 1.870 22.900 ;
       RECT 3.130 20.525 3.300 22.900 ;
       RECT 4.690 20.525 4.860 22.900 ;
       RECT 6.120 20.525 6.290 22.900 ;
-      RECT 3.910 12.605 4.080 16.615 ;
+      RECT 7.680 20.525 7.850 22.900 ;
+      RECT -0.385 10.980 -0.215 11.310 ;
+      RECT -0.350 11.585 2.280 11.755 ;
+      RECT 2.640 11.585 5.270 11.755 ;
+      RECT 3.020 17.520 3.190 18.635 ;
       RECT 2.590 19.225 2.760 19.745 ;
       RECT 5.580 19.225 5.750 19.745 ;
-      RECT 6.900 12.605 7.070 16.615 ;
-      RECT 1.270 12.465 1.440 14.295 ;
-      RECT 3.130 12.110 3.300 16.335 ;
-      RECT 4.690 16.860 4.860 18.645 ;
-      RECT 3.020 19.415 3.190 20.150 ;
-      RECT 4.690 19.350 4.860 20.150 ;
+      RECT 6.010 17.520 6.180 18.635 ;
+      RECT 0.840 12.110 1.010 14.155 ;
       RECT 2.145 22.650 2.315 22.980 ;
       RECT 5.135 22.650 5.305 22.980 ;
+      RECT 3.910 12.605 4.080 16.615 ;
+      RECT 6.900 12.605 7.070 16.615 ;
+      RECT 3.020 19.415 3.190 20.150 ;
+      RECT 4.690 19.350 4.860 20.150 ;
       RECT 6.010 19.415 6.180 20.150 ;
-      RECT 4.690 12.110 4.860 16.335 ;
-      RECT 6.120 12.110 6.290 16.335 ;
-      RECT 5.135 16.780 5.305 17.110 ;
-      RECT 2.145 12.030 2.315 12.360 ;
       RECT -0.395 23.255 2.325 23.425 ;
       RECT 2.595 23.255 5.315 23.425 ;
-      RECT 5.135 12.030 5.305 12.360 ;
-      RECT 2.590 17.965 2.760 18.865 ;
-      RECT 4.260 17.295 4.430 18.865 ;
-      RECT 5.580 17.965 5.750 18.865 ;
-      RECT 7.250 17.295 7.420 18.865 ;
+      RECT 7.680 19.350 7.850 20.150 ;
+      RECT 1.700 12.110 1.870 14.155 ;
+      RECT 4.690 16.860 4.860 18.645 ;
+      RECT 7.680 16.860 7.850 18.645 ;
+      RECT 1.270 12.465 1.440 14.295 ;
+      RECT 3.130 12.110 3.300 16.335 ;
+      RECT 4.690 12.110 4.860 16.335 ;
+      RECT -0.105 -8.305 0.065 -5.930 ;
+      RECT 0.785 -8.305 0.955 -5.930 ;
+      RECT 2.345 -8.305 2.515 -5.930 ;
+      RECT -2.110 -6.180 -1.940 -5.850 ;
+      RECT 0.340 -6.180 0.510 -5.850 ;
+      RECT -2.110 -4.460 -1.940 -4.130 ;
+      RECT -2.555 -4.165 -2.385 -3.265 ;
+      RECT 7.175 -4.165 7.345 -2.925 ;
+      RECT -4.335 -3.935 -4.165 -2.820 ;
+      RECT -4.780 -3.070 -4.610 -2.740 ;
       RECT -1.665 -4.380 -1.495 -2.005 ;
       RECT 0.005 -4.165 0.175 -2.005 ;
       RECT 1.675 -4.165 1.845 -2.005 ;
@@ -298,10 +322,10 @@ MACRO adc_clock
       RECT 2.455 -4.035 2.625 -1.660 ;
       RECT 1.230 -1.910 1.400 -1.580 ;
       RECT 2.900 -1.910 3.070 -1.580 ;
-      RECT 5.240 -8.730 5.410 -8.400 ;
+      RECT -4.280 -8.730 -4.110 -8.400 ;
       RECT -0.395 -0.085 2.325 0.085 ;
       RECT 2.595 -0.085 5.315 0.085 ;
-      RECT -4.280 -8.730 -4.110 -8.400 ;
+      RECT 5.240 -8.730 5.410 -8.400 ;
       RECT -0.385 0.360 -0.215 0.690 ;
       RECT 2.605 0.360 2.775 0.690 ;
       RECT 5.595 0.360 5.765 0.690 ;
@@ -310,7 +334,7 @@ MACRO adc_clock
       RECT 3.050 0.440 3.220 2.815 ;
       RECT 4.610 0.440 4.780 2.815 ;
       RECT 6.040 0.440 6.210 2.815 ;
-      RECT -3.835 -8.650 -3.665 -7.285 ;
+      RECT 7.600 0.440 7.770 2.815 ;
       RECT 0.840 0.785 1.010 2.945 ;
       RECT 3.830 0.785 4.000 2.945 ;
       RECT 6.820 0.785 6.990 2.945 ;
@@ -322,7 +346,7 @@ MACRO adc_clock
       RECT 7.265 3.110 7.435 3.440 ;
       RECT 1.730 3.190 1.900 3.925 ;
       RECT 4.720 3.190 4.890 3.925 ;
-      RECT -2.555 -8.295 -2.385 -7.145 ;
+      RECT 7.710 3.190 7.880 3.925 ;
       RECT 0.060 3.190 0.230 3.990 ;
       RECT 3.050 3.190 3.220 3.990 ;
       RECT 6.040 3.190 6.210 3.990 ;
@@ -335,7 +359,7 @@ MACRO adc_clock
       RECT 5.150 4.475 5.320 5.375 ;
       RECT 1.730 4.705 1.900 5.820 ;
       RECT 4.720 4.705 4.890 5.820 ;
-      RECT -0.885 -8.435 -0.715 -6.275 ;
+      RECT 7.710 4.705 7.880 5.820 ;
       RECT 1.285 5.570 1.455 5.900 ;
       RECT 4.275 5.570 4.445 5.900 ;
       RECT 7.265 5.570 7.435 5.900 ;
@@ -348,6 +372,10 @@ MACRO adc_clock
       RECT -0.385 6.230 -0.215 6.560 ;
       RECT 2.605 6.230 2.775 6.560 ;
       RECT 5.595 6.230 5.765 6.560 ;
+      RECT 7.690 -8.730 7.860 -8.400 ;
+      RECT -3.835 -8.650 -3.665 -7.285 ;
+      RECT -2.555 -8.295 -2.385 -7.145 ;
+      RECT -0.885 -8.435 -0.715 -6.275 ;
       RECT 1.565 -8.435 1.735 -6.275 ;
       RECT 3.235 -8.650 3.405 -6.275 ;
       RECT 4.795 -8.650 4.965 -6.275 ;
@@ -356,18 +384,6 @@ MACRO adc_clock
       RECT 4.015 -8.305 4.185 -6.145 ;
       RECT 6.465 -8.305 6.635 -6.145 ;
       RECT -1.665 -8.305 -1.495 -5.930 ;
-      RECT -0.105 -8.305 0.065 -5.930 ;
-      RECT 0.785 -8.305 0.955 -5.930 ;
-      RECT 2.345 -8.305 2.515 -5.930 ;
-      RECT -2.110 -6.180 -1.940 -5.850 ;
-      RECT 0.340 -6.180 0.510 -5.850 ;
-      RECT -2.110 -4.460 -1.940 -4.130 ;
-      RECT -2.555 -4.165 -2.385 -3.265 ;
-      RECT 7.175 -4.165 7.345 -2.925 ;
-      RECT -4.335 -3.935 -4.165 -2.820 ;
-      RECT -4.780 -3.070 -4.610 -2.740 ;
-      RECT 10.700 3.190 10.870 3.925 ;
-      RECT 13.690 3.190 13.860 3.925 ;
       RECT 16.680 3.190 16.850 3.925 ;
       RECT 19.670 3.190 19.840 3.925 ;
       RECT 9.345 -3.975 9.515 -1.075 ;
@@ -445,6 +461,8 @@ MACRO adc_clock
       RECT 14.565 0.360 14.735 0.690 ;
       RECT 17.555 0.360 17.725 0.690 ;
       RECT 10.125 -4.380 10.295 -1.265 ;
+      RECT 10.700 3.190 10.870 3.925 ;
+      RECT 13.690 3.190 13.860 3.925 ;
     LAYER met1 ;
       RECT 7.615 -8.710 7.935 -8.420 ;
       RECT 7.115 -4.440 10.355 -4.150 ;
