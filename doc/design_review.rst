@@ -22,8 +22,9 @@ The bias block, the output buffer, the ``adc_clock`` top and the range and tune 
 SKY130, and the rows range_low, range_high, monotonic and kvco_ratio are measured after extraction.
 The primitives ``Array``, ``Mirror``, ``Pair`` and ``GuardRing``, the command ``sulvo prim`` and the
 project's own guard-ring check are built, and ``signoff/prims_sky130.toml`` signs off the mirror and
-the pair. The tiler's common-centroid arrays, the block's guard ring and the push, power and mc
-benches are not, so their rows stand on ``signoff/pending``. A finding whose part is not built yet
+the pair. The block sits in its guard ring (a deep n-well with its n-well ring on VDD, and a p+ ring
+on VSUB), which the own check holds in CI. The tiler's common-centroid arrays and the push, power and
+mc benches are not built, so their rows stand on ``signoff/pending``. A finding whose part is not built yet
 names the step that will cover it. The review of the drafted issues ("Design review of the sulvo
 plan", section 3) is taken up in section 5.
 
@@ -73,7 +74,8 @@ names its run.
      -
    * - Faults
      - ``cut_spacing`` must fail drc, ``open_stage`` must fail lvs, its second entry
-       ``open_stage_osc`` and ``half_wpcs`` must fail spec:range_high.
+       ``open_stage_osc`` and ``half_wpcs`` must fail spec:range_high, and the command fault
+       ``no_guard_ring`` must make ``make guard-check`` print ``guard.closed = 0``.
      -
    * - ``tests/test_prims.py``
      - Centroids of common-centroid rows coincide within one grid step (mirror ratios from 1:1 to
@@ -89,7 +91,7 @@ names its run.
        which are errors.
      -
    * - ``make guard-check``
-     - ``sulvo check guard-ring`` on the ringed 1:4 mirror of each polarity.
+     - ``sulvo check guard-ring`` on the ringed 1:4 mirror of each polarity and on ``adc_clock``.
      - ``guard.closed``
    * - ``benches/mirror.sp``, ``benches/pair.sp``
      - The 1:4 mirror at 10 uA in with OUT held at V(IN), and the ABBA pair at a 20 uA tail with
@@ -256,8 +258,8 @@ of the plan's order of work that completes the cover, where step 1 is this one.
 4. Second review
 ================
 
-The two cases of the second review are listed in the following table. S1 is not built yet. S2 is
-covered for the primitives, and its check on the block waits for the block's guard ring.
+The two cases of the second review are listed in the following table. S1 is not built yet, and S2
+is covered on SKY130.
 
 .. list-table::
    :header-rows: 1
@@ -286,16 +288,15 @@ covered for the primitives, and its check on the block waits for the block's gua
        on the built blocks. On SG13G2 they also run the KLayout rule script of the project and
        the KLayout LVS of the kit.
      - ``.ci/run`` and ``make signoff KIT=sky130`` run ``signoff/prims_sky130.toml`` whole and
-       ``make guard-check`` on the ringed mirrors. The check on ``adc_clock`` comes with the
-       block's guard ring later in step 3, and the SG13G2 checks with step 7.
+       ``make guard-check`` on the ringed mirrors and on ``adc_clock``. The SG13G2 checks come with
+       step 7.
      - 3, 7
 
 5. Review of the drafted issues
 ===============================
 
 The cases of the review of the drafted issues that this step covers are listed in the following
-table. T1 (the block's guard-ring fault) comes with the block's guard ring, and T4 and T5 with the
-push, power and mc benches of step 4.
+table. T4 and T5 come with the push, power and mc benches of step 4.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +307,17 @@ push, power and mc benches of step 4.
      - Fix
      - Cover
      - Step
+   * - T1
+     - A ``[[bench]]`` that reads only the GDS is voided at every corner, and with VSUB drawn only on
+       the ring, deleting the ring's call also deletes the VSUB pin, so the faulted build crashes
+       in the LEF writer and the crash counts as no catch.
+     - The fault ``no_guard_ring`` is a ``command`` fault that runs ``make guard-check`` in the
+       faulted copy and expects ``guard.closed = 0``. VSUB keeps a pad of its own outside the
+       rings.
+     - ``no_guard_ring`` among the faults of the short form in ``.ci/run``, and the test of
+       ``tests/test_prims.py`` that builds the top without its rings, writes its views (the LEF
+       with its VSUB pin) and gets ``guard.closed = 0`` with exit 1.
+     - 3
    * - T2
      - Around an NMOS mirror the p+ ring and the body are both the substrate, and around a PMOS
        mirror the n+ ring sits in the devices' n-well. A ring port beside B is shorted to it, and

@@ -4,8 +4,8 @@ sulvo is a Python layout-primitive library and ring compiler for open PDKs. Its 
 `adc_clock`, a current-starved ring VCO with its bias block, the clock source of a mixed-signal tile
 that shares its supply with digital logic. One description builds on SKY130 (1.8 V) and, later,
 SG13G2 (1.2 V). On SKY130 the bias block, the 13-stage ring, the output buffer and the `adc_clock`
-top are drawn, and so are the primitives `Array`, `Mirror`, `Pair` and `GuardRing`. The block's
-common-centroid arrays and its guard ring follow.
+top are drawn in their guard ring, and so are the primitives `Array`, `Mirror`, `Pair` and
+`GuardRing`. The tiler's common-centroid starving arrays follow.
 
 ## 1. Getting started
 
@@ -49,7 +49,7 @@ The ports of `adc_clock` are listed below.
 |-------|-------|--------------------------------------------------------------|
 | VDD   | met1  | supply, the rail shared by both rows of the ring             |
 | VSS   | met1  | ground, the lowest ring rail, shared with the bias block     |
-| VSUB  | met1  | substrate ring; a bare pin until the guard ring is drawn     |
+| VSUB  | met1  | the p+ substrate ring outside the deep n-well                |
 | VCTRL | met2  | control voltage, window 0.1 VDD to 0.9 VDD                   |
 | OUT   | met1  | rail-to-rail clock, 50 fF load in every bench                |
 
@@ -59,6 +59,12 @@ the load inverters; the turn, the closing wire and the VDD and VBP connections o
 cross the rows on met3. The bias block sits under the ring with its VSS rail beside the ring's
 lowest one. Sizes are kept in `configs/adc_clock.toml`, one table per kit, in nm, and widths are
 totals over the fingers of a device.
+
+The whole block stands on a deep n-well, so its p-well is isolated from the substrate and tied to
+VSS by the ring's rails. The deep n-well's edge lies under an n-well ring with an n+ tap on VDD,
+joined to the shared VDD rail, and a p+ ring on VSUB encloses it. VSUB also has a pad of its own
+outside the rings. `make guard-check KIT=sky130` runs the project's own guard-ring check on the
+block and on the ringed mirrors.
 
 The cells are listed below.
 
