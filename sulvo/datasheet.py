@@ -374,10 +374,9 @@ def design_section(kit, stages):
         "",
         f"`{CONFIG}` is a current-starved ring VCO with its bias block. It is the clock source of a "
         "mixed-signal tile whose supply is shared with digital logic. "
-        f"On {words['title']} the block runs from {volts(kit.vdd)}. It is meant to sit in {words['isolation']} "
-        "inside a guard ring, with a substrate ring (VSUB) outside the isolation. The guard ring is not "
-        "drawn in this edition, so VSUB is a pin with no device on it and the area row is measured "
-        "without the ring.",
+        f"On {words['title']} the block runs from {volts(kit.vdd)}. It sits in {words['isolation']}, whose "
+        "edge lies under a well ring on VDD, so its p-well is isolated and tied to VSS. A substrate ring "
+        "(VSUB) encloses the isolation, and the area row counts both rings.",
         "",
         f"The ring holds {stages} stages. Each stage is an inverter pair between a PMOS current source "
         "(gate VBP) and an NMOS current sink (gate VBN), so the starving current sets the stage delay "
@@ -396,8 +395,8 @@ def ports_section(kit):
     low, high = (fraction * kit.vdd for fraction in WINDOW)
     ports = [
         ("VDD", "supply", f"shared supply ({volts(kit.vdd)})"),
-        ("VSS", "supply", "ground of the ring and the bias block"),
-        ("VSUB", "supply", "substrate ring outside the isolation (not drawn yet)"),
+        ("VSS", "supply", "ground of the isolated well, the ring and the bias block"),
+        ("VSUB", "supply", "substrate ring outside the isolation"),
         ("VCTRL", "input", f"control voltage, window {volts(low)} to {volts(high)}"),
         ("OUT", "output", "rail-to-rail clock, 50 fF load in every testbench"),
     ]

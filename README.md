@@ -89,8 +89,8 @@ measure of these decks can fail, so they list no `may_fail`.
 | `ring_osc.sp`   | 1 transient of the ring core (`make osc`) | f against the hand estimate |
 
 The first four rows of the specification after extraction are given below from the full-table run
-`signoff run signoff/adc_clock_sky130.toml` (nine corners) at commit ed45037. The short form of the
-same commit is in `doc/datasheet-sky130.md`.
+`signoff run signoff/adc_clock_sky130.toml` (nine corners) at commit ed45037, before the guard ring
+was drawn. `doc/datasheet-sky130.md` gives the short form of commit 89a26db, with the guard ring.
 
 | Row         | Limit         | Worst      | Corner  | Range over the nine corners |
 |-------------|---------------|------------|---------|-----------------------------|
@@ -99,7 +99,7 @@ same commit is in `doc/datasheet-sky130.md`.
 | monotonic   | 0             | 0          | every   | 0 at every corner           |
 | kvco_ratio  | at most 4     | 2.89       | ss_125  | 1.04 to 2.89                |
 
-`make osc KIT=sky130` at the same commit runs the ring core at VBP = 1.05 V and VBN = 0.75 V, tt
+`make osc KIT=sky130` at commit ed45037 runs the ring core at VBP = 1.05 V and VBN = 0.75 V, tt
 27 C, at 135.4 MHz with I_D = 34.0 uA, against 226.7 MHz from f0 = I_D / (N C_TOT VDD) with C_TOT
 from equation (1) of "Design of Parasitic and Process-Variation Aware Nano-CMOS RF Circuits: A VCO
 Case Study" (section III.A). The ratio of 0.60 is inside the factor of 2 that the check allows,
