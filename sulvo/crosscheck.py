@@ -170,9 +170,6 @@ def simulate(run):
         text = ngspice.run(run, DECK, LOG)
     except ngspice.NgspiceError as error:
         raise CrosscheckError(str(error)) from None
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if errors:
-        raise CrosscheckError(f"ngspice reported {errors[0][:80]!r}, see {run / LOG}")
     period = printed_once(text, MEASURE, run / LOG)
     if period <= 0:
         raise CrosscheckError(f"{MEASURE} is {period:g} s, see {run / LOG}")

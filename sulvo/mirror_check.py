@@ -185,11 +185,6 @@ def simulate(run):
         text = ngspice.run(run, DECK, LOG)
     except ngspice.NgspiceError as error:
         raise MirrorCheckError(str(error)) from None
-
-    # ngspice may glue an error to the end of another line
-    errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if errors:
-        raise MirrorCheckError(f"ngspice reported {errors[0][:80]!r}, see {run / LOG}")
     where = run / LOG
     input_voltage = printed_once(text, "input_voltage", where)
     output_voltage = printed_once(text, "output_voltage", where)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 PARAM    = re.compile(r"^\s*\.param\s", re.IGNORECASE)
 ASSIGNED = re.compile(r"(\w+)\s*=(?!=)")
+ERROR    = re.compile(r"\berror\b", re.IGNORECASE)
 
 
 class NgspiceError(Exception):
@@ -28,7 +29,14 @@ def run(folder, deck, log):
         raise NgspiceError(f"ngspice crashed with signal {-result.returncode}, see {folder / log}")
     if result.returncode:
         raise NgspiceError(f"ngspice failed with exit code {result.returncode}, see {folder / log}")
-    return (folder / log).read_text(errors="replace")
+    text = (folder / log).read_text(errors="replace")
+
+    # a failed measure or probe leaves the exit code at 0, and ngspice may
+    # glue the error to the end of another line
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise NgspiceError(f"ngspice reported {errors[0][:80]!r}, see {folder / log}")
+    return text
 
 
 # --------------------------------------------------------------------------

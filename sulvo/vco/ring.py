@@ -303,20 +303,21 @@ class Ring:
         # still has its port when the rings are left out
         inner = top.bbox()
         self.guard(top, inner)
-        isolation = GuardRing(kit, None, "n", net="VDD", dnw=True)
-        substrate = GuardRing(kit, None, "p", net="VSUB")
+        isolation, substrate = self.rings()
         outer = substrate.outer(isolation.extent(inner))
         size = 2 * self.stage.rail_half()
         middle = outer.center().y // kit.grid * kit.grid
         top.pin("VSUB", "met1", top.rect("met1", outer.left - size, middle - size // 2,
                                          outer.left + substrate.width() // 2, middle + size // 2))
 
+    def rings(self):
+        """Deep n-well with its n-well ring on VDD, and the p+ ring on VSUB outside it."""
+        return (GuardRing(self.kit, None, "n", net="VDD", dnw=True),
+                GuardRing(self.kit, None, "p", net="VSUB"))
+
     def guard(self, top, inner):
-        """Deep n-well under the block with its n-well ring on VDD, and a p+ ring on VSUB outside."""
-        kit = self.kit
-        isolation = GuardRing(kit, None, "n", net="VDD", dnw=True)
+        isolation, substrate = self.rings()
         ring = isolation.draw(top, inner)
-        substrate = GuardRing(kit, None, "p", net="VSUB")
         top.label("VSUB", "met1", substrate.draw(top, isolation.extent(inner)))
 
         # the n-well ring reaches VDD along the shared rail, clear of the VSS join on the right
