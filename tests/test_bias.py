@@ -7,31 +7,38 @@ from dataclasses import asdict
 import klayout.db as db
 import pytest
 
+from sulvo.prims.array import centroid_error
 from sulvo.prims.mos import SizeError
 from sulvo.vco.bias import Bias, BiasSizes
 from sulvo.vco.ring import Ring, Sizes
 
-PORTS = ["VCTRL", "VBP", "VBN", "VDD", "VSS"]
-INNER_NETS = {"sd", "p1", "p2", "n1", "vcp", "vcn"}
+PORTS = ["VCTRL", "VBP", "VBN", "VDD", "VSS", "P1", "N1"]
+INNER_NETS = {"sd", "p2", "vcp", "vcn"}
 
 # name    role      d      g        s      b      W     L     fingers
 TABLE = {
-    "mvi":  ("bias_n", "VBP", "VCTRL", "sd",  "VSS", 2000, 500,  1),
-    "mdeg": ("bias_n", "sd",  "VDD",   "VSS", "VSS", 840,  1000, 1),
-    "mrp":  ("bias_p", "p1",  "VBP",   "VDD", "VDD", 4000, 500,  2),
-    "mrpc": ("bias_p", "VBP", "vcp",   "p1",  "VDD", 4000, 500,  2),
-    "mop":  ("bias_p", "p2",  "VBP",   "VDD", "VDD", 4000, 500,  2),
-    "mopc": ("bias_p", "VBN", "vcp",   "p2",  "VDD", 4000, 500,  2),
-    "mcp":  ("bias_p", "vcn", "VBP",   "VDD", "VDD", 4000, 500,  2),
+    "mvi":  ("bias_n", "VBP", "VCTRL", "sd",  "VSS", 5600, 500,  2),
+    "mdeg": ("bias_n", "sd",  "VDD",   "VSS", "VSS", 2360, 1000, 2),
+    "mrpc": ("bias_p", "VBP", "vcp",   "P1",  "VDD", 8000, 500,  2),
+    "mopc": ("bias_p", "VBN", "vcp",   "p2",  "VDD", 8000, 500,  2),
     "mbp":  ("bias_p", "vcp", "vcp",   "VDD", "VDD", 1000, 1000, 1),
-    "mrnc": ("bias_n", "VBN", "vcn",   "n1",  "VSS", 2000, 500,  1),
-    "mrn":  ("bias_n", "n1",  "VBN",   "VSS", "VSS", 2000, 500,  1),
+    "mrnc": ("bias_n", "VBN", "vcn",   "N1",  "VSS", 4000, 500,  2),
     "mbn":  ("bias_n", "vcp", "VBN",   "VSS", "VSS", 2000, 500,  1),
     "mcn":  ("bias_n", "vcn", "vcn",   "VSS", "VSS", 840,  1500, 1),
 }
 
+# units of the output array: mop (A), mcp (B) and the dummies
+# unit  d      g      s      b
+UNITS = {
+    "d0": ("VDD", "VDD", "VDD", "VDD"),
+    "a1": ("p2",  "VBP", "VDD", "VDD"),
+    "b2": ("vcn", "VBP", "VDD", "VDD"),
+    "a3": ("p2",  "VBP", "VDD", "VDD"),
+    "d4": ("VDD", "VDD", "VDD", "VDD"),
+}
+
 # defaults, mvi pushed right by the mdeg length, VDD wire above the NMOS row
-REGIMES = [BiasSizes(), BiasSizes(ldeg=8000), BiasSizes(wdeg=2000)]
+REGIMES = [BiasSizes(), BiasSizes(ldeg=8000), BiasSizes(wdeg=4400)]
 
 
 @pytest.fixture(scope="module")
@@ -62,28 +69,59 @@ def metal_nets(kit, cell):
     return extractor, layers["met1"]
 
 
+def placed_devices(cell):
+    """Name, cell, placement and nets of every transistor, the array's units included."""
+    for instance in cell.instances:
+        units = getattr(instance.cell, "units", None)
+        if units is None:
+            yield instance.name, instance.cell, instance.trans, instance.nets
+            continue
+        for _, unit in units:
+            nets = {terminal: instance.nets[net] for terminal, net in unit.nets.items()}
+            yield f"{instance.name}.{unit.name}", unit.cell, instance.trans * unit.trans, nets
+
+
 def terminal_faults(kit, cell):
     """Every strap and gate pad must sit on the net of its terminal."""
     extractor, met1 = metal_nets(kit, cell)
     faults = []
-    for instance in cell.instances:
+    for name, device, trans, nets in placed_devices(cell):
         for terminal, key in (("d", "d_bar"), ("s", "s_bar"), ("g", "g_pad")):
-            point = instance.cell.anchors[key].transformed(instance.trans).center()
+            point = device.anchors[key].transformed(trans).center()
             net = extractor.probe_net(met1, point)
             found = net.expanded_name() if net else None
-            if found != instance.nets[terminal]:
-                faults.append(f"{instance.name}.{terminal} on {found}, not {instance.nets[terminal]}")
+            if found != nets[terminal]:
+                faults.append(f"{name}.{terminal} on {found}, not {nets[terminal]}")
     return faults
+
+
+def subcircuits(text):
+    """Port list and device lines of each subcircuit in a SPICE text."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith(".subckt"):
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif line.startswith(".ends"):
+            name = None
+        elif name and line.startswith("x"):
+            found[name][1].append(words)
+    return found
+
+
+def output_array(cell):
+    return next(instance for instance in cell.instances if instance.name == "outputs")
 
 
 # --------------------------------------------------------------------------
 # netlist
 # --------------------------------------------------------------------------
 def test_netlist_reads_as_the_device_table(kit, bias):
-    lines = bias.spice().splitlines()
-    assert ".subckt bias_block VCTRL VBP VBN VDD VSS" in lines
+    circuits = subcircuits(bias.spice())
+    ports, lines = circuits["bias_block"]
     # the diffusion parameters after w and l are covered in tests/test_mos.py
-    devices = sorted(line.split()[:8] for line in lines if line.startswith("x"))
+    devices = sorted(words[:8] for words in lines if words[0] != "xoutputs")
     expected = []
     for name, (role, drain, gate, source, body, width, length, fingers) in TABLE.items():
         model = kit.device(kit.role(role)).model
@@ -91,11 +129,29 @@ def test_netlist_reads_as_the_device_table(kit, bias):
         names = [f"x{name}"] if fingers == 1 else [f"x{name}_{index}" for index in range(fingers)]
         expected += [[item, drain, gate, source, body, model, *size] for item in names]
     assert devices == sorted(expected)
-    assert len(devices) == 17
+    assert len(devices) == 13
+    assert ["xoutputs", "VDD", "p2", "vcn", "VBP", "bias_block_outputs"] in lines
+
+    ports, lines = circuits["bias_block_outputs"]
+    assert ports == ["VDD", "p2", "vcn", "VBP"]
+    model = kit.device(kit.role("bias_p")).model
+    units = sorted(words[:8] for words in lines)
+    assert units == sorted([f"x{name}", *nets, model, "w=4", "l=0.5"] for name, nets in UNITS.items())
+
+
+def test_references_left_the_block(bias):
+    ports, lines = subcircuits(bias.spice())["bias_block"]
+    assert ports[-2:] == ["P1", "N1"]
+    names = {words[0][1:].split("_")[0] for words in lines}
+    assert "mrp" not in names and "mrn" not in names
+    sources = {words[0]: words[3] for words in lines}
+    assert sources["xmrpc_0"] == sources["xmrpc_1"] == "P1"
+    assert sources["xmrnc_0"] == sources["xmrnc_1"] == "N1"
+    assert sum(words.count("P1") + words.count("N1") for words in lines) == 4
 
 
 def test_roles_set_the_models(kit, bias):
-    models = {line.split()[5] for line in bias.spice().splitlines() if line.startswith("x")}
+    models = {line.split()[5] for line in bias.spice().splitlines() if line.startswith("x") and len(line.split()) > 6}
     assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
 
 
@@ -117,7 +173,7 @@ def test_planted_short_and_open_are_caught(kit):
     track = next(box for net, layer, box in opened.labels if net == "vcn")
     middle = track.center().x
     opened.shapes["met1"] -= db.Region(db.Box(middle - 100, track.bottom, middle + 100, track.top))
-    assert any(fault.startswith("mcp.d") for fault in terminal_faults(kit, opened))
+    assert any(fault.startswith("mrnc.g") for fault in terminal_faults(kit, opened))
 
 
 # --------------------------------------------------------------------------
@@ -128,7 +184,7 @@ def test_ports_pins_and_labels(bias):
     pins = {net: (layer, box) for net, layer, box in bias.pins}
     assert sorted(pins) == sorted(PORTS) and len(bias.pins) == len(PORTS)
     assert {net: layer for net, (layer, _) in pins.items()} == {
-        "VCTRL": "met2", "VBP": "met2", "VBN": "met2", "VDD": "met1", "VSS": "met1"}
+        "VCTRL": "met2", "VBP": "met2", "VBN": "met2", "VDD": "met1", "VSS": "met1", "P1": "met2", "N1": "met2"}
     for net, (layer, box) in pins.items():
         assert (db.Region(box) - bias.region(layer)).is_empty()
         assert bias.anchors[net.lower()] == box
@@ -146,6 +202,7 @@ def test_pins_reach_their_edges(bias):
     assert frame.width() <= 24000
     vbn, vbp, vctrl = bias.anchors["vbn"], bias.anchors["vbp"], bias.anchors["vctrl"]
     assert vbn.top == frame.top and vbp.top == frame.top
+    assert bias.anchors["p1"].top == frame.top and bias.anchors["n1"].top == frame.top
     assert vctrl.bottom == frame.bottom
     assert vbn.center().x < frame.center().x < vbp.center().x
     assert bias.anchors["vdd"].center().y < bias.anchors["vss"].center().y
@@ -185,16 +242,17 @@ def test_every_coordinate_on_grid(kit, sizes):
 # sizes
 # --------------------------------------------------------------------------
 @pytest.mark.parametrize("change", [
-    {"lvi": 145}, {"ldeg": 145}, {"lcn": 145}, {"lbp": 345}, {"lref": 345}, {"wcn": 415}, {"wdeg": 415},
-    {"wbp": 415}, {"wrp": 830}, {"wrp": 835}, {"wrn": 2002}, {"frp": 0}, {"fvi": -1}, {"wvi": "2000"},
-    {"lvi": 500.0}, {"fcn": True}])
+    {"lvi": 145}, {"ldeg": 145}, {"lcn": 145}, {"lbp": 345}, {"lref": 345}, {"wcn": 415}, {"wdeg": 830},
+    {"wbp": 415}, {"wbn": 415}, {"wrp": 830}, {"wrp": 835}, {"wrn": 4002}, {"frp": 0}, {"fvi": -1},
+    {"wvi": "5600"}, {"lvi": 500.0}, {"fcn": True}, {"fcp": 1.0}, {"wcp": None}])
 def test_size_past_a_limit_stops(kit, change):
     with pytest.raises(SizeError):
         Bias(kit, BiasSizes(**change))
 
 
 @pytest.mark.parametrize("change", [
-    {"lvi": 150}, {"lbp": 350}, {"lref": 350}, {"wcn": 420}, {"wbp": 420}, {"wrp": 840}])
+    {"lvi": 150}, {"lbp": 350}, {"lref": 350}, {"wcn": 420}, {"wbp": 420}, {"wbn": 420}, {"wdeg": 840},
+    {"wrp": 840, "wcp": 420}])
 def test_size_at_a_limit_builds(kit, change):
     cell = Bias(kit, BiasSizes(**change)).build()
     assert terminal_faults(kit, cell) == []
@@ -203,8 +261,45 @@ def test_size_at_a_limit_builds(kit, change):
 def test_unknown_size_is_refused():
     with pytest.raises(TypeError):
         BiasSizes(wref=2000)
-    assert BiasSizes.keys() == ["wvi", "lvi", "fvi", "wdeg", "ldeg", "fdeg", "wrp", "lref", "frp", "wbp", "lbp",
-                                "fbp", "wrn", "frn", "wcn", "lcn", "fcn"]
+    assert BiasSizes.keys() == ["wvi", "lvi", "fvi", "wdeg", "ldeg", "fdeg", "wrp", "lref", "frp", "wcp", "fcp",
+                                "wbp", "lbp", "fbp", "wrn", "frn", "wbn", "fbn", "wcn", "lcn", "fcn"]
+
+
+# --------------------------------------------------------------------------
+# output array
+# --------------------------------------------------------------------------
+def test_outputs_share_a_centroid(kit, bias):
+    outputs = output_array(bias).cell
+    assert outputs.pattern == "DABAD"
+    assert centroid_error(outputs, "A", "B") <= kit.grid
+    assert centroid_error(outputs, "B", "A") <= kit.grid
+    widths = {instance.cell.anchors["diff"].height() for _, instance in outputs.units}
+    assert widths == {4000}
+
+
+@pytest.mark.parametrize("change, pattern", [
+    ({"frp": 4, "wrp": 16000}, "DAABAAD"), ({"fcp": 2, "wcp": 8000}, "DBAABD"),
+    ({"fcp": 3, "wcp": 12000}, "DBABABD")])
+def test_other_unit_counts_stay_centred(kit, change, pattern):
+    cell = Bias(kit, BiasSizes(**change)).build()
+    outputs = output_array(cell).cell
+    assert outputs.pattern == pattern
+    assert centroid_error(outputs, "A", "B") <= kit.grid
+    assert terminal_faults(kit, cell) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"wcp": 4010}, "must be equal"), ({"wcp": 3990}, "must be equal"), ({"wrp": 8010}, "must be equal"),
+    ({"frp": 1, "wrp": 4000}, "both odd"), ({"frp": 3, "wrp": 12000}, "both odd")])
+def test_unmatched_outputs_are_refused(kit, change, message):
+    with pytest.raises(SizeError, match=message):
+        Bias(kit, BiasSizes(**change))
+
+
+def test_single_finger_mrpc_leaves_no_room_for_p1(kit):
+    bias = Bias(kit, BiasSizes(frp=1, wrp=4000, fcp=2, wcp=8000))
+    with pytest.raises(SizeError, match="no room on the mrpc source strap"):
+        bias.build()
 
 
 # --------------------------------------------------------------------------
@@ -219,5 +314,5 @@ def test_stage_sizes_never_move_the_reference(kit, sizes, tmp_path):
         ring = Ring(kit, 13, config=None, **{**stage, **change}, **reference)
         ring.stage.build()
         assert gds(Bias(kit, ring.bias_sizes).build(), tmp_path / f"after{index}.gds") == baseline
-    for index, change in enumerate(({"wrp": 4200}, {"lref": 550}, {"wcn": 1000})):
+    for index, change in enumerate(({"wrp": 8400, "wcp": 4200}, {"lref": 550}, {"wcn": 1000})):
         assert gds(Bias(kit, BiasSizes(**change)).build(), tmp_path / f"sized{index}.gds") != baseline

@@ -32,13 +32,15 @@ def build(copy):
 
 def total_width(text, subcircuit, device):
     body = re.search(rf"^\.subckt {subcircuit} .*?$(.*?)^\.ends {subcircuit}$", text, re.M | re.S).group(1)
-    widths = [float(match) for match in re.findall(rf"^x{device}(?:_\d+)? .* w=(\S+) ", body, re.M)]
+    widths = [float(match) for match in re.findall(rf"^x{device}(?:_?\d+)? .* w=(\S+) ", body, re.M)]
     assert widths, device
     return sum(widths)
 
 
 def stage_to_reference(text):
-    return total_width(text, "starved_stage", "mpcs") / total_width(text, "bias_block", "mrp")
+    """One stage's source width over the PMOS reference's, whose two units stand in the ring's rows."""
+    reference = total_width(text, "starved_stage_ref", "mrp") + total_width(text, "starved_stage_spare_flip", "mrp")
+    return total_width(text, "starved_stage", "mpcs") / reference
 
 
 def test_every_patch_says_it_is_a_test_bug():

@@ -37,8 +37,9 @@ def test_lef_pins_on_their_own_metal(ring13):
     cell = ring.core_cell
     text = cell.lef()
     found = pins(text)
-    assert list(found) == ["VDD", "VSS", "VBP", "VBN", "OSC", "OSCB"]
+    assert list(found) == ["VDD", "VSS", "VBP", "VBN", "OSC", "OSCB", "PREF", "NREF"]
     assert set(found["VBP"]) == {"met2"} and set(found["VBN"]) == {"met2"}
+    assert set(found["PREF"]) == {"met3"} and set(found["NREF"]) == {"met3"}
     assert set(found["VDD"]) == {"met1"} and set(found["OSC"]) == {"met1"}
     pins_on_metal(cell, found)
     assert "USE POWER" in text.split("PIN VDD")[1].split("END VDD")[0]

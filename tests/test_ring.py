@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import re
 import subprocess
 import sys
 
@@ -66,7 +67,7 @@ def test_stage_count_bounds_build(tmp_path, stages):
     summary = json.loads((out / "build.json").read_text())
     assert summary["stages"] == stages
     spice = (out / "ring_core.spice").read_text()
-    assert spice.count(" starved_stage\n") == stages + 1
+    assert len(re.findall(r"^xs\d+ ", spice, re.M)) == stages
 
 
 def test_python_bounds(kit, sizes):
@@ -106,9 +107,11 @@ def test_second_row_runs_back(ring13):
     cell = ring.core_cell
     first, second = ring.rows()
     assert (first, second) == (7, 6)
-    lower = [instance for instance in cell.instances if instance.trans.rot == 0]
-    upper = [instance for instance in cell.instances if instance.trans.rot == 2]
-    assert len(lower) == first and len(upper) == second
+    stages = {int(instance.name[1:]): instance for instance in cell.instances if instance.name[1:].isdigit()}
+    lower = [stages[number] for number in range(1, first + 1)]
+    upper = [stages[number] for number in range(first + 1, ring.stages + 1)]
+    assert all(instance.trans.rot == 0 for instance in lower)
+    assert all(instance.trans.rot == 2 for instance in upper)
     assert [i.trans.disp.x for i in lower] == sorted(i.trans.disp.x for i in lower)
     assert [i.trans.disp.x for i in upper] == sorted((i.trans.disp.x for i in upper), reverse=True)
 
@@ -131,7 +134,7 @@ def test_configuration_and_overrides(kit):
     assert wider.sizes.wpcs == 2000 and wider.sizes.wn == ring.sizes.wn
     assert wider.bias_sizes == ring.bias_sizes
     _, lines = wider.build().spice().split(".subckt starved_stage", 1)
-    assert "xmpcs_0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5" in lines
+    assert "xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5" in lines
 
 
 def test_garbled_configuration():

@@ -7,31 +7,36 @@ from dataclasses import dataclass, fields
 import klayout.db as db
 
 from sulvo.cell import Cell
+from sulvo.prims.array import DUMMY, Array, common_centroid
 from sulvo.prims.mos import Mos, SizeError
 from sulvo.prims.tap import RAIL_WIDTH, tap_half, tap_rail
 
-PORTS = ("VCTRL", "VBP", "VBN", "VDD", "VSS")
-INNER_NETS = ("sd", "p1", "p2", "n1", "vcp", "vcn")
+PORTS = ("VCTRL", "VBP", "VBN", "VDD", "VSS", "P1", "N1")
+INNER_NETS = ("sd", "p2", "vcp", "vcn")
 
 
 @dataclass(frozen=True)
 class BiasSizes:
     """Widths are totals over all fingers, in nm like the lengths."""
 
-    wvi: int = 2000
+    wvi: int = 5600
     lvi: int = 500
-    fvi: int = 1
-    wdeg: int = 840
+    fvi: int = 2
+    wdeg: int = 2360
     ldeg: int = 1000
-    fdeg: int = 1
-    wrp: int = 4000
+    fdeg: int = 2
+    wrp: int = 8000
     lref: int = 500
     frp: int = 2
+    wcp: int = 4000
+    fcp: int = 1
     wbp: int = 1000
     lbp: int = 1000
     fbp: int = 1
-    wrn: int = 2000
-    frn: int = 1
+    wrn: int = 4000
+    frn: int = 2
+    wbn: int = 2000
+    fbn: int = 1
     wcn: int = 840
     lcn: int = 1500
     fcn: int = 1
@@ -48,26 +53,27 @@ class BiasSizes:
 DEVICES = (
     ("mvi",  "bias_n", "VBP", "VCTRL", "sd",  "VSS", "wvi",  "lvi",  "fvi"),
     ("mdeg", "bias_n", "sd",  "VDD",   "VSS", "VSS", "wdeg", "ldeg", "fdeg"),
-    ("mrp",  "bias_p", "p1",  "VBP",   "VDD", "VDD", "wrp",  "lref", "frp"),
-    ("mrpc", "bias_p", "VBP", "vcp",   "p1",  "VDD", "wrp",  "lref", "frp"),
+    ("mrpc", "bias_p", "VBP", "vcp",   "P1",  "VDD", "wrp",  "lref", "frp"),
     ("mop",  "bias_p", "p2",  "VBP",   "VDD", "VDD", "wrp",  "lref", "frp"),
     ("mopc", "bias_p", "VBN", "vcp",   "p2",  "VDD", "wrp",  "lref", "frp"),
-    ("mcp",  "bias_p", "vcn", "VBP",   "VDD", "VDD", "wrp",  "lref", "frp"),
+    ("mcp",  "bias_p", "vcn", "VBP",   "VDD", "VDD", "wcp",  "lref", "fcp"),
     ("mbp",  "bias_p", "vcp", "vcp",   "VDD", "VDD", "wbp",  "lbp",  "fbp"),
-    ("mrnc", "bias_n", "VBN", "vcn",   "n1",  "VSS", "wrn",  "lref", "frn"),
-    ("mrn",  "bias_n", "n1",  "VBN",   "VSS", "VSS", "wrn",  "lref", "frn"),
-    ("mbn",  "bias_n", "vcp", "VBN",   "VSS", "VSS", "wrn",  "lref", "frn"),
+    ("mrnc", "bias_n", "VBN", "vcn",   "N1",  "VSS", "wrn",  "lref", "frn"),
+    ("mbn",  "bias_n", "vcp", "VBN",   "VSS", "VSS", "wbn",  "lref", "fbn"),
     ("mcn",  "bias_n", "vcn", "vcn",   "VSS", "VSS", "wcn",  "lcn",  "fcn"),
 )
 
+# VBP mirror outputs drawn as one row of ring-sized units
+OUTPUTS = {"A": "mop", "B": "mcp"}
+
 # gate pads that carry a via1 up to met2
-GATE_VIAS = ("mvi", "mrp", "mrpc", "mop", "mopc", "mcp", "mrn", "mbn")
+GATE_VIAS = ("mvi", "mrpc", "mopc", "mbn")
 
 # rows from left to right: device, gate pad on the right, gate pad and source on top
-PMOS_ROW = (("mbp", False, False), ("mopc", False, True), ("mrpc", False, True),
-            ("mrp", True, False), ("mop", True, False), ("mcp", True, False))
-NMOS_ROW = (("mcn", False, True), ("mrnc", False, False), ("mrn", True, True),
-            ("mbn", True, True), ("mdeg", True, True), ("mvi", True, False))
+PMOS_ROW = (("mbp", False, False), ("mopc", False, True), ("mrpc", False, True))
+NMOS_ROW = (("mcn", False, True), ("mrnc", False, False), ("mbn", False, True),
+            ("mdeg", True, True), ("mvi", True, False))
+
 
 ORIENTATIONS = {(False, False): db.Trans.R0, (False, True): db.Trans.M0,
                 (True, False): db.Trans.M90, (True, True): db.Trans.R180}
@@ -88,11 +94,13 @@ def split_width(sizes, width, count, grid):
 class Bias:
     """The bias block, one PMOS row over its VDD rail and one NMOS row under its VSS rail.
 
-    Facing straps meet directly for the p1, n1 and sd nodes. The VBP gate
-    bus runs on met2 along the PMOS gate pads at the bottom and the VBN gate bus
-    along the NMOS gate pads at the top. The p2, vcp and vcn nets cross on three
-    met1 tracks in the channel between the rows, and met2 climbs over the
-    devices wherever a track or a bus is crossed.
+    The mirror references stand in the ring, so P1 and N1 leave the block on
+    met2 at the top edge. The VBP outputs mop and mcp share one common-centroid
+    row of ring-sized units, raised so that its VBP gate track clears the VDD
+    rail, and that track carries VBP to mrpc and past the row's right end. The
+    p2, vcp and vcn nets cross on three met1 tracks in the channel left of the
+    row and join its met2 tracks at its left end. met2 climbs over the devices
+    wherever a track or a bus is crossed.
     """
 
     def __init__(self, kit, sizes=None):
@@ -100,18 +108,40 @@ class Bias:
         self.sizes = sizes or BiasSizes()
         self.mos = {}
         self.nets = {}
+        unit_widths = {}
         for name, role, drain, gate, source, body, width, length, count in DEVICES:
             per_finger = split_width(self.sizes, width, count, kit.grid)
+            self.nets[name] = {"d": drain, "g": gate, "s": source, "b": body}
+            if name in OUTPUTS.values():
+                unit_widths[name] = per_finger
+                continue
             try:
                 self.mos[name] = Mos(kit, kit.role(role), per_finger, getattr(self.sizes, length),
                                      getattr(self.sizes, count), gate_via=name in GATE_VIAS)
             except SizeError as error:
                 raise SizeError(f"{name} ({width}, {length}, {count}): {error}") from None
-            self.nets[name] = {"d": drain, "g": gate, "s": source, "b": body}
+        self.outputs = self.output_array(unit_widths)
 
     @property
     def name(self):
         return "bias_block"
+
+    def output_array(self, unit_widths):
+        sizes = self.sizes
+        if unit_widths["mop"] != unit_widths["mcp"]:
+            raise SizeError(f"mop units (wrp / frp = {unit_widths['mop']} nm) and mcp units "
+                            f"(wcp / fcp = {unit_widths['mcp']} nm) must be equal to share one array")
+        if sizes.frp % 2 and sizes.fcp % 2:
+            raise SizeError(f"frp = {sizes.frp} and fcp = {sizes.fcp} are both odd, "
+                            f"so mop and mcp cannot share a centroid")
+        pattern = DUMMY + common_centroid("A", "B", (sizes.frp, sizes.fcp)) + DUMMY
+        nets = {letter: (self.nets[name]["d"], self.nets[name]["g"], self.nets[name]["s"])
+                for letter, name in OUTPUTS.items()}
+        try:
+            return Array(self.kit, self.kit.role("bias_p"), unit_widths["mop"], sizes.lref, pattern, nets=nets,
+                         dummy="VDD", body="VDD", name=f"{self.name}_outputs")
+        except SizeError as error:
+            raise SizeError(f"mop and mcp (wrp, wcp, lref): {error}") from None
 
     # ----------------------------------------------------------------------
     # helpers
@@ -147,13 +177,14 @@ class Bias:
         for mos in self.mos.values():
             if mos.name not in self.built:
                 self.built[mos.name] = mos.build()
+        outputs = self.outputs.build()
 
         spacing = rule("met1_spacing")
         m2_spacing = rule("met2_spacing")
-        half = self.mos["mrp"].strap_half()
+        half = self.mos["mopc"].strap_half()
         wire = rule("via1_size") // 2 + rule("met2_enclose_via1")
         wire_end = rule("via1_size") // 2 + rule("met2_enclose_via1_end")
-        pad = self.built[self.mos["mrp"].name].anchors["g_pad"]
+        pad = self.built[self.mos["mopc"].name].anchors["g_pad"]
         pad_depth = -pad.bottom
         gap = -pad.left + spacing
         rail_half = RAIL_WIDTH // 2
@@ -165,27 +196,62 @@ class Bias:
             self.place(cell, name, x, y_p, pad_right, on_top)
             x = self.right_of(name) + gap
 
-        # channel tracks and NMOS row
+        # channel tracks; the output row stands higher, so its gate stubs clear the VDD rail
         p_top = max(self.anchor(name, key).top for name, _, _ in PMOS_ROW for key in ("g_pad", "s_bar", "d_bar"))
         pitch = 2 * half + spacing
         tracks = {"p2": p_top + spacing + half}
         tracks["vcp"] = tracks["p2"] + pitch
         tracks["vcn"] = tracks["vcp"] + pitch
-        y_n = tracks["vcn"] + half + spacing + pad_depth
+        metal = outputs.region("met1").bbox()
+        y_outputs = rail_half + spacing - metal.bottom
+        y_n = max(tracks["vcn"] + half, y_outputs + metal.top) + spacing + pad_depth
+
         # mrnc stands under the drain column of mopc, so the VBN climb runs straight
         x_vbn = self.column("mopc", 1)
         x = x_vbn - self.mos["mrnc"].column(1)
         self.place(cell, "mrnc", x, y_n, False, False)
         self.place(cell, "mcn", x - gap - self.mos["mcn"].diff_length(), y_n, False, True)
-        for previous, name in (("mrnc", "mrn"), ("mrn", "mbn")):
-            self.place(cell, name, self.right_of(previous) + gap, y_n, True, True)
 
-        # VCTRL drops to the bottom edge, so the mvi gate pad must clear the VBP gate bus
+        # mbn moves right until its drain drop clears the cascode gate climbs at the vcp track
+        mbn = self.mos["mbn"]
+        clearance = 2 * (rule("via1_size") // 2 + rule("met2_enclose_via1_end")) + m2_spacing
+        x = self.right_of("mrnc") + gap
+        for name in ("mopc", "mrpc"):
+            climb = self.anchor(name, "g_pad").center().x
+            if abs(x + mbn.column(1) - climb) < clearance:
+                x = climb + clearance - mbn.column(1)
+        self.place(cell, "mbn", x, y_n, False, True)
+
+        # P1 climbs from the mrpc source strap right of the VBN gate bus and clear of the mbn drain drop
+        along = rule("via1_size") // 2 + rule("met1_enclose_via1_end")
+        bus_end = self.anchor("mbn", "g_pad").center().x + wire_end
+        strap = self.anchor("mrpc", "s_bar")
+        x_p1 = max(strap.left + along, bus_end + m2_spacing + wire)
+        drop = self.column("mbn", 1)
+        if abs(x_p1 - drop) < wire + m2_spacing + along:
+            x_p1 = drop + wire + m2_spacing + along
+        if x_p1 + along > strap.right:
+            raise SizeError(f"the P1 via finds no room on the mrpc source strap right of the VBN bus; "
+                            f"frp = {self.sizes.frp} is too few fingers against frn = {self.sizes.frn}")
+
+        # output row right of mrpc, its met2 tracks clear of the P1 climb and the mbn drain drop
+        frame = outputs.anchors["tracks"]
+        contact = outputs.anchor(outputs.units[0][1], "g_pad").center().x - rule("licon_size") // 2
+        clear = max(x_p1 + wire, drop + along) + m2_spacing
+        # The raised row puts its first gate contact level with the mrpc diffusion, whose
+        # psdm edge that contact must clear.
+        contact_to_pdiff = rule("poly_licon_to_psdm") + rule("implant_enclose_diff")
+        x_outputs = max(self.right_of("mrpc") + contact_to_pdiff - contact, clear - frame.left)
+        shift = db.Trans(x_outputs, y_outputs)
+        self.placed["outputs"] = cell.place(outputs, "outputs", {net: net for net in outputs.ports}, shift)
+        frame = frame.transformed(shift)
+        row_tracks = {net: boxes[0].transformed(shift) for net, boxes in outputs.tracks.items()}
+
+        # VCTRL drops to the bottom edge right of the VBP climb, which clears the output row
         mvi, mdeg = self.mos["mvi"], self.mos["mdeg"]
-        bus_end = self.anchor("mcp", "g_pad").center().x + wire_end
-        x_vctrl = bus_end + m2_spacing + wire
+        x_vbp = frame.right + m2_spacing + wire
         packed = self.right_of("mbn") + gap + mdeg.diff_length() + gap
-        x_mvi = max(packed, x_vctrl + pad.center().x - mvi.diff_length())
+        x_mvi = max(packed, x_vbp - mvi.diff_length() + mvi.column(1))
         self.place(cell, "mvi", x_mvi, y_n, True, False)
         self.place(cell, "mdeg", x_mvi - gap - mdeg.diff_length(), y_n, True, True)
         x_vbp = self.column("mvi", 1)
@@ -198,18 +264,21 @@ class Bias:
         cell.rect("met1", gate.left, drain.bottom, drain.right, drain.top)
         reach = {"vcp": [gate.left, gate.right], "p2": [], "vcn": []}
 
-        # p1 joins the facing straps of mrp and mrpc
-        source, drain = self.anchor("mrpc", "s_bar"), self.anchor("mrp", "d_bar")
-        cell.label("p1", "met1", cell.rect("met1", source.left, source.bottom, drain.right, source.top))
-
-        # p2 from the last source column of mopc and the drain of mop
+        # p2 from the last source column of mopc
         mopc = self.mos["mopc"]
-        last_source = mopc.fingers - mopc.fingers % 2
-        for name, key, index in (("mopc", "s_bar", last_source), ("mop", "d_bar", 1)):
-            x = self.column(name, index)
-            strap = self.anchor(name, key)
-            cell.rect("met1", x - half, strap.bottom, x + half, tracks["p2"] + half)
-            reach["p2"] += [x - half, x + half]
+        x = self.column("mopc", mopc.fingers - mopc.fingers % 2)
+        strap = self.anchor("mopc", "s_bar")
+        cell.rect("met1", x - half, strap.bottom, x + half, tracks["p2"] + half)
+        reach["p2"] += [x - half, x + half]
+
+        # p2 and vcn rise to the row's met2 tracks at its left end, vcn outermost
+        x_vcn = frame.left + along
+        x_p2 = x_vcn + along + spacing + half
+        for net, x in (("vcn", x_vcn), ("p2", x_p2)):
+            y = row_tracks[net].center().y
+            cell.rect("met1", x - half, tracks[net] - half, x + half, y)
+            cell.via("via1", x, y)
+            reach[net] += [x - half, x + half]
 
         # cascode gates over the p2 track on met2
         for name in ("mopc", "mrpc"):
@@ -218,12 +287,6 @@ class Bias:
             pads = cell.via("via1", center.x, tracks["vcp"])
             reach["vcp"] += [pads[0].left, pads[0].right]
 
-        # mcp drain to vcn
-        x = self.column("mcp", 1)
-        strap = self.anchor("mcp", "d_bar")
-        cell.rect("met1", x - half, strap.bottom, x + half, tracks["vcn"] + half)
-        reach["vcn"] += [x - half, x + half]
-
         # mcn diode and the mrnc gate
         gate = self.anchor("mcn", "g_pad")
         cascode_gate = self.anchor("mrnc", "g_pad")
@@ -231,9 +294,7 @@ class Bias:
         cell.rect("met1", gate.left, cascode_gate.bottom, cascode_gate.right, cascode_gate.top)
         reach["vcn"] += [gate.left, gate.right]
 
-        # n1 and sd join facing straps
-        source, drain = self.anchor("mrnc", "s_bar"), self.anchor("mrn", "d_bar")
-        cell.label("n1", "met1", cell.rect("met1", source.left, source.bottom, drain.right, source.top))
+        # sd joins facing straps
         drain, source = self.anchor("mdeg", "d_bar"), self.anchor("mvi", "s_bar")
         cell.label("sd", "met1", cell.rect("met1", drain.left, source.bottom, source.right, source.top))
 
@@ -253,6 +314,14 @@ class Bias:
         # drain vias of the VBN and VBP wires
         for name, x in (("mopc", x_vbn), ("mrnc", x_vbn), ("mrpc", self.column("mrpc", 1)), ("mvi", x_vbp)):
             cell.via("via1", x, self.anchor(name, "d_bar").center().y, horizontal=False)
+
+        # source vias of the P1 and N1 wires, pads kept inside their straps
+        sources = {}
+        for net, name, x in (("P1", "mrpc", x_p1), ("N1", "mrnc", None)):
+            strap = self.anchor(name, "s_bar")
+            x = strap.left + along if x is None else x
+            cell.via("via1", x, strap.center().y)
+            sources[net] = db.Point(x, strap.center().y)
 
         # The VDD wire to the mdeg gate crosses mvi between its straps where they leave
         # room, and runs above the NMOS row otherwise.
@@ -278,17 +347,22 @@ class Bias:
         right = box.right + spacing // 2
         self.left, self.right = left, right
 
-        # VBN from the mopc drain to the top edge, with the gate bus of mrn and mbn
+        # VBN from the mopc drain to the top edge, with the mbn gate bus
         vbn = cell.rect("met2", x_vbn - wire, self.anchor("mopc", "d_bar").center().y - wire_end,
                         x_vbn + wire, top)
-        y = self.anchor("mrn", "g_pad").center().y
-        cell.rect("met2", x_vbn - wire, y - wire, self.anchor("mbn", "g_pad").center().x + wire_end, y + wire)
+        y = self.anchor("mbn", "g_pad").center().y
+        cell.rect("met2", x_vbn - wire, y - wire, bus_end, y + wire)
 
-        # VBP gate bus of the PMOS mirrors, up past the mvi drain to the top edge
-        y = self.anchor("mrp", "g_pad").center().y
+        # P1 and N1 up to the top edge
+        p1, n1 = (cell.rect("met2", point.x - wire, point.y - wire, point.x + wire, top)
+                  for point in (sources["P1"], sources["N1"]))
+
+        # VBP along the row's gate track from the mrpc drain, up to the top edge
+        y = row_tracks["VBP"].center().y
         x = self.column("mrpc", 1)
-        cell.rect("met2", x - wire, y - wire, max(bus_end, x_vbp + wire), y + wire)
-        cell.rect("met2", x - wire, y, x + wire, self.anchor("mrpc", "d_bar").center().y)
+        drain_y = self.anchor("mrpc", "d_bar").center().y
+        cell.rect("met2", x - wire, y - wire, x_vbp + wire, y + wire)
+        cell.rect("met2", x - wire, min(y, drain_y), x + wire, max(y, drain_y))
         vbp = cell.rect("met2", x_vbp - wire, y - wire, x_vbp + wire, top)
 
         # VCTRL down to the bottom edge
@@ -299,21 +373,25 @@ class Bias:
         vdd = self.rail(cell, 0, "n")
         vss = self.rail(cell, y_vss, "p")
         cell.rect("met1", vdd_left, vdd.bottom, vdd_right, lane.top)
-        for name in ("mbp", "mrp", "mop", "mcp"):
-            strap = self.anchor(name, "s_bar")
+        straps = [self.anchor("mbp", "s_bar")]
+        straps += [cell.anchor(unit, "s_bar").transformed(shift) for _, unit in outputs.units]
+        for strap in straps:
             cell.rect("met1", strap.left, vdd.bottom, strap.right, strap.top)
-        for name in ("mcn", "mrn", "mbn", "mdeg"):
+        for name in ("mcn", "mbn", "mdeg"):
             strap = self.anchor(name, "s_bar")
             cell.rect("met1", strap.left, strap.bottom, strap.right, vss.top)
 
         # implants, well and low-Vt layer
         grow = rule("implant_enclose_diff")
-        for row, implant in ((PMOS_ROW, "psdm"), (NMOS_ROW, "nsdm")):
+        row = outputs.anchors["row"].transformed(shift)
+        for names, implant in ((PMOS_ROW, "psdm"), (NMOS_ROW, "nsdm")):
             area = db.Box()
-            for name, _, _ in row:
+            for name, _, _ in names:
                 area += self.anchor(name, "diff")
+            if names is PMOS_ROW:
+                area += row
             cell.box(implant, area.enlarged(grow, grow))
-            if row is PMOS_ROW:
+            if names is PMOS_ROW:
                 well = rule("nwell_enclose_pdiff")
                 cell.anchors["nwell"] = cell.rect("nwell", left, bottom, right, area.top + well)
                 grow_vt = rule("lvtn_enclose_gate")
@@ -321,7 +399,8 @@ class Bias:
 
         # pins and frame
         for net, layer, shape in (("VCTRL", "met2", vctrl), ("VBP", "met2", vbp), ("VBN", "met2", vbn),
-                                  ("VDD", "met1", vdd), ("VSS", "met1", vss)):
+                                  ("VDD", "met1", vdd), ("VSS", "met1", vss), ("P1", "met2", p1),
+                                  ("N1", "met2", n1)):
             cell.pin(net, layer, shape)
             cell.anchors[net.lower()] = shape
         cell.anchors["cell"] = db.Box(left, bottom, right, top)

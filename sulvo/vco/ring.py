@@ -11,11 +11,13 @@ from sulvo.config import load_config
 from sulvo.prims.guard import GuardRing
 from sulvo.vco.bias import Bias, BiasSizes
 from sulvo.vco.buffer import Buffer
-from sulvo.vco.stage import Stage
+from sulvo.vco.stage import Stage, StageError
 
+REFERENCE_UNITS = 2
+SOURCES = ("stage", "cross")
 MIN_STAGES = 5
 MAX_STAGES = 21
-PORTS = ("VDD", "VSS", "VBP", "VBN", "OSC", "OSCB")
+PORTS = ("VDD", "VSS", "VBP", "VBN", "OSC", "OSCB", "PREF", "NREF")
 TOP_PORTS = ("VDD", "VSS", "VSUB", "VCTRL", "OUT")
 
 
@@ -45,6 +47,20 @@ class Sizes:
     @classmethod
     def keys(cls):
         return [item.name for item in fields(cls)]
+
+
+def centroid_offset(units):
+    """x and y of the references' centroid less the sources' centroid, in nm."""
+    sources = [centre for role, centre, _ in units if role in SOURCES]
+    references = [centre for role, centre, _ in units if role == "ref"]
+    if not sources or not references:
+        raise RingError("an arrangement needs both source and reference units")
+
+    def centroid(points):
+        return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+    (sx, sy), (rx, ry) = centroid(sources), centroid(references)
+    return rx - sx, ry - sy
 
 
 def finger_sizes(sizes, grid):
@@ -92,7 +108,20 @@ class Ring:
         self.sizes = Sizes(**sizes)
         self.bias_sizes = BiasSizes(**bias)
         self.stage_sizes = finger_sizes(self.sizes, kit.grid)
-        self.stage = Stage(kit, self.stage_sizes)
+        try:
+            self.stage = Stage(kit, self.stage_sizes, self.reference_units())
+        except StageError as error:
+            raise RingError(str(error)) from None
+
+    def reference_units(self):
+        """Unit sizes of the mirror references, one unit in each line of the arrangement."""
+        bias, grid = self.bias_sizes, self.kit.grid
+        for width, count in (("wrp", "frp"), ("wrn", "frn")):
+            total, units = getattr(bias, width), getattr(bias, count)
+            if units != REFERENCE_UNITS or total % (units * grid):
+                raise RingError(f"{width} = {total!r} nm must split into {REFERENCE_UNITS} units on the grid, "
+                                f"one in each row ({count} = {units!r})")
+        return bias.wrp // bias.frp, bias.wrn // bias.frn, bias.lref
 
     def rows(self):
         return (self.stages + 1) // 2, (self.stages - 1) // 2
@@ -121,34 +150,84 @@ class Ring:
     def cells(self):
         return [self.stage_cell, self.core_cell, self.bias_cell, self.buffer_cell, self.top_cell]
 
+    def arrangement(self):
+        """Columns of the split stage in the first row and of the spare slot in the second.
+
+        Each line of a row holds N stage units and one reference unit, so the
+        split stage lends one unit to the spare slot. With the two columns at
+        a + b = (N - 1) / 2 the references sit on the centroid of the sources.
+        """
+        first, _ = self.rows()
+        split = (first - 1) // 2
+        return split, first - 1 - split
+
+    def layout_plan(self):
+        """(row, column, kind, stage number or None) of every column of the core."""
+        first, second = self.rows()
+        split, spare = self.arrangement()
+        plan = [(1, -1, "end1", None), (1, first, "end0", None), (2, -1, "end0", None), (2, first, "end1", None)]
+        for column in range(first):
+            plan.append((1, column, "ref" if column == split else "stage", column + 1))
+        columns = [column for column in range(first - 1, -1, -1) if column != spare]
+        for number, column in enumerate(columns, start=first + 1):
+            plan.append((2, column, "stage", number))
+        plan.append((2, spare, "spare", None))
+        return plan
+
+    def arrangement_units(self, polarity):
+        """(role, centre, direction) of every unit of one arrangement, from the placed core.
+
+        Centres are in nm in the core's frame, and the direction is +1 for a unit
+        whose drain lies right of its source.
+        """
+        units = []
+        for column in self.core_cell.instances:
+            for role, unit in getattr(column.cell, "unit_lines", {}).get(polarity, []):
+                trans = column.trans * unit.trans
+                diff = unit.cell.anchors["diff"].transformed(trans)
+                source = unit.cell.anchors["s_bar"].transformed(trans).center().x
+                drain = unit.cell.anchors["d_bar"].transformed(trans).center().x
+                centre = ((diff.left + diff.right) / 2, (diff.bottom + diff.top) / 2)
+                units.append((role, centre, 1 if drain > source else -1))
+        return units
+
     def build_core(self):
         kit, rule = self.kit, self.kit.rule
-        stage = self.stage.build()
-        self.stage_cell = stage
-        pitch, height = self.stage.pitch, self.stage.height
-        left, right = self.stage.left, self.stage.right
+        stage = self.stage
+        pitch, height = stage.pitch, stage.height
+        left, right = stage.left, stage.right
         first, second = self.rows()
+        split, spare = self.arrangement()
         cell = Cell(kit, "ring_core", ports=PORTS)
-        placed = []
-
-        # first row runs left to right
-        for column in range(first):
-            number = column + 1
-            trans = db.Trans(column * pitch, 0)
-            placed.append(cell.place(stage, f"s{number}", self.stage_nets(number), trans))
-
-        # second row runs back, turned by 180 degrees onto the shared VDD rail
-        for column in range(second):
-            number = first + column + 1
-            slot = first - 1 - column
-            trans = db.Trans(db.Trans.R180, slot * pitch + left + right, 2 * height)
-            placed.append(cell.place(stage, f"s{number}", self.stage_nets(number), trans))
-
-        # the second row is one stage short, so its empty slot gets the well to keep it in one piece
-        well = cell.anchor(placed[-1], "nwell")
-        cell.rect("nwell", left, well.bottom, well.right, well.top)
-        row_end = first * pitch + left
-        row_start = left
+        self.stage_cell = stage.build("stage")
+        cells = {}
+        placed = {}
+        others = {}
+        for row, column, kind, number in self.layout_plan():
+            flip = row == 2
+            if (kind, flip) not in cells:
+                cells[(kind, flip)] = stage.build(kind, flip)
+            if row == 1:
+                trans = db.Trans(column * pitch, 0)
+            else:
+                trans = db.Trans(db.Trans.R180, column * pitch + left + right, 2 * height)
+            if number is not None:
+                nets = self.stage_nets(number)
+                if kind == "ref":
+                    nets.update({"NS": "nsx", "PS": "psx", "NR": "NREF", "PR": "PREF"})
+                placed[number] = cell.place(cells[(kind, flip)], f"s{number}", nets, trans)
+            elif kind == "spare":
+                nets = {"NX": "nsx", "PX": "psx", "NR": "NREF", "PR": "PREF", "VBP": "VBP", "VBN": "VBN",
+                        "VDD": "VDD", "VSS": "VSS"}
+                others["spare"] = cell.place(cells[(kind, flip)], "spare", nets, trans)
+            else:
+                side = "left" if column < 0 else "right"
+                others[f"end{row}_{side}"] = cell.place(cells[(kind, flip)], f"end{row}_{side}",
+                                                         {"VDD": "VDD", "VSS": "VSS"}, trans)
+        self.column_cells = cells
+        placed = [placed[number] for number in range(1, self.stages + 1)]
+        row_start = left - pitch
+        row_end = (first + 1) * pitch + left
         spacing = rule("met1_spacing")
 
         def node_point(instance, key):
@@ -183,19 +262,23 @@ class Ring:
         cell.pin("OSCB", "met1", cell.anchor(placed[-1], "ld"))
         for number, instance in enumerate(placed[:-1], start=1):
             cell.label(f"ld{number}", "met1", cell.anchor(instance, "ld"))
-        self.spare = db.Trans(db.Trans.R180, left + right, 2 * height)
+        self.spare = db.Trans(db.Trans.R180, -2 * pitch + left + right, 2 * height)
         cell.anchors["vdd"] = cell.anchor(placed[0], "vdd")
         cell.anchors["osc"] = cell.anchor(placed[-1], "out")
         cell.anchors["oscb"] = cell.anchor(placed[-1], "ld")
-        self.slots = [db.Box(left + column * pitch, -self.stage.rail_half(), right + column * pitch,
-                             height + self.stage.rail_half()) for column in range(first)]
+        self.slots = [db.Box(left + column * pitch, -stage.rail_half(), right + column * pitch,
+                             height + stage.rail_half()) for column in range(first)]
+
+        # the split stage lends a unit of each line to the spare slot, and the references join
+        self.route_arrangement(cell, placed[split], others["spare"])
 
         # VSS rails joined past the turn
         join_left = row_end + spacing
-        join_right = join_left + 2 * self.stage.rail_half()
-        bottom = cell.anchor(placed[0], "vss")
-        top = cell.anchor(placed[first], "vss")
-        cell.anchors["vss_low"] = cell.rect("met1", bottom.left, bottom.bottom, join_right, bottom.top)
+        join_right = join_left + 2 * stage.rail_half()
+        bottom = cell.anchor(others["end1_right"], "vss")
+        top = cell.anchor(others["end2_right"], "vss")
+        low_left = cell.anchor(others["end1_left"], "vss")
+        cell.anchors["vss_low"] = cell.rect("met1", low_left.left, bottom.bottom, join_right, bottom.top)
         cell.rect("met1", top.left, top.bottom, join_right, top.top)
         vss = cell.rect("met1", join_left, bottom.bottom, join_right, top.top)
         cell.pin("VSS", "met1", vss)
@@ -205,24 +288,106 @@ class Ring:
         via = rule("via1_size") // 2 + rule("met2_enclose_via1")
         bus_width = 2 * via
         lower = cell.anchor(placed[0], "vbn")
-        upper = cell.anchor(placed[first], "vbn")
+        upper = cell.anchor(placed[-1], "vbn")
         vbn_right = row_start - rule("met2_spacing")
         vbn_left = vbn_right - bus_width
         cell.rect("met2", vbn_left, lower.bottom, lower.right, lower.top)
         cell.rect("met2", vbn_left, upper.bottom, upper.right, upper.top)
-        cell.pin("VBN", "met2", cell.rect("met2", vbn_left, lower.bottom, vbn_right, upper.top))
-        lower = cell.anchor(placed[0], "vbp")
+        lower = cell.anchor(placed[first - 1], "vbp")
         upper = cell.anchor(placed[first], "vbp")
         vbp_left = row_end + rule("met2_spacing")
         vbp_right = vbp_left + bus_width
         cell.rect("met2", lower.left, lower.bottom, vbp_right, lower.top)
         cell.rect("met2", upper.left, upper.bottom, vbp_right, upper.top)
-        cell.anchors["vbn"] = cell.rect("met2", vbn_left, lower.bottom, vbn_right, upper.top)
+        low = cell.anchor(placed[0], "vbn")
+        cell.anchors["vbn"] = cell.rect("met2", vbn_left, low.bottom, vbn_right, cell.anchor(placed[-1], "vbn").top)
         cell.pin("VBN", "met2", cell.anchors["vbn"])
         cell.anchors["vbp"] = cell.rect("met2", vbp_left, min(lower.bottom, upper.bottom), vbp_right,
                                         max(lower.top, upper.top))
         cell.pin("VBP", "met2", cell.anchors["vbp"])
         return cell
+
+    def route_arrangement(self, cell, split, spare):
+        """met3 from the split stage to its units in the spare slot, and the references to the bias block.
+
+        Verticals, from left to right in the split stage's column: nsx, psx and
+        PREF, then NREF past the spare slot's units. nsx turns above the spare
+        slot's NMOS drains, psx above its PMOS drains, and NREF climbs from
+        below the spare slot's NMOS drains, so no two of them cross. The via
+        stacks carry met3 pads of the metal's least area, so the verticals
+        stand further apart than the wire spacing alone asks.
+        """
+        kit, rule = self.kit, self.kit.rule
+        grid = kit.grid
+        cut = rule("via2_size") // 2
+        half = max(rule("met3_width") // 2, cut + rule("met3_enclose_via2"))
+        step = 2 * half + rule("met3_spacing")
+
+        # wires as wide as a via2 landing, so a pad never leaves a notch at a bend
+        def stack(x, y):
+            cell.via("via1", x, y, horizontal=False)
+            cell.rect("via2", x - cut, y - cut, x + cut, y + cut)
+            side, end = cut + rule("met2_enclose_via2"), cut + rule("met2_enclose_via2_end")
+            cell.rect("met2", x - side, y - end, x + side, y + end)
+            cell.rect("met3", x - half, y - half, x + half, y + half)
+
+        def wire(points):
+            for (x0, y0), (x1, y1) in zip(points, points[1:]):
+                cell.rect("met3", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+        def at(instance, key):
+            return cell.anchor(instance, key)
+
+        def middle(box):
+            return box.center().x // grid * grid, box.center().y // grid * grid
+
+        base = split.trans.disp.x
+        ns, ps = at(split, "ns"), at(split, "ps")
+        x_ns = base + 300
+        x_ps = x_ns + step
+        x_p1 = x_ps + step
+        nx_x, nx_y = middle(at(spare, "nx"))
+        px_x, px_y = middle(at(spare, "px"))
+        nr2_x, nr2_y = middle(at(spare, "nr"))
+        pr2_x, pr2_y = middle(at(spare, "pr"))
+        nr1_x, nr1_y = middle(at(split, "nr"))
+        pr1_x, pr1_y = middle(at(split, "pr"))
+        x_n1 = px_x + step
+        ends = {"NREF": at(split, "vss").center().y + step}
+        ends["PREF"] = ends["NREF"] + step
+
+        # nsx: up the split column, over the spare slot's NMOS drains, down onto its unit
+        y_ns = middle(ns)[1]
+        turn_n = nx_y + 2 * step
+        stack(x_ns, y_ns)
+        stack(nx_x, nx_y)
+        wire([(x_ns, y_ns), (x_ns, turn_n), (nx_x, turn_n), (nx_x, nx_y)])
+
+        # psx likewise, over the spare slot's PMOS drains
+        y_ps = middle(ps)[1]
+        turn_p = px_y + 2 * step
+        stack(x_ps, y_ps)
+        stack(px_x, px_y)
+        wire([(x_ps, y_ps), (x_ps, turn_p), (px_x, turn_p), (px_x, px_y)])
+
+        # PREF from both PMOS references down to a step above the bottom rail
+        stack(pr1_x, pr1_y)
+        stack(pr2_x, pr2_y)
+        wire([(pr1_x, pr1_y), (x_p1, pr1_y)])
+        wire([(pr2_x, pr2_y), (x_p1, pr2_y), (x_p1, ends["PREF"])])
+
+        # NREF from both NMOS references down to the bottom rail, climbing to the spare slot's from below
+        below = nr2_y - 2 * step
+        stack(nr1_x, nr1_y)
+        stack(nr2_x, nr2_y)
+        wire([(nr1_x, nr1_y), (x_n1, nr1_y)])
+        wire([(nr2_x, nr2_y), (nr2_x, below), (x_n1, below), (x_n1, ends["NREF"])])
+        cell.label("nsx", "met3", db.Box(x_ns - half, y_ns, x_ns + half, turn_n))
+        cell.label("psx", "met3", db.Box(x_ps - half, y_ps, x_ps + half, turn_p))
+        for net, x in (("PREF", x_p1), ("NREF", x_n1)):
+            end = db.Box(x - half, ends[net] - half, x + half, ends[net] + half)
+            cell.pin(net, "met3", end)
+            cell.anchors[net.lower()] = end
 
     # ----------------------------------------------------------------------
     # top cell
@@ -250,7 +415,7 @@ class Ring:
         gap = -(-gap // kit.grid) * kit.grid
         shift = db.Trans(bus.left - pin.left, rail.center().y - gap - bias.anchors["vss"].center().y)
         placed = top.place(bias, "bias", {"VCTRL": "VCTRL", "VBP": "VBP", "VBN": "VBN", "VDD": "VDD",
-                                           "VSS": "VSS"}, shift)
+                                           "VSS": "VSS", "P1": "PREF", "N1": "NREF"}, shift)
 
         def at(instance, key):
             return top.anchor(instance, key)
@@ -276,16 +441,21 @@ class Ring:
         top.rect("met3", min(start.x, stop.x) - half, start.y - half, max(start.x, stop.x) + half, start.y + half)
         top.rect("met3", stop.x - half, start.y - half, stop.x + half, stop.y + half)
 
-        # VDD from the shared rail down to the bias rail on met3, in the left
-        # part of the third slot, clear of the turn wire of a five-stage ring
+        # VDD from the shared rail down to the bias rail on met3, in the empty
+        # slot under the buffer, clear of the closing wire and the references
         vdd, bias_vdd = at(ring, "vdd"), at(placed, "vdd")
-        slot = self.slots[2].transformed(ring.trans)
+        slot = self.slots[0].transformed(ring.trans).moved(db.Vector(-2 * self.stage.pitch, 0))
         x = (slot.left + slot.width() // 5) // kit.grid * kit.grid
+        if not bias_vdd.left < x < bias_vdd.right:
+            raise RingError(f"the VDD drop at x = {x} nm misses the bias block's VDD rail")
         for y in (vdd.center().y, bias_vdd.center().y):
             top.via("via1", x, y)
             top.via("via2", x, y)
         width = 2 * rule("met3_width")
         top.rect("met3", x - width // 2, bias_vdd.center().y, x + width // 2, vdd.center().y)
+
+        # references from the ring's arrangement to the bias block's cascodes
+        self.route_references(top, ring, placed, x)
 
         # buffer input from the last stage's load inverter
         load, gate = at(ring, "oscb"), top.anchor(top.instances[1], "a")
@@ -309,6 +479,49 @@ class Ring:
         middle = outer.center().y // kit.grid * kit.grid
         top.pin("VSUB", "met1", top.rect("met1", outer.left - size, middle - size // 2,
                                          outer.left + substrate.width() // 2, middle + size // 2))
+
+    def route_references(self, top, ring, bias, vdd_x):
+        """PREF and NREF from the ring's arrangement down onto the bias block's P1 and N1 pins.
+
+        PREF turns left above NREF and drops straight onto its pin. NREF turns
+        left at its own height only as far as the VBP pin, whose met3 runs
+        right along the bias block's top edge from a wide landing. It then
+        drops below PREF's landing and runs on to its pin there, so the two
+        never cross whatever the pins' order. Both pins must lie right of the
+        VDD drop.
+        """
+        rule, grid = self.kit.rule, self.kit.grid
+        cut = rule("via2_size") // 2
+        half = max(rule("met3_width") // 2, cut + rule("met3_enclose_via2"))
+        clear = 2 * half + rule("met3_spacing")
+        ends = {net: top.anchor(ring, net.lower()) for net in ("PREF", "NREF")}
+        pins = {"PREF": top.anchor(bias, "p1"), "NREF": top.anchor(bias, "n1")}
+        xs = {net: pins[net].center().x // grid * grid for net in pins}
+        vbp = top.anchor(bias, "vbp").center().x
+        turn = (vbp - 2 * clear) // grid * grid
+        land = {net: pins[net].top - cut - rule("met2_enclose_via2_end") for net in pins}
+        low = (land["PREF"] - clear) // grid * grid
+        land["NREF"] = low
+        fits = vdd_x + clear <= min(xs.values()) and max(xs.values()) + clear <= turn <= ends["NREF"].center().x
+        fits = fits and ends["PREF"].bottom > ends["NREF"].top and pins["NREF"].bottom < low - half
+        if not fits:
+            raise RingError("the bias block's P1 and N1 pins do not fit under the ring's references")
+
+        def wire(points):
+            for (x0, y0), (x1, y1) in zip(points, points[1:]):
+                top.rect("met3", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+        for net in ("PREF", "NREF"):
+            x, y = xs[net], land[net]
+            top.rect("via2", x - cut, y - cut, x + cut, y + cut)
+            side, end = cut + rule("met2_enclose_via2"), cut + rule("met2_enclose_via2_end")
+            top.rect("met2", x - side, y - end, x + side, y + end)
+            start = ends[net].center()
+            if net == "PREF":
+                wire([(start.x, start.y), (x, start.y), (x, y)])
+            else:
+                wire([(start.x, start.y), (turn, start.y), (turn, y), (x, y)])
+            top.label(net, "met3", db.Box(turn - half, start.y - half, turn + half, start.y + half))
 
     def rings(self):
         """Deep n-well with its n-well ring on VDD, and the p+ ring on VSUB outside it."""

@@ -5,8 +5,8 @@ DIVIDERCHAR "/" ;
 MACRO out_buffer
   CLASS BLOCK ;
   FOREIGN out_buffer 0 0 ;
-  ORIGIN 0.530 0.270 ;
-  SIZE 2.990 BY 12.265 ;
+  ORIGIN 0.535 0.270 ;
+  SIZE 5.140 BY 12.265 ;
   PIN A
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -20,9 +20,9 @@ MACRO out_buffer
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.430 1.555 2.390 1.845 ;
-        RECT 2.070 1.845 2.390 8.985 ;
-        RECT 0.430 8.985 2.390 9.275 ;
+        RECT 0.430 1.555 4.535 1.845 ;
+        RECT 4.215 1.845 4.535 8.985 ;
+        RECT 0.430 8.985 4.535 9.275 ;
     END
   END Y
   PIN VDD
@@ -31,7 +31,7 @@ MACRO out_buffer
     PORT
       LAYER met1 ;
         RECT 0.000 11.000 1.150 11.430 ;
-        RECT -0.530 11.430 2.460 11.910 ;
+        RECT -0.535 11.430 4.605 11.910 ;
     END
   END VDD
   PIN VSS
@@ -39,13 +39,13 @@ MACRO out_buffer
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.530 -0.240 2.460 0.240 ;
+        RECT -0.535 -0.240 4.605 0.240 ;
         RECT 0.000 0.240 1.150 0.670 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT -0.395 -0.085 2.325 0.085 ;
+      RECT -0.400 -0.085 4.470 0.085 ;
       RECT -0.385 0.360 -0.215 0.690 ;
       RECT 0.060 0.440 0.230 1.555 ;
       RECT 0.920 0.440 1.090 1.555 ;
@@ -54,7 +54,7 @@ MACRO out_buffer
       RECT 0.060 9.185 0.230 11.230 ;
       RECT 0.920 9.185 1.090 11.230 ;
       RECT -0.385 10.980 -0.215 11.310 ;
-      RECT -0.350 11.585 2.280 11.755 ;
+      RECT -0.355 11.585 4.425 11.755 ;
   END
 END out_buffer
 

@@ -5,40 +5,59 @@ DIVIDERCHAR "/" ;
 MACRO ring_core
   CLASS BLOCK ;
   FOREIGN ring_core 0 0 ;
-  ORIGIN 0.930 0.270 ;
-  SIZE 21.950 BY 23.880 ;
+  ORIGIN 6.075 0.270 ;
+  SIZE 47.280 BY 23.880 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.670 5.590 1.960 11.000 ;
-        RECT 4.660 5.590 4.950 11.000 ;
-        RECT 7.650 5.590 7.940 11.000 ;
-        RECT 10.640 5.590 10.930 11.000 ;
-        RECT 13.630 5.590 13.920 11.000 ;
-        RECT 16.620 5.590 16.910 11.000 ;
-        RECT 19.610 5.590 19.900 11.000 ;
-        RECT 0.000 11.000 1.960 11.430 ;
-        RECT 2.990 11.000 4.950 11.430 ;
-        RECT 5.980 11.000 7.940 11.430 ;
-        RECT 8.970 11.000 10.930 11.430 ;
-        RECT 11.960 11.000 13.920 11.430 ;
-        RECT 14.950 11.000 16.910 11.430 ;
-        RECT 17.940 11.000 19.900 11.430 ;
-        RECT -0.530 11.430 20.400 11.910 ;
-        RECT 2.960 11.910 4.920 12.340 ;
-        RECT 5.950 11.910 7.910 12.340 ;
-        RECT 8.940 11.910 10.900 12.340 ;
-        RECT 11.930 11.910 13.890 12.340 ;
-        RECT 14.920 11.910 16.880 12.340 ;
-        RECT 17.910 11.910 19.870 12.340 ;
-        RECT 2.960 12.340 3.250 17.750 ;
-        RECT 5.950 12.340 6.240 17.750 ;
-        RECT 8.940 12.340 9.230 17.750 ;
-        RECT 11.930 12.340 12.220 17.750 ;
-        RECT 14.920 12.340 15.210 17.750 ;
-        RECT 17.910 12.340 18.200 17.750 ;
+        RECT -3.925 6.665 -2.395 11.430 ;
+        RECT 0.000 11.000 0.290 11.430 ;
+        RECT 1.675 11.000 1.965 11.430 ;
+        RECT 3.810 5.590 4.100 11.430 ;
+        RECT 5.140 11.000 5.430 11.430 ;
+        RECT 6.815 11.000 7.105 11.430 ;
+        RECT 8.950 5.590 9.240 11.430 ;
+        RECT 10.280 11.000 10.570 11.430 ;
+        RECT 11.955 11.000 12.245 11.430 ;
+        RECT 14.090 5.590 14.380 11.430 ;
+        RECT 15.420 11.000 15.710 11.430 ;
+        RECT 17.095 11.000 17.385 11.430 ;
+        RECT 19.230 5.590 19.520 11.430 ;
+        RECT 20.560 11.000 20.850 11.430 ;
+        RECT 22.235 11.000 22.525 11.430 ;
+        RECT 24.370 5.590 24.660 11.430 ;
+        RECT 25.700 11.000 25.990 11.430 ;
+        RECT 27.375 11.000 27.665 11.430 ;
+        RECT 29.510 5.590 29.800 11.430 ;
+        RECT 30.840 11.000 31.130 11.430 ;
+        RECT 32.515 11.000 32.805 11.430 ;
+        RECT 34.650 5.590 34.940 11.430 ;
+        RECT 35.520 6.665 37.050 11.430 ;
+        RECT -5.675 11.430 40.585 11.910 ;
+        RECT 1.325 11.910 1.615 12.340 ;
+        RECT 3.000 11.910 3.290 12.340 ;
+        RECT 6.465 11.910 6.755 12.340 ;
+        RECT 8.140 11.910 8.430 12.340 ;
+        RECT 11.605 11.910 11.895 12.340 ;
+        RECT 13.280 11.910 13.570 12.340 ;
+        RECT 16.745 11.910 17.035 12.340 ;
+        RECT 18.420 11.910 18.710 12.340 ;
+        RECT 21.885 11.910 22.175 12.340 ;
+        RECT 23.560 11.910 23.850 12.340 ;
+        RECT 27.025 11.910 27.315 12.340 ;
+        RECT 28.700 11.910 28.990 12.340 ;
+        RECT 32.165 11.910 32.455 12.340 ;
+        RECT 33.840 11.910 34.130 12.340 ;
+        RECT -2.600 11.910 -1.070 16.675 ;
+        RECT 36.845 11.910 38.375 16.675 ;
+        RECT -0.030 11.910 0.260 17.750 ;
+        RECT 5.110 11.910 5.400 17.750 ;
+        RECT 10.250 11.910 10.540 17.750 ;
+        RECT 20.530 11.910 20.820 17.750 ;
+        RECT 25.670 11.910 25.960 17.750 ;
+        RECT 30.810 11.910 31.100 17.750 ;
     END
   END VDD
   PIN VSS
@@ -46,35 +65,54 @@ MACRO ring_core
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.530 -0.240 21.020 0.240 ;
-        RECT 0.000 0.240 1.960 0.670 ;
-        RECT 2.990 0.240 4.950 0.670 ;
-        RECT 5.980 0.240 7.940 0.670 ;
-        RECT 8.970 0.240 10.930 0.670 ;
-        RECT 11.960 0.240 13.920 0.670 ;
-        RECT 14.950 0.240 16.910 0.670 ;
-        RECT 17.940 0.240 19.900 0.670 ;
-        RECT 1.670 0.670 1.960 3.420 ;
-        RECT 4.660 0.670 4.950 3.420 ;
-        RECT 7.650 0.670 7.940 3.420 ;
-        RECT 10.640 0.670 10.930 3.420 ;
-        RECT 13.630 0.670 13.920 3.420 ;
-        RECT 16.620 0.670 16.910 3.420 ;
-        RECT 19.610 0.670 19.900 3.420 ;
-        RECT 2.960 19.920 3.250 22.670 ;
-        RECT 5.950 19.920 6.240 22.670 ;
-        RECT 8.940 19.920 9.230 22.670 ;
-        RECT 11.930 19.920 12.220 22.670 ;
-        RECT 14.920 19.920 15.210 22.670 ;
-        RECT 17.910 19.920 18.200 22.670 ;
-        RECT 2.960 22.670 4.920 23.100 ;
-        RECT 5.950 22.670 7.910 23.100 ;
-        RECT 8.940 22.670 10.900 23.100 ;
-        RECT 11.930 22.670 13.890 23.100 ;
-        RECT 14.920 22.670 16.880 23.100 ;
-        RECT 17.910 22.670 19.870 23.100 ;
-        RECT 20.540 0.240 21.020 23.100 ;
-        RECT 2.460 23.100 21.020 23.580 ;
+        RECT -5.675 -0.240 41.205 0.240 ;
+        RECT 0.000 0.240 0.290 0.670 ;
+        RECT 1.675 0.240 1.965 0.670 ;
+        RECT 5.140 0.240 5.430 0.670 ;
+        RECT 6.815 0.240 7.105 0.670 ;
+        RECT 10.280 0.240 10.570 0.670 ;
+        RECT 11.955 0.240 12.245 0.670 ;
+        RECT 15.420 0.240 15.710 0.670 ;
+        RECT 17.095 0.240 17.385 0.670 ;
+        RECT 20.560 0.240 20.850 0.670 ;
+        RECT 22.235 0.240 22.525 0.670 ;
+        RECT 25.700 0.240 25.990 0.670 ;
+        RECT 27.375 0.240 27.665 0.670 ;
+        RECT 30.840 0.240 31.130 0.670 ;
+        RECT 32.515 0.240 32.805 0.670 ;
+        RECT -3.925 0.240 -2.395 3.005 ;
+        RECT 35.520 0.240 37.050 3.005 ;
+        RECT 3.810 0.240 4.100 3.420 ;
+        RECT 8.950 0.240 9.240 3.420 ;
+        RECT 14.090 0.240 14.380 3.420 ;
+        RECT 19.230 0.240 19.520 3.420 ;
+        RECT 24.370 0.240 24.660 3.420 ;
+        RECT 29.510 0.240 29.800 3.420 ;
+        RECT 34.650 0.240 34.940 3.420 ;
+        RECT -2.600 20.335 -1.070 23.100 ;
+        RECT -0.030 19.920 0.260 23.100 ;
+        RECT 1.325 22.670 1.615 23.100 ;
+        RECT 3.000 22.670 3.290 23.100 ;
+        RECT 5.110 19.920 5.400 23.100 ;
+        RECT 6.465 22.670 6.755 23.100 ;
+        RECT 8.140 22.670 8.430 23.100 ;
+        RECT 10.250 19.920 10.540 23.100 ;
+        RECT 11.605 22.670 11.895 23.100 ;
+        RECT 13.280 22.670 13.570 23.100 ;
+        RECT 16.745 22.670 17.035 23.100 ;
+        RECT 18.420 22.670 18.710 23.100 ;
+        RECT 20.530 19.920 20.820 23.100 ;
+        RECT 21.885 22.670 22.175 23.100 ;
+        RECT 23.560 22.670 23.850 23.100 ;
+        RECT 25.670 19.920 25.960 23.100 ;
+        RECT 27.025 22.670 27.315 23.100 ;
+        RECT 28.700 22.670 28.990 23.100 ;
+        RECT 30.810 19.920 31.100 23.100 ;
+        RECT 32.165 22.670 32.455 23.100 ;
+        RECT 33.840 22.670 34.130 23.100 ;
+        RECT 36.845 20.335 38.375 23.100 ;
+        RECT 40.725 0.240 41.205 23.100 ;
+        RECT -5.675 23.100 41.205 23.580 ;
     END
   END VSS
   PIN VBP
@@ -82,9 +120,9 @@ MACRO ring_core
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.530 11.015 20.800 11.275 ;
-        RECT 20.540 11.275 20.800 12.065 ;
-        RECT 2.460 12.065 20.800 12.325 ;
+        RECT -0.535 11.015 40.985 11.275 ;
+        RECT 40.725 11.275 40.985 12.065 ;
+        RECT -0.535 12.065 40.985 12.325 ;
     END
   END VBP
   PIN VBN
@@ -92,13 +130,9 @@ MACRO ring_core
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.930 0.395 20.400 0.655 ;
-        RECT -0.930 0.655 -0.670 22.685 ;
-        RECT -0.930 22.685 20.400 22.945 ;
-      LAYER met2 ;
-        RECT -0.930 0.395 20.400 0.655 ;
-        RECT -0.930 0.655 -0.670 22.685 ;
-        RECT -0.930 22.685 20.400 22.945 ;
+        RECT -6.075 0.395 35.445 0.655 ;
+        RECT -6.075 0.655 -5.815 22.685 ;
+        RECT -6.075 22.685 35.445 22.945 ;
     END
   END VBN
   PIN OSC
@@ -106,9 +140,9 @@ MACRO ring_core
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.390 17.460 3.710 18.635 ;
-        RECT 3.390 18.635 4.490 19.325 ;
-        RECT 3.390 19.325 3.710 20.210 ;
+        RECT 0.400 17.460 0.720 18.635 ;
+        RECT 0.400 18.635 3.640 19.325 ;
+        RECT 0.400 19.325 0.720 20.210 ;
     END
   END OSC
   PIN OSCB
@@ -116,432 +150,612 @@ MACRO ring_core
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.530 18.635 2.820 19.455 ;
+        RECT -0.460 18.635 -0.170 19.455 ;
     END
   END OSCB
+  PIN PREF
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 16.815 1.095 17.145 6.645 ;
+        RECT 16.815 6.645 18.185 6.975 ;
+        RECT 16.815 6.975 17.145 16.365 ;
+        RECT 16.815 16.365 17.835 16.695 ;
+    END
+  END PREF
+  PIN NREF
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 19.810 0.465 20.140 2.695 ;
+        RECT 17.855 2.695 20.140 3.025 ;
+        RECT 19.810 3.025 20.140 19.055 ;
+        RECT 17.505 19.055 20.140 19.385 ;
+        RECT 17.505 19.385 17.835 20.645 ;
+    END
+  END NREF
   OBS
     LAYER li1 ;
-      RECT 8.575 -0.085 11.295 0.085 ;
-      RECT 9.810 0.785 9.980 2.945 ;
-      RECT 9.810 6.725 9.980 10.735 ;
-      RECT -0.350 11.585 2.280 11.755 ;
-      RECT 2.640 11.585 5.270 11.755 ;
-      RECT 5.630 11.585 8.260 11.755 ;
-      RECT 8.620 11.585 11.250 11.755 ;
-      RECT 11.610 11.585 14.240 11.755 ;
-      RECT 14.600 11.585 17.230 11.755 ;
-      RECT 17.590 11.585 20.220 11.755 ;
-      RECT 9.890 12.605 10.060 16.615 ;
-      RECT 9.890 20.395 10.060 22.555 ;
-      RECT 8.575 23.255 11.295 23.425 ;
-      RECT 20.085 12.030 20.255 12.360 ;
-      RECT 10.670 12.110 10.840 16.335 ;
-      RECT 12.100 12.110 12.270 16.335 ;
-      RECT 13.660 12.110 13.830 16.335 ;
-      RECT 15.090 12.110 15.260 16.335 ;
-      RECT 16.650 12.110 16.820 16.335 ;
-      RECT 18.080 12.110 18.250 16.335 ;
-      RECT 19.640 12.110 19.810 16.335 ;
-      RECT 11.115 12.030 11.285 12.360 ;
-      RECT 12.880 12.605 13.050 16.615 ;
-      RECT 15.870 12.605 16.040 16.615 ;
-      RECT 18.860 12.605 19.030 16.615 ;
-      RECT 11.115 16.780 11.285 17.110 ;
-      RECT 14.105 16.780 14.275 17.110 ;
-      RECT 17.095 16.780 17.265 17.110 ;
-      RECT 20.085 16.780 20.255 17.110 ;
-      RECT 12.435 17.440 12.605 17.770 ;
-      RECT 15.425 17.440 15.595 17.770 ;
-      RECT 18.415 17.440 18.585 17.770 ;
-      RECT 11.990 17.520 12.160 18.635 ;
-      RECT 14.980 17.520 15.150 18.635 ;
-      RECT 17.970 17.520 18.140 18.635 ;
-      RECT 10.670 16.860 10.840 18.645 ;
-      RECT 13.660 16.860 13.830 18.645 ;
-      RECT 16.650 16.860 16.820 18.645 ;
-      RECT 19.640 16.860 19.810 18.645 ;
-      RECT 10.240 17.295 10.410 18.865 ;
-      RECT 11.560 17.965 11.730 18.865 ;
-      RECT 13.230 17.295 13.400 18.865 ;
-      RECT 14.550 17.965 14.720 18.865 ;
-      RECT 16.220 17.295 16.390 18.865 ;
-      RECT 17.540 17.965 17.710 18.865 ;
-      RECT 19.210 17.295 19.380 18.865 ;
-      RECT 10.240 19.095 10.410 19.680 ;
-      RECT 13.230 19.095 13.400 19.680 ;
-      RECT 16.220 19.095 16.390 19.680 ;
-      RECT 19.210 19.095 19.380 19.680 ;
-      RECT 11.560 19.225 11.730 19.745 ;
-      RECT 14.550 19.225 14.720 19.745 ;
-      RECT 17.540 19.225 17.710 19.745 ;
-      RECT 10.670 19.350 10.840 20.150 ;
-      RECT 11.990 19.415 12.160 20.150 ;
-      RECT 13.660 19.350 13.830 20.150 ;
-      RECT 14.980 19.415 15.150 20.150 ;
-      RECT 16.650 19.350 16.820 20.150 ;
-      RECT 17.970 19.415 18.140 20.150 ;
-      RECT 19.640 19.350 19.810 20.150 ;
-      RECT 11.115 19.900 11.285 20.230 ;
-      RECT 12.435 19.900 12.605 20.230 ;
-      RECT 14.105 19.900 14.275 20.230 ;
-      RECT 15.425 19.900 15.595 20.230 ;
-      RECT 17.095 19.900 17.265 20.230 ;
-      RECT 18.415 19.900 18.585 20.230 ;
-      RECT 20.085 19.900 20.255 20.230 ;
-      RECT 14.105 12.030 14.275 12.360 ;
-      RECT 12.880 20.395 13.050 22.555 ;
-      RECT 15.870 20.395 16.040 22.555 ;
-      RECT 18.860 20.395 19.030 22.555 ;
-      RECT 10.670 20.525 10.840 22.900 ;
-      RECT 12.100 20.525 12.270 22.900 ;
-      RECT 13.660 20.525 13.830 22.900 ;
-      RECT 15.090 20.525 15.260 22.900 ;
-      RECT 16.650 20.525 16.820 22.900 ;
-      RECT 18.080 20.525 18.250 22.900 ;
-      RECT 19.640 20.525 19.810 22.900 ;
-      RECT 11.115 22.650 11.285 22.980 ;
-      RECT 14.105 22.650 14.275 22.980 ;
-      RECT 17.095 22.650 17.265 22.980 ;
-      RECT 20.085 22.650 20.255 22.980 ;
-      RECT 17.095 12.030 17.265 12.360 ;
-      RECT 11.565 23.255 14.285 23.425 ;
-      RECT 14.555 23.255 17.275 23.425 ;
-      RECT 17.545 23.255 20.265 23.425 ;
-      RECT 9.000 19.415 9.170 20.150 ;
-      RECT 7.680 16.860 7.850 18.645 ;
-      RECT 8.125 16.780 8.295 17.110 ;
-      RECT 6.120 12.110 6.290 16.335 ;
-      RECT 7.680 12.110 7.850 16.335 ;
-      RECT 9.110 12.110 9.280 16.335 ;
-      RECT 2.590 17.965 2.760 18.865 ;
-      RECT 4.260 17.295 4.430 18.865 ;
-      RECT 3.465 19.900 3.635 20.230 ;
-      RECT 5.135 19.900 5.305 20.230 ;
-      RECT 6.455 19.900 6.625 20.230 ;
-      RECT 8.125 19.900 8.295 20.230 ;
-      RECT 9.445 19.900 9.615 20.230 ;
-      RECT 5.580 17.965 5.750 18.865 ;
-      RECT 7.250 17.295 7.420 18.865 ;
-      RECT 8.570 17.965 8.740 18.865 ;
-      RECT 3.910 12.605 4.080 16.615 ;
-      RECT 3.465 17.440 3.635 17.770 ;
-      RECT 6.455 17.440 6.625 17.770 ;
-      RECT 9.445 17.440 9.615 17.770 ;
-      RECT 3.910 20.395 4.080 22.555 ;
-      RECT 6.900 20.395 7.070 22.555 ;
-      RECT 6.900 12.605 7.070 16.615 ;
-      RECT 5.135 12.030 5.305 12.360 ;
-      RECT 8.125 12.030 8.295 12.360 ;
-      RECT 4.260 19.095 4.430 19.680 ;
-      RECT 3.130 20.525 3.300 22.900 ;
-      RECT 4.690 20.525 4.860 22.900 ;
-      RECT 6.120 20.525 6.290 22.900 ;
-      RECT 7.680 20.525 7.850 22.900 ;
-      RECT 9.110 20.525 9.280 22.900 ;
-      RECT 7.250 19.095 7.420 19.680 ;
-      RECT 3.020 17.520 3.190 18.635 ;
-      RECT 6.010 17.520 6.180 18.635 ;
-      RECT 9.000 17.520 9.170 18.635 ;
-      RECT 3.130 12.110 3.300 16.335 ;
-      RECT 2.590 19.225 2.760 19.745 ;
-      RECT 5.580 19.225 5.750 19.745 ;
-      RECT 5.135 22.650 5.305 22.980 ;
-      RECT 8.125 22.650 8.295 22.980 ;
-      RECT 8.570 19.225 8.740 19.745 ;
-      RECT 4.690 12.110 4.860 16.335 ;
-      RECT 5.135 16.780 5.305 17.110 ;
-      RECT 4.690 16.860 4.860 18.645 ;
-      RECT 2.595 23.255 5.315 23.425 ;
-      RECT 5.585 23.255 8.305 23.425 ;
-      RECT 3.020 19.415 3.190 20.150 ;
-      RECT 4.690 19.350 4.860 20.150 ;
-      RECT 6.010 19.415 6.180 20.150 ;
-      RECT 7.680 19.350 7.850 20.150 ;
-      RECT 6.820 6.725 6.990 10.735 ;
-      RECT 5.585 -0.085 8.305 0.085 ;
-      RECT 0.060 7.005 0.230 11.230 ;
-      RECT 1.620 7.005 1.790 11.230 ;
-      RECT 3.050 7.005 3.220 11.230 ;
-      RECT 4.610 7.005 4.780 11.230 ;
-      RECT 6.040 7.005 6.210 11.230 ;
-      RECT 7.600 7.005 7.770 11.230 ;
-      RECT 9.030 7.005 9.200 11.230 ;
+      RECT 15.020 -0.085 19.890 0.085 ;
+      RECT -5.495 11.585 -0.715 11.755 ;
+      RECT -0.355 11.585 4.425 11.755 ;
+      RECT 4.785 11.585 9.565 11.755 ;
+      RECT 9.925 11.585 14.705 11.755 ;
+      RECT 15.065 11.585 19.845 11.755 ;
+      RECT 20.205 11.585 24.985 11.755 ;
+      RECT 25.345 11.585 30.125 11.755 ;
+      RECT 30.485 11.585 35.265 11.755 ;
+      RECT 35.625 11.585 40.405 11.755 ;
+      RECT 15.020 23.255 19.890 23.425 ;
+      RECT 21.500 12.030 21.670 12.360 ;
+      RECT 23.175 12.030 23.345 12.360 ;
+      RECT 26.640 12.030 26.810 12.360 ;
+      RECT 28.315 12.030 28.485 12.360 ;
+      RECT 31.780 12.030 31.950 12.360 ;
+      RECT 33.455 12.030 33.625 12.360 ;
+      RECT 36.920 12.030 37.090 12.360 ;
+      RECT 18.480 12.110 18.650 16.335 ;
+      RECT 21.945 12.110 22.115 16.335 ;
+      RECT 23.620 12.110 23.790 16.335 ;
+      RECT 27.085 12.110 27.255 16.335 ;
+      RECT 28.760 12.110 28.930 16.335 ;
+      RECT 32.225 12.110 32.395 16.335 ;
+      RECT 33.900 12.110 34.070 16.335 ;
+      RECT 37.365 12.110 37.535 16.335 ;
+      RECT 17.585 12.605 17.755 16.615 ;
+      RECT 19.260 12.605 19.430 16.615 ;
+      RECT 22.725 12.605 22.895 16.615 ;
+      RECT 24.400 12.605 24.570 16.615 ;
+      RECT 27.865 12.605 28.035 16.615 ;
+      RECT 29.540 12.605 29.710 16.615 ;
+      RECT 33.005 12.605 33.175 16.615 ;
+      RECT 34.680 12.605 34.850 16.615 ;
+      RECT 38.145 12.605 38.315 16.615 ;
+      RECT 24.845 16.780 25.015 17.110 ;
+      RECT 29.985 16.780 30.155 17.110 ;
+      RECT 35.125 16.780 35.295 17.110 ;
+      RECT 21.035 17.440 21.205 17.770 ;
+      RECT 26.175 17.440 26.345 17.770 ;
+      RECT 31.315 17.440 31.485 17.770 ;
+      RECT 20.590 17.520 20.760 18.635 ;
+      RECT 25.730 17.520 25.900 18.635 ;
+      RECT 30.870 17.520 31.040 18.635 ;
+      RECT 24.400 16.860 24.570 18.645 ;
+      RECT 29.540 16.860 29.710 18.645 ;
+      RECT 34.680 16.860 34.850 18.645 ;
+      RECT 20.160 17.965 20.330 18.865 ;
+      RECT 23.970 17.295 24.140 18.865 ;
+      RECT 25.300 17.965 25.470 18.865 ;
+      RECT 29.110 17.295 29.280 18.865 ;
+      RECT 30.440 17.965 30.610 18.865 ;
+      RECT 34.250 17.295 34.420 18.865 ;
+      RECT 23.970 19.095 24.140 19.680 ;
+      RECT 29.110 19.095 29.280 19.680 ;
+      RECT 34.250 19.095 34.420 19.680 ;
+      RECT 20.160 19.225 20.330 19.745 ;
+      RECT 25.300 19.225 25.470 19.745 ;
+      RECT 30.440 19.225 30.610 19.745 ;
+      RECT 20.590 19.415 20.760 20.150 ;
+      RECT 24.400 19.350 24.570 20.150 ;
+      RECT 25.730 19.415 25.900 20.150 ;
+      RECT 29.540 19.350 29.710 20.150 ;
+      RECT 30.870 19.415 31.040 20.150 ;
+      RECT 34.680 19.350 34.850 20.150 ;
+      RECT 21.035 19.900 21.205 20.230 ;
+      RECT 24.845 19.900 25.015 20.230 ;
+      RECT 26.175 19.900 26.345 20.230 ;
+      RECT 29.985 19.900 30.155 20.230 ;
+      RECT 31.315 19.900 31.485 20.230 ;
+      RECT 35.125 19.900 35.295 20.230 ;
+      RECT 17.585 20.395 17.755 22.555 ;
+      RECT 19.260 20.395 19.430 22.555 ;
+      RECT 22.725 20.395 22.895 22.555 ;
+      RECT 24.400 20.395 24.570 22.555 ;
+      RECT 27.865 20.395 28.035 22.555 ;
+      RECT 29.540 20.395 29.710 22.555 ;
+      RECT 33.005 20.395 33.175 22.555 ;
+      RECT 34.680 20.395 34.850 22.555 ;
+      RECT 38.145 20.395 38.315 22.555 ;
+      RECT 18.480 20.525 18.650 22.900 ;
+      RECT 21.945 20.525 22.115 22.900 ;
+      RECT 23.620 20.525 23.790 22.900 ;
+      RECT 27.085 20.525 27.255 22.900 ;
+      RECT 28.760 20.525 28.930 22.900 ;
+      RECT 32.225 20.525 32.395 22.900 ;
+      RECT 33.900 20.525 34.070 22.900 ;
+      RECT 37.365 20.525 37.535 22.900 ;
+      RECT 18.035 22.650 18.205 22.980 ;
+      RECT 21.500 22.650 21.670 22.980 ;
+      RECT 23.175 22.650 23.345 22.980 ;
+      RECT 26.640 22.650 26.810 22.980 ;
+      RECT 28.315 22.650 28.485 22.980 ;
+      RECT 31.780 22.650 31.950 22.980 ;
+      RECT 33.455 22.650 33.625 22.980 ;
+      RECT 36.920 22.650 37.090 22.980 ;
+      RECT 18.035 12.030 18.205 12.360 ;
+      RECT 20.160 23.255 25.030 23.425 ;
+      RECT 25.300 23.255 30.170 23.425 ;
+      RECT 30.440 23.255 35.310 23.425 ;
+      RECT 35.580 23.255 40.450 23.425 ;
+      RECT 4.740 19.225 4.910 19.745 ;
+      RECT 9.880 19.225 10.050 19.745 ;
+      RECT 16.805 12.110 16.975 16.335 ;
+      RECT -2.525 12.030 -2.355 12.360 ;
+      RECT 4.285 16.780 4.455 17.110 ;
+      RECT 0.030 19.415 0.200 20.150 ;
+      RECT 3.840 19.350 4.010 20.150 ;
+      RECT 5.170 19.415 5.340 20.150 ;
+      RECT 8.980 19.350 9.150 20.150 ;
+      RECT 10.310 19.415 10.480 20.150 ;
+      RECT 14.120 19.350 14.290 20.150 ;
+      RECT 9.425 16.780 9.595 17.110 ;
+      RECT 14.565 16.780 14.735 17.110 ;
+      RECT 0.940 12.030 1.110 12.360 ;
+      RECT 2.615 12.030 2.785 12.360 ;
+      RECT 6.080 12.030 6.250 12.360 ;
+      RECT 0.475 17.440 0.645 17.770 ;
+      RECT 0.475 19.900 0.645 20.230 ;
+      RECT 4.285 19.900 4.455 20.230 ;
+      RECT 5.615 19.900 5.785 20.230 ;
+      RECT 9.425 19.900 9.595 20.230 ;
+      RECT 10.755 19.900 10.925 20.230 ;
+      RECT 14.565 19.900 14.735 20.230 ;
+      RECT 5.615 17.440 5.785 17.770 ;
+      RECT 10.755 17.440 10.925 17.770 ;
+      RECT 7.755 12.030 7.925 12.360 ;
+      RECT 11.220 12.030 11.390 12.360 ;
+      RECT 12.895 12.030 13.065 12.360 ;
+      RECT 0.030 17.520 0.200 18.635 ;
+      RECT -1.300 20.395 -1.130 22.555 ;
+      RECT 2.165 20.395 2.335 22.555 ;
+      RECT 3.840 20.395 4.010 22.555 ;
+      RECT 7.305 20.395 7.475 22.555 ;
+      RECT 8.980 20.395 9.150 22.555 ;
+      RECT 12.445 20.395 12.615 22.555 ;
+      RECT 14.120 20.395 14.290 22.555 ;
+      RECT 5.170 17.520 5.340 18.635 ;
+      RECT 10.310 17.520 10.480 18.635 ;
+      RECT 16.360 12.030 16.530 12.360 ;
+      RECT -1.300 12.605 -1.130 16.615 ;
+      RECT 2.165 12.605 2.335 16.615 ;
+      RECT 3.840 16.860 4.010 18.645 ;
+      RECT 8.980 16.860 9.150 18.645 ;
+      RECT 14.120 16.860 14.290 18.645 ;
+      RECT 3.840 12.605 4.010 16.615 ;
+      RECT -2.080 20.525 -1.910 22.900 ;
+      RECT 1.385 20.525 1.555 22.900 ;
+      RECT 3.060 20.525 3.230 22.900 ;
+      RECT 6.525 20.525 6.695 22.900 ;
+      RECT 8.200 20.525 8.370 22.900 ;
+      RECT 11.665 20.525 11.835 22.900 ;
+      RECT 13.340 20.525 13.510 22.900 ;
+      RECT 16.805 20.525 16.975 22.900 ;
+      RECT 7.305 12.605 7.475 16.615 ;
+      RECT 8.980 12.605 9.150 16.615 ;
+      RECT -0.400 17.965 -0.230 18.865 ;
+      RECT 3.410 17.295 3.580 18.865 ;
+      RECT 4.740 17.965 4.910 18.865 ;
+      RECT 8.550 17.295 8.720 18.865 ;
+      RECT 9.880 17.965 10.050 18.865 ;
+      RECT 13.690 17.295 13.860 18.865 ;
+      RECT -2.525 22.650 -2.355 22.980 ;
+      RECT 0.940 22.650 1.110 22.980 ;
+      RECT 2.615 22.650 2.785 22.980 ;
+      RECT 6.080 22.650 6.250 22.980 ;
+      RECT 7.755 22.650 7.925 22.980 ;
+      RECT 11.220 22.650 11.390 22.980 ;
+      RECT 12.895 22.650 13.065 22.980 ;
+      RECT 16.360 22.650 16.530 22.980 ;
+      RECT 12.445 12.605 12.615 16.615 ;
+      RECT 14.120 12.605 14.290 16.615 ;
+      RECT -2.080 12.110 -1.910 16.335 ;
+      RECT 1.385 12.110 1.555 16.335 ;
+      RECT 3.060 12.110 3.230 16.335 ;
+      RECT 6.525 12.110 6.695 16.335 ;
+      RECT 3.410 19.095 3.580 19.680 ;
+      RECT 8.550 19.095 8.720 19.680 ;
+      RECT -5.540 23.255 -0.670 23.425 ;
+      RECT -0.400 23.255 4.470 23.425 ;
+      RECT 4.740 23.255 9.610 23.425 ;
+      RECT 9.880 23.255 14.750 23.425 ;
+      RECT 13.690 19.095 13.860 19.680 ;
+      RECT 8.200 12.110 8.370 16.335 ;
+      RECT 11.665 12.110 11.835 16.335 ;
+      RECT 13.340 12.110 13.510 16.335 ;
+      RECT -0.400 19.225 -0.230 19.745 ;
+      RECT 17.155 7.005 17.325 11.230 ;
+      RECT -3.850 10.980 -3.680 11.310 ;
       RECT -0.385 10.980 -0.215 11.310 ;
-      RECT 2.605 10.980 2.775 11.310 ;
-      RECT 5.595 10.980 5.765 11.310 ;
-      RECT 8.585 10.980 8.755 11.310 ;
-      RECT -0.395 -0.085 2.325 0.085 ;
+      RECT 1.290 10.980 1.460 11.310 ;
+      RECT 4.755 10.980 4.925 11.310 ;
+      RECT 6.430 10.980 6.600 11.310 ;
+      RECT 9.895 10.980 10.065 11.310 ;
+      RECT 11.570 10.980 11.740 11.310 ;
+      RECT 15.035 10.980 15.205 11.310 ;
+      RECT 16.710 10.980 16.880 11.310 ;
+      RECT -0.400 -0.085 4.470 0.085 ;
+      RECT 4.740 -0.085 9.610 0.085 ;
+      RECT 9.880 -0.085 14.750 0.085 ;
+      RECT -5.540 -0.085 -0.670 0.085 ;
+      RECT -3.850 0.360 -3.680 0.690 ;
       RECT -0.385 0.360 -0.215 0.690 ;
-      RECT 2.605 0.360 2.775 0.690 ;
-      RECT 5.595 0.360 5.765 0.690 ;
-      RECT 8.585 0.360 8.755 0.690 ;
+      RECT 1.290 0.360 1.460 0.690 ;
+      RECT 4.755 0.360 4.925 0.690 ;
+      RECT 6.430 0.360 6.600 0.690 ;
+      RECT 9.895 0.360 10.065 0.690 ;
+      RECT 11.570 0.360 11.740 0.690 ;
+      RECT 15.035 0.360 15.205 0.690 ;
+      RECT 16.710 0.360 16.880 0.690 ;
+      RECT -3.405 0.440 -3.235 2.815 ;
       RECT 0.060 0.440 0.230 2.815 ;
-      RECT 1.620 0.440 1.790 2.815 ;
-      RECT 3.050 0.440 3.220 2.815 ;
-      RECT 4.610 0.440 4.780 2.815 ;
-      RECT 6.040 0.440 6.210 2.815 ;
-      RECT 7.600 0.440 7.770 2.815 ;
-      RECT 9.030 0.440 9.200 2.815 ;
+      RECT 1.735 0.440 1.905 2.815 ;
+      RECT 5.200 0.440 5.370 2.815 ;
+      RECT 6.875 0.440 7.045 2.815 ;
+      RECT 10.340 0.440 10.510 2.815 ;
+      RECT 12.015 0.440 12.185 2.815 ;
+      RECT 15.480 0.440 15.650 2.815 ;
+      RECT 17.155 0.440 17.325 2.815 ;
+      RECT -2.625 0.785 -2.455 2.945 ;
       RECT 0.840 0.785 1.010 2.945 ;
-      RECT 3.830 0.785 4.000 2.945 ;
-      RECT 6.820 0.785 6.990 2.945 ;
-      RECT 2.595 -0.085 5.315 0.085 ;
+      RECT 2.515 0.785 2.685 2.945 ;
+      RECT 5.980 0.785 6.150 2.945 ;
+      RECT 7.655 0.785 7.825 2.945 ;
+      RECT 11.120 0.785 11.290 2.945 ;
+      RECT 12.795 0.785 12.965 2.945 ;
+      RECT 16.260 0.785 16.430 2.945 ;
       RECT -0.385 3.110 -0.215 3.440 ;
-      RECT 1.285 3.110 1.455 3.440 ;
-      RECT 2.605 3.110 2.775 3.440 ;
-      RECT 4.275 3.110 4.445 3.440 ;
-      RECT 5.595 3.110 5.765 3.440 ;
-      RECT 7.265 3.110 7.435 3.440 ;
-      RECT 8.585 3.110 8.755 3.440 ;
-      RECT 1.730 3.190 1.900 3.925 ;
-      RECT 4.720 3.190 4.890 3.925 ;
-      RECT 7.710 3.190 7.880 3.925 ;
+      RECT 3.425 3.110 3.595 3.440 ;
+      RECT 4.755 3.110 4.925 3.440 ;
+      RECT 8.565 3.110 8.735 3.440 ;
+      RECT 9.895 3.110 10.065 3.440 ;
+      RECT 13.705 3.110 13.875 3.440 ;
+      RECT 15.035 3.110 15.205 3.440 ;
+      RECT 3.870 3.190 4.040 3.925 ;
+      RECT 9.010 3.190 9.180 3.925 ;
+      RECT 14.150 3.190 14.320 3.925 ;
       RECT 0.060 3.190 0.230 3.990 ;
-      RECT 3.050 3.190 3.220 3.990 ;
-      RECT 6.040 3.190 6.210 3.990 ;
-      RECT 9.030 3.190 9.200 3.990 ;
-      RECT 2.160 3.595 2.330 4.115 ;
-      RECT 5.150 3.595 5.320 4.115 ;
-      RECT 8.140 3.595 8.310 4.115 ;
+      RECT 5.200 3.190 5.370 3.990 ;
+      RECT 10.340 3.190 10.510 3.990 ;
+      RECT 15.480 3.190 15.650 3.990 ;
+      RECT 4.300 3.595 4.470 4.115 ;
+      RECT 9.440 3.595 9.610 4.115 ;
+      RECT 14.580 3.595 14.750 4.115 ;
       RECT 0.490 3.660 0.660 4.245 ;
-      RECT 3.480 3.660 3.650 4.245 ;
-      RECT 6.470 3.660 6.640 4.245 ;
-      RECT 9.460 3.660 9.630 4.245 ;
-      RECT 2.160 4.475 2.330 5.375 ;
-      RECT 5.150 4.475 5.320 5.375 ;
-      RECT 8.140 4.475 8.310 5.375 ;
-      RECT 1.730 4.705 1.900 5.820 ;
-      RECT 4.720 4.705 4.890 5.820 ;
-      RECT 7.710 4.705 7.880 5.820 ;
-      RECT 1.285 5.570 1.455 5.900 ;
-      RECT 4.275 5.570 4.445 5.900 ;
-      RECT 7.265 5.570 7.435 5.900 ;
+      RECT 5.630 3.660 5.800 4.245 ;
+      RECT 10.770 3.660 10.940 4.245 ;
+      RECT 15.910 3.660 16.080 4.245 ;
+      RECT 4.300 4.475 4.470 5.375 ;
+      RECT 9.440 4.475 9.610 5.375 ;
+      RECT 14.580 4.475 14.750 5.375 ;
+      RECT 3.870 4.705 4.040 5.820 ;
+      RECT 9.010 4.705 9.180 5.820 ;
+      RECT 14.150 4.705 14.320 5.820 ;
+      RECT 3.425 5.570 3.595 5.900 ;
+      RECT 8.565 5.570 8.735 5.900 ;
+      RECT 13.705 5.570 13.875 5.900 ;
       RECT 0.490 4.475 0.660 6.045 ;
-      RECT 3.480 4.475 3.650 6.045 ;
-      RECT 6.470 4.475 6.640 6.045 ;
-      RECT 9.460 4.475 9.630 6.045 ;
+      RECT 5.630 4.475 5.800 6.045 ;
+      RECT 10.770 4.475 10.940 6.045 ;
+      RECT 15.910 4.475 16.080 6.045 ;
       RECT 0.060 4.695 0.230 6.480 ;
-      RECT 3.050 4.695 3.220 6.480 ;
-      RECT 6.040 4.695 6.210 6.480 ;
-      RECT 9.030 4.695 9.200 6.480 ;
+      RECT 5.200 4.695 5.370 6.480 ;
+      RECT 10.340 4.695 10.510 6.480 ;
+      RECT 15.480 4.695 15.650 6.480 ;
       RECT -0.385 6.230 -0.215 6.560 ;
-      RECT 2.605 6.230 2.775 6.560 ;
-      RECT 5.595 6.230 5.765 6.560 ;
-      RECT 8.585 6.230 8.755 6.560 ;
+      RECT 4.755 6.230 4.925 6.560 ;
+      RECT 9.895 6.230 10.065 6.560 ;
+      RECT 15.035 6.230 15.205 6.560 ;
+      RECT -2.625 6.725 -2.455 10.735 ;
       RECT 0.840 6.725 1.010 10.735 ;
-      RECT 3.830 6.725 4.000 10.735 ;
-      RECT 18.000 7.005 18.170 11.230 ;
-      RECT 19.560 7.005 19.730 11.230 ;
-      RECT 12.020 0.440 12.190 2.815 ;
-      RECT 13.580 0.440 13.750 2.815 ;
-      RECT 12.450 3.660 12.620 4.245 ;
-      RECT 15.440 3.660 15.610 4.245 ;
-      RECT 11.575 10.980 11.745 11.310 ;
-      RECT 14.565 10.980 14.735 11.310 ;
-      RECT 17.555 10.980 17.725 11.310 ;
-      RECT 18.430 3.660 18.600 4.245 ;
-      RECT 15.010 0.440 15.180 2.815 ;
-      RECT 16.570 0.440 16.740 2.815 ;
-      RECT 10.255 3.110 10.425 3.440 ;
-      RECT 11.130 4.475 11.300 5.375 ;
-      RECT 14.120 4.475 14.290 5.375 ;
-      RECT 17.110 4.475 17.280 5.375 ;
-      RECT 20.100 4.475 20.270 5.375 ;
-      RECT 11.575 3.110 11.745 3.440 ;
-      RECT 13.245 3.110 13.415 3.440 ;
-      RECT 14.565 3.110 14.735 3.440 ;
-      RECT 10.700 4.705 10.870 5.820 ;
-      RECT 13.690 4.705 13.860 5.820 ;
-      RECT 16.680 4.705 16.850 5.820 ;
-      RECT 19.670 4.705 19.840 5.820 ;
-      RECT 16.235 3.110 16.405 3.440 ;
-      RECT 17.555 3.110 17.725 3.440 ;
-      RECT 19.225 3.110 19.395 3.440 ;
-      RECT 10.255 5.570 10.425 5.900 ;
-      RECT 13.245 5.570 13.415 5.900 ;
-      RECT 16.235 5.570 16.405 5.900 ;
-      RECT 19.225 5.570 19.395 5.900 ;
-      RECT 18.000 0.440 18.170 2.815 ;
-      RECT 19.560 0.440 19.730 2.815 ;
-      RECT 17.545 -0.085 20.265 0.085 ;
-      RECT 10.700 3.190 10.870 3.925 ;
-      RECT 12.450 4.475 12.620 6.045 ;
-      RECT 15.440 4.475 15.610 6.045 ;
-      RECT 18.430 4.475 18.600 6.045 ;
-      RECT 13.690 3.190 13.860 3.925 ;
-      RECT 16.680 3.190 16.850 3.925 ;
-      RECT 19.670 3.190 19.840 3.925 ;
-      RECT 11.565 -0.085 14.285 0.085 ;
-      RECT 12.020 4.695 12.190 6.480 ;
-      RECT 15.010 4.695 15.180 6.480 ;
-      RECT 18.000 4.695 18.170 6.480 ;
-      RECT 11.575 0.360 11.745 0.690 ;
-      RECT 14.565 0.360 14.735 0.690 ;
-      RECT 12.800 0.785 12.970 2.945 ;
-      RECT 12.020 3.190 12.190 3.990 ;
-      RECT 11.575 6.230 11.745 6.560 ;
-      RECT 14.565 6.230 14.735 6.560 ;
-      RECT 17.555 6.230 17.725 6.560 ;
-      RECT 15.010 3.190 15.180 3.990 ;
-      RECT 18.000 3.190 18.170 3.990 ;
-      RECT 15.790 0.785 15.960 2.945 ;
-      RECT 18.780 0.785 18.950 2.945 ;
-      RECT 12.800 6.725 12.970 10.735 ;
-      RECT 15.790 6.725 15.960 10.735 ;
-      RECT 18.780 6.725 18.950 10.735 ;
-      RECT 17.555 0.360 17.725 0.690 ;
-      RECT 11.130 3.595 11.300 4.115 ;
-      RECT 14.120 3.595 14.290 4.115 ;
-      RECT 17.110 3.595 17.280 4.115 ;
-      RECT 20.100 3.595 20.270 4.115 ;
-      RECT 14.555 -0.085 17.275 0.085 ;
-      RECT 10.590 0.440 10.760 2.815 ;
-      RECT 10.590 7.005 10.760 11.230 ;
-      RECT 12.020 7.005 12.190 11.230 ;
-      RECT 13.580 7.005 13.750 11.230 ;
-      RECT 15.010 7.005 15.180 11.230 ;
-      RECT 16.570 7.005 16.740 11.230 ;
+      RECT 2.515 6.725 2.685 10.735 ;
+      RECT 5.980 6.725 6.150 10.735 ;
+      RECT 7.655 6.725 7.825 10.735 ;
+      RECT 11.120 6.725 11.290 10.735 ;
+      RECT 12.795 6.725 12.965 10.735 ;
+      RECT 16.260 6.725 16.430 10.735 ;
+      RECT -3.405 7.005 -3.235 11.230 ;
+      RECT 0.060 7.005 0.230 11.230 ;
+      RECT 1.735 7.005 1.905 11.230 ;
+      RECT 5.200 7.005 5.370 11.230 ;
+      RECT 6.875 7.005 7.045 11.230 ;
+      RECT 10.340 7.005 10.510 11.230 ;
+      RECT 12.015 7.005 12.185 11.230 ;
+      RECT 15.480 7.005 15.650 11.230 ;
+      RECT 35.140 4.475 35.310 5.375 ;
+      RECT 33.355 0.785 33.525 2.945 ;
+      RECT 36.820 0.785 36.990 2.945 ;
+      RECT 25.315 0.360 25.485 0.690 ;
+      RECT 19.290 4.705 19.460 5.820 ;
+      RECT 24.430 4.705 24.600 5.820 ;
+      RECT 29.570 4.705 29.740 5.820 ;
+      RECT 34.710 4.705 34.880 5.820 ;
+      RECT 26.990 0.360 27.160 0.690 ;
+      RECT 30.455 0.360 30.625 0.690 ;
+      RECT 20.620 0.440 20.790 2.815 ;
+      RECT 18.845 5.570 19.015 5.900 ;
+      RECT 23.985 5.570 24.155 5.900 ;
+      RECT 29.125 5.570 29.295 5.900 ;
+      RECT 34.265 5.570 34.435 5.900 ;
+      RECT 22.295 0.440 22.465 2.815 ;
+      RECT 25.760 0.440 25.930 2.815 ;
+      RECT 27.435 0.440 27.605 2.815 ;
+      RECT 18.845 3.110 19.015 3.440 ;
+      RECT 21.050 4.475 21.220 6.045 ;
+      RECT 26.190 4.475 26.360 6.045 ;
+      RECT 31.330 4.475 31.500 6.045 ;
+      RECT 20.175 3.110 20.345 3.440 ;
+      RECT 23.985 3.110 24.155 3.440 ;
+      RECT 25.315 3.110 25.485 3.440 ;
+      RECT 29.125 3.110 29.295 3.440 ;
+      RECT 20.620 4.695 20.790 6.480 ;
+      RECT 25.760 4.695 25.930 6.480 ;
+      RECT 30.900 4.695 31.070 6.480 ;
+      RECT 30.455 3.110 30.625 3.440 ;
+      RECT 34.265 3.110 34.435 3.440 ;
+      RECT 30.900 0.440 31.070 2.815 ;
+      RECT 32.575 0.440 32.745 2.815 ;
+      RECT 20.175 6.230 20.345 6.560 ;
+      RECT 25.315 6.230 25.485 6.560 ;
+      RECT 30.455 6.230 30.625 6.560 ;
+      RECT 36.040 0.440 36.210 2.815 ;
+      RECT 19.290 3.190 19.460 3.925 ;
+      RECT 24.430 3.190 24.600 3.925 ;
+      RECT 29.570 3.190 29.740 3.925 ;
+      RECT 34.710 3.190 34.880 3.925 ;
+      RECT 32.130 0.360 32.300 0.690 ;
+      RECT 35.595 0.360 35.765 0.690 ;
+      RECT 25.300 -0.085 30.170 0.085 ;
+      RECT 17.935 6.725 18.105 10.735 ;
+      RECT 21.400 6.725 21.570 10.735 ;
+      RECT 23.075 6.725 23.245 10.735 ;
+      RECT 26.540 6.725 26.710 10.735 ;
+      RECT 28.215 6.725 28.385 10.735 ;
+      RECT 31.680 6.725 31.850 10.735 ;
+      RECT 33.355 6.725 33.525 10.735 ;
+      RECT 36.820 6.725 36.990 10.735 ;
+      RECT 30.440 -0.085 35.310 0.085 ;
+      RECT 20.620 3.190 20.790 3.990 ;
+      RECT 25.760 3.190 25.930 3.990 ;
+      RECT 30.900 3.190 31.070 3.990 ;
+      RECT 35.580 -0.085 40.450 0.085 ;
+      RECT 20.160 -0.085 25.030 0.085 ;
+      RECT 20.175 0.360 20.345 0.690 ;
+      RECT 19.720 3.595 19.890 4.115 ;
+      RECT 24.860 3.595 25.030 4.115 ;
+      RECT 20.620 7.005 20.790 11.230 ;
+      RECT 22.295 7.005 22.465 11.230 ;
+      RECT 25.760 7.005 25.930 11.230 ;
+      RECT 27.435 7.005 27.605 11.230 ;
+      RECT 30.900 7.005 31.070 11.230 ;
+      RECT 32.575 7.005 32.745 11.230 ;
+      RECT 36.040 7.005 36.210 11.230 ;
+      RECT 30.000 3.595 30.170 4.115 ;
+      RECT 35.140 3.595 35.310 4.115 ;
+      RECT 21.850 0.360 22.020 0.690 ;
+      RECT 17.935 0.785 18.105 2.945 ;
+      RECT 21.400 0.785 21.570 2.945 ;
+      RECT 23.075 0.785 23.245 2.945 ;
+      RECT 21.050 3.660 21.220 4.245 ;
+      RECT 26.190 3.660 26.360 4.245 ;
+      RECT 31.330 3.660 31.500 4.245 ;
+      RECT 20.175 10.980 20.345 11.310 ;
+      RECT 21.850 10.980 22.020 11.310 ;
+      RECT 25.315 10.980 25.485 11.310 ;
+      RECT 26.990 10.980 27.160 11.310 ;
+      RECT 30.455 10.980 30.625 11.310 ;
+      RECT 32.130 10.980 32.300 11.310 ;
+      RECT 35.595 10.980 35.765 11.310 ;
+      RECT 26.540 0.785 26.710 2.945 ;
+      RECT 28.215 0.785 28.385 2.945 ;
+      RECT 31.680 0.785 31.850 2.945 ;
+      RECT 19.720 4.475 19.890 5.375 ;
+      RECT 24.860 4.475 25.030 5.375 ;
+      RECT 30.000 4.475 30.170 5.375 ;
     LAYER met1 ;
-      RECT 8.970 2.715 10.040 3.420 ;
-      RECT 9.400 4.015 10.500 4.705 ;
-      RECT 8.970 6.250 10.040 6.955 ;
-      RECT 9.830 16.385 10.900 17.090 ;
-      RECT 9.370 18.635 10.470 19.325 ;
-      RECT 9.830 19.920 10.900 20.625 ;
-      RECT 20.010 12.050 20.330 12.340 ;
-      RECT 11.040 12.050 11.360 12.340 ;
-      RECT 12.820 16.385 13.890 17.090 ;
-      RECT 15.810 16.385 16.880 17.090 ;
-      RECT 18.800 16.385 19.870 17.090 ;
-      RECT 11.500 18.635 11.790 19.455 ;
-      RECT 14.490 18.635 14.780 19.455 ;
-      RECT 17.480 18.635 17.770 19.455 ;
-      RECT 14.030 12.050 14.350 12.340 ;
-      RECT 11.040 16.800 11.360 20.210 ;
-      RECT 12.360 17.460 12.680 18.635 ;
-      RECT 12.360 18.635 13.460 19.325 ;
-      RECT 12.360 19.325 12.680 20.210 ;
-      RECT 14.030 16.800 14.350 20.210 ;
-      RECT 15.350 17.460 15.670 18.635 ;
-      RECT 15.350 18.635 16.450 19.325 ;
-      RECT 15.350 19.325 15.670 20.210 ;
-      RECT 17.020 16.800 17.340 20.210 ;
-      RECT 18.340 17.460 18.660 18.635 ;
-      RECT 18.340 18.635 19.440 19.325 ;
-      RECT 18.340 19.325 18.660 20.210 ;
-      RECT 20.010 16.800 20.330 20.210 ;
-      RECT 17.020 12.050 17.340 12.340 ;
-      RECT 12.820 19.920 13.890 20.625 ;
-      RECT 15.810 19.920 16.880 20.625 ;
-      RECT 18.800 19.920 19.870 20.625 ;
-      RECT 11.040 22.670 11.360 22.960 ;
-      RECT 14.030 22.670 14.350 22.960 ;
-      RECT 17.020 22.670 17.340 22.960 ;
-      RECT 20.010 22.670 20.330 22.960 ;
-      RECT 6.380 19.325 6.700 20.210 ;
-      RECT 8.050 16.800 8.370 20.210 ;
-      RECT 9.370 17.460 9.690 18.635 ;
-      RECT 6.840 16.385 7.910 17.090 ;
-      RECT 9.370 19.325 9.690 20.210 ;
-      RECT 3.850 19.920 4.920 20.625 ;
-      RECT 6.840 19.920 7.910 20.625 ;
-      RECT 5.520 18.635 5.810 19.455 ;
-      RECT 8.510 18.635 8.800 19.455 ;
-      RECT 5.060 12.050 5.380 12.340 ;
-      RECT 8.050 12.050 8.370 12.340 ;
-      RECT 5.060 22.670 5.380 22.960 ;
-      RECT 8.050 22.670 8.370 22.960 ;
-      RECT 3.850 16.385 4.920 17.090 ;
-      RECT 5.060 16.800 5.380 20.210 ;
-      RECT 6.380 17.460 6.700 18.635 ;
-      RECT 6.380 18.635 7.480 19.325 ;
-      RECT 5.520 3.130 5.840 6.540 ;
-      RECT 8.510 3.130 8.830 6.540 ;
-      RECT 0.000 6.250 1.070 6.955 ;
-      RECT 2.990 6.250 4.060 6.955 ;
-      RECT 5.980 6.250 7.050 6.955 ;
-      RECT 5.520 0.380 5.840 0.670 ;
+      RECT 15.850 4.015 19.090 4.705 ;
+      RECT 17.960 12.050 18.280 12.340 ;
+      RECT 21.425 12.050 21.745 12.340 ;
+      RECT 23.100 12.050 23.420 12.340 ;
+      RECT 26.565 12.050 26.885 12.340 ;
+      RECT 28.240 12.050 28.560 12.340 ;
+      RECT 31.705 12.050 32.025 12.340 ;
+      RECT 33.380 12.050 33.700 12.340 ;
+      RECT 17.540 16.370 17.800 16.385 ;
+      RECT 17.525 16.385 17.815 16.675 ;
+      RECT 17.540 16.675 17.800 16.690 ;
+      RECT 19.215 16.370 19.475 16.385 ;
+      RECT 19.200 16.385 19.490 16.675 ;
+      RECT 19.215 16.675 19.475 16.690 ;
+      RECT 22.665 16.385 24.630 17.090 ;
+      RECT 27.805 16.385 29.770 17.090 ;
+      RECT 32.945 16.385 34.910 17.090 ;
+      RECT 20.100 18.635 20.390 19.455 ;
+      RECT 25.240 18.635 25.530 19.455 ;
+      RECT 30.380 18.635 30.670 19.455 ;
+      RECT 20.960 17.460 21.280 18.635 ;
+      RECT 20.960 18.635 24.200 19.325 ;
+      RECT 20.960 19.325 21.280 20.210 ;
+      RECT 24.770 16.800 25.090 20.210 ;
+      RECT 26.100 17.460 26.420 18.635 ;
+      RECT 26.100 18.635 29.340 19.325 ;
+      RECT 26.100 19.325 26.420 20.210 ;
+      RECT 29.910 16.800 30.230 20.210 ;
+      RECT 31.240 17.460 31.560 18.635 ;
+      RECT 31.240 18.635 34.480 19.325 ;
+      RECT 31.240 19.325 31.560 20.210 ;
+      RECT 35.050 16.800 35.370 20.210 ;
+      RECT 22.665 19.920 24.630 20.625 ;
+      RECT 27.805 19.920 29.770 20.625 ;
+      RECT 32.945 19.920 34.910 20.625 ;
+      RECT 17.540 20.320 17.800 20.335 ;
+      RECT 17.525 20.335 17.815 20.625 ;
+      RECT 17.540 20.625 17.800 20.640 ;
+      RECT 19.215 20.320 19.475 20.335 ;
+      RECT 19.200 20.335 19.490 20.625 ;
+      RECT 19.215 20.625 19.475 20.640 ;
+      RECT 17.960 22.670 18.280 22.960 ;
+      RECT 21.425 22.670 21.745 22.960 ;
+      RECT 23.100 22.670 23.420 22.960 ;
+      RECT 26.565 22.670 26.885 22.960 ;
+      RECT 28.240 22.670 28.560 22.960 ;
+      RECT 31.705 22.670 32.025 22.960 ;
+      RECT 33.380 22.670 33.700 22.960 ;
+      RECT 2.105 16.385 4.070 17.090 ;
+      RECT 7.245 16.385 9.210 17.090 ;
+      RECT 12.385 16.385 14.350 17.090 ;
+      RECT 6.005 12.050 6.325 12.340 ;
+      RECT 7.680 12.050 8.000 12.340 ;
+      RECT 2.105 19.920 4.070 20.625 ;
+      RECT 7.245 19.920 9.210 20.625 ;
+      RECT 12.385 19.920 14.350 20.625 ;
+      RECT 11.145 12.050 11.465 12.340 ;
+      RECT 4.680 18.635 4.970 19.455 ;
+      RECT 9.820 18.635 10.110 19.455 ;
+      RECT 12.820 12.050 13.140 12.340 ;
+      RECT 16.285 12.050 16.605 12.340 ;
+      RECT 0.865 22.670 1.185 22.960 ;
+      RECT 2.540 22.670 2.860 22.960 ;
+      RECT 6.005 22.670 6.325 22.960 ;
+      RECT 7.680 22.670 8.000 22.960 ;
+      RECT 11.145 22.670 11.465 22.960 ;
+      RECT 12.820 22.670 13.140 22.960 ;
+      RECT 16.285 22.670 16.605 22.960 ;
+      RECT 0.865 12.050 1.185 12.340 ;
+      RECT 4.210 16.800 4.530 20.210 ;
+      RECT 5.540 17.460 5.860 18.635 ;
+      RECT 5.540 18.635 8.780 19.325 ;
+      RECT 5.540 19.325 5.860 20.210 ;
+      RECT 9.350 16.800 9.670 20.210 ;
+      RECT 10.680 17.460 11.000 18.635 ;
+      RECT 10.680 18.635 13.920 19.325 ;
+      RECT 10.680 19.325 11.000 20.210 ;
+      RECT 14.490 16.800 14.810 20.210 ;
+      RECT 2.540 12.050 2.860 12.340 ;
       RECT -0.460 11.000 -0.140 11.290 ;
-      RECT 2.530 11.000 2.850 11.290 ;
-      RECT 5.520 11.000 5.840 11.290 ;
-      RECT 8.510 11.000 8.830 11.290 ;
-      RECT 8.510 0.380 8.830 0.670 ;
-      RECT 0.000 2.715 1.070 3.420 ;
-      RECT 2.990 2.715 4.060 3.420 ;
-      RECT 5.980 2.715 7.050 3.420 ;
+      RECT 1.215 11.000 1.535 11.290 ;
+      RECT 4.680 11.000 5.000 11.290 ;
+      RECT 6.355 11.000 6.675 11.290 ;
+      RECT 9.820 11.000 10.140 11.290 ;
+      RECT 11.495 11.000 11.815 11.290 ;
+      RECT 14.960 11.000 15.280 11.290 ;
+      RECT 16.635 11.000 16.955 11.290 ;
+      RECT 1.215 0.380 1.535 0.670 ;
+      RECT 4.680 0.380 5.000 0.670 ;
+      RECT 6.355 0.380 6.675 0.670 ;
+      RECT 9.820 0.380 10.140 0.670 ;
+      RECT 11.495 0.380 11.815 0.670 ;
+      RECT 14.960 0.380 15.280 0.670 ;
+      RECT 16.635 0.380 16.955 0.670 ;
+      RECT 0.000 2.715 2.745 3.420 ;
+      RECT 5.140 2.715 7.885 3.420 ;
+      RECT 10.280 2.715 13.025 3.420 ;
+      RECT 15.420 2.715 16.490 3.420 ;
+      RECT 4.240 3.885 4.530 4.705 ;
+      RECT 9.380 3.885 9.670 4.705 ;
+      RECT 14.520 3.885 14.810 4.705 ;
+      RECT 3.350 3.130 3.670 4.015 ;
+      RECT 0.430 4.015 3.670 4.705 ;
+      RECT 3.350 4.705 3.670 5.880 ;
+      RECT 8.490 3.130 8.810 4.015 ;
+      RECT 5.570 4.015 8.810 4.705 ;
+      RECT 8.490 4.705 8.810 5.880 ;
+      RECT 13.630 3.130 13.950 4.015 ;
+      RECT 10.710 4.015 13.950 4.705 ;
+      RECT 13.630 4.705 13.950 5.880 ;
       RECT -0.460 0.380 -0.140 0.670 ;
-      RECT 2.100 3.885 2.390 4.705 ;
-      RECT 5.090 3.885 5.380 4.705 ;
-      RECT 8.080 3.885 8.370 4.705 ;
-      RECT 1.210 3.130 1.530 4.015 ;
-      RECT 0.430 4.015 1.530 4.705 ;
-      RECT 1.210 4.705 1.530 5.880 ;
-      RECT 4.200 3.130 4.520 4.015 ;
-      RECT 3.420 4.015 4.520 4.705 ;
-      RECT 4.200 4.705 4.520 5.880 ;
-      RECT 7.190 3.130 7.510 4.015 ;
-      RECT 6.410 4.015 7.510 4.705 ;
-      RECT 7.190 4.705 7.510 5.880 ;
-      RECT 2.530 0.380 2.850 0.670 ;
       RECT -0.460 3.130 -0.140 6.540 ;
-      RECT 2.530 3.130 2.850 6.540 ;
-      RECT 11.960 6.250 13.030 6.955 ;
-      RECT 14.950 6.250 16.020 6.955 ;
-      RECT 17.940 6.250 19.010 6.955 ;
-      RECT 17.050 3.885 17.340 4.705 ;
-      RECT 10.180 3.130 10.500 4.015 ;
-      RECT 20.040 3.885 20.330 4.705 ;
-      RECT 10.180 4.705 10.500 5.880 ;
-      RECT 11.500 11.000 11.820 11.290 ;
-      RECT 14.490 11.000 14.810 11.290 ;
-      RECT 17.480 11.000 17.800 11.290 ;
-      RECT 13.170 3.130 13.490 4.015 ;
-      RECT 12.390 4.015 13.490 4.705 ;
-      RECT 13.170 4.705 13.490 5.880 ;
-      RECT 16.160 3.130 16.480 4.015 ;
-      RECT 15.380 4.015 16.480 4.705 ;
-      RECT 16.160 4.705 16.480 5.880 ;
-      RECT 19.150 3.130 19.470 4.015 ;
-      RECT 18.370 4.015 19.470 4.705 ;
-      RECT 19.150 4.705 19.470 5.880 ;
-      RECT 11.960 2.715 13.030 3.420 ;
-      RECT 14.950 2.715 16.020 3.420 ;
-      RECT 17.940 2.715 19.010 3.420 ;
-      RECT 14.490 0.380 14.810 0.670 ;
-      RECT 11.500 3.130 11.820 6.540 ;
-      RECT 14.490 3.130 14.810 6.540 ;
-      RECT 17.480 3.130 17.800 6.540 ;
-      RECT 17.480 0.380 17.800 0.670 ;
-      RECT 11.500 0.380 11.820 0.670 ;
-      RECT 11.070 3.885 11.360 4.705 ;
-      RECT 14.060 3.885 14.350 4.705 ;
+      RECT 4.680 3.130 5.000 6.540 ;
+      RECT 9.820 3.130 10.140 6.540 ;
+      RECT 14.960 3.130 15.280 6.540 ;
+      RECT 0.000 6.250 2.745 6.955 ;
+      RECT 5.140 6.250 7.885 6.955 ;
+      RECT 10.280 6.250 13.025 6.955 ;
+      RECT 15.420 6.250 16.490 6.955 ;
+      RECT 18.770 3.130 19.090 4.015 ;
+      RECT 18.770 4.705 19.090 5.880 ;
+      RECT 34.190 3.130 34.510 4.015 ;
+      RECT 31.270 4.015 34.510 4.705 ;
+      RECT 34.190 4.705 34.510 5.880 ;
+      RECT 20.560 2.715 23.305 3.420 ;
+      RECT 25.700 2.715 28.445 3.420 ;
+      RECT 30.840 2.715 33.585 3.420 ;
+      RECT 30.380 0.380 30.700 0.670 ;
+      RECT 20.100 3.130 20.420 6.540 ;
+      RECT 25.240 3.130 25.560 6.540 ;
+      RECT 30.380 3.130 30.700 6.540 ;
+      RECT 32.055 0.380 32.375 0.670 ;
+      RECT 17.890 2.700 18.150 2.715 ;
+      RECT 17.875 2.715 18.165 3.005 ;
+      RECT 17.890 3.005 18.150 3.020 ;
+      RECT 19.660 3.885 19.950 4.705 ;
+      RECT 24.800 3.885 25.090 4.705 ;
+      RECT 20.560 6.250 23.305 6.955 ;
+      RECT 25.700 6.250 28.445 6.955 ;
+      RECT 30.840 6.250 33.585 6.955 ;
+      RECT 17.890 6.650 18.150 6.665 ;
+      RECT 17.875 6.665 18.165 6.955 ;
+      RECT 17.890 6.955 18.150 6.970 ;
+      RECT 29.940 3.885 30.230 4.705 ;
+      RECT 35.080 3.885 35.370 4.705 ;
+      RECT 20.100 0.380 20.420 0.670 ;
+      RECT 21.775 0.380 22.095 0.670 ;
+      RECT 25.240 0.380 25.560 0.670 ;
+      RECT 26.915 0.380 27.235 0.670 ;
+      RECT 23.910 3.130 24.230 4.015 ;
+      RECT 20.990 4.015 24.230 4.705 ;
+      RECT 23.910 4.705 24.230 5.880 ;
+      RECT 29.050 3.130 29.370 4.015 ;
+      RECT 26.130 4.015 29.370 4.705 ;
+      RECT 29.050 4.705 29.370 5.880 ;
+      RECT 20.100 11.000 20.420 11.290 ;
+      RECT 21.775 11.000 22.095 11.290 ;
+      RECT 25.240 11.000 25.560 11.290 ;
+      RECT 26.915 11.000 27.235 11.290 ;
+      RECT 30.380 11.000 30.700 11.290 ;
+      RECT 32.055 11.000 32.375 11.290 ;
     LAYER met2 ;
-      RECT 1.210 4.230 2.850 4.490 ;
-      RECT 4.200 4.230 5.840 4.490 ;
-      RECT 7.190 4.230 8.830 4.490 ;
-      RECT 10.180 4.230 11.820 4.490 ;
-      RECT 13.170 4.230 14.810 4.490 ;
-      RECT 16.160 4.230 17.800 4.490 ;
+      RECT 17.880 2.675 18.160 3.045 ;
+      RECT 15.580 2.880 15.860 3.250 ;
+      RECT 3.350 4.230 5.000 4.490 ;
+      RECT 8.490 4.230 10.140 4.490 ;
+      RECT 13.630 4.230 15.280 4.490 ;
+      RECT 18.770 4.230 20.420 4.490 ;
+      RECT 23.910 4.230 25.560 4.490 ;
+      RECT 29.050 4.230 30.700 4.490 ;
       RECT -0.485 4.220 -0.115 4.500 ;
-      RECT 19.125 4.220 19.495 4.500 ;
-      RECT 5.060 18.850 6.700 19.110 ;
-      RECT 8.050 18.850 9.690 19.110 ;
-      RECT 11.040 18.850 12.680 19.110 ;
-      RECT 14.030 18.850 15.670 19.110 ;
-      RECT 17.020 18.850 18.660 19.110 ;
-      RECT 3.365 18.840 3.735 19.120 ;
-      RECT 19.985 18.840 20.355 19.120 ;
+      RECT 34.165 4.220 34.535 4.500 ;
+      RECT 16.210 6.415 16.490 6.785 ;
+      RECT 17.880 6.625 18.160 6.995 ;
+      RECT 17.530 16.345 17.810 16.715 ;
+      RECT 19.205 16.345 19.485 16.715 ;
+      RECT 4.210 18.850 5.860 19.110 ;
+      RECT 9.350 18.850 11.000 19.110 ;
+      RECT 14.490 18.850 21.280 19.110 ;
+      RECT 24.770 18.850 26.420 19.110 ;
+      RECT 29.910 18.850 31.560 19.110 ;
+      RECT 0.375 18.840 0.745 19.120 ;
+      RECT 35.025 18.840 35.395 19.120 ;
+      RECT 17.530 20.295 17.810 20.665 ;
+      RECT 19.205 20.295 19.485 20.665 ;
     LAYER met3 ;
+      RECT 16.185 6.435 16.515 17.625 ;
+      RECT 19.180 16.365 19.510 17.625 ;
+      RECT 16.185 17.625 19.510 17.955 ;
       RECT -0.545 4.115 -0.055 4.210 ;
-      RECT -0.545 4.210 3.700 4.510 ;
+      RECT -0.545 4.210 0.710 4.510 ;
       RECT -0.545 4.510 -0.055 4.605 ;
-      RECT 3.400 4.510 3.700 18.735 ;
-      RECT 3.305 18.735 3.795 19.225 ;
-      RECT 19.065 4.115 19.555 4.605 ;
-      RECT 19.160 4.605 19.460 18.830 ;
-      RECT 19.925 18.735 20.415 18.830 ;
-      RECT 19.160 18.830 20.415 19.130 ;
-      RECT 19.925 19.130 20.415 19.225 ;
+      RECT 0.410 4.510 0.710 18.735 ;
+      RECT 0.315 18.735 0.805 19.225 ;
+      RECT 34.105 4.115 34.595 4.605 ;
+      RECT 34.200 4.605 34.500 18.830 ;
+      RECT 34.965 18.735 35.455 18.830 ;
+      RECT 34.200 18.830 35.455 19.130 ;
+      RECT 34.965 19.130 35.455 19.225 ;
+      RECT 15.555 2.900 15.885 21.575 ;
+      RECT 19.180 20.315 19.510 21.575 ;
+      RECT 15.555 21.575 19.510 21.905 ;
   END
 END ring_core
 

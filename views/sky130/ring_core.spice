@@ -1,31 +1,85 @@
 * ring_core
 * written by sulvo for kit sky130
 
+.subckt starved_stage_end1 VDD VSS
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+.ends starved_stage_end1
+
+.subckt starved_stage_end0 VDD VSS
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+.ends starved_stage_end0
+
+.subckt starved_stage_end0_flip VDD VSS
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+.ends starved_stage_end0_flip
+
+.subckt starved_stage_end1_flip VDD VSS
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+.ends starved_stage_end1_flip
+
 .subckt starved_stage IN OUT LD VBP VBN VDD VSS
-xmncs_0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.28 as=0.57 pd=2.28 ps=4.57
-xmncs_1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.28 as=0.57 pd=2.28 ps=4.57
+xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
 xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.15675 as=0.15675 pd=1.67 ps=1.67
 xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
-xmpcs_0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.56 as=1.14 pd=4.28 ps=8.57
-xmpcs_1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=0.56 as=1.14 pd=4.28 ps=8.57
 xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 .ends starved_stage
 
-.subckt ring_core VDD VSS VBP VBN OSC OSCB
+.subckt starved_stage_ref IN OUT LD VBP VBN VDD VSS NS PS NR PR
+xmncs0 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmrn NR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmpcs0 PS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmrp PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmn OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.15675 as=0.15675 pd=1.67 ps=1.67
+xmp OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+.ends starved_stage_ref
+
+.subckt starved_stage_flip IN OUT LD VBP VBN VDD VSS
+xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.15675 as=0.15675 pd=1.67 ps=1.67
+xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+.ends starved_stage_flip
+
+.subckt starved_stage_spare_flip NX PX NR PR VBP VBN VDD VSS
+xmxn NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmrn NR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmxp PX VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmrp PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+.ends starved_stage_spare_flip
+
+.subckt ring_core VDD VSS VBP VBN OSC OSCB PREF NREF
+xend1_left VDD VSS starved_stage_end1
+xend1_right VDD VSS starved_stage_end0
+xend2_left VDD VSS starved_stage_end0_flip
+xend2_right VDD VSS starved_stage_end1_flip
 xs1 OSC n1 ld1 VBP VBN VDD VSS starved_stage
 xs2 n1 n2 ld2 VBP VBN VDD VSS starved_stage
 xs3 n2 n3 ld3 VBP VBN VDD VSS starved_stage
-xs4 n3 n4 ld4 VBP VBN VDD VSS starved_stage
+xs4 n3 n4 ld4 VBP VBN VDD VSS nsx psx NREF PREF starved_stage_ref
 xs5 n4 n5 ld5 VBP VBN VDD VSS starved_stage
 xs6 n5 n6 ld6 VBP VBN VDD VSS starved_stage
 xs7 n6 n7 ld7 VBP VBN VDD VSS starved_stage
-xs8 n7 n8 ld8 VBP VBN VDD VSS starved_stage
-xs9 n8 n9 ld9 VBP VBN VDD VSS starved_stage
-xs10 n9 n10 ld10 VBP VBN VDD VSS starved_stage
-xs11 n10 n11 ld11 VBP VBN VDD VSS starved_stage
-xs12 n11 n12 ld12 VBP VBN VDD VSS starved_stage
-xs13 n12 OSC OSCB VBP VBN VDD VSS starved_stage
+xs8 n7 n8 ld8 VBP VBN VDD VSS starved_stage_flip
+xs9 n8 n9 ld9 VBP VBN VDD VSS starved_stage_flip
+xs10 n9 n10 ld10 VBP VBN VDD VSS starved_stage_flip
+xs11 n10 n11 ld11 VBP VBN VDD VSS starved_stage_flip
+xs12 n11 n12 ld12 VBP VBN VDD VSS starved_stage_flip
+xs13 n12 OSC OSCB VBP VBN VDD VSS starved_stage_flip
+xspare nsx psx NREF PREF VBP VBN VDD VSS starved_stage_spare_flip
 .ends ring_core
 
 .end
