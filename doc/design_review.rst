@@ -23,8 +23,9 @@ SKY130, and the rows range_low, range_high, monotonic and kvco_ratio are measure
 The primitives ``Array``, ``Mirror``, ``Pair`` and ``GuardRing``, the command ``sulvo prim`` and the
 project's own guard-ring check are built, and ``signoff/prims_sky130.toml`` signs off the mirror and
 the pair. The block sits in its guard ring (a deep n-well with its n-well ring on VDD, and a p+ ring
-on VSUB), which the own check holds in CI. The tiler's common-centroid arrays and the push, power and
-mc benches are not built, so their rows stand on ``signoff/pending``. A finding whose part is not built yet
+on VSUB), which the own check holds in CI. The tiler draws the stage current sources and sinks with
+the mirror references as two common-centroid arrangements. The push, power and mc benches are not
+built, so their rows stand on ``signoff/pending``. A finding whose part is not built yet
 names the step that will cover it. The review of the drafted issues ("Design review of the sulvo
 plan", section 3) is taken up in section 5.
 
@@ -65,8 +66,16 @@ names its run.
        is a deliberate test bug and applies to the sources.
      -
    * - ``tests/test_bias.py``
-     - The bias block's twelve devices on their nets, checked on the drawn metal, its pins and
-       labels, and that stage sizes never change it.
+     - The bias block's devices and its output ``Array`` on their nets, checked on the drawn metal,
+       no mirror reference left in the block, the outputs' shared centroid, its pins and labels,
+       and that stage sizes never change it.
+     -
+   * - ``tests/test_arrays.py``
+     - On the placed core for N = 5, 13 and 21, the references' centroid lies on the sources'
+       centroid within one grid step in x and y, in both arrangements. Every unit carries its
+       current the same way, and each line ends in a dummy at both ends. A core whose references
+       are moved off their columns is seen off centre, and the offset is checked by hand on three
+       small cases.
      -
    * - Short-form signoff
      - ``signoff/adc_clock_sky130_ci.toml``: drc, lvs, pex, lef, rebuilt, lock, spec and faults on
@@ -171,10 +180,10 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - high
      - The reference is sized apart from the stage devices, and the patch halves the stage
        current-source units of the tiler.
-     - The bias block's references have sizes of their own (``wrp``, ``wrn``), and the patch
-       ``half_wpcs`` halves the stage's Mpcs fingers. ``tests/test_faults.py`` shows that the
-       patched netlist has exactly half the stage-to-reference width ratio, and the fault fails
-       range_high at ss 125 C in the short form.
+     - The references stand in the ring's arrangements as units of their own size (``wrp``,
+       ``wrn``, one unit in each row), and the patch ``half_wpcs`` draws the stage's Mpcs units at
+       half their width. ``tests/test_faults.py`` shows that the patched netlist has exactly half
+       the stage-to-reference width ratio, and the fault fails range_high in the short form.
      - 2
    * - R5
      - A search whose target lies beyond the window stops at its edge, so the row is judged at

@@ -4,8 +4,9 @@ sulvo is a Python layout-primitive library and ring compiler for open PDKs. Its 
 `adc_clock`, a current-starved ring VCO with its bias block, the clock source of a mixed-signal tile
 that shares its supply with digital logic. One description builds on SKY130 (1.8 V) and, later,
 SG13G2 (1.2 V). On SKY130 the bias block, the 13-stage ring, the output buffer and the `adc_clock`
-top are drawn in their guard ring, and so are the primitives `Array`, `Mirror`, `Pair` and
-`GuardRing`. The tiler's common-centroid starving arrays follow.
+top are drawn in their guard ring, the stage current sources and sinks stand with the mirror
+references in two common-centroid arrangements, and the primitives `Array`, `Mirror`, `Pair` and
+`GuardRing` are signed off on their own.
 
 ## 1. Getting started
 
@@ -31,17 +32,20 @@ The control voltage VCTRL drives the V-to-I device of the bias block, an NMOS de
 second NMOS in triode whose gate is on VDD. The degeneration's conductance grows with VDD, so the
 starving current grows with VDD as well, and because it is a part of the V-to-I current it
 vanishes with it at the bottom of the control window. The current is mirrored by a wide-swing
-cascoded PMOS mirror to VBP and a wide-swing cascoded NMOS mirror to VBN. The mirrors' reference
-devices (`wrp`, `wrn`) are sized apart from the stage devices, so a change of `wpcs` moves the
-stage current and not the reference. The PMOS current sources and mirrors are the kit's low-Vt
-pfet, because the plain pfet_01v8 needs about 1.4 V of VSG at L = 0.5 um and would leave the V-to-I
-device under 0.4 V of headroom at ss -40 C.
+cascoded PMOS mirror to VBP and a wide-swing cascoded NMOS mirror to VBN. The reference devices of
+both mirrors stand in the ring, one unit in each row of the stage current sources or sinks, so each
+mirror is 1:1 from its reference to a stage. Their sizes (`wrp`, `wrn`) are kept apart from the
+stage devices, so a change of `wpcs` moves the stage current and not the reference. The cascodes
+and the mirror outputs that feed the NMOS mirror (`mop`) and the cascode bias (`mcp`) stay in the
+bias block, `mop` and `mcp` as one common-centroid `Array` of the ring's PMOS unit. The PMOS
+current sources and mirrors are the kit's low-Vt pfet, because the plain pfet_01v8 needs about
+1.4 V of VSG at L = 0.5 um and would leave the V-to-I device under 0.4 V of headroom at ss -40 C.
 
 Each ring stage is a current-starved inverter: a PMOS current source (Mpcs, gate VBP), the
 inverter pair (Mp, Mn, gates IN) and an NMOS current sink (Mncs, gate VBN). Each stage also holds a
 load inverter on its output. The load inverter of the last stage is the first stage of the output
 buffer, and the others are dummies, so every ring node sees the same load. The buffer's second
-inverter fills the slot that the second row of the ring leaves empty and drives OUT.
+inverter stands left of the second row and drives OUT.
 
 The ports of `adc_clock` are listed below.
 
@@ -57,7 +61,19 @@ The tiler folds N stages (odd, 5 to 21) into two rows of (N+1)/2 and (N-1)/2. Th
 turned by 180 degrees onto the shared VDD rail and runs back. Stage-to-stage wires run on met2 over
 the load inverters; the turn, the closing wire and the VDD and VBP connections of the bias block
 cross the rows on met3. The bias block sits under the ring with its VSS rail beside the ring's
-lowest one. Sizes are kept in `configs/adc_clock.toml`, one table per kit, in nm, and widths are
+lowest one.
+
+Every stage draws its Mpcs and its Mncs as two equal one-finger units side by side along its rail,
+so the units of all columns form two lines for each polarity, one in each row. Each line holds N
+stage units, one reference unit and a dummy at each end, and every unit carries its current the
+same way: the second row's units are drawn mirrored before the row is turned. Row 1 holds one more
+stage than row 2, so the split stage in column a of row 1 keeps one unit of each polarity and lends
+the other to the spare slot in column b of row 2, where the second row has no stage. The split
+stage's free slot and the spare slot's other slot hold the reference units. With a + b = (N - 1)/2
+the references' centroid lies on the sources' centroid in both x and y, for every odd N, and
+`tests/test_arrays.py` checks this on the placed geometry for N = 5, 13 and 21. The lent units and
+the references (nets PREF and NREF) are joined on met3, and PREF and NREF run down to the bias
+block's cascodes. Sizes are kept in `configs/adc_clock.toml`, one table per kit, in nm, and widths are
 totals over the fingers of a device.
 
 The whole block stands on a deep n-well, so its p-well is isolated from the substrate and tied to
@@ -71,9 +87,9 @@ The cells are listed below.
 | Cell            | Contents                                                    |
 |-----------------|-------------------------------------------------------------|
 | `adc_clock`     | the top: ring core, bias block and output buffer            |
-| `ring_core`     | N stages in two rows, ports VDD VSS VBP VBN OSC OSCB        |
+| `ring_core`     | N stages, the spare slot and the end columns in two rows, ports VDD VSS VBP VBN OSC OSCB PREF NREF |
 | `starved_stage` | one stage with its load inverter, ports IN OUT LD VBP VBN VDD VSS |
-| `bias_block`    | V-to-I device and cascoded mirrors, ports VCTRL VBP VBN VDD VSS |
+| `bias_block`    | V-to-I device, cascodes and mirror outputs, ports VCTRL VBP VBN VDD VSS P1 N1 |
 | `out_buffer`    | the buffer's second inverter, ports A Y VDD VSS             |
 
 The benches are ngspice decks in `benches/` that signoff runs once per corner, loading the models
