@@ -16,7 +16,7 @@ PRIMS    := build/prims
 MIRROR   := mirror_nfet_1x4_w4000_l4000_d2_ring
 MIRROR_P := mirror_pfet_1x4_w4000_l4000_d2_ring
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck datasheet clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck datasheet points clean
 
 setup: $(VENV)/installed
 
@@ -75,6 +75,11 @@ mirror-check: setup
 datasheet: setup
 	$(RUN) -m sulvo.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
 		--out doc/datasheet-$(subst ihp-,,$(KIT)).md
+
+# searches the 200 MHz VCTRL of each corner again and keeps it in benches/mc.sp, with JOBS cores
+points: ring
+	$(RUN) -m sulvo.points --config signoff/$(CONFIG)_sky130.toml --deck benches/mc.sp --out build/points --calibrate \
+		--jobs $(or $(JOBS),1)
 
 clean:
 	rm -rf build

@@ -1,15 +1,18 @@
 # ==========================================================================
-# bench.py  range and tune figures from the bench waveforms
+# bench.py  figures of the range, tune, push, power and mc benches
 # ==========================================================================
 
+import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from sulvo.args import Parser, UsageError
-from sulvo.measure import MeasureError, frequency, printed_once, read_wrdata_signals
+from sulvo.measure import (MeasureError, frequency, printed_once, read_wrdata_named, read_wrdata_signals,
+                           window_mean)
 
 LOG              = "run.log"
 WINDOW           = (60e-9, 160e-9)
@@ -19,15 +22,30 @@ FLOOR            = 50e6
 BAND             = (100e6, 300e6)
 TUNE_POINTS      = 33
 TABLE            = "tune.csv"
+SEARCH_POINT     = "search_point.txt"
+SEARCH_LIMIT     = 6
+SUPPLY_RUNS      = ("push_supply_1.txt", "push_supply_2.txt")
+MISMATCH_RUNS    = ("mc_nominal.txt", "mc_sample.txt")
+SUPPLY_STEP      = 0.05
+STEP_TOLERANCE   = 5e-4
+VCTRL_TOLERANCE  = 1e-6
+# sign that turns each supply current column into current drawn from VDD
+DRAWN            = {"i(vdd)": -1.0, "vdd#branch": -1.0, "idd": 1.0}
 
 
 class BenchError(Exception):
     pass
 
 
+class Point(NamedTuple):
+    vctrl: float
+    vdd: float
+    f: float
+
+
 def parser():
-    top = Parser(prog="python3 -m sulvo.bench", description="range and tune figures of adc_clock")
-    top.add_argument("bench", choices=("range", "tune"))
+    top = Parser(prog="python3 -m sulvo.bench", description="bench figures of adc_clock")
+    top.add_argument("bench", choices=("range", "tune", "push", "power", "mc"))
     top.add_argument("--dir", help="run folder, in place of SIGNOFF_DIR")
     return top
 
@@ -62,6 +80,21 @@ def point(path, start, stop):
     return float(vctrl.mean()), f
 
 
+def operating_point(path, time, signals, start, stop):
+    """VCTRL, VDD and f of the signals of one named wrdata file."""
+    for name in ("v(out)", "v(vctrl)", "v(vdd)"):
+        if name not in signals:
+            raise BenchError(f"{path}: no column {name} among {' '.join(signals)}")
+    vdd = signals["v(vdd)"]
+    try:
+        f = frequency(time, signals["v(out)"], vdd.mean() / 2, start, stop, slack=STEP_MAX + WINDOW_TOLERANCE)
+    except MeasureError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if f < FLOOR:
+        f = 0.0
+    return Point(float(signals["v(vctrl)"].mean()), float(vdd.mean()), f)
+
+
 # --------------------------------------------------------------------------
 # figures
 # --------------------------------------------------------------------------
@@ -82,6 +115,81 @@ def kvco_ratio(vctrl, f):
         raise BenchError(f"smallest Kvco inside {low / 1e6:g} to {high / 1e6:g} MHz is "
                          f"{min(kvco) / 1e6:.6g} MHz/V, not positive, so kvco_ratio cannot be given")
     return max(kvco) / min(kvco)
+
+
+def search_steps(folder):
+    """Steps of the VCTRL search, which must have left a point."""
+    log = folder / LOG
+    steps = printed_once(log.read_text(errors="replace"), "search_steps", log)
+    if steps != int(steps) or not 1 <= steps <= SEARCH_LIMIT:
+        raise BenchError(f"{log}: search_steps is {steps:g}, not a whole number from 1 to {SEARCH_LIMIT}, "
+                         f"so the search reports no point")
+    return int(steps)
+
+
+def pushing(point, first, second):
+    """(df/f)/(dVDD/VDD) between two supply runs at the VCTRL of the point, in either order."""
+    low, high = sorted((first, second), key=lambda run: run.vdd)
+    for run in (low, high):
+        if abs(run.vctrl - point.vctrl) > VCTRL_TOLERANCE:
+            raise BenchError(f"VCTRL of a supply run is {run.vctrl:.9g} V, not the {point.vctrl:.9g} V "
+                             f"of the point")
+    steps = (low.vdd / point.vdd - 1, high.vdd / point.vdd - 1)
+    if abs(steps[0] + SUPPLY_STEP) > STEP_TOLERANCE or abs(steps[1] - SUPPLY_STEP) > STEP_TOLERANCE:
+        raise BenchError(f"supply runs step VDD by {100 * steps[0]:+.4g} % and {100 * steps[1]:+.4g} % from "
+                         f"{point.vdd:.6g} V, not by -{100 * SUPPLY_STEP:g} % and +{100 * SUPPLY_STEP:g} %")
+    if point.f <= 0:
+        raise BenchError("the ring does not run at the point, so pushing cannot be given")
+    return (high.f - low.f) / point.f / ((high.vdd - low.vdd) / point.vdd)
+
+
+def drawn_current(path, time, signals, start, stop):
+    """Mean current drawn from VDD over the window, from whichever supply current column the file has."""
+    found = [name for name in DRAWN if name in signals]
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} supply current columns, expected one of {' '.join(DRAWN)}")
+    name = found[0]
+    try:
+        current = DRAWN[name] * window_mean(time, signals[name], start, stop, slack=STEP_MAX + WINDOW_TOLERANCE)
+    except MeasureError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not current > 0:
+        raise BenchError(f"{path}: mean supply current is {current * 1e6:.6g} uA, not drawn from VDD")
+    return current
+
+
+def push_figures(folder):
+    start, stop = window(folder)
+    search_steps(folder)
+    point, first, second = (operating_point(path, *read_wrdata_named(path), start, stop)
+                            for path in [folder / SEARCH_POINT] + [folder / name for name in SUPPLY_RUNS])
+    return {"f_point_mhz": point.f / 1e6, "vctrl_v": point.vctrl, "pushing": pushing(point, first, second)}
+
+
+def power_figures(folder):
+    start, stop = window(folder)
+    search_steps(folder)
+    path = folder / SEARCH_POINT
+    time, signals = read_wrdata_named(path)
+    point = operating_point(path, time, signals, start, stop)
+    current = drawn_current(path, time, signals, start, stop)
+    return {"f_point_mhz": point.f / 1e6, "vctrl_v": point.vctrl, "idd_ua": current * 1e6}
+
+
+def mc_figures(folder):
+    start, stop = window(folder)
+    nominal, sample = (operating_point(path, *read_wrdata_named(path), start, stop)
+                       for path in (folder / name for name in MISMATCH_RUNS))
+    if abs(sample.vctrl - nominal.vctrl) > VCTRL_TOLERANCE:
+        raise BenchError(f"VCTRL of {MISMATCH_RUNS[1]} is {sample.vctrl:.9g} V, not the {nominal.vctrl:.9g} V "
+                         f"of {MISMATCH_RUNS[0]}")
+
+    # equal figures mean the sample run drew no mismatch, and such a run
+    # would lower sigma/mean
+    if sample.f == nominal.f:
+        raise BenchError(f"f is {nominal.f / 1e6:.9g} MHz with mismatch off and on, so the run carries "
+                         f"no mismatch")
+    return {"f_point_mhz": nominal.f / 1e6, "f_mhz": sample.f / 1e6}
 
 
 def range_figures(folder):
@@ -136,8 +244,14 @@ def run(arguments):
     if not folder.is_dir():
         raise BenchError(f"{folder}: no such folder")
 
-    if arguments.bench == "range":
-        for name, value in range_figures(folder).items():
+    benches = {"range": range_figures, "push": push_figures, "power": power_figures, "mc": mc_figures}
+    if arguments.bench in benches:
+        # every figure is worked out and checked before the first is printed
+        figures = benches[arguments.bench](folder)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{name} is {value}")
+        for name, value in figures.items():
             emit(name, value)
         return
 

@@ -33,6 +33,7 @@ def load_config(name, kit, allowed=None, directory=CONFIG_DIR):
     if unknown:
         raise ConfigError(f"--config {name}: unknown key {', '.join(unknown)} in [{kit}]")
     for key, value in sizes.items():
-        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
-            raise ConfigError(f"--config {name}: [{kit}] {key} must be a positive integer, not {value!r}")
+        # a zero count leaves an optional device out
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise ConfigError(f"--config {name}: [{kit}] {key} must be an integer from 0, not {value!r}")
     return sizes

@@ -61,6 +61,25 @@ def frequency(time, value, threshold, start, stop, slack=0.0):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def window_mean(time, value, start, stop, slack=0.0):
+    """Time-weighted mean of value over the window, by the trapezoid rule.
+
+    The waveform may begin up to slack after start and end up to slack
+    before stop, and its time steps need not be equal.
+    """
+    time, value = _checked(time, value)
+    if not start < stop:
+        raise MeasureError(f"window start {start:.6g} s is not before stop {stop:.6g} s")
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(f"waveform spans {time[0]:.6g} s to {time[-1]:.6g} s, "
+                           f"short of the window {start:.6g} s to {stop:.6g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points inside the window {start:.6g} s to {stop:.6g} s")
+    time, value = time[inside], value[inside]
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
 # --------------------------------------------------------------------------
 # ngspice wrdata files
 # --------------------------------------------------------------------------
@@ -116,6 +135,51 @@ def read_wrdata_signals(path, signals):
             raise MeasureError(f"{path}: {error}") from None
         values.append(value)
     return time, values
+
+
+def read_wrdata_named(path):
+    """Return time and a dict of every signal of a wrdata file with vector names.
+
+    `set wr_vecnames` heads the file with one line that names each column,
+    time before every vector. Names are given in lower case.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    header = lines[0].lower().split()
+    scales, names = header[0::2], header[1::2]
+    if not names or len(header) % 2 or any(scale != "time" for scale in scales):
+        raise MeasureError(f"{path}:1: not a header of time and vector names: {lines[0].strip()[:60]!r}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}:1: a vector is named twice")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {len(header)}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no rows below the header")
+
+    table = np.array(rows)
+    time = table[:, 0]
+    signals = {}
+    for index, name in enumerate(names):
+        if not np.array_equal(table[:, 2 * index], time, equal_nan=True):
+            raise MeasureError(f"{path}: time column of {name} differs from that of {names[0]}")
+        try:
+            time, signals[name] = _checked(time, table[:, 2 * index + 1])
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    return time, signals
 
 
 # --------------------------------------------------------------------------

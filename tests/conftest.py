@@ -29,3 +29,29 @@ def sizes():
 def ring13(kit, sizes):
     ring = Ring(kit, 13, config=None, **sizes)
     return ring, ring.build()
+
+
+# --------------------------------------------------------------------------
+# tables that make points keeps in the bench decks
+# --------------------------------------------------------------------------
+def kept_vector(path, name):
+    """The values of `compose NAME values ...` in a bench file."""
+    import re
+    found = re.findall(rf"^compose {name}\s+values\s+(.*)$", path.read_text(), re.M)
+    assert len(found) == 1, f"{path.name}: {len(found)} compose lines of {name}"
+    return [float(value) for value in found[0].split()]
+
+
+def fitted_fixture(target_low=200e6, target_high=300e6, limit=446e6):
+    """Behavioural VCO whose f(VCTRL) passes both targets at the middles of the tt 27 C brackets."""
+    import math
+    benches = ROOT / "benches"
+    tt_27 = 4
+    middles = [(kept_vector(benches / "search.inc", f"search_low_{target}")[tt_27]
+                + kept_vector(benches / "search.inc", f"search_high_{target}")[tt_27]) / 2 for target in (200, 300)]
+    reach = [limit * math.atanh(target / limit) for target in (target_low, target_high)]
+    gain = (reach[1] - reach[0]) / (middles[1] - middles[0])
+    offset = middles[0] - reach[0] / gain
+    slow, fast = (kept_vector(benches / "corner.inc", name)[1] for name in ("corner_split_slow", "corner_split_fast"))
+    return {"fixture_vbp": round((slow + fast) / 2, 4), "fixture_limit": limit, "fixture_gain": gain,
+            "fixture_offset": offset, "fixture_pushing": 0.3}

@@ -309,4 +309,4 @@ def test_folder_missing(tmp_path):
 
 
 def test_unknown_bench(tmp_path):
-    assert_fails(command(tmp_path, "push"))
+    assert_fails(command(tmp_path, "jitter"))

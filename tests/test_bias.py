@@ -37,8 +37,22 @@ UNITS = {
     "d4": ("VDD", "VDD", "VDD", "VDD"),
 }
 
-# defaults, mvi pushed right by the mdeg length, VDD wire above the NMOS row
-REGIMES = [BiasSizes(), BiasSizes(ldeg=8000), BiasSizes(wdeg=4400)]
+# degeneration split between mdeg (gate on VDD) and mdegc (gate on VCTRL)
+SPLITS = {
+    "vctrl_only":  {"wdeg": 0,    "fdeg": 0, "wdegc": 2360, "fdegc": 2},
+    "even":        {"wdeg": 1180, "fdeg": 1, "wdegc": 1180, "fdegc": 1},
+    "quarter":     {"wdeg": 590,  "fdeg": 1, "wdegc": 1770, "fdegc": 3},
+    "many":        {"wdeg": 1180, "fdeg": 2, "wdegc": 3540, "fdegc": 6},
+    "wide_vctrl":  {"wdeg": 0,    "fdeg": 0, "wdegc": 4720, "fdegc": 4},
+    "mdeg_wider":  {"wdeg": 2360, "fdeg": 1, "wdegc": 1180, "fdegc": 1},
+    "mdegc_wider": {"wdeg": 1180, "fdeg": 1, "wdegc": 2360, "fdegc": 1},
+    "least":       {"wdeg": 420,  "fdeg": 1, "wdegc": 420,  "fdegc": 1},
+    "long":        {"wdeg": 1180, "fdeg": 1, "wdegc": 1180, "fdegc": 1, "ldeg": 8000},
+}
+
+# defaults, mvi pushed right by the mdeg length, VDD wire above the NMOS row, and the splits
+REGIMES = {"defaults": BiasSizes(), "long_mdeg": BiasSizes(ldeg=8000), "wide_mdeg": BiasSizes(wdeg=4400),
+           **{name: BiasSizes(**split) for name, split in SPLITS.items()}}
 
 
 @pytest.fixture(scope="module")
@@ -155,7 +169,7 @@ def test_roles_set_the_models(kit, bias):
     assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
 
 
-@pytest.mark.parametrize("sizes", REGIMES, ids=["defaults", "long_mdeg", "wide_mdeg"])
+@pytest.mark.parametrize("sizes", REGIMES.values(), ids=REGIMES.keys())
 def test_every_terminal_on_its_net(kit, sizes):
     cell = Bias(kit, sizes).build()
     assert terminal_faults(kit, cell) == []
@@ -222,7 +236,7 @@ def test_one_lvtn_box_over_the_pmos_row(kit, bias):
 # --------------------------------------------------------------------------
 # grid
 # --------------------------------------------------------------------------
-@pytest.mark.parametrize("sizes", REGIMES, ids=["defaults", "long_mdeg", "wide_mdeg"])
+@pytest.mark.parametrize("sizes", REGIMES.values(), ids=REGIMES.keys())
 def test_every_coordinate_on_grid(kit, sizes):
     layout = Bias(kit, sizes).build().layout()
     points = []
@@ -244,7 +258,10 @@ def test_every_coordinate_on_grid(kit, sizes):
 @pytest.mark.parametrize("change", [
     {"lvi": 145}, {"ldeg": 145}, {"lcn": 145}, {"lbp": 345}, {"lref": 345}, {"wcn": 415}, {"wdeg": 830},
     {"wbp": 415}, {"wbn": 415}, {"wrp": 830}, {"wrp": 835}, {"wrn": 4002}, {"frp": 0}, {"fvi": -1},
-    {"wvi": "5600"}, {"lvi": 500.0}, {"fcn": True}, {"fcp": 1.0}, {"wcp": None}])
+    {"wvi": "5600"}, {"lvi": 500.0}, {"fcn": True}, {"fcp": 1.0}, {"wcp": None},
+    {"wdegc": 415, "fdegc": 1}, {"wdegc": 835, "fdegc": 2}, {"wdegc": 1180, "fdegc": 0}, {"fdeg": 0},
+    {"wdegc": 0, "fdegc": 1}, {"wdeg": 0}, {"fdegc": -1}, {"wdegc": 420, "fdegc": -1}, {"fdegc": "0"},
+    {"fdegc": False}, {"fdegc": 0.0}, {"wdegc": None}, {"wdegc": 0.0}, {"wdegc": "0"}])
 def test_size_past_a_limit_stops(kit, change):
     with pytest.raises(SizeError):
         Bias(kit, BiasSizes(**change))
@@ -252,7 +269,7 @@ def test_size_past_a_limit_stops(kit, change):
 
 @pytest.mark.parametrize("change", [
     {"lvi": 150}, {"lbp": 350}, {"lref": 350}, {"wcn": 420}, {"wbp": 420}, {"wbn": 420}, {"wdeg": 840},
-    {"wrp": 840, "wcp": 420}])
+    {"wrp": 840, "wcp": 420}, {"wdegc": 420, "fdegc": 1}, {"wdeg": 0, "fdeg": 0, "wdegc": 420, "fdegc": 1}])
 def test_size_at_a_limit_builds(kit, change):
     cell = Bias(kit, BiasSizes(**change)).build()
     assert terminal_faults(kit, cell) == []
@@ -261,8 +278,103 @@ def test_size_at_a_limit_builds(kit, change):
 def test_unknown_size_is_refused():
     with pytest.raises(TypeError):
         BiasSizes(wref=2000)
-    assert BiasSizes.keys() == ["wvi", "lvi", "fvi", "wdeg", "ldeg", "fdeg", "wrp", "lref", "frp", "wcp", "fcp",
-                                "wbp", "lbp", "fbp", "wrn", "frn", "wbn", "fbn", "wcn", "lcn", "fcn"]
+    assert BiasSizes.keys() == ["wvi", "lvi", "fvi", "wdeg", "ldeg", "fdeg", "wdegc", "fdegc", "wrp", "lref", "frp",
+                                "wcp", "fcp", "wbp", "lbp", "fbp", "wrn", "frn", "wbn", "fbn", "wcn", "lcn", "fcn"]
+
+
+# --------------------------------------------------------------------------
+# degeneration split
+# --------------------------------------------------------------------------
+def degeneration(cell):
+    """Device lines of mdeg and mdegc, by device name."""
+    _, lines = subcircuits(cell.spice())["bias_block"]
+    found = {"mdeg": [], "mdegc": []}
+    for words in lines:
+        name = words[0][1:].split("_")[0]
+        if name in found:
+            found[name].append(words)
+    return found
+
+
+def test_default_has_no_vctrl_degeneration(bias):
+    found = degeneration(bias)
+    assert found["mdegc"] == []
+    assert [words[:5] for words in found["mdeg"]] == [["xmdeg_0", "sd", "VDD", "VSS", "VSS"],
+                                                      ["xmdeg_1", "sd", "VDD", "VSS", "VSS"]]
+    assert "mdegc" not in {instance.name for instance in bias.instances}
+
+
+def test_vctrl_only_split_has_no_mdeg(kit):
+    cell = Bias(kit, BiasSizes(**SPLITS["vctrl_only"])).build()
+    found = degeneration(cell)
+    assert found["mdeg"] == []
+    assert [words[:8] for words in found["mdegc"]] == [
+        [f"xmdegc_{index}", "sd", "VCTRL", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=1.18", "l=1"]
+        for index in range(2)]
+    assert terminal_faults(kit, cell) == []
+
+
+@pytest.mark.parametrize("name", SPLITS)
+def test_split_sets_the_fingers_and_gates(kit, name):
+    split = SPLITS[name]
+    found = degeneration(Bias(kit, BiasSizes(**split)).build())
+    for device, gate, count in (("mdeg", "VDD", "fdeg"), ("mdegc", "VCTRL", "fdegc")):
+        assert len(found[device]) == split[count]
+        assert {(words[1], words[2], words[3]) for words in found[device]} <= {("sd", gate, "VSS")}
+
+
+def test_no_degeneration_is_refused(kit):
+    with pytest.raises(SizeError, match="fdeg and fdegc are both 0") as error:
+        Bias(kit, BiasSizes(wdeg=0, fdeg=0))
+    assert "\n" not in str(error.value)
+
+
+def test_cut_vctrl_branch_is_caught(kit):
+    bias = Bias(kit, BiasSizes(**SPLITS["vctrl_only"]))
+    cell = bias.build()
+    pad, row = bias.anchor("mdegc", "g_pad"), bias.anchor("mvi", "diff")
+    cell.shapes["met2"] -= db.Region(db.Box(pad.right + 100, row.bottom, pad.right + 300, row.top))
+    assert [fault.split()[0] for fault in terminal_faults(kit, cell)] == ["mdegc.g"]
+
+
+@pytest.mark.parametrize("name", SPLITS)
+def test_split_keeps_the_pins(bias, kit, name):
+    cell = Bias(kit, BiasSizes(**SPLITS[name])).build()
+    assert cell.ports == PORTS
+    assert sorted(cell.anchors) == sorted(bias.anchors)
+    order = [cell.anchors[key].center().x for key in ("n1", "vbn", "p1", "vbp")]
+    assert order == sorted(order)
+    frame = cell.anchors["cell"]
+    assert cell.anchors["vctrl"].bottom == frame.bottom and cell.anchors["vbp"].top == frame.top
+
+
+@pytest.mark.parametrize("name", ["vctrl_only", "many"])
+def test_split_fits_under_the_ring(kit, sizes, name):
+    top = Ring(kit, 13, config=None, **{**sizes, **SPLITS[name]}).build()
+    assert top.name == "adc_clock"
+
+
+def risers(bias, name):
+    """met1 pieces from a device's source strap up to the VSS rail."""
+    strap, vss = bias.anchor(name, "s_bar"), bias.cell.anchors["vss"]
+    band = db.Region(db.Box(strap.left, strap.top, strap.right, vss.bottom))
+    return list((bias.cell.region("met1") & band).each())
+
+
+@pytest.mark.parametrize("ldeg, count", [(1070, 1), (1075, 2)])
+def test_wide_strap_rises_on_one_riser_a_source(kit, ldeg, count):
+    bias = Bias(kit, BiasSizes(ldeg=ldeg))
+    bias.build()
+    assert len(risers(bias, "mdeg")) == count
+    assert all(piece.bbox().width() < kit.rule("met1_huge_width") for piece in risers(bias, "mdeg"))
+
+
+def test_many_fingers_rise_on_one_riser_a_source(kit):
+    bias = Bias(kit, BiasSizes(**SPLITS["many"]))
+    bias.build()
+    assert len(risers(bias, "mdegc")) == 4
+    assert all(piece.bbox().width() < kit.rule("met1_huge_width") for piece in risers(bias, "mdegc"))
+    assert len(risers(bias, "mdeg")) == 1
 
 
 # --------------------------------------------------------------------------

@@ -140,7 +140,7 @@ def test_configuration_and_overrides(kit):
 def test_garbled_configuration():
     with pytest.raises(ConfigError, match="garbled"):
         load_config("garbled_config", "sky130", directory=CASES)
-    with pytest.raises(ConfigError, match="positive integer"):
+    with pytest.raises(ConfigError, match="integer from 0"):
         load_config("float_config", "sky130", directory=CASES)
     with pytest.raises(ConfigError, match="no table for kit nokit"):
         load_config("adc_clock", "nokit")

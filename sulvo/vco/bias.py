@@ -25,6 +25,8 @@ class BiasSizes:
     wdeg: int = 2360
     ldeg: int = 1000
     fdeg: int = 2
+    wdegc: int = 0
+    fdegc: int = 0
     wrp: int = 8000
     lref: int = 500
     frp: int = 2
@@ -49,31 +51,34 @@ class BiasSizes:
 # --------------------------------------------------------------------------
 # devices
 # --------------------------------------------------------------------------
-# name    role      d      g        s      b      width   length  fingers
+# name     role      d      g        s      b      width    length  fingers
 DEVICES = (
-    ("mvi",  "bias_n", "VBP", "VCTRL", "sd",  "VSS", "wvi",  "lvi",  "fvi"),
-    ("mdeg", "bias_n", "sd",  "VDD",   "VSS", "VSS", "wdeg", "ldeg", "fdeg"),
-    ("mrpc", "bias_p", "VBP", "vcp",   "P1",  "VDD", "wrp",  "lref", "frp"),
-    ("mop",  "bias_p", "p2",  "VBP",   "VDD", "VDD", "wrp",  "lref", "frp"),
-    ("mopc", "bias_p", "VBN", "vcp",   "p2",  "VDD", "wrp",  "lref", "frp"),
-    ("mcp",  "bias_p", "vcn", "VBP",   "VDD", "VDD", "wcp",  "lref", "fcp"),
-    ("mbp",  "bias_p", "vcp", "vcp",   "VDD", "VDD", "wbp",  "lbp",  "fbp"),
-    ("mrnc", "bias_n", "VBN", "vcn",   "N1",  "VSS", "wrn",  "lref", "frn"),
-    ("mbn",  "bias_n", "vcp", "VBN",   "VSS", "VSS", "wbn",  "lref", "fbn"),
-    ("mcn",  "bias_n", "vcn", "vcn",   "VSS", "VSS", "wcn",  "lcn",  "fcn"),
+    ("mvi",   "bias_n", "VBP", "VCTRL", "sd",  "VSS", "wvi",   "lvi",  "fvi"),
+    ("mdeg",  "bias_n", "sd",  "VDD",   "VSS", "VSS", "wdeg",  "ldeg", "fdeg"),
+    ("mdegc", "bias_n", "sd",  "VCTRL", "VSS", "VSS", "wdegc", "ldeg", "fdegc"),
+    ("mrpc",  "bias_p", "VBP", "vcp",   "P1",  "VDD", "wrp",   "lref", "frp"),
+    ("mop",   "bias_p", "p2",  "VBP",   "VDD", "VDD", "wrp",   "lref", "frp"),
+    ("mopc",  "bias_p", "VBN", "vcp",   "p2",  "VDD", "wrp",   "lref", "frp"),
+    ("mcp",   "bias_p", "vcn", "VBP",   "VDD", "VDD", "wcp",   "lref", "fcp"),
+    ("mbp",   "bias_p", "vcp", "vcp",   "VDD", "VDD", "wbp",   "lbp",  "fbp"),
+    ("mrnc",  "bias_n", "VBN", "vcn",   "N1",  "VSS", "wrn",   "lref", "frn"),
+    ("mbn",   "bias_n", "vcp", "VBN",   "VSS", "VSS", "wbn",   "lref", "fbn"),
+    ("mcn",   "bias_n", "vcn", "vcn",   "VSS", "VSS", "wcn",   "lcn",  "fcn"),
 )
 
 # VBP mirror outputs drawn as one row of ring-sized units
 OUTPUTS = {"A": "mop", "B": "mcp"}
 
 # gate pads that carry a via1 up to met2
-GATE_VIAS = ("mvi", "mrpc", "mopc", "mbn")
+GATE_VIAS = ("mvi", "mrpc", "mopc", "mbn", "mdegc")
+
+# degeneration left of mvi, from left to right
+DEGENERATION = ("mdegc", "mdeg")
 
 # rows from left to right: device, gate pad on the right, gate pad and source on top
 PMOS_ROW = (("mbp", False, False), ("mopc", False, True), ("mrpc", False, True))
 NMOS_ROW = (("mcn", False, True), ("mrnc", False, False), ("mbn", False, True),
-            ("mdeg", True, True), ("mvi", True, False))
-
+            ("mdegc", True, True), ("mdeg", True, True), ("mvi", True, False))
 
 ORIENTATIONS = {(False, False): db.Trans.R0, (False, True): db.Trans.M0,
                 (True, False): db.Trans.M90, (True, True): db.Trans.R180}
@@ -91,6 +96,18 @@ def split_width(sizes, width, count, grid):
     return total // fingers
 
 
+def left_out(sizes, width, count):
+    """True when a degeneration device is given zero fingers and zero width."""
+    total, fingers = getattr(sizes, width), getattr(sizes, count)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers > 0:
+        return False
+    if fingers < 0:
+        raise SizeError(f"{count} must be a whole number from 0, not {fingers}")
+    if isinstance(total, bool) or not isinstance(total, int) or total != 0:
+        raise SizeError(f"{count} = 0 leaves the device out, so {width} must be 0, not {total!r}")
+    return True
+
+
 class Bias:
     """The bias block, one PMOS row over its VDD rail and one NMOS row under its VSS rail.
 
@@ -100,7 +117,8 @@ class Bias:
     rail, and that track carries VBP to mrpc and past the row's right end. The
     p2, vcp and vcn nets cross on three met1 tracks in the channel left of the
     row and join its met2 tracks at its left end. met2 climbs over the devices
-    wherever a track or a bus is crossed.
+    wherever a track or a bus is crossed. The degeneration stands left of mvi,
+    mdegc outermost, and either part can be left out with zero fingers.
     """
 
     def __init__(self, kit, sizes=None):
@@ -110,6 +128,8 @@ class Bias:
         self.nets = {}
         unit_widths = {}
         for name, role, drain, gate, source, body, width, length, count in DEVICES:
+            if name in DEGENERATION and left_out(self.sizes, width, count):
+                continue
             per_finger = split_width(self.sizes, width, count, kit.grid)
             self.nets[name] = {"d": drain, "g": gate, "s": source, "b": body}
             if name in OUTPUTS.values():
@@ -120,6 +140,10 @@ class Bias:
                                      getattr(self.sizes, count), gate_via=name in GATE_VIAS)
             except SizeError as error:
                 raise SizeError(f"{name} ({width}, {length}, {count}): {error}") from None
+        if not any(name in self.mos for name in DEGENERATION):
+            raise SizeError("fdeg and fdegc are both 0, which leaves mvi without degeneration; "
+                            "give mdeg or mdegc at least one finger")
+        self.degeneration = [name for name in DEGENERATION if name in self.mos]
         self.outputs = self.output_array(unit_widths)
 
     @property
@@ -248,14 +272,19 @@ class Bias:
         row_tracks = {net: boxes[0].transformed(shift) for net, boxes in outputs.tracks.items()}
 
         # VCTRL drops to the bottom edge right of the VBP climb, which clears the output row
-        mvi, mdeg = self.mos["mvi"], self.mos["mdeg"]
+        mvi = self.mos["mvi"]
         x_vbp = frame.right + m2_spacing + wire
-        packed = self.right_of("mbn") + gap + mdeg.diff_length() + gap
-        x_mvi = max(packed, x_vbp - mvi.diff_length() + mvi.column(1))
+        lengths = sum(self.mos[name].diff_length() + gap for name in self.degeneration)
+        x_mvi = max(self.right_of("mbn") + gap + lengths, x_vbp - mvi.diff_length() + mvi.column(1))
         self.place(cell, "mvi", x_mvi, y_n, True, False)
-        self.place(cell, "mdeg", x_mvi - gap - mdeg.diff_length(), y_n, True, True)
         x_vbp = self.column("mvi", 1)
         x_vctrl = self.anchor("mvi", "g_pad").center().x
+
+        # degeneration left of mvi, drains down on sd
+        x = x_mvi
+        for name in reversed(self.degeneration):
+            x -= gap + self.mos[name].diff_length()
+            self.place(cell, name, x, y_n, True, True)
 
         # mbp diode
         gate = self.anchor("mbp", "g_pad")
@@ -295,7 +324,7 @@ class Bias:
         reach["vcn"] += [gate.left, gate.right]
 
         # sd joins facing straps
-        drain, source = self.anchor("mdeg", "d_bar"), self.anchor("mvi", "s_bar")
+        drain, source = self.anchor(self.degeneration[0], "d_bar"), self.anchor("mvi", "s_bar")
         cell.label("sd", "met1", cell.rect("met1", drain.left, source.bottom, source.right, source.top))
 
         # mbn drain to vcp on met2, across the vcn track
@@ -323,20 +352,36 @@ class Bias:
             cell.via("via1", x, strap.center().y)
             sources[net] = db.Point(x, strap.center().y)
 
+        # The VBP climb walls mdegc off from VCTRL on met2, so VCTRL passes under it on a
+        # met1 lane just above the mvi source strap and goes on to the mdegc gate on met2.
+        clear_below = self.anchor("mvi", "s_bar").top + spacing
+        if "mdegc" in self.mos:
+            pad = self.anchor("mvi", "g_pad")
+            y = clear_below + half
+            x = x_vbp - wire - m2_spacing - wire_end
+            cell.rect("met1", pad.left, pad.bottom, pad.right, y + half)
+            cell.rect("met1", x - along, y - half, pad.right, y + half)
+            cell.via("via1", x, y)
+            gate = self.anchor("mdegc", "g_pad").center()
+            cell.rect("met2", gate.x - wire, y - wire, x, y + wire)
+            cell.rect("met2", gate.x - wire, y - wire, gate.x + wire, gate.y + wire_end)
+            clear_below = y + half + spacing
+
         # The VDD wire to the mdeg gate crosses mvi between its straps where they leave
         # room, and runs above the NMOS row otherwise.
-        gate = self.anchor("mdeg", "g_pad")
-        clear_below = self.anchor("mvi", "s_bar").top + spacing
-        clear_above = self.anchor("mvi", "d_bar").center().y - wire_end - spacing
         n_top = cell.region("met1").bbox().top
-        vdd_left = self.anchor("mvi", "g_pad").right + spacing
-        vdd_right = vdd_left + 2 * half
-        if clear_below <= gate.bottom and gate.top <= clear_above:
-            lane = cell.rect("met1", gate.left, gate.bottom, vdd_right, gate.top)
-        else:
-            lane = cell.rect("met1", gate.left, n_top + spacing, vdd_right, n_top + spacing + 2 * half)
-            cell.rect("met1", gate.left, gate.bottom, gate.right, lane.top)
-            n_top = lane.top
+        lane = None
+        if "mdeg" in self.mos:
+            gate = self.anchor("mdeg", "g_pad")
+            clear_above = self.anchor("mvi", "d_bar").center().y - wire_end - spacing
+            vdd_left = self.anchor("mvi", "g_pad").right + spacing
+            vdd_right = vdd_left + 2 * half
+            if clear_below <= gate.bottom and gate.top <= clear_above:
+                lane = cell.rect("met1", gate.left, gate.bottom, vdd_right, gate.top)
+            else:
+                lane = cell.rect("met1", gate.left, n_top + spacing, vdd_right, n_top + spacing + 2 * half)
+                cell.rect("met1", gate.left, gate.bottom, gate.right, lane.top)
+                n_top = lane.top
 
         # frame
         y_vss = n_top + spacing + rail_half
@@ -372,14 +417,22 @@ class Bias:
         # rails with taps, sources tied
         vdd = self.rail(cell, 0, "n")
         vss = self.rail(cell, y_vss, "p")
-        cell.rect("met1", vdd_left, vdd.bottom, vdd_right, lane.top)
+        if lane is not None:
+            cell.rect("met1", vdd_left, vdd.bottom, vdd_right, lane.top)
         straps = [self.anchor("mbp", "s_bar")]
         straps += [cell.anchor(unit, "s_bar").transformed(shift) for _, unit in outputs.units]
         for strap in straps:
             cell.rect("met1", strap.left, vdd.bottom, strap.right, strap.top)
-        for name in ("mcn", "mbn", "mdeg"):
+        # A wide strap rises to VSS on one riser per source column, because a solid block
+        # would become huge metal once the ring's VSS rail joins it above the block.
+        for name in ("mcn", "mbn", *self.degeneration):
             strap = self.anchor(name, "s_bar")
-            cell.rect("met1", strap.left, strap.bottom, strap.right, vss.top)
+            if strap.width() < rule("met1_huge_width"):
+                cell.rect("met1", strap.left, strap.bottom, strap.right, vss.top)
+                continue
+            for index in range(0, self.mos[name].fingers + 1, 2):
+                x = self.column(name, index)
+                cell.rect("met1", x - half, strap.bottom, x + half, vss.top)
 
         # implants, well and low-Vt layer
         grow = rule("implant_enclose_diff")
@@ -387,7 +440,8 @@ class Bias:
         for names, implant in ((PMOS_ROW, "psdm"), (NMOS_ROW, "nsdm")):
             area = db.Box()
             for name, _, _ in names:
-                area += self.anchor(name, "diff")
+                if name in self.placed:
+                    area += self.anchor(name, "diff")
             if names is PMOS_ROW:
                 area += row
             cell.box(implant, area.enlarged(grow, grow))

@@ -26,8 +26,8 @@ xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 
 xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
 xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
 xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.15675 as=0.15675 pd=1.67 ps=1.67
-xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.3135 as=0.3135 pd=2.77 ps=2.77
+xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 .ends starved_stage
@@ -37,8 +37,8 @@ xmncs0 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 
 xmrn NR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
 xmpcs0 PS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
 xmrp PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xmn OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.15675 as=0.15675 pd=1.67 ps=1.67
-xmp OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+xmn OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.3135 as=0.3135 pd=2.77 ps=2.77
+xmp OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 .ends starved_stage_ref
@@ -48,8 +48,8 @@ xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 
 xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
 xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
 xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.15675 as=0.15675 pd=1.67 ps=1.67
-xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.3135 as=0.3135 pd=2.77 ps=2.77
+xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 .ends starved_stage_flip
@@ -110,8 +110,8 @@ xmbn vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 p
 xoutputs VDD p2 vcn VBP bias_block_outputs
 xmvi_0 VBP VCTRL sd VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.392 as=0.798 pd=3.08 ps=6.17
 xmvi_1 VBP VCTRL sd VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.392 as=0.798 pd=3.08 ps=6.17
-xmdeg_0 sd VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
-xmdeg_1 sd VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
+xmdegc_0 sd VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
+xmdegc_1 sd VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
 .ends bias_block
 
 .subckt adc_clock VDD VSS VSUB VCTRL OUT

@@ -6,7 +6,7 @@ MACRO bias_block
   CLASS BLOCK ;
   FOREIGN bias_block 0 0 ;
   ORIGIN 1.055 0.325 ;
-  SIZE 18.500 BY 11.590 ;
+  SIZE 18.095 BY 11.590 ;
   PIN VCTRL
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -40,7 +40,7 @@ MACRO bias_block
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT -1.055 -0.240 17.445 0.240 ;
+        RECT -1.055 -0.240 17.040 0.240 ;
         RECT 0.000 0.240 0.290 0.670 ;
         RECT 7.090 0.240 7.380 1.195 ;
         RECT 13.790 0.240 14.080 1.195 ;
@@ -49,8 +49,6 @@ MACRO bias_block
         RECT 10.440 0.240 10.730 1.485 ;
         RECT 12.115 0.240 12.405 1.485 ;
         RECT 13.330 1.195 14.080 1.485 ;
-        RECT 17.085 0.240 17.375 8.905 ;
-        RECT 14.175 8.905 17.375 9.195 ;
     END
   END VDD
   PIN VSS
@@ -61,7 +59,7 @@ MACRO bias_block
         RECT -0.500 8.565 -0.210 10.755 ;
         RECT 4.620 9.725 4.910 10.755 ;
         RECT 11.185 8.905 14.035 10.755 ;
-        RECT -1.055 10.755 17.445 11.235 ;
+        RECT -1.055 10.755 17.040 11.235 ;
     END
   END VSS
   PIN P1
@@ -84,7 +82,7 @@ MACRO bias_block
   END N1
   OBS
     LAYER li1 ;
-      RECT -0.875 -0.085 17.265 0.085 ;
+      RECT -0.875 -0.085 16.860 0.085 ;
       RECT -0.385 0.360 -0.215 0.690 ;
       RECT 6.705 1.175 6.875 1.505 ;
       RECT 8.380 1.175 8.550 1.505 ;
@@ -129,7 +127,7 @@ MACRO bias_block
       RECT 14.695 7.235 14.865 10.350 ;
       RECT 16.255 7.235 16.425 10.350 ;
       RECT 15.475 7.640 15.645 10.540 ;
-      RECT -0.920 10.910 17.310 11.080 ;
+      RECT -0.920 10.910 16.905 11.080 ;
     LAYER met1 ;
       RECT 2.965 0.580 3.225 0.595 ;
       RECT 2.950 0.595 3.240 0.885 ;
@@ -167,12 +165,13 @@ MACRO bias_block
       RECT 11.220 5.530 11.510 5.820 ;
       RECT 11.235 5.820 11.495 7.035 ;
       RECT 2.170 7.175 4.020 7.465 ;
-      RECT 16.625 7.175 16.945 7.465 ;
       RECT 12.465 7.175 16.485 7.465 ;
       RECT 12.465 7.465 12.755 7.680 ;
       RECT 5.415 7.375 5.675 7.390 ;
       RECT 5.400 7.390 5.690 7.680 ;
       RECT 5.415 7.680 5.675 7.695 ;
+      RECT 16.625 7.175 16.945 7.605 ;
+      RECT 14.970 7.605 16.945 7.895 ;
       RECT -0.960 6.220 6.935 6.510 ;
       RECT 6.645 6.510 6.935 6.745 ;
       RECT 6.630 6.745 6.950 7.005 ;
@@ -180,6 +179,7 @@ MACRO bias_block
       RECT -0.960 7.175 2.030 7.465 ;
       RECT 1.280 7.465 1.570 7.680 ;
       RECT -0.960 7.465 -0.640 8.855 ;
+      RECT 14.175 8.905 14.495 9.195 ;
       RECT 2.965 9.495 3.225 9.510 ;
       RECT 2.950 9.510 3.240 9.800 ;
       RECT 2.965 9.800 3.225 9.815 ;
@@ -198,6 +198,8 @@ MACRO bias_block
       RECT 6.630 6.745 15.290 7.005 ;
       RECT 5.385 5.805 5.705 6.065 ;
       RECT 5.415 6.065 5.675 7.695 ;
+      RECT 14.205 7.620 15.290 7.880 ;
+      RECT 14.205 7.880 14.465 9.210 ;
   END
 END bias_block
 

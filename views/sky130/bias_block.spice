@@ -22,8 +22,8 @@ xmbn vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 p
 xoutputs VDD p2 vcn VBP bias_block_outputs
 xmvi_0 VBP VCTRL sd VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.392 as=0.798 pd=3.08 ps=6.17
 xmvi_1 VBP VCTRL sd VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.392 as=0.798 pd=3.08 ps=6.17
-xmdeg_0 sd VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
-xmdeg_1 sd VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
+xmdegc_0 sd VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
+xmdegc_1 sd VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=1 ad=0.1652 as=0.3363 pd=1.46 ps=2.93
 .ends bias_block
 
 .end

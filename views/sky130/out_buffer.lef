@@ -6,13 +6,13 @@ MACRO out_buffer
   CLASS BLOCK ;
   FOREIGN out_buffer 0 0 ;
   ORIGIN 0.535 0.270 ;
-  SIZE 5.140 BY 12.265 ;
+  SIZE 5.140 BY 14.315 ;
   PIN A
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT -0.460 0.380 -0.140 11.290 ;
+        RECT -0.460 0.380 -0.140 13.340 ;
     END
   END A
   PIN Y
@@ -21,8 +21,8 @@ MACRO out_buffer
     PORT
       LAYER met1 ;
         RECT 0.430 1.555 4.535 1.845 ;
-        RECT 4.215 1.845 4.535 8.985 ;
-        RECT 0.430 8.985 4.535 9.275 ;
+        RECT 4.215 1.845 4.535 11.035 ;
+        RECT 0.430 11.035 4.535 11.325 ;
     END
   END Y
   PIN VDD
@@ -30,8 +30,8 @@ MACRO out_buffer
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 11.000 1.150 11.430 ;
-        RECT -0.535 11.430 4.605 11.910 ;
+        RECT 0.000 13.050 1.150 13.480 ;
+        RECT -0.535 13.480 4.605 13.960 ;
     END
   END VDD
   PIN VSS
@@ -50,11 +50,11 @@ MACRO out_buffer
       RECT 0.060 0.440 0.230 1.555 ;
       RECT 0.920 0.440 1.090 1.555 ;
       RECT 0.490 0.885 0.660 1.785 ;
-      RECT 0.490 9.045 0.660 10.875 ;
-      RECT 0.060 9.185 0.230 11.230 ;
-      RECT 0.920 9.185 1.090 11.230 ;
-      RECT -0.385 10.980 -0.215 11.310 ;
-      RECT -0.355 11.585 4.425 11.755 ;
+      RECT 0.490 11.095 0.660 12.925 ;
+      RECT 0.060 11.235 0.230 13.280 ;
+      RECT 0.920 11.235 1.090 13.280 ;
+      RECT -0.385 13.030 -0.215 13.360 ;
+      RECT -0.355 13.635 4.425 13.805 ;
   END
 END out_buffer
 

@@ -6,13 +6,13 @@ MACRO starved_stage
   CLASS BLOCK ;
   FOREIGN starved_stage 0 0 ;
   ORIGIN 0.535 0.270 ;
-  SIZE 5.245 BY 12.265 ;
+  SIZE 5.245 BY 14.315 ;
   PIN IN
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT -0.460 3.130 -0.140 6.540 ;
+        RECT -0.460 3.130 -0.140 8.590 ;
     END
   END IN
   PIN OUT
@@ -20,9 +20,9 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.350 3.130 3.670 4.015 ;
-        RECT 0.430 4.015 3.670 4.705 ;
-        RECT 3.350 4.705 3.670 5.880 ;
+        RECT 3.350 3.130 3.670 4.565 ;
+        RECT 0.430 4.565 3.670 5.255 ;
+        RECT 3.350 5.255 3.670 6.430 ;
     END
   END OUT
   PIN LD
@@ -30,7 +30,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.240 3.885 4.530 4.705 ;
+        RECT 4.240 3.885 4.530 5.255 ;
     END
   END LD
   PIN VBP
@@ -38,7 +38,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.535 11.015 4.605 11.275 ;
+        RECT -0.535 13.065 4.605 13.325 ;
     END
   END VBP
   PIN VBN
@@ -54,10 +54,10 @@ MACRO starved_stage
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 11.000 0.290 11.430 ;
-        RECT 1.675 11.000 1.965 11.430 ;
-        RECT 3.810 5.590 4.100 11.430 ;
-        RECT -0.535 11.430 4.605 11.910 ;
+        RECT 0.000 13.050 0.290 13.480 ;
+        RECT 1.675 13.050 1.965 13.480 ;
+        RECT 3.810 6.140 4.100 13.480 ;
+        RECT -0.535 13.480 4.605 13.960 ;
     END
   END VDD
   PIN VSS
@@ -83,29 +83,29 @@ MACRO starved_stage
       RECT -0.385 3.110 -0.215 3.440 ;
       RECT 3.425 3.110 3.595 3.440 ;
       RECT 3.870 3.190 4.040 3.925 ;
-      RECT 0.060 3.190 0.230 3.990 ;
       RECT 4.300 3.595 4.470 4.115 ;
-      RECT 0.490 3.660 0.660 4.245 ;
-      RECT 4.300 4.475 4.470 5.375 ;
-      RECT 3.870 4.705 4.040 5.820 ;
-      RECT 3.425 5.570 3.595 5.900 ;
-      RECT 0.490 4.475 0.660 6.045 ;
-      RECT 0.060 4.695 0.230 6.480 ;
-      RECT -0.385 6.230 -0.215 6.560 ;
-      RECT 0.840 6.725 1.010 10.735 ;
-      RECT 2.515 6.725 2.685 10.735 ;
-      RECT 0.060 7.005 0.230 11.230 ;
-      RECT 1.735 7.005 1.905 11.230 ;
-      RECT -0.385 10.980 -0.215 11.310 ;
-      RECT 1.290 10.980 1.460 11.310 ;
-      RECT -0.355 11.585 4.425 11.755 ;
+      RECT 0.060 3.190 0.230 4.605 ;
+      RECT 0.490 3.595 0.660 4.795 ;
+      RECT 4.300 5.025 4.470 5.925 ;
+      RECT 3.870 5.255 4.040 6.370 ;
+      RECT 3.425 6.120 3.595 6.450 ;
+      RECT 0.490 5.025 0.660 8.025 ;
+      RECT 0.060 5.315 0.230 8.530 ;
+      RECT -0.385 8.280 -0.215 8.610 ;
+      RECT 0.840 8.775 1.010 12.785 ;
+      RECT 2.515 8.775 2.685 12.785 ;
+      RECT 0.060 9.055 0.230 13.280 ;
+      RECT 1.735 9.055 1.905 13.280 ;
+      RECT -0.385 13.030 -0.215 13.360 ;
+      RECT 1.290 13.030 1.460 13.360 ;
+      RECT -0.355 13.635 4.425 13.805 ;
     LAYER met1 ;
       RECT -0.460 0.380 -0.140 0.670 ;
       RECT 1.215 0.380 1.535 0.670 ;
       RECT 0.000 2.715 2.745 3.420 ;
-      RECT 0.000 6.250 2.745 6.955 ;
-      RECT -0.460 11.000 -0.140 11.290 ;
-      RECT 1.215 11.000 1.535 11.290 ;
+      RECT 0.000 8.300 2.745 9.005 ;
+      RECT -0.460 13.050 -0.140 13.340 ;
+      RECT 1.215 13.050 1.535 13.340 ;
   END
 END starved_stage
 

@@ -1,0 +1,218 @@
+* search.inc  VCTRL search for a target frequency
+* ==========================================================================
+* insert_search.py types these lines into the control block of a deck,
+* after corner.inc and after the deck sets search_target (Hz). The deck
+* must hold the sources vdd and vctrl, the block as xdut and its output
+* net out. The search leaves VCTRL at its best point and writes that
+* point's waveforms to search_point.txt.
+
+* --------------------------------------------------------------------------
+* window and limits
+* --------------------------------------------------------------------------
+let window_start = 60n
+let window_stop  = 160n
+print window_start
+print window_stop
+
+let search_supply    = @vdd[dc]
+let search_half      = search_supply / 2
+let search_vmin      = 0.1 * search_supply
+let search_vmax      = 0.9 * search_supply
+let search_tolerance = 0.005 * search_target
+let search_limit     = 6
+let search_bisect    = 2
+let search_reach     = 0.3
+
+* --------------------------------------------------------------------------
+* bracket table
+* --------------------------------------------------------------------------
+* VCTRL (V) of each end for 200 MHz and 300 MHz, about 5 % below and above
+* the target. Entry 3 * process + temperature: ss, tt, ff and -40, 27, 125 C.
+*                              ss_m40 ss_27 ss_125 tt_m40 tt_27 tt_125 ff_m40 ff_27 ff_125
+compose search_low_200  values 1.155  1.187  1.240  1.098  1.125  1.175  1.048  1.074  1.120
+compose search_high_200 values 1.185  1.217  1.270  1.128  1.155  1.205  1.078  1.104  1.150
+compose search_low_300  values 1.314  1.394  1.532  1.232  1.294  1.396  1.159  1.212  1.302
+compose search_high_300 values 1.394  1.474  1.612  1.312  1.374  1.476  1.239  1.292  1.382
+
+* vectors made here stay in the const plot, which destroy all keeps
+let search_steps      = 0
+let search_secants    = 0
+let search_bisections = 0
+let search_converged  = 0
+let search_next       = 0
+let search_kind       = 0
+let search_f          = 0
+let search_crossings  = 0
+let search_first      = 0
+let search_last       = 0
+let search_last_v     = 0
+let search_last_f     = 0
+let search_prior_v    = 0
+let search_prior_f    = 0
+let search_low_v      = 0
+let search_low_f      = 0
+let search_high_v     = 0
+let search_high_f     = 0
+let search_has_low    = 0
+let search_has_high   = 0
+let search_best_v     = 0
+let search_best_f     = 0
+let search_best_miss  = 1e30
+let search_best_step  = 0
+let search_secant     = 0
+let search_move       = 0
+let search_share      = 0
+let search_end_a      = 0
+let search_end_b      = 0
+
+* ends for other targets lie on the line through the two tabulated ones
+let search_share = (search_target - 200e6) / 100e6
+let search_end_a = search_low_200[corner_index] + search_share * (search_low_300[corner_index] - search_low_200[corner_index])
+let search_end_b = search_high_200[corner_index] + search_share * (search_high_300[corner_index] - search_high_200[corner_index])
+if search_end_a < search_vmin
+  let search_end_a = search_vmin
+end
+if search_end_a > search_vmax
+  let search_end_a = search_vmax
+end
+if search_end_b < search_vmin
+  let search_end_b = search_vmin
+end
+if search_end_b > search_vmax
+  let search_end_b = search_vmax
+end
+echo "search bracket $&search_end_a V to $&search_end_b V"
+
+* --------------------------------------------------------------------------
+* search
+* --------------------------------------------------------------------------
+* Kinds of step: 0 bracket end, 1 secant, 2 bisection. After the two ends,
+* a secant step that would leave a known bracket becomes a bisection, at
+* most two of them. Without a bracket the secant extrapolates, by at most
+* search_reach and never past the control window.
+let search_next = search_end_a
+while search_steps < search_limit
+  alter vctrl dc = $&search_next
+  tran 10p $&window_stop $&window_start 10p
+
+  * interpolated rising crossings of VDD/2
+  let search_wave     = v(out)
+  let search_count    = length(search_wave)
+  let search_before   = search_wave[0, search_count - 2]
+  let search_after    = search_wave[1, search_count - 1]
+  let search_rising   = (search_before lt search_half) * (search_after ge search_half)
+  let search_slope    = (search_after - search_before) * search_rising + (1 - search_rising)
+  let search_time     = time[0, search_count - 2]
+  let search_span     = time[1, search_count - 1] - search_time
+  let search_crossing = search_time + (search_half - search_before) / search_slope * search_span
+  let search_rising   = search_rising * (search_crossing ge window_start) * (search_crossing le window_stop)
+  let search_crossings = mean(search_rising) * length(search_rising)
+  let search_f = 0
+  * points without a crossing read 1 s for vecmin, far past the window
+  if search_crossings > 1.5
+    let search_first = vecmin(search_crossing * search_rising + (1 - search_rising))
+    let search_last  = vecmax(search_crossing * search_rising)
+    let search_f = (search_crossings - 1) / (search_last - search_first)
+  end
+
+  let search_steps = search_steps + 1
+  let search_f_mhz = search_f / 1e6
+  echo "search step $&search_steps kind $&search_kind at $&search_next V gives $&search_f_mhz MHz"
+  if abs(search_f - search_target) < search_best_miss
+    let search_best_miss = abs(search_f - search_target)
+    let search_best_v    = search_next
+    let search_best_f    = search_f
+    let search_best_step = search_steps
+    wrdata search_point.txt v(out) v(vctrl) v(vdd) i(vdd)
+  end
+  destroy all
+
+  let search_prior_v = search_last_v
+  let search_prior_f = search_last_f
+  let search_last_v  = search_next
+  let search_last_f  = search_f
+  if search_f < search_target
+    if (search_has_low = 0) or (search_next > search_low_v)
+      let search_low_v   = search_next
+      let search_low_f   = search_f
+      let search_has_low = 1
+    end
+  else
+    if (search_has_high = 0) or (search_next < search_high_v)
+      let search_high_v   = search_next
+      let search_high_f   = search_f
+      let search_has_high = 1
+    end
+  end
+
+  if search_best_miss <= search_tolerance
+    let search_converged = 1
+    break
+  end
+  if search_steps >= search_limit
+    break
+  end
+
+  * second end of the bracket
+  if search_steps = 1
+    let search_next = search_end_b
+    let search_kind = 0
+    continue
+  end
+
+  * secant through the last two steps, or a move of the bracket width
+  * towards the target where f does not rise with VCTRL
+  let search_kind = 1
+  if (search_last_f - search_prior_f) * (search_last_v - search_prior_v) > 0
+    let search_secant = search_last_v - (search_last_f - search_target) * (search_last_v - search_prior_v) / (search_last_f - search_prior_f)
+  else
+    let search_move = 2 * abs(search_end_b - search_end_a)
+    if search_last_f < search_target
+      let search_secant = search_last_v + search_move
+    else
+      let search_secant = search_last_v - search_move
+    end
+  end
+
+  if (search_has_low = 1) and (search_has_high = 1)
+    let search_next = search_secant
+    if (search_secant <= search_low_v) or (search_secant >= search_high_v)
+      if search_bisections < search_bisect
+        let search_next = (search_low_v + search_high_v) / 2
+        let search_kind = 2
+      else
+        let search_next = search_low_v + (search_target - search_low_f) * (search_high_v - search_low_v) / (search_high_f - search_low_f)
+      end
+    end
+  else
+    let search_next = search_secant
+    if search_next > search_last_v + search_reach
+      let search_next = search_last_v + search_reach
+    end
+    if search_next < search_last_v - search_reach
+      let search_next = search_last_v - search_reach
+    end
+    if search_next > search_vmax
+      let search_next = search_vmax
+    end
+    if search_next < search_vmin
+      let search_next = search_vmin
+    end
+    * a step pinned at the edge of the window learns nothing new
+    if abs(search_next - search_last_v) < 1u
+      break
+    end
+  end
+
+  if search_kind = 2
+    let search_bisections = search_bisections + 1
+  else
+    let search_secants = search_secants + 1
+  end
+end
+
+* the block is left at the best point for the runs that follow
+alter vctrl dc = $&search_best_v
+let search_best_mhz = search_best_f / 1e6
+echo "search ends at step $&search_best_step of $&search_steps ($&search_secants secant, $&search_bisections bisection), $&search_best_v V gives $&search_best_mhz MHz, converged $&search_converged"
+print search_steps
