@@ -16,7 +16,7 @@ PRIMS    := build/prims
 MIRROR   := mirror_nfet_1x4_w4000_l4000_d2_ring
 MIRROR_P := mirror_pfet_1x4_w4000_l4000_d2_ring
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck datasheet points clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check datasheet points clean
 
 setup: $(VENV)/installed
 
@@ -72,6 +72,15 @@ mirror-check: setup
 		--netlist views/$(subst ihp-,,$(KIT))/prims/$(MIRROR).spice --kit $(KIT) --run build/mirror_check
 
 # RUN_DIR names the finished signoff run folder that the datasheet is written from
+# supply current at tt 27 C read again by hand; pushing against S_I - 1 of the
+# bias block alone is printed but does not gate, because this ring adds a VDD
+# sensitivity of its own (doc/pushing-sky130.md)
+supply-check: setup
+	$(RUN) -m sulvo.supply_check power --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
+		--out build/supply_check
+	$(RUN) -m sulvo.supply_check push --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
+		--out build/supply_check --no-gate
+
 datasheet: setup
 	$(RUN) -m sulvo.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
 		--out doc/datasheet-$(subst ihp-,,$(KIT)).md

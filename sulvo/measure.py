@@ -34,18 +34,24 @@ def _checked(time, value):
     return time, value
 
 
-def rising_crossings(time, value, threshold, start, stop, slack=0.0):
-    """Rising crossings inside the window, linearly interpolated.
-
-    The waveform may begin up to slack after start and end up to slack
-    before stop.
-    """
+def _spanning(time, value, start, stop, slack):
+    """A checked waveform that covers the window, give or take slack at either end."""
     time, value = _checked(time, value)
     if not start < stop:
         raise MeasureError(f"window start {start:.6g} s is not before stop {stop:.6g} s")
     if time[0] > start + slack or time[-1] < stop - slack:
         raise MeasureError(f"waveform spans {time[0]:.6g} s to {time[-1]:.6g} s, "
                            f"short of the window {start:.6g} s to {stop:.6g} s")
+    return time, value
+
+
+def rising_crossings(time, value, threshold, start, stop, slack=0.0):
+    """Rising crossings inside the window, linearly interpolated.
+
+    The waveform may begin up to slack after start and end up to slack
+    before stop.
+    """
+    time, value = _spanning(time, value, start, stop, slack)
 
     before, after = value[:-1], value[1:]
     index = np.nonzero((before < threshold) & (after >= threshold))[0]
@@ -67,12 +73,7 @@ def window_mean(time, value, start, stop, slack=0.0):
     The waveform may begin up to slack after start and end up to slack
     before stop, and its time steps need not be equal.
     """
-    time, value = _checked(time, value)
-    if not start < stop:
-        raise MeasureError(f"window start {start:.6g} s is not before stop {stop:.6g} s")
-    if time[0] > start + slack or time[-1] < stop - slack:
-        raise MeasureError(f"waveform spans {time[0]:.6g} s to {time[-1]:.6g} s, "
-                           f"short of the window {start:.6g} s to {stop:.6g} s")
+    time, value = _spanning(time, value, start, stop, slack)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two points inside the window {start:.6g} s to {stop:.6g} s")

@@ -240,11 +240,11 @@ def document(study, attempts, variants, chosen, adopted, runs, commit, command):
                  "would leave almost no margin against the row's window of 1.0, and the pushing row stays "
                  f"open with {final[corner]['pushing']:+.3f} at {corner}."), "",
               "## 5. Runs", "",
-              "The figures come from these signoff runs of the short-form corners, each with the range and push "
-              f"testbenches, on the block of commit {commit} with the listed sizes.", ""]
-    lines += table(["Variant", "Run", "Sizes"],
-                   [[name, Path(folder).name if Path(folder).name != "run" else str(Path(folder).parent.name),
-                     " ".join(f"{key} {value}" for key, value in sizes.items())] for name, folder, sizes in runs])
+              "Every variant was run by signoff on a scratch configuration of the five short-form corners, on "
+              f"the code of commit {commit} with the sizes listed below in place of the configuration's.", ""]
+    lines += table(["Variant", "Testbenches", "Sizes"],
+                   [[name, "range, push" + (", power" if power else ""),
+                     " ".join(f"{key} {value}" for key, value in sizes.items())] for name, sizes, power in runs])
     return "\n".join(lines) + "\n"
 
 
@@ -276,7 +276,8 @@ def main(argv=None):
     except (StudyError, CheckError, ConfigError, KitError) as error:
         print(f"pushing: {error}", file=sys.stderr)
         return 2
-    runs = [(name, folders[name], known[name].sizes) for name in known]
+    powered = {item.partition("=")[0] for item in arguments.power}
+    runs = [(name, known[name].sizes, name in powered) for name in known]
     command = "python3 -m sulvo.pushing " + " ".join(sys.argv[1:] if argv is None else argv)
     Path(arguments.out).write_text(document(study, ATTEMPTS, VARIANTS, chosen, adopted, runs, arguments.commit,
                                             command))

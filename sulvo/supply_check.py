@@ -33,6 +33,8 @@ def parser():
     top.add_argument("--run", required=True, help="signoff run folder with the push and power benches")
     top.add_argument("--corner", default="tt_27")
     top.add_argument("--out", required=True, help="folder for the DC runs")
+    top.add_argument("--no-gate", action="store_true",
+                     help="print the agreement but exit 0 when the readings disagree; errors still exit 2")
     return top
 
 
@@ -184,7 +186,7 @@ def main(argv=None):
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     verdict = result["push_agrees" if arguments.check == "push" else "power_agrees"]
-    return 0 if verdict else 1
+    return 0 if verdict or arguments.no_gate else 1
 
 
 if __name__ == "__main__":

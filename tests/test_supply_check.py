@@ -54,7 +54,7 @@ def test_corner_names():
 
 
 def test_figures_read_once(tmp_path):
-    assert figures(RUN, "push", "tt_27", ("pushing", "vctrl_v"))["pushing"] == pytest.approx(0.702155)
+    assert figures(RUN, "push", "tt_27", ("pushing", "vctrl_v"))["pushing"] == pytest.approx(0.108595)
     with pytest.raises(CheckError, match="no such file"):
         figures(tmp_path, "push", "tt_27", ("pushing",))
     folder = tmp_path / "spec" / "push" / "tt_27"
@@ -91,3 +91,13 @@ def test_push_against_the_bias_block_alone(tmp_path, capsys):
     # the bias block alone gives a current that grows more slowly than VDD
     assert -1 < float(printed["si_minus_1"]) < 0
     assert code == (0 if printed["push_agrees"] == "1" else 1)
+
+
+def test_push_without_gate_still_fails_on_errors(tmp_path, capsys):
+    code = supply_check.main(["push", "--kit", "sky130", "--run", str(tmp_path / "none"), "--out",
+                              str(tmp_path / "out"), "--no-gate"])
+    assert code == 2
+    code = supply_check.main(["push", "--kit", "sky130", "--run", str(RUN), "--out", str(tmp_path / "out"),
+                              "--no-gate"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert code == 0 and printed["push_agrees"] in ("0", "1")

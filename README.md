@@ -102,18 +102,45 @@ measure of these decks can fail, so they list no `may_fail`.
 |-----------------|-----------------------------------------|----------------------------|
 | `range.sp`      | 2 transients, VCTRL 0.1 VDD and 0.9 VDD | f_low_mhz, f_high_mhz      |
 | `tune.sp`       | 33 transients on the VCTRL grid         | steps_down, kvco_ratio     |
+| `push.sp`       | search to 200 MHz, then VDD -5 % and +5 % | f_point_mhz, vctrl_v, pushing, search_steps |
+| `power.sp`      | search to 300 MHz, mean supply current over its counted window | f_point_mhz, vctrl_v, idd_ua, search_steps |
+| `mc.sp`         | kept 200 MHz point, mismatch off and then on | f_point_mhz, f_mhz |
 | `ring_osc.sp`   | 1 transient of the ring core (`make osc`) | f against the hand estimate |
 
-The first four rows of the specification after extraction are given below from the full-table run
-`signoff run signoff/adc_clock_sky130.toml` (nine corners) at commit ed45037, before the guard ring
-was drawn. `doc/datasheet-sky130.md` gives the short form of commit 89a26db, with the guard ring.
+The search that push and power share takes at most 4 secant and 2 bisection steps, each one
+fixed-window transient, and stops within 0.5 % of its target. A deck sees only the models, the
+temperature and VDD, so `benches/corner.inc` tells the corner apart from `temper` and from VBP at
+VCTRL = 0.9 V, and `benches/search.inc` starts from that corner's kept bracket. The final point's
+waveform is the one measured, so a search that misses fails its point row. Both files are typed
+into the decks by `benches/insert_search.py`. The mc bench runs no search: it starts from the
+200 MHz VCTRL kept for its corner. After a change of the block, `make points KIT=sky130` runs both
+searches at the nine corners and rewrites the corner splits, the brackets and the mc points.
+`python3 -m sulvo.supply_check` reads pushing and supply current again, from a DC run of the bias
+block and by hand from N C_TOT VDD f.
 
-| Row         | Limit         | Worst      | Corner  | Range over the nine corners |
-|-------------|---------------|------------|---------|-----------------------------|
-| range_low   | at most 100   | 0 MHz      | every   | 0 at every corner           |
-| range_high  | at least 300  | 340.9 MHz  | ss_125  | 340.9 to 557.9 MHz          |
-| monotonic   | 0             | 0          | every   | 0 at every corner           |
-| kvco_ratio  | at most 4     | 2.89       | ss_125  | 1.04 to 2.89                |
+The rows of the specification after extraction are given below from the full-table run
+`make signoff KIT=sky130` (nine corners, 40 mismatch samples at each) at commit a83538e.
+`doc/datasheet-sky130.md` gives every row at every corner of the same run.
+
+| Row             | Limit            | Worst       | Corner  | Range over the nine corners      |
+|-----------------|------------------|-------------|---------|----------------------------------|
+| range_low       | at most 100 MHz  | 0 MHz       | every   | 0 at every corner                |
+| range_high      | at least 300 MHz | 310.4 MHz   | ss_125  | 310.4 to 534.5 MHz               |
+| monotonic       | 0                | 0           | every   | 0 at every corner                |
+| kvco_ratio      | at most 4        | 1.43        | ss_125  | 1.06 to 1.43                     |
+| pushing         | -0.5 to 0.5      | -0.554      | ff_125  | -0.554 to +0.544, unmet at 2     |
+| pushing_point   | 198 to 202 MHz   | 199.965 MHz | ff_m40  | 199.965 to 200.025 MHz           |
+| supply_current  | at most 500 uA   | 461.7 uA    | ss_m40  | 412.8 to 461.7 uA                |
+| supply_point    | 297 to 303 MHz   | 300.57 MHz  | ss_m40  | 300.28 to 300.57 MHz             |
+| mismatch        | sigma/mean 1.5 % | 2.60 %      | ff_m40  | 1.43 to 2.60 %, unmet at 8       |
+| mismatch_point  | 198 to 202 MHz   | 200.17 MHz  | ss_125  | 199.95 to 200.17 MHz, every sample |
+| area            | at most 10000 um2| 2790.3 um2  |         |                                  |
+
+The pushing row is open. The ring adds a VDD sensitivity of its own that is largest at ss -40 C
+and smallest at ff 125 C, and `doc/pushing-sky130.md` shows that its spread over the corners is
+wider than the row's window for every fraction of supply-proportional current and every inverter
+size tried. The block takes the whole degeneration on VCTRL and Mn and Mp twice as wide. The
+mismatch row is open too.
 
 `make osc KIT=sky130` at commit ed45037 runs the ring core at VBP = 1.05 V and VBN = 0.75 V, tt
 27 C, at 135.4 MHz with I_D = 34.0 uA, against 226.7 MHz from f0 = I_D / (N C_TOT VDD) with C_TOT
