@@ -396,3 +396,34 @@ def test_layout_row_stands_apart_from_the_corners(run, tmp_path):
     found = tables(section(out.read_text(), "## 4. Specification"))
     assert ["area", "um2", "900"] in found[-1]
     assert all(row[0] != "area" for row in found[1])
+
+
+# --------------------------------------------------------------------------
+# long corner lists and samples rows
+# --------------------------------------------------------------------------
+def test_long_corner_list_is_completed_from_the_values(tmp_path):
+    from sulvo.datasheet import DatasheetError, listed_corners
+    (tmp_path / "spec").mkdir()
+    values = tmp_path / "spec" / "values.csv"
+    names = ["tt_m40", "tt_27", "tt_125", "ss_m40", "ss_27", "ss_125", "ff_m40"]
+    values.write_text("row,where,value,unit,netlist\n" + "".join(f"pushing,{name},0.1,,layout\n" for name in names)
+                      + "mismatch_point,tt_27 sample 1,200,MHz,layout\n")
+    assert listed_corners(tmp_path, "tt_m40, tt_27, tt_125, ss_m40, ss_27 and 2 more", "report") == names
+    assert listed_corners(tmp_path, "tt_m40, tt_27", "report") == ["tt_m40", "tt_27"]
+    for text in ("tt_m40, tt_27, tt_125, ss_m40, ss_27 and 3 more", "tt_27, tt_m40, tt_125, ss_m40, ss_27 and 2 more"):
+        with pytest.raises(DatasheetError):
+            listed_corners(tmp_path, text, "report")
+
+
+def test_samples_rows_become_a_range(tmp_path):
+    from sulvo.datasheet import read_values, value_text
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "mismatch,\"tt_27, sigma/mean of 40 samples\",0.02,,layout\n"
+        "mismatch_point,tt_27 sample 2,200.2,MHz,layout\n"
+        "mismatch_point,tt_27 sample 1,199.9,MHz,layout\n")
+    values, units = read_values(tmp_path, ["tt_27"])
+    assert values["mismatch", "tt_27"] == (0.02, "layout")
+    assert values["mismatch_point", "tt_27"] == ((199.9, 200.2), "layout")
+    assert value_text(*values["mismatch_point", "tt_27"]) == "199.9 to 200.2"
