@@ -45,9 +45,12 @@ guard-check: prims ring
 test: setup
 	$(RUN) -m pytest -q
 
+# both configurations run even when the first fails, and either failing fails the target
 signoff: ring guard-check
-	signoff run $(SIGNOFF).toml
-	signoff run signoff/prims_$(subst ihp-,,$(KIT)).toml
+	status=0; \
+	signoff run $(SIGNOFF).toml || status=1; \
+	signoff run signoff/prims_$(subst ihp-,,$(KIT)).toml || status=1; \
+	exit $$status
 
 signoff-ci: ring
 	signoff run $(SIGNOFF)_ci.toml
@@ -71,16 +74,16 @@ mirror-check: setup
 	$(RUN) -m sulvo.mirror_check --values build/signoff/prims_$(subst ihp-,,$(KIT))/spec/values.csv \
 		--netlist views/$(subst ihp-,,$(KIT))/prims/$(MIRROR).spice --kit $(KIT) --run build/mirror_check
 
-# RUN_DIR names the finished signoff run folder that the datasheet is written from
-# supply current at tt 27 C read again by hand; pushing against S_I - 1 of the
-# bias block alone is printed but does not gate, because this ring adds a VDD
-# sensitivity of its own (doc/pushing-sky130.md)
+# supply current at tt 27 C read again by hand, and f at the push bench's
+# supply steps read again from plain transients of the extracted block
 supply-check: setup
+	signoff extract $(SIGNOFF)_ci.toml adc_clock
 	$(RUN) -m sulvo.supply_check power --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
 		--out build/supply_check
 	$(RUN) -m sulvo.supply_check push --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
-		--out build/supply_check --no-gate
+		--netlist build/extracted/adc_clock.spice --out build/supply_check
 
+# RUN_DIR names the finished signoff run folder that the datasheet is written from
 datasheet: setup
 	$(RUN) -m sulvo.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
 		--out doc/datasheet-$(subst ihp-,,$(KIT)).md

@@ -3,17 +3,13 @@
 * insert_search.py types these lines into the control block of a deck,
 * after corner.inc and after the deck sets search_target (Hz). The deck
 * must hold the sources vdd and vctrl, the block as xdut and its output
-* net out. The search leaves VCTRL at its best point and writes that
-* point's waveforms to search_point.txt.
+* net out. Every step runs in the window of the target. The search leaves
+* VCTRL at its best point, writes that point's waveforms to
+* search_point.txt and prints the number of its step as search_best_step.
 
 * --------------------------------------------------------------------------
-* window and limits
+* limits
 * --------------------------------------------------------------------------
-let window_start = 60n
-let window_stop  = 160n
-print window_start
-print window_stop
-
 let search_supply    = @vdd[dc]
 let search_half      = search_supply / 2
 let search_vmin      = 0.1 * search_supply
@@ -42,9 +38,6 @@ let search_converged  = 0
 let search_next       = 0
 let search_kind       = 0
 let search_f          = 0
-let search_crossings  = 0
-let search_first      = 0
-let search_last       = 0
 let search_last_v     = 0
 let search_last_f     = 0
 let search_prior_v    = 0
@@ -93,29 +86,100 @@ echo "search bracket $&search_end_a V to $&search_end_b V"
 let search_next = search_end_a
 while search_steps < search_limit
   alter vctrl dc = $&search_next
-  tran 10p $&window_stop $&window_start 10p
+  let search_steps   = search_steps + 1
+  let point_expected = search_target
+  let point_short    = 1
+  set search_number  = "$&search_steps"
+  set point_name     = search_step_{$search_number}
+* --- point.inc begins ---
+* --------------------------------------------------------------------------
+* window and step
+* --------------------------------------------------------------------------
+* The short window settles for 3 periods of point_expected and then runs
+* 7, so at least 5 whole periods lie between its first and last rising
+* crossing down to 6/7 of that frequency. The floor window settles for 3
+* periods of the 50 MHz floor and runs 5. The maximum step is 0.003 of the
+* period that sizes the run (10 ps at 300 MHz), never below 10 ps.
+let point_floor     = 50e6
+let point_half      = @vdd[dc] / 2
+let point_size      = point_floor
+let point_step      = 0
+let point_start     = 0
+let point_stop      = 0
+let point_f         = 0
+let point_crossings = 0
+let point_first     = 0
+let point_last      = 0
+let point_rerun     = 0
+let point_pass      = 0
+let point_short_run = 0
+if point_expected > point_floor
+  let point_size = point_expected
+end
+let point_step = 0.003 / point_size
+if point_step < 10p
+  let point_step = 10p
+end
+
+* --------------------------------------------------------------------------
+* run, and run again in the floor window
+* --------------------------------------------------------------------------
+while point_pass < 2
+  let point_start     = 3 / point_floor
+  let point_stop      = 8 / point_floor
+  let point_short_run = 0
+  if (point_short = 1) and (point_rerun = 0) and (point_expected > 0)
+    let point_start     = 3 / point_expected
+    let point_stop      = 10 / point_expected
+    let point_short_run = 1
+  end
+  tran $&point_step $&point_stop $&point_start $&point_step
 
   * interpolated rising crossings of VDD/2
-  let search_wave     = v(out)
-  let search_count    = length(search_wave)
-  let search_before   = search_wave[0, search_count - 2]
-  let search_after    = search_wave[1, search_count - 1]
-  let search_rising   = (search_before lt search_half) * (search_after ge search_half)
-  let search_slope    = (search_after - search_before) * search_rising + (1 - search_rising)
-  let search_time     = time[0, search_count - 2]
-  let search_span     = time[1, search_count - 1] - search_time
-  let search_crossing = search_time + (search_half - search_before) / search_slope * search_span
-  let search_rising   = search_rising * (search_crossing ge window_start) * (search_crossing le window_stop)
-  let search_crossings = mean(search_rising) * length(search_rising)
-  let search_f = 0
+  let point_wave     = v(out)
+  let point_count    = length(point_wave)
+  let point_before   = point_wave[0, point_count - 2]
+  let point_after    = point_wave[1, point_count - 1]
+  let point_rising   = (point_before lt point_half) * (point_after ge point_half)
+  let point_slope    = (point_after - point_before) * point_rising + (1 - point_rising)
+  let point_time     = time[0, point_count - 2]
+  let point_span     = time[1, point_count - 1] - point_time
+  let point_crossing = point_time + (point_half - point_before) / point_slope * point_span
+  let point_rising   = point_rising * (point_crossing ge point_start) * (point_crossing le point_stop)
+  let point_crossings = mean(point_rising) * length(point_rising)
+  let point_f = 0
   * points without a crossing read 1 s for vecmin, far past the window
-  if search_crossings > 1.5
-    let search_first = vecmin(search_crossing * search_rising + (1 - search_rising))
-    let search_last  = vecmax(search_crossing * search_rising)
-    let search_f = (search_crossings - 1) / (search_last - search_first)
+  if point_crossings > 1.5
+    let point_first = vecmin(point_crossing * point_rising + (1 - point_rising))
+    let point_last  = vecmax(point_crossing * point_rising)
+    let point_f = (point_crossings - 1) / (point_last - point_first)
   end
 
-  let search_steps = search_steps + 1
+  * six crossings hold five whole periods
+  if (point_short_run = 0) or (point_crossings > 5.5)
+    break
+  end
+  let point_expected_mhz = point_expected / 1e6
+  echo "{$point_name}: fewer than 5 whole periods of $&point_expected_mhz MHz, run again in the floor window"
+  destroy all
+  let point_rerun = 1
+  let point_pass  = point_pass + 1
+end
+
+* --------------------------------------------------------------------------
+* window lines for the post script
+* --------------------------------------------------------------------------
+let {$point_name}_expected_hz  = point_expected
+let {$point_name}_window_start = point_start
+let {$point_name}_window_stop  = point_stop
+let {$point_name}_step         = point_step
+print {$point_name}_expected_hz
+print {$point_name}_window_start
+print {$point_name}_window_stop
+print {$point_name}_step
+* --- point.inc ends ---
+  let search_f = point_f
+
   let search_f_mhz = search_f / 1e6
   echo "search step $&search_steps kind $&search_kind at $&search_next V gives $&search_f_mhz MHz"
   if abs(search_f - search_target) < search_best_miss
@@ -216,3 +280,4 @@ alter vctrl dc = $&search_best_v
 let search_best_mhz = search_best_f / 1e6
 echo "search ends at step $&search_best_step of $&search_steps ($&search_secants secant, $&search_bisections bisection), $&search_best_v V gives $&search_best_mhz MHz, converged $&search_converged"
 print search_steps
+print search_best_step

@@ -17,8 +17,8 @@ review of the sulvo plan", section 2. The plan was changed to remove each of the
 the specification was eased. A second review of the plan, filed as issue 5, added two cases (S1 and
 S2).
 
-This edition stands at the end of step 4 of the plan's order of work ("Sulvo architecture", section
-11). The bias block, the output buffer, the ``adc_clock`` top and the range, tune, push, power and mc
+This edition stands in step 5 of the plan's order of work ("Sulvo architecture", section 11), after
+the bench windows were sized to the expected frequency. The bias block, the output buffer, the ``adc_clock`` top and the range, tune, push, power and mc
 benches are built on SKY130, and every row of the specification but the stretch rows extraction_drop
 and jitter is measured after extraction.
 The primitives ``Array``, ``Mirror``, ``Pair`` and ``GuardRing``, the command ``sulvo prim`` and the
@@ -28,7 +28,8 @@ on VSUB), which the own check holds in CI. The tiler draws the stage current sou
 the mirror references as two common-centroid arrangements. ``signoff/pending`` holds the rows that
 are not met, with their figures. A finding whose part is not built yet names the step that will
 cover it. The review of the drafted issues ("Design review of the sulvo
-plan", section 3) is taken up in section 5.
+plan", section 3) is taken up in section 5, and the cases of its third turn that this step covers
+in section 6.
 
 2. Tests and runs
 =================
@@ -50,13 +51,30 @@ names its run.
        300 MHz band and unequal Kvco values in both orders; missing, garbled and short inputs,
        which must fail through the command line.
      -
+   * - ``tests/test_window.py``
+     - The window rule of the post scripts: 4 and 5 whole periods counted in a short window, just
+       above and below 6/7 of the expected frequency; windows and steps that follow the rule and
+       ones that miss it by 2 ps or 0.01 %; missing and garbled window lines; the tune rule with
+       the previous point above and below 100 MHz. The range deck on behavioural rings at exactly
+       300 MHz, at 6/7 of it, at 225 and 150 MHz (run again in the floor window) and stopped; the
+       tune deck on a table that rises and falls by more than a seventh; the schematic ring in the
+       window of its own frequency.
+     -
+   * - ``benches/point.inc``
+     - One transient in the window of the expected frequency (3 settling and 7 running periods),
+       run again in the floor window (3 settling and 5 counted periods of 50 MHz, 160 ns) where
+       fewer than 5 whole periods lie between the first and last rising crossing. The maximum step
+       is 0.003 of the period that sizes the run, never below 10 ps. Every run prints its expected
+       frequency, window and step, which the post scripts check.
+     -
    * - ``benches/range.sp``
-     - Two fixed-window transients (3 settling and 5 counted periods of the 50 MHz floor, 160 ns)
-       of the extracted ``adc_clock`` at VCTRL = 0.1 VDD and 0.9 VDD, OUT on 50 fF.
+     - Two transients of the extracted ``adc_clock``, OUT on 50 fF: VCTRL = 0.1 VDD in the floor
+       window with the step sized for the row's 100 MHz, and 0.9 VDD in the window of 300 MHz.
      - range_low and range_high at every corner of the run
    * - ``benches/tune.sp``
-     - 33 fixed-window transients over the VCTRL grid; ``sulvo.bench`` prints steps_down and
-       kvco_ratio and writes the curve for the datasheet.
+     - 33 transients over the VCTRL grid, each in the window of the previous point's frequency,
+       or in the floor window for the first point and after a point below 100 MHz;
+       ``sulvo.bench`` prints steps_down and kvco_ratio and writes the curve for the datasheet.
      - monotonic and kvco_ratio at every corner of the run
    * - ``make crosscheck``
      - range_high at tt 27 C read again from a plain ngspice transient of the extracted block, by
@@ -72,16 +90,19 @@ names its run.
        and that stage sizes never change it.
      -
    * - ``benches/push.sp``, ``benches/power.sp``, ``benches/mc.sp``
-     - The shared search to 200 MHz or 300 MHz, then VDD -5 % and +5 % (push) or the mean supply
-       current over the counted window (power); the kept 200 MHz point with mismatch off and then
-       on (mc). ``tests/test_search.py`` and ``tests/test_mc.py`` hold the measurement code and the
+     - The shared search to 200 MHz or 300 MHz, every step in the window of the target, then VDD
+       -5 % and +5 % in the same window (push) or the mean supply current over the counted window
+       (power); the kept 200 MHz point with mismatch off and then on, each in the window of
+       200 MHz (mc). ``tests/test_search.py`` and ``tests/test_mc.py`` hold the measurement code and the
        decks on behavioural VCOs.
      - pushing, supply_current, mismatch and their point rows at every corner of the run
    * - ``make supply-check``
      - The supply current at tt 27 C against N C_TOT VDD f plus the bias block's current from an
-       operating point and the buffer's, within a factor of two. The pushing is printed beside
-       S_I - 1 from a DC run of the bias block alone and does not gate (R6).
-     - the two readings
+       operating point and the buffer's, within a factor of two. f at 1.71, 1.80 and 1.89 V from
+       plain transients of the extracted block at the push bench's tt 27 C point, counted by
+       ``meas`` over 15 periods after 60 ns at a 10 ps step, against the push bench's f at the
+       same supplies within 0.1 % each (U5).
+     - the readings and their ratios
    * - ``doc/pushing-sky130.md``
      - The pushing study, written by ``sulvo/pushing.py`` from signoff runs of every variant.
      -
@@ -135,9 +156,10 @@ names its run.
        mirror of each polarity and the ABBA pair, with wire resistance on the benched cells.
      -
    * - ``.ci/run``
-     - Runs ``make test``, builds the block, runs the short form whole and ``make crosscheck``,
-       then ``make guard-check``, the primitive signoff whole and ``make mirror-check``, and prints
-       ``signoff/pending``. It must end within 60 minutes on 2 cores.
+     - Runs ``make test``, builds the block, runs the short form whole, ``make crosscheck`` and
+       ``make supply-check``, then ``make guard-check``, the primitive signoff whole and
+       ``make mirror-check``, and prints ``signoff/pending``. It must end within 60 minutes on
+       2 cores, and within 30 minutes for SKY130 so that the SG13G2 short form fits beside it.
      - the wall time in the closing note
 
 3. Findings
@@ -161,12 +183,13 @@ of the plan's order of work that completes the cover, where step 1 is this one.
        A window counted in ring periods then outlasts the 30-minute run limit of signoff, and four
        rows fail at every corner.
      - high
-     - Every transient has a fixed window of 3 settling and 5 counted periods of the 50 MHz floor.
-       The frequency comes from interpolated crossings, fewer than two crossings print 0, and such
-       measures are listed in ``may_fail``.
-     - The measure is covered by ``tests/test_measure.py`` and ``tests/test_bench.py``. The range
-       and tune benches use the fixed window at every corner, and the range bench ends inside its
-       window at ss -40 C and under the ``open_stage_osc`` fault, where the stopped ring prints 0.
+     - Every transient is bounded: a window of 3 settling and 7 running periods of the expected
+       frequency, and where that counts fewer than 5 whole periods a second run in the floor
+       window of 3 settling and 5 counted periods of 50 MHz (160 ns). The frequency comes from
+       interpolated crossings, fewer than two crossings print 0, and no ngspice measure can fail.
+     - The measure is covered by ``tests/test_measure.py``, ``tests/test_bench.py`` and
+       ``tests/test_window.py``. A stopped or slow ring ends in the floor window, as under the
+       ``open_stage_osc`` and ``half_wpcs`` faults, where range_high comes from that run.
      - 1, 2
    * - R2
      - Nine corners with 40 mismatch samples each, a bisection in every sample and faults that
@@ -224,8 +247,8 @@ of the plan's order of work that completes the cover, where step 1 is this one.
        to +1.10 over the short-form corners against S_I - 1 of -0.27 to -0.38, so the relation
        does not hold for this ring. Its own part is +0.2 at ff 125 C and +1.4 at ss -40 C. The
        block takes the whole degeneration on VCTRL and Mn and Mp twice as wide, which gives
-       -0.55 to +0.54, and the pushing row stays open. ``make supply-check`` prints the pushing
-       beside S_I - 1 at tt 27 C without gating. ``sulvo hand`` comes with step 6.
+       -0.55 to +0.54, and the pushing row stays open. ``make supply-check`` no longer compares
+       with S_I - 1 (U5). ``sulvo hand`` comes with step 6.
      - 2, 4, 6
    * - R7
      - A samples row without a corner list runs only at the first typical corner.
@@ -383,3 +406,51 @@ table.
        bisection, every split just below and above), ``tests/test_mc.py`` and ``tests/test_points.py``,
        and the CPU time of each bench in the closing note.
      - 4
+
+6. Third turn
+=============
+
+The cases of the third turn ("Design review of the sulvo plan", section 4) that this step covers
+are listed in the following table, with one finding of the project's own CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 22 8
+
+   * - No.
+     - Failing case
+     - Fix
+     - Cover
+     - Step
+   * - W1
+     - Every transient ran the 160 ns window of the 50 MHz floor at a 10 ps step, so a point at
+       200 MHz counted 20 periods and a stopped ring took 16,000 steps. CI13 took 2858 s on
+       2 cores, 2476 s of it in the short form's spec check, and left no room for the SG13G2
+       short form.
+     - Each transient runs in the window of its expected frequency, with the step at 0.003 of the
+       period that sizes it, and only a point with too few periods runs again in the floor window.
+     - The CPU time of each bench before and after, and the wall time of ``.ci/run`` on 2 cores, in
+       the closing note of this step.
+     - 5
+   * - U2
+     - A window of exactly 5 periods holds 5 rising crossings and so 4 counted periods at almost
+       any phase. The rule "rerun on the floor window below 5 counted periods" would rerun nearly
+       every point.
+     - 3 settling and 7 running periods, which hold at least 5 whole periods down to 6/7 of the
+       expected frequency. The post scripts refuse a short window with fewer, and a window that
+       is neither the floor's nor derived from the printed expected frequency.
+     - ``tests/test_window.py``: 5 and 4 periods just above and below 6/7, a behavioural ring at
+       exactly 300 MHz whose crossings fall on both ends of the window, and the schematic ring in
+       the window of its own frequency.
+     - 5
+   * - U5
+     - The pushing half of ``make supply-check`` compared with S_I - 1 on its sign, so it could not
+       gate: the relation does not hold for this ring, and a good design whose pushing sits near 0
+       would fail on its sign.
+     - A second simulation in place of the relation: plain transients at 1.71, 1.80 and 1.89 V at
+       the push bench's tt 27 C point, whose f must each agree with the push bench's within
+       0.1 %. A swapped supply step or a factor of two fails, and the sign of the pushing plays
+       no part.
+     - ``make supply-check`` in ``.ci/run``, and its tests on a behavioural ring with the bench's
+       figures swapped and doubled.
+     - 5

@@ -11,26 +11,34 @@ from typing import NamedTuple
 import numpy as np
 
 from sulvo.args import Parser, UsageError
-from sulvo.measure import (MeasureError, frequency, printed_once, read_wrdata_named, read_wrdata_signals,
+from sulvo.measure import (MeasureError, printed_once, read_wrdata_named, read_wrdata_signals, rising_crossings,
                            window_mean)
 
-LOG              = "run.log"
-WINDOW           = (60e-9, 160e-9)
-WINDOW_TOLERANCE = 1e-12
-STEP_MAX         = 10e-12
-FLOOR            = 50e6
-BAND             = (100e6, 300e6)
-TUNE_POINTS      = 33
-TABLE            = "tune.csv"
-SEARCH_POINT     = "search_point.txt"
-SEARCH_LIMIT     = 6
-SUPPLY_RUNS      = ("push_supply_1.txt", "push_supply_2.txt")
-MISMATCH_RUNS    = ("mc_nominal.txt", "mc_sample.txt")
-SUPPLY_STEP      = 0.05
-STEP_TOLERANCE   = 5e-4
-VCTRL_TOLERANCE  = 1e-6
+LOG                = "run.log"
+FLOOR              = 50e6
+SETTLE_PERIODS     = 3
+FLOOR_PERIODS      = 5
+RUN_PERIODS        = 7
+COUNTED_PERIODS    = 5
+FLOOR_WINDOW       = (SETTLE_PERIODS / FLOOR, (SETTLE_PERIODS + FLOOR_PERIODS) / FLOOR)
+STEP_FRACTION      = 0.003
+STEP_MIN           = 10e-12
+WINDOW_TOLERANCE   = 1e-12
+EXPECTED_TOLERANCE = 1e-5
+SHORT_FROM         = 100e6
+BAND               = (100e6, 300e6)
+TUNE_POINTS        = 33
+TABLE              = "tune.csv"
+SEARCH_POINT       = "search_point.txt"
+SEARCH_LIMIT       = 6
+SUPPLY_RUNS        = ("push_supply_1", "push_supply_2")
+MISMATCH_RUNS      = ("mc_nominal", "mc_sample")
+RANGE_RUNS         = ("range_low", "range_high")
+SUPPLY_STEP        = 0.05
+STEP_TOLERANCE     = 5e-4
+VCTRL_TOLERANCE    = 1e-6
 # sign that turns each supply current column into current drawn from VDD
-DRAWN            = {"i(vdd)": -1.0, "vdd#branch": -1.0, "idd": 1.0}
+DRAWN              = {"i(vdd)": -1.0, "vdd#branch": -1.0, "idd": 1.0}
 
 
 class BenchError(Exception):
@@ -51,48 +59,94 @@ def parser():
 
 
 # --------------------------------------------------------------------------
-# window and points
+# windows
 # --------------------------------------------------------------------------
-def window(folder):
-    log = folder / LOG
-    if not log.is_file():
-        raise BenchError(f"{log}: no such file")
-    text = log.read_text(errors="replace")
-    printed = {name: printed_once(text, name, log) for name in ("window_start", "window_stop")}
-    for (name, value), expected in zip(printed.items(), WINDOW):
-        if abs(value - expected) > WINDOW_TOLERANCE:
-            raise BenchError(f"{log}: {name} is {value:.6g} s, not {expected:.6g} s")
-    return WINDOW
+class Window(NamedTuple):
+    name: str
+    expected: float
+    start: float
+    stop: float
+    step: float
+    short: bool
 
 
-def point(path, start, stop):
-    """VCTRL and f of one wrdata file of v(out), v(vctrl) and v(vdd)."""
-    time, (out, vctrl, vdd) = read_wrdata_signals(path, 3)
+def short_window(expected):
+    """Settling and running periods of the expected frequency."""
+    return SETTLE_PERIODS / expected, (SETTLE_PERIODS + RUN_PERIODS) / expected
 
-    # tran with a start time saves its first point one step after it, so the
-    # data may begin up to STEP_MAX late
+
+def step_limit(expected):
+    return max(STEP_MIN, STEP_FRACTION / max(expected, FLOOR))
+
+
+class RunLog:
+    """The printed lines of one run's log."""
+
+    def __init__(self, folder):
+        self.path = folder / LOG
+        if not self.path.is_file():
+            raise BenchError(f"{self.path}: no such file")
+        self.text = self.path.read_text(errors="replace")
+
+    def value(self, name):
+        return printed_once(self.text, name, self.path)
+
+    def window(self, name):
+        """The window of one run, which must be the floor's or that of its printed expected frequency."""
+        expected, start, stop, step = (self.value(f"{name}_{key}")
+                                       for key in ("expected_hz", "window_start", "window_stop", "step"))
+        if expected < 0:
+            raise BenchError(f"{self.path}: {name} expects {expected:.6g} Hz")
+
+        def near(value, target):
+            return abs(value - target) <= WINDOW_TOLERANCE
+
+        floor = all(map(near, (start, stop), FLOOR_WINDOW))
+        short = expected > 0 and all(map(near, (start, stop), short_window(expected)))
+        if not (floor or short):
+            raise BenchError(f"{self.path}: {name} runs from {start:.6g} s to {stop:.6g} s, which is neither the "
+                             f"floor window nor {SETTLE_PERIODS} to {SETTLE_PERIODS + RUN_PERIODS} periods of its "
+                             f"expected {expected / 1e6:.6g} MHz")
+        limit = step_limit(expected)
+        if not 0 < step <= limit * (1 + EXPECTED_TOLERANCE):
+            raise BenchError(f"{self.path}: {name} steps by {step:.6g} s, not up to {limit:.6g} s")
+        return Window(name, expected, start, stop, step, not floor)
+
+
+def counted(path, time, out, vdd, window):
+    """f over the window's whole periods, 0 below the floor.
+
+    A short window must count COUNTED_PERIODS whole periods, because a run
+    with fewer is repeated in the floor window and only that run counts.
+    """
     try:
-        f = frequency(time, out, vdd.mean() / 2, start, stop, slack=STEP_MAX + WINDOW_TOLERANCE)
+        crossings = rising_crossings(time, out, vdd.mean() / 2, window.start, window.stop,
+                                     slack=window.step + WINDOW_TOLERANCE)
     except MeasureError as error:
         raise BenchError(f"{path}: {error}") from None
-    if f < FLOOR:
-        f = 0.0
-    return float(vctrl.mean()), f
+    periods = max(crossings.size - 1, 0)
+    if window.short and periods < COUNTED_PERIODS:
+        raise BenchError(f"{path}: {periods} whole periods in the window of {window.expected / 1e6:.6g} MHz, "
+                         f"fewer than {COUNTED_PERIODS}, and no run in the floor window")
+    f = periods / (crossings[-1] - crossings[0]) if periods else 0.0
+    return f if f >= FLOOR else 0.0
 
 
-def operating_point(path, time, signals, start, stop):
-    """VCTRL, VDD and f of the signals of one named wrdata file."""
+def point(path, window):
+    """VCTRL and f of one wrdata file of v(out), v(vctrl) and v(vdd)."""
+    time, (out, vctrl, vdd) = read_wrdata_signals(path, 3)
+    return float(vctrl.mean()), counted(path, time, out, vdd, window)
+
+
+def operating_point(path, window):
+    """VCTRL, VDD and f of one named wrdata file, and its time and signals."""
+    time, signals = read_wrdata_named(path)
     for name in ("v(out)", "v(vctrl)", "v(vdd)"):
         if name not in signals:
             raise BenchError(f"{path}: no column {name} among {' '.join(signals)}")
     vdd = signals["v(vdd)"]
-    try:
-        f = frequency(time, signals["v(out)"], vdd.mean() / 2, start, stop, slack=STEP_MAX + WINDOW_TOLERANCE)
-    except MeasureError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if f < FLOOR:
-        f = 0.0
-    return Point(float(signals["v(vctrl)"].mean()), float(vdd.mean()), f)
+    f = counted(path, time, signals["v(out)"], vdd, window)
+    return Point(float(signals["v(vctrl)"].mean()), float(vdd.mean()), f), time, signals
 
 
 # --------------------------------------------------------------------------
@@ -117,14 +171,16 @@ def kvco_ratio(vctrl, f):
     return max(kvco) / min(kvco)
 
 
-def search_steps(folder):
-    """Steps of the VCTRL search, which must have left a point."""
-    log = folder / LOG
-    steps = printed_once(log.read_text(errors="replace"), "search_steps", log)
+def search_point(log):
+    """Window of the search step whose waveform is the point, after a search that left one."""
+    steps = log.value("search_steps")
     if steps != int(steps) or not 1 <= steps <= SEARCH_LIMIT:
-        raise BenchError(f"{log}: search_steps is {steps:g}, not a whole number from 1 to {SEARCH_LIMIT}, "
+        raise BenchError(f"{log.path}: search_steps is {steps:g}, not a whole number from 1 to {SEARCH_LIMIT}, "
                          f"so the search reports no point")
-    return int(steps)
+    best = log.value("search_best_step")
+    if best != int(best) or not 1 <= best <= steps:
+        raise BenchError(f"{log.path}: search_best_step is {best:g}, not a step from 1 to {steps:g}")
+    return log.window(f"search_step_{int(best)}")
 
 
 def pushing(point, first, second):
@@ -143,14 +199,15 @@ def pushing(point, first, second):
     return (high.f - low.f) / point.f / ((high.vdd - low.vdd) / point.vdd)
 
 
-def drawn_current(path, time, signals, start, stop):
+def drawn_current(path, time, signals, window):
     """Mean current drawn from VDD over the window, from whichever supply current column the file has."""
     found = [name for name in DRAWN if name in signals]
     if len(found) != 1:
         raise BenchError(f"{path}: {len(found)} supply current columns, expected one of {' '.join(DRAWN)}")
     name = found[0]
     try:
-        current = DRAWN[name] * window_mean(time, signals[name], start, stop, slack=STEP_MAX + WINDOW_TOLERANCE)
+        current = DRAWN[name] * window_mean(time, signals[name], window.start, window.stop,
+                                            slack=window.step + WINDOW_TOLERANCE)
     except MeasureError as error:
         raise BenchError(f"{path}: {error}") from None
     if not current > 0:
@@ -159,30 +216,29 @@ def drawn_current(path, time, signals, start, stop):
 
 
 def push_figures(folder):
-    start, stop = window(folder)
-    search_steps(folder)
-    point, first, second = (operating_point(path, *read_wrdata_named(path), start, stop)
-                            for path in [folder / SEARCH_POINT] + [folder / name for name in SUPPLY_RUNS])
-    return {"f_point_mhz": point.f / 1e6, "vctrl_v": point.vctrl, "pushing": pushing(point, first, second)}
+    log = RunLog(folder)
+    point, *_ = operating_point(folder / SEARCH_POINT, search_point(log))
+    first, second = (operating_point(folder / f"{name}.txt", log.window(name))[0] for name in SUPPLY_RUNS)
+    low, high = sorted((first, second), key=lambda run: run.vdd)
+    return {"f_point_mhz": point.f / 1e6, "vctrl_v": point.vctrl, "pushing": pushing(point, first, second),
+            "f_supply_low_mhz": low.f / 1e6, "f_supply_high_mhz": high.f / 1e6}
 
 
 def power_figures(folder):
-    start, stop = window(folder)
-    search_steps(folder)
+    log = RunLog(folder)
+    window = search_point(log)
     path = folder / SEARCH_POINT
-    time, signals = read_wrdata_named(path)
-    point = operating_point(path, time, signals, start, stop)
-    current = drawn_current(path, time, signals, start, stop)
+    point, time, signals = operating_point(path, window)
+    current = drawn_current(path, time, signals, window)
     return {"f_point_mhz": point.f / 1e6, "vctrl_v": point.vctrl, "idd_ua": current * 1e6}
 
 
 def mc_figures(folder):
-    start, stop = window(folder)
-    nominal, sample = (operating_point(path, *read_wrdata_named(path), start, stop)
-                       for path in (folder / name for name in MISMATCH_RUNS))
+    log = RunLog(folder)
+    nominal, sample = (operating_point(folder / f"{name}.txt", log.window(name))[0] for name in MISMATCH_RUNS)
     if abs(sample.vctrl - nominal.vctrl) > VCTRL_TOLERANCE:
-        raise BenchError(f"VCTRL of {MISMATCH_RUNS[1]} is {sample.vctrl:.9g} V, not the {nominal.vctrl:.9g} V "
-                         f"of {MISMATCH_RUNS[0]}")
+        raise BenchError(f"VCTRL of {MISMATCH_RUNS[1]}.txt is {sample.vctrl:.9g} V, not the {nominal.vctrl:.9g} V "
+                         f"of {MISMATCH_RUNS[0]}.txt")
 
     # equal figures mean the sample run drew no mismatch, and such a run
     # would lower sigma/mean
@@ -193,17 +249,39 @@ def mc_figures(folder):
 
 
 def range_figures(folder):
-    start, stop = window(folder)
-    (v_low, f_low), (v_high, f_high) = (point(folder / name, start, stop)
-                                        for name in ("range_low.txt", "range_high.txt"))
+    log = RunLog(folder)
+    (v_low, f_low), (v_high, f_high) = (point(folder / f"{name}.txt", log.window(name)) for name in RANGE_RUNS)
     if not v_low < v_high:
         raise BenchError(f"VCTRL of range_low.txt ({v_low:.6g} V) is not below that of range_high.txt "
                          f"({v_high:.6g} V)")
     return {"f_low_mhz": f_low / 1e6, "f_high_mhz": f_high / 1e6}
 
 
+def tune_window(log, index, previous):
+    """Window of one grid point, which follows the point before it.
+
+    previous is that point's f, 0 below the floor, or None for the first
+    point. A point runs in the floor window where the one before it lies
+    below SHORT_FROM, and otherwise expects its frequency.
+    """
+    window = log.window(f"tune_{index:02d}")
+    if previous is None:
+        agrees = window.expected == 0
+    elif previous == 0:
+        agrees = window.expected < FLOOR
+    else:
+        agrees = abs(window.expected - previous) <= EXPECTED_TOLERANCE * previous
+    before = "no point" if previous is None else f"{previous / 1e6:.6g} MHz"
+    if not agrees:
+        raise BenchError(f"{log.path}: {window.name} expects {window.expected / 1e6:.6g} MHz after {before}")
+    if window.short and (previous is None or previous < SHORT_FROM):
+        raise BenchError(f"{log.path}: {window.name} runs in a short window after {before}, where the floor "
+                         f"window is due below {SHORT_FROM / 1e6:g} MHz")
+    return window
+
+
 def tune_points(folder):
-    start, stop = window(folder)
+    log = RunLog(folder)
     names = [f"tune_{index:02d}.txt" for index in range(TUNE_POINTS)]
     found = sorted(path.name for path in folder.glob("tune_*.txt"))
     if found != names:
@@ -214,7 +292,12 @@ def tune_points(folder):
         raise BenchError(f"{folder}: {len(found)} tune files, expected tune_00.txt to "
                          f"tune_{TUNE_POINTS - 1:02d}.txt ({detail})")
 
-    vctrl, f = zip(*(point(folder / name, start, stop) for name in names))
+    vctrl, f, previous = [], [], None
+    for index, name in enumerate(names):
+        voltage, value = point(folder / name, tune_window(log, index, previous))
+        vctrl.append(voltage)
+        f.append(value)
+        previous = value
     vctrl, f = np.array(vctrl), np.array(f)
     falling = np.nonzero(np.diff(vctrl) <= 0)[0]
     if falling.size:

@@ -1,13 +1,15 @@
 # ==========================================================================
-# supply_check.py  second readings of pushing and supply current
+# supply_check.py  second readings of the supply steps and supply current
 # ==========================================================================
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
 from sulvo import hand, ngspice
 from sulvo.config import ConfigError, load_config
+from sulvo.crosscheck import LOAD as LOAD_CAPACITOR, NETS, PORTS, TOP, CrosscheckError, subckt_ports
 from sulvo.kits import KitError, load_kit
 from sulvo.measure import MeasureError, printed_once
 from sulvo.vco.bias import Bias, BiasSizes
@@ -18,6 +20,16 @@ STEP = 0.05
 AGREE = (0.5, 2.0)
 LOAD = 50e-15
 PROCESSES = ("tt", "ss", "ff")
+
+# plain transients of the supply steps, each counted over PERIODS periods
+# from the first rising crossing after SETTLE
+SUPPLY_TOLERANCE = 0.001
+SETTLE           = 60e-9
+STOP             = 160e-9
+TIME_STEP        = 10e-12
+PERIODS          = 15
+SUPPLY_FIGURES   = (("low", 1 - STEP, "f_supply_low_mhz"), ("nominal", 1.0, "f_point_mhz"),
+                    ("high", 1 + STEP, "f_supply_high_mhz"))
 
 
 class CheckError(Exception):
@@ -32,9 +44,8 @@ def parser():
     top.add_argument("--config", default="adc_clock")
     top.add_argument("--run", required=True, help="signoff run folder with the push and power benches")
     top.add_argument("--corner", default="tt_27")
-    top.add_argument("--out", required=True, help="folder for the DC runs")
-    top.add_argument("--no-gate", action="store_true",
-                     help="print the agreement but exit 0 when the readings disagree; errors still exit 2")
+    top.add_argument("--netlist", help="extracted adc_clock netlist, for push")
+    top.add_argument("--out", required=True, help="folder for the runs")
     return top
 
 
@@ -140,17 +151,85 @@ def dc_runs(kit, sizes, corner, vctrl, loads, folder):
 
 
 # --------------------------------------------------------------------------
+# plain transients of the supply steps
+# --------------------------------------------------------------------------
+def supply_deck(library, process, temperature, ports, vctrl, supplies):
+    """The extracted block at one VCTRL, one transient for each supply, f from ngspice's own measure.
+
+    Without a library the netlist must hold its own models.
+    """
+    upper = [port.upper() for port in ports]
+    if sorted(upper) != sorted(PORTS):
+        raise CheckError(f"{TOP} has the ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    nets = " ".join(NETS[port] for port in upper)
+    models = [f'.lib "{library}" {process}'] if library else []
+    lines = [f"* supply_steps  {TOP} at VCTRL = {vctrl:.6g} V, {process} {temperature:g} C", *models,
+             f'.include "{TOP}.spice"', "", f".temp {temperature:g}",
+             f"vdd     vdd     0   {supplies[0][1]:.6g}", f"vctrl   vctrl   0   {vctrl:.9g}",
+             f"xdut    {nets}  {TOP}", f"cload   out     0   {LOAD_CAPACITOR}", "",
+             "* the ring would rest at its metastable point", ".ic v(xdut.osc)=0", "", ".control",
+             "set num_threads=1"]
+    for name, supply in supplies:
+        lines += [f"alter vdd dc = {supply:.6g}",
+                  f"tran {TIME_STEP:g} {STOP:g} 0 {TIME_STEP:g}",
+                  f"meas tran periods_{name} trig v(out) val={supply / 2:.6g} td={SETTLE:g} rise=1 "
+                  f"targ v(out) val={supply / 2:.6g} td={SETTLE:g} rise={PERIODS + 1}",
+                  f"print periods_{name}", "destroy all"]
+    lines += ["quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def supply_runs(library, corner, vdd, netlist, vctrl, folder):
+    """f in Hz at each supply step, from plain transients of the extracted block."""
+    process, temperature = corner_conditions(corner)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CheckError(f"{netlist}: no such file")
+    if library and not Path(library).is_file():
+        raise CheckError(f"model library {library} not found (is PDK_ROOT set?)")
+    supplies = [(name, vdd * scale) for name, scale, _ in SUPPLY_FIGURES]
+    try:
+        text = supply_deck(library, process, temperature, subckt_ports(netlist), vctrl, supplies)
+    except CrosscheckError as error:
+        raise CheckError(str(error)) from None
+
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(netlist, folder / f"{TOP}.spice")
+    (folder / "supply.sp").write_text(text)
+    try:
+        log = ngspice.run(folder, "supply.sp", "supply.log")
+        spans = {name: printed_once(log, f"periods_{name}", folder / "supply.log") for name, _ in supplies}
+    except (ngspice.NgspiceError, MeasureError) as error:
+        raise CheckError(str(error)) from None
+    for name, span in spans.items():
+        if not span > 0:
+            raise CheckError(f"{folder / 'supply.log'}: periods_{name} is {span:g} s")
+    return {name: PERIODS / span for name, span in spans.items()}
+
+
+def push_agreement(measured, plain):
+    """Each plain f against the push bench's at the same supply, within SUPPLY_TOLERANCE."""
+    result = {}
+    for name, _, figure in SUPPLY_FIGURES:
+        ratio = plain[name] / 1e6 / measured[figure]
+        result.update({figure: measured[figure], f"{figure.removesuffix('_mhz')}_plain_mhz": plain[name] / 1e6,
+                       f"ratio_{name}": ratio})
+    result["push_agrees"] = int(all(abs(result[f"ratio_{name}"] - 1) <= SUPPLY_TOLERANCE
+                                    for name, _, _ in SUPPLY_FIGURES))
+    return result
+
+
+# --------------------------------------------------------------------------
 # the two checks
 # --------------------------------------------------------------------------
 def push_check(kit, sizes, arguments):
-    measured = figures(arguments.run, "push", arguments.corner, ("pushing", "vctrl_v"))
-    rows = dc_runs(kit, sizes, arguments.corner, measured["vctrl_v"], True, Path(arguments.out) / "push")
-    # the stage is charged by its source and discharged by its sink, so both currents count alike
-    source = sensitivity(*[(row[0], row[2]) for row in rows])
-    sink = sensitivity(*[(row[0], row[3]) for row in rows])
-    second = (source + sink) / 2 - 1
-    return {"pushing": measured["pushing"], "si_source": source, "si_sink": sink, "si_minus_1": second,
-            "push_agrees": int(agrees(measured["pushing"], second))}
+    names = [figure for _, _, figure in SUPPLY_FIGURES]
+    measured = figures(arguments.run, "push", arguments.corner, names + ["vctrl_v"])
+    if not arguments.netlist:
+        raise CheckError("push needs --netlist, the extracted adc_clock")
+    plain = supply_runs(kit.model_library(), arguments.corner, kit.vdd, arguments.netlist, measured["vctrl_v"],
+                        Path(arguments.out) / "push")
+    return push_agreement(measured, plain)
 
 
 def power_check(kit, sizes, arguments):
@@ -186,7 +265,7 @@ def main(argv=None):
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     verdict = result["push_agrees" if arguments.check == "push" else "power_agrees"]
-    return 0 if verdict or arguments.no_gate else 1
+    return 0 if verdict else 1
 
 
 if __name__ == "__main__":

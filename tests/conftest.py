@@ -2,6 +2,9 @@
 # conftest.py  shared fixtures
 # ==========================================================================
 
+import os
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -29,6 +32,29 @@ def sizes():
 def ring13(kit, sizes):
     ring = Ring(kit, 13, config=None, **sizes)
     return ring, ring.build()
+
+
+# --------------------------------------------------------------------------
+# bench post scripts
+# --------------------------------------------------------------------------
+def bench_command(folder, bench):
+    """python3 -m sulvo.bench on one run folder, outside any signoff run."""
+    inherited = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    return subprocess.run([sys.executable, "-m", "sulvo.bench", bench, "--dir", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True, env=inherited)
+
+
+def printed_figures(result):
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+# --------------------------------------------------------------------------
+# window lines of the bench logs
+# --------------------------------------------------------------------------
+def window_lines(name, expected=0.0, start=60e-9, stop=160e-9, step=10e-12):
+    """The lines that point.inc prints for one run, by default in the floor window."""
+    values = {"expected_hz": expected, "window_start": start, "window_stop": stop, "step": step}
+    return "".join(f"{name}_{key} = {value:.6e}\n" for key, value in values.items())
 
 
 # --------------------------------------------------------------------------

@@ -10,14 +10,15 @@ import sys
 import numpy as np
 import pytest
 
-from sulvo.bench import BenchError, kvco_ratio, point, steps_down
+from sulvo.bench import BenchError, Window, kvco_ratio, point, steps_down
 from sulvo.measure import MeasureError
 
-from conftest import ROOT
+from conftest import ROOT, window_lines
 
 VDD = 1.8
 START, STOP = 60e-9, 160e-9
-LOG = "window_start = 6.000000e-08\nwindow_stop = 1.600000e-07\n"
+FLOOR = Window("point", 0.0, START, STOP, 10e-12, False)
+LOG = window_lines("range_low", 100e6) + window_lines("range_high", 300e6)
 # like ngspice after tran 10p 160n 60n 10p, the first point is one step late
 TIME = np.concatenate([np.arange(60.005e-9, STOP, 10e-12), [STOP]])
 GRID = np.linspace(0.1 * VDD, 0.9 * VDD, 33)
@@ -52,12 +53,19 @@ def tune_expected():
     return steps_down(f), kvco_ratio(GRID, f)
 
 
+def write_tune(folder, f_mhz):
+    """Floor-window runs of the grid, each expecting the frequency of the point before it."""
+    previous = [0.0] + [f * 1e6 for f in f_mhz[:-1]]
+    (folder / "run.log").write_text("Circuit: adc_clock tune\n" + "".join(
+        window_lines(f"tune_{index:02d}", expected) for index, expected in enumerate(previous)))
+    for index, (vctrl, f) in enumerate(zip(GRID, f_mhz)):
+        write_wave(folder / f"tune_{index:02d}.txt", f * 1e6, vctrl)
+
+
 @pytest.fixture(scope="module")
 def tune_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tune")
-    (folder / "run.log").write_text("Circuit: adc_clock tune\n" + LOG)
-    for index, (vctrl, f_mhz) in enumerate(zip(GRID, TUNE_MHZ)):
-        write_wave(folder / f"tune_{index:02d}.txt", f_mhz * 1e6, vctrl)
+    write_tune(folder, TUNE_MHZ)
     return folder
 
 
@@ -68,7 +76,8 @@ def tune_copy(tune_folder, tmp_path):
 
 @pytest.fixture
 def range_folder(tmp_path):
-    (tmp_path / "run.log").write_text("Circuit: adc_clock range\n" + LOG.replace("window_stop", "const.window_stop"))
+    (tmp_path / "run.log").write_text("Circuit: adc_clock range\n" + LOG.replace("range_high_window_stop",
+                                                                                 "const.range_high_window_stop"))
     write_wave(tmp_path / "range_low.txt", 73.5e6, 0.1 * VDD)
     write_wave(tmp_path / "range_high.txt", 412.25e6, 0.9 * VDD)
     return tmp_path
@@ -79,7 +88,7 @@ def range_folder(tmp_path):
 # --------------------------------------------------------------------------
 @pytest.mark.parametrize("f", [0.0, 237e6, 412.25e6])
 def test_point_frequency(tmp_path, f):
-    vctrl, measured = point(write_wave(tmp_path / "wave.txt", f, 1.2), START, STOP)
+    vctrl, measured = point(write_wave(tmp_path / "wave.txt", f, 1.2), FLOOR)
     assert vctrl == pytest.approx(1.2)
     assert measured == pytest.approx(f, rel=1e-6)
 
@@ -89,17 +98,17 @@ def test_point_one_crossing(tmp_path):
     table = np.loadtxt(path)
     table[TIME > 100e-9, 1] = VDD
     np.savetxt(path, table)
-    assert point(path, START, STOP)[1] == 0.0
+    assert point(path, FLOOR)[1] == 0.0
 
 
 @pytest.mark.parametrize("f, expected", [(49.9e6, 0.0), (50.1e6, 50.1e6)])
 def test_point_floor(tmp_path, f, expected):
-    assert point(write_wave(tmp_path / "wave.txt", f, 0.9), START, STOP)[1] == pytest.approx(expected, rel=1e-6)
+    assert point(write_wave(tmp_path / "wave.txt", f, 0.9), FLOOR)[1] == pytest.approx(expected, rel=1e-6)
 
 
 def test_point_threshold_follows_vdd(tmp_path):
     path = write_wave(tmp_path / "wave.txt", 200e6, 0.6, vdd=1.2, swing=0.8)
-    assert point(path, START, STOP)[1] == pytest.approx(200e6, rel=1e-6)
+    assert point(path, FLOOR)[1] == pytest.approx(200e6, rel=1e-6)
 
 
 def test_point_vctrl_is_the_mean(tmp_path):
@@ -107,13 +116,13 @@ def test_point_vctrl_is_the_mean(tmp_path):
     table = np.loadtxt(path)
     table[:, 3] = np.linspace(0.5, 0.7, len(table))
     np.savetxt(path, table)
-    assert point(path, START, STOP)[0] == pytest.approx(0.6)
+    assert point(path, FLOOR)[0] == pytest.approx(0.6)
 
 
 def test_point_starting_late(tmp_path):
     path = write_wave(tmp_path / "wave.txt", 200e6, 0.9, time=np.linspace(60.05e-9, STOP, 10001))
     with pytest.raises(BenchError, match="short of the window"):
-        point(path, START, STOP)
+        point(path, FLOOR)
 
 
 def test_point_extra_signal(tmp_path):
@@ -121,7 +130,7 @@ def test_point_extra_signal(tmp_path):
     table = np.loadtxt(path)
     np.savetxt(path, np.column_stack([table, table[:, :2]]))
     with pytest.raises(MeasureError, match="8 columns"):
-        point(path, START, STOP)
+        point(path, FLOOR)
 
 
 # --------------------------------------------------------------------------
@@ -193,8 +202,7 @@ def test_tune_command(tune_copy):
 
 
 def test_tune_kvco_cannot_be_given(tune_copy):
-    for index in range(33):
-        write_wave(tune_copy / f"tune_{index:02d}.txt", 60e6 + index * 1e6, GRID[index])
+    write_tune(tune_copy, 60 + np.arange(33))
     result = command(tune_copy, "tune")
     assert result.stdout == "steps_down = 0\n"
     assert_fails(result)
@@ -232,14 +240,17 @@ def test_missing_file(range_folder):
 
 
 @pytest.mark.parametrize("log, message", [
-    (LOG.replace("window_stop = 1.600000e-07\n", ""), "no line window_stop"),
-    ("", "no line window_start"),
+    (LOG.replace("range_high_window_stop = 1.600000e-07\n", ""), "no line range_high_window_stop"),
+    ("", "no line range_low_expected_hz"),
     (LOG + LOG, "printed 2 times"),
-    (LOG.replace("1.600000e-07", "nan"), "window_stop is nan"),
-    (LOG.replace("1.600000e-07", "garbled"), "not a number"),
-    (LOG.replace("1.600000e-07", "1.500000e-07"), "not 1.6e-07 s"),
-    (LOG.replace("6.000000e-08", "6.000200e-08"), "not 6e-08 s"),
-    (LOG.replace("1.600000e-07", "1.599980e-07"), "not 1.6e-07 s")])
+    (LOG.replace("range_low_step = 1.000000e-11", "range_low_step = nan"), "range_low_step is nan"),
+    (LOG.replace("range_low_window_stop = 1.600000e-07", "range_low_window_stop = garbled"), "not a number"),
+    (LOG.replace("range_low_window_stop = 1.600000e-07", "range_low_window_stop = 1.500000e-07"),
+     "neither the floor window"),
+    (LOG.replace("range_high_window_start = 6.000000e-08", "range_high_window_start = 6.000200e-08"),
+     "neither the floor window"),
+    (LOG.replace("range_low_window_stop = 1.600000e-07", "range_low_window_stop = 1.599980e-07"),
+     "neither the floor window")])
 def test_bad_window(range_folder, log, message):
     (range_folder / "run.log").write_text(log)
     result = command(range_folder, "range")

@@ -14,11 +14,11 @@ import pytest
 from sulvo import ngspice, points
 from sulvo.points import CORNERS, PointsError
 
-from conftest import CASES, ROOT, fitted_fixture, kept_vector
+from conftest import CASES, ROOT, fitted_fixture, kept_vector, window_lines
 
 VDD = 1.8
 START, STOP = 60e-9, 160e-9
-LOG = "window_start = 6.000000e-08\nwindow_stop = 1.600000e-07\n"
+LOG = window_lines("mc_nominal", 200e6) + window_lines("mc_sample", 200e6)
 TIME = np.concatenate([np.arange(60.005e-9, STOP, 10e-12), [STOP]])
 DECK = ROOT / "benches" / "mc.sp"
 RUNS = ("mc_nominal.txt", "mc_sample.txt")
@@ -115,10 +115,11 @@ def test_post_missing_folder(tmp_path):
 
 
 @pytest.mark.parametrize("log, message", [
-    (LOG.replace("window_stop = 1.600000e-07\n", ""), "no line window_stop"),
-    (LOG.replace("6.000000e-08", "garbled"), "not a number"),
-    (LOG.replace("6.000000e-08", "5.000000e-08"), "window_start is 5e-08 s"),
-    ("", "no line window_start")])
+    (LOG.replace("mc_sample_window_stop = 1.600000e-07\n", ""), "no line mc_sample_window_stop"),
+    (LOG.replace("mc_nominal_window_start = 6.000000e-08", "mc_nominal_window_start = garbled"), "not a number"),
+    (LOG.replace("mc_sample_window_start = 6.000000e-08", "mc_sample_window_start = 5.000000e-08"),
+     "mc_sample runs from 5e-08 s to 1.6e-07 s"),
+    ("", "no line mc_nominal_expected_hz")])
 def test_post_bad_run_log(mc_folder, log, message):
     (mc_folder / "run.log").write_text(log)
     assert_fails(command(mc_folder), message)

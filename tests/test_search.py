@@ -4,10 +4,7 @@
 
 import importlib.util
 import math
-import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -16,11 +13,13 @@ from sulvo import ngspice
 from sulvo.bench import BenchError, Point, pushing
 from sulvo.measure import MeasureError, read_wrdata_named, window_mean
 
-from conftest import CASES, ROOT, fitted_fixture, kept_vector
+from conftest import CASES, ROOT, bench_command, fitted_fixture, kept_vector, printed_figures, window_lines
 
 VDD = 1.8
 START, STOP = 60e-9, 160e-9
-LOG = "window_start = 6.000000e-08\nwindow_stop = 1.600000e-07\nsearch_steps = 3.000000e+00\n"
+# floor windows, with the point at the second of three steps
+LOG = ("search_steps = 3.000000e+00\nsearch_best_step = 2.000000e+00\n" + window_lines("search_step_2", 200e6)
+       + window_lines("push_supply_1", 200e6) + window_lines("push_supply_2", 200e6))
 # like ngspice after tran 10p 160n 60n 10p, the first point is one step late
 TIME = np.concatenate([np.arange(60.005e-9, STOP, 10e-12), [STOP]])
 FIXTURE = CASES / "vco_behavioural.spice"
@@ -54,16 +53,6 @@ def write_run(path, f, vctrl, vdd=VDD, current=None, name="i(vdd)"):
     return write_named(path, columns)
 
 
-def command(folder, bench):
-    inherited = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "sulvo.bench", bench, "--dir", str(folder)], cwd=ROOT,
-                          capture_output=True, text=True, env=inherited)
-
-
-def printed(result):
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
 def assert_fails(result):
     assert result.returncode == 1
     assert result.stdout == ""
@@ -92,11 +81,11 @@ def power_folder(tmp_path):
 # --------------------------------------------------------------------------
 def test_committed_decks_equal_the_generated_ones():
     inserter = load_inserter()
-    decks = inserter.decks()
-    assert {path.name for path in decks} >= {"push.sp", "power.sp", "mc.sp"}
+    targets = inserter.targets()
+    assert {path.name for path in targets} >= {"push.sp", "power.sp", "mc.sp", "range.sp", "tune.sp", "search.inc"}
     routines = inserter.routines()
-    assert set(routines) >= {"corner.inc", "search.inc"}
-    for path in decks:
+    assert set(routines) >= {"corner.inc", "search.inc", "point.inc"}
+    for path in targets:
         assert path.read_text() == inserter.inserted(path.read_text(), routines, path.name), \
             f"{path.name} differs from its generated text, run python3 benches/insert_search.py"
 
@@ -111,7 +100,20 @@ def test_generator_replaces_the_old_routine():
         "* --- b.inc begins ---\nlet b = 2\n* --- b.inc ends ---\n.endc\n.end\n")
 
 
+def test_generator_replaces_a_nested_routine():
+    inserter = load_inserter()
+    deck = ("* title\n* --- a.inc begins ---\nold a\n* --- b.inc begins ---\nold b\n* --- b.inc ends ---\n"
+            "* --- a.inc ends ---\n")
+    routines = {"a.inc": "* a.inc  banner\n\nlet a = 1\n* --- b.inc begins ---\nlet b = 2\n* --- b.inc ends ---\n",
+                "b.inc": "let b = 3\n"}
+    assert inserter.inserted(deck, routines) == (
+        "* title\n* --- a.inc begins ---\nlet a = 1\n* --- b.inc begins ---\nlet b = 2\n* --- b.inc ends ---\n"
+        "* --- a.inc ends ---\n")
+
+
 @pytest.mark.parametrize("body, message", [
+    ("* --- a.inc begins ---\n* --- b.inc begins ---\n* --- a.inc ends ---\n", "inside b.inc"),
+    ("* --- a.inc begins ---\n* --- b.inc begins ---\n* --- b.inc ends ---\n", "a.inc begins but never ends"),
     ("* --- a.inc begins ---\n", "begins but never ends"),
     ("* --- a.inc ends ---\n* --- a.inc begins ---\n", "ends before it begins"),
     ("* --- a.inc begins ---\n* --- a.inc begins ---\n* --- a.inc ends ---\n", "inside a.inc"),
@@ -181,13 +183,16 @@ def test_pushing_without_a_running_point():
 # push command line
 # --------------------------------------------------------------------------
 def test_push_command(push_folder):
-    result = command(push_folder, "push")
+    result = bench_command(push_folder, "push")
     assert result.returncode == 0, result.stderr
-    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["f_point_mhz", "vctrl_v", "pushing"]
-    figures = printed(result)
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
+        "f_point_mhz", "vctrl_v", "pushing", "f_supply_low_mhz", "f_supply_high_mhz"]
+    figures = printed_figures(result)
     assert figures["f_point_mhz"] == pytest.approx(200.4, rel=1e-5)
     assert figures["vctrl_v"] == pytest.approx(0.85)
     assert figures["pushing"] == pytest.approx(12 / 200.4 / 0.1, rel=1e-4)
+    assert figures["f_supply_low_mhz"] == pytest.approx(195, rel=1e-5)
+    assert figures["f_supply_high_mhz"] == pytest.approx(207, rel=1e-5)
     assert result.stderr == ""
 
 
@@ -197,17 +202,20 @@ def test_push_supply_files_in_either_order(push_folder, f_low, f_high, sign):
     for first, second in [(0.95, 1.05), (1.05, 0.95)]:
         write_run(push_folder / "push_supply_1.txt", f_low if first < 1 else f_high, 0.85, vdd=first * VDD)
         write_run(push_folder / "push_supply_2.txt", f_low if second < 1 else f_high, 0.85, vdd=second * VDD)
-        result = command(push_folder, "push")
+        result = bench_command(push_folder, "push")
         assert result.returncode == 0, result.stderr
-        assert printed(result)["pushing"] == pytest.approx(expected, rel=1e-4)
+        figures = printed_figures(result)
+        assert figures["pushing"] == pytest.approx(expected, rel=1e-4)
+        assert (figures["f_supply_low_mhz"], figures["f_supply_high_mhz"]) == pytest.approx(
+            (f_low / 1e6, f_high / 1e6), rel=1e-5)
 
 
 @pytest.mark.parametrize("f, holds", [(49.9e6, False), (50.1e6, True)])
 def test_push_point_at_the_floor(push_folder, f, holds):
     write_run(push_folder / "search_point.txt", f, 0.85)
-    result = command(push_folder, "push")
+    result = bench_command(push_folder, "push")
     if holds:
-        assert printed(result)["f_point_mhz"] == pytest.approx(50.1, rel=1e-5)
+        assert printed_figures(result)["f_point_mhz"] == pytest.approx(50.1, rel=1e-5)
     else:
         assert_fails(result)
         assert "does not run" in result.stderr
@@ -238,10 +246,10 @@ def test_window_mean_short_of_the_window():
 @pytest.mark.parametrize("name, current", [("i(vdd)", -321e-6), ("vdd#branch", -321e-6), ("idd", 321e-6)])
 def test_power_current_of_either_sign(power_folder, name, current):
     write_run(power_folder / "search_point.txt", 300.9e6, 0.99, current=current, name=name)
-    result = command(power_folder, "power")
+    result = bench_command(power_folder, "power")
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["f_point_mhz", "vctrl_v", "idd_ua"]
-    figures = printed(result)
+    figures = printed_figures(result)
     assert figures["idd_ua"] == pytest.approx(321, rel=1e-6)
     assert figures["f_point_mhz"] == pytest.approx(300.9, rel=1e-5)
     assert figures["vctrl_v"] == pytest.approx(0.99)
@@ -252,9 +260,9 @@ def test_power_current_of_either_sign(power_folder, name, current):
     ("idd", 1e-9, True), ("idd", -1e-9, False), ("idd", 0.0, False)])
 def test_power_current_must_be_drawn(power_folder, name, current, holds):
     write_run(power_folder / "search_point.txt", 300.9e6, 0.99, current=current, name=name)
-    result = command(power_folder, "power")
+    result = bench_command(power_folder, "power")
     if holds:
-        assert printed(result)["idd_ua"] == pytest.approx(0.001, rel=1e-6)
+        assert printed_figures(result)["idd_ua"] == pytest.approx(0.001, rel=1e-6)
     else:
         assert_fails(result)
         assert "not drawn from VDD" in result.stderr
@@ -263,14 +271,14 @@ def test_power_current_must_be_drawn(power_folder, name, current, holds):
 def test_power_current_columns(power_folder):
     path = power_folder / "search_point.txt"
     write_run(path, 300.9e6, 0.99)
-    result = command(power_folder, "power")
+    result = bench_command(power_folder, "power")
     assert_fails(result)
     assert "0 supply current columns" in result.stderr
 
     columns = {"v(out)": wave(300.9e6), "v(vctrl)": np.full_like(TIME, 0.99), "v(vdd)": np.full_like(TIME, VDD),
                "i(vdd)": np.full_like(TIME, -321e-6), "idd": np.full_like(TIME, 321e-6)}
     write_named(path, columns)
-    result = command(power_folder, "power")
+    result = bench_command(power_folder, "power")
     assert_fails(result)
     assert "2 supply current columns" in result.stderr
 
@@ -287,31 +295,38 @@ def test_power_current_columns(power_folder):
     (LOG.replace("3.000000e+00", "0.000000e+00"), "reports no point"),
     (LOG.replace("3.000000e+00", "7.000000e+00"), "reports no point"),
     (LOG.replace("3.000000e+00", "2.500000e+00"), "reports no point"),
-    (LOG.replace("window_stop = 1.600000e-07\n", ""), "no line window_stop")])
+    (LOG.replace("search_best_step = 2.000000e+00\n", ""), "no line search_best_step"),
+    (LOG.replace("search_best_step = 2.000000e+00", "search_best_step = 4.000000e+00"), "not a step from 1 to 3"),
+    (LOG.replace("search_best_step = 2.000000e+00", "search_best_step = 0.000000e+00"), "not a step from 1 to 3"),
+    (LOG.replace("search_best_step = 2.000000e+00", "search_best_step = 1.500000e+00"), "not a step from 1 to 3"),
+    (LOG.replace("search_best_step = 2.000000e+00", "search_best_step = 1.000000e+00"),
+     "no line search_step_1_expected_hz"),
+    (LOG.replace("search_step_2_window_stop = 1.600000e-07\n", ""), "no line search_step_2_window_stop")])
 def test_bad_run_log(push_folder, bench, log, message):
     (push_folder / "run.log").write_text(log)
-    result = command(push_folder, bench)
+    result = bench_command(push_folder, bench)
     assert_fails(result)
     assert message in result.stderr
 
 
-@pytest.mark.parametrize("steps", ["1.000000e+00", "6.000000e+00"])
-def test_search_steps_at_the_limits(push_folder, steps):
-    (push_folder / "run.log").write_text(LOG.replace("3.000000e+00", steps))
-    assert command(push_folder, "push").returncode == 0
+@pytest.mark.parametrize("steps, best", [("2.000000e+00", "2"), ("6.000000e+00", "2"), ("1.000000e+00", "1")])
+def test_search_steps_at_the_limits(push_folder, steps, best):
+    log = LOG.replace("3.000000e+00", steps).replace("search_step_2", f"search_step_{best}")
+    (push_folder / "run.log").write_text(log.replace("search_best_step = 2", f"search_best_step = {best}"))
+    assert bench_command(push_folder, "push").returncode == 0
 
 
 @pytest.mark.parametrize("name", ["search_point.txt", "push_supply_1.txt", "push_supply_2.txt"])
 def test_push_missing_file(push_folder, name):
     (push_folder / name).unlink()
-    result = command(push_folder, "push")
+    result = bench_command(push_folder, "push")
     assert_fails(result)
     assert f"{name}: no such file" in result.stderr
 
 
 def test_power_missing_point(power_folder):
     (power_folder / "search_point.txt").unlink()
-    result = command(power_folder, "power")
+    result = bench_command(power_folder, "power")
     assert_fails(result)
     assert "search_point.txt: no such file" in result.stderr
 
@@ -335,7 +350,7 @@ def edit_lines(path, edit):
 def test_push_broken_supply_file(push_folder, edit, message):
     path = push_folder / "push_supply_2.txt"
     edit_lines(path, edit)
-    result = command(push_folder, "push")
+    result = bench_command(push_folder, "push")
     assert_fails(result)
     assert message in result.stderr
 
@@ -350,7 +365,7 @@ def test_read_named_time_columns_differ(tmp_path):
 def test_power_nan_in_current(power_folder):
     path = power_folder / "search_point.txt"
     edit_lines(path, lambda lines: lines.__setitem__(900, lines[900].rsplit(None, 1)[0] + " nan"))
-    result = command(power_folder, "power")
+    result = bench_command(power_folder, "power")
     assert_fails(result)
     assert "NaN" in result.stderr
 
@@ -386,7 +401,7 @@ def run_deck(folder, deck, temperature=27, **changes):
     for _, _, vctrl, f in steps:
         assert f == pytest.approx(fixture_f(vctrl, fixture), rel=1e-4, abs=1e3)
     ends = [float(value) for value in BRACKET.search(log).groups()]
-    return log, steps, ends, fixture, command(folder, deck.removesuffix(".sp"))
+    return log, steps, ends, fixture, bench_command(folder, deck.removesuffix(".sp"))
 
 
 @pytest.mark.parametrize("deck", ["push.sp", "power.sp"])
@@ -396,7 +411,7 @@ def test_search_inside_the_bracket(tmp_path, deck):
     assert fixture_f(ends[0], fixture) < target < fixture_f(ends[1], fixture)
     assert len(steps) == 3
     assert result.returncode == 0, result.stderr
-    figures = printed(result)
+    figures = printed_figures(result)
     assert figures["f_point_mhz"] * 1e6 == pytest.approx(target, rel=0.005)
     assert figures["f_point_mhz"] * 1e6 == pytest.approx(fixture_f(figures["vctrl_v"], fixture), rel=1e-4)
     assert figures["vctrl_v"] == pytest.approx(steps[-1][2], abs=1e-6)
@@ -419,7 +434,7 @@ def test_search_outside_the_bracket(tmp_path, deck, offset, side):
     target = TARGETS[deck]
     assert all(side * (fixture_f(end, fixture) - target) > 0 for end in ends)
     assert result.returncode == 0, result.stderr
-    figures = printed(result)
+    figures = printed_figures(result)
     assert figures["f_point_mhz"] * 1e6 == pytest.approx(target, rel=0.005)
     low, high = POINT_ROWS[deck]
     assert low <= figures["f_point_mhz"] <= high
@@ -435,7 +450,7 @@ def test_target_out_of_reach_fails_the_point_row(tmp_path, deck, changes, edge):
     assert "converged 0" in log
     assert result.returncode == 0, result.stderr
     low, high = POINT_ROWS[deck]
-    f_point = printed(result)["f_point_mhz"]
+    f_point = printed_figures(result)["f_point_mhz"]
     assert not low <= f_point <= high
     assert f_point * 1e6 == pytest.approx(fixture_f(edge, fixture), rel=1e-4)
 
@@ -449,7 +464,7 @@ def test_steep_fixture_bisects(tmp_path):
     assert fixture_f(ends[0], fixture) < 200e6 < fixture_f(ends[1], fixture)
     assert any(kind == 2 for _, kind, _, _ in steps)
     assert result.returncode == 0, result.stderr
-    figures = printed(result)
+    figures = printed_figures(result)
     f_best = min((f for *_, f in steps), key=lambda f: abs(f - 200e6))
     assert figures["f_point_mhz"] * 1e6 == pytest.approx(f_best, rel=1e-4)
 

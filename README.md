@@ -17,7 +17,8 @@ make ring KIT=sky130     # .venv with the package, then the ring core in build/a
 make test                # .venv with the package, then the unit tests
 ```
 
-`make signoff KIT=sky130` runs the full specification table and the primitives' table, and
+`make signoff KIT=sky130` runs the full specification table and the primitives' table, both
+even when the first fails, and exits non-zero when either failed, and
 `make signoff-ci KIT=sky130` the short form of the block that CI runs. `make signoff-prims
 KIT=sky130` builds the primitives into `build/prims`, runs the guard-ring check on the ringed
 mirrors and signs them off, and `make mirror-check KIT=sky130` then reads mirror_ratio again from a
@@ -95,30 +96,43 @@ The cells are listed below.
 | `out_buffer`    | the buffer's second inverter, ports A Y VDD VSS             |
 
 The benches are ngspice decks in `benches/` that signoff runs once per corner, loading the models
-once. Every transient has a fixed window of 3 settling and 5 counted periods of the 50 MHz floor
-(160 ns), OUT drives 50 fF, and `python3 -m sulvo.bench` takes f from interpolated rising crossings
-of OUT at VDD/2. A point with fewer than two crossings, or below the floor, prints 0. No ngspice
-measure of these decks can fail, so they list no `may_fail`.
+once. OUT drives 50 fF, and `python3 -m sulvo.bench` takes f from interpolated rising crossings of
+OUT at VDD/2. Each transient runs in a window sized to the frequency expected at its point: 3
+periods to settle and 7 more, so that at least 5 whole periods lie between the first and last
+rising crossing down to 6/7 of that frequency. A point that shows fewer is run again in the floor
+window of 3 settling and 5 counted periods of 50 MHz (160 ns), and its figure comes only from that
+run, so a slow or stopped ring still ends on time and is measured. The maximum time step is 0.003
+of the period that sizes the run (10 ps at 300 MHz and above, 60 ps for the floor) and never below
+10 ps. `benches/point.inc` holds this rule, and every run prints its expected frequency, window and
+step, which the post scripts check. A point with fewer than two crossings, or below the floor,
+prints 0. No ngspice measure of these decks can fail, so they list no `may_fail`.
 
-| Bench           | Runs per corner                         | Prints                     |
-|-----------------|-----------------------------------------|----------------------------|
-| `range.sp`      | 2 transients, VCTRL 0.1 VDD and 0.9 VDD | f_low_mhz, f_high_mhz      |
-| `tune.sp`       | 33 transients on the VCTRL grid         | steps_down, kvco_ratio     |
-| `push.sp`       | search to 200 MHz, then VDD -5 % and +5 % | f_point_mhz, vctrl_v, pushing, search_steps |
-| `power.sp`      | search to 300 MHz, mean supply current over its counted window | f_point_mhz, vctrl_v, idd_ua, search_steps |
-| `mc.sp`         | kept 200 MHz point, mismatch off and then on | f_point_mhz, f_mhz |
-| `ring_osc.sp`   | 1 transient of the ring core (`make osc`) | f against the hand estimate |
+The expected frequency of each bench is given below.
+
+| Bench           | Runs per corner                         | Expected frequency         | Prints                     |
+|-----------------|-----------------------------------------|----------------------------|----------------------------|
+| `range.sp`      | 2 transients, VCTRL 0.1 VDD and 0.9 VDD | floor window at the bottom (step sized for 100 MHz), 300 MHz at the top | f_low_mhz, f_high_mhz |
+| `tune.sp`       | 33 transients on the VCTRL grid         | the previous point's f; the floor window for the first point and after a point below 100 MHz | steps_down, kvco_ratio |
+| `push.sp`       | search to 200 MHz, then VDD -5 % and +5 % | 200 MHz                  | f_point_mhz, vctrl_v, pushing, f_supply_low_mhz, f_supply_high_mhz |
+| `power.sp`      | search to 300 MHz, mean supply current over its counted window | 300 MHz | f_point_mhz, vctrl_v, idd_ua |
+| `mc.sp`         | kept 200 MHz point, mismatch off and then on | 200 MHz               | f_point_mhz, f_mhz         |
+| `ring_osc.sp`   | 1 transient of the ring core (`make osc`) | fixed 160 ns window      | f against the hand estimate |
 
 The search that push and power share takes at most 4 secant and 2 bisection steps, each one
-fixed-window transient, and stops within 0.5 % of its target. A deck sees only the models, the
-temperature and VDD, so `benches/corner.inc` tells the corner apart from `temper` and from VBP at
-VCTRL = 0.9 V, and `benches/search.inc` starts from that corner's kept bracket. The final point's
-waveform is the one measured, so a search that misses fails its point row. Both files are typed
-into the decks by `benches/insert_search.py`. The mc bench runs no search: it starts from the
-200 MHz VCTRL kept for its corner. After a change of the block, `make points KIT=sky130` runs both
-searches at the nine corners and rewrites the corner splits, the brackets and the mc points.
-`python3 -m sulvo.supply_check` reads pushing and supply current again, from a DC run of the bias
-block and by hand from N C_TOT VDD f.
+transient in the window of its target, and stops within 0.5 % of its target. A deck sees only the
+models, the temperature and VDD, so `benches/corner.inc` tells the corner apart from `temper` and
+from VBP at VCTRL = 0.9 V, and `benches/search.inc` starts from that corner's kept bracket. The
+final point's waveform is the one measured, so a search that misses fails its point row. The three
+`.inc` files are typed into the decks (and `point.inc` into `search.inc`) by
+`benches/insert_search.py`. The mc bench runs no search: it starts from the 200 MHz VCTRL kept for
+its corner. After a change of the block, `make points KIT=sky130` runs both searches at the nine
+corners and rewrites the corner splits, the brackets and the mc points.
+
+`make supply-check KIT=sky130` reads two figures of the short form again at tt 27 C. The supply
+current is compared by hand with N C_TOT VDD f plus the bias block's current from an operating
+point, within a factor of two. f at 1.71, 1.80 and 1.89 V comes again from plain transients of
+the extracted block at the push bench's VCTRL, counted by ngspice's own `meas` over 15 periods
+after 60 ns at a 10 ps step, and must agree with the push bench's f at each supply within 0.1 %.
 
 The rows of the specification after extraction are given below from the full-table run
 `make signoff KIT=sky130` (nine corners, 40 mismatch samples at each) at commit a83538e.
