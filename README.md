@@ -135,8 +135,9 @@ the extracted block at the push bench's VCTRL, counted by ngspice's own `meas` o
 after 60 ns at a 10 ps step, and must agree with the push bench's f at each supply within 0.1 %.
 
 The rows of the specification after extraction are given below from the full-table run
-`make signoff KIT=sky130` (nine corners, 40 mismatch samples at each) at commit a83538e.
-`doc/datasheet-sky130.md` gives every row at every corner of the same run.
+`make signoff KIT=sky130` (nine corners, 40 mismatch samples at each) at commit 0378322.
+`doc/datasheet-sky130.md` gives every row at the five corners of the short form from the CI run of
+the same commit.
 
 | Row             | Limit            | Worst       | Corner  | Range over the nine corners      |
 |-----------------|------------------|-------------|---------|----------------------------------|
@@ -144,12 +145,12 @@ The rows of the specification after extraction are given below from the full-tab
 | range_high      | at least 300 MHz | 310.4 MHz   | ss_125  | 310.4 to 534.5 MHz               |
 | monotonic       | 0                | 0           | every   | 0 at every corner                |
 | kvco_ratio      | at most 4        | 1.43        | ss_125  | 1.06 to 1.43                     |
-| pushing         | -0.5 to 0.5      | -0.554      | ff_125  | -0.554 to +0.544, unmet at 2     |
-| pushing_point   | 198 to 202 MHz   | 199.965 MHz | ff_m40  | 199.965 to 200.025 MHz           |
-| supply_current  | at most 500 uA   | 461.7 uA    | ss_m40  | 412.8 to 461.7 uA                |
+| pushing         | -0.5 to 0.5      | -0.553      | ff_125  | -0.553 to +0.543, unmet at 2     |
+| pushing_point   | 198 to 202 MHz   | 199.969 MHz | ff_m40  | 199.969 to 200.027 MHz           |
+| supply_current  | at most 500 uA   | 461.6 uA    | ss_m40  | 412.9 to 461.6 uA                |
 | supply_point    | 297 to 303 MHz   | 300.57 MHz  | ss_m40  | 300.28 to 300.57 MHz             |
 | mismatch        | sigma/mean 1.5 % | 2.60 %      | ff_m40  | 1.43 to 2.60 %, unmet at 8       |
-| mismatch_point  | 198 to 202 MHz   | 200.17 MHz  | ss_125  | 199.95 to 200.17 MHz, every sample |
+| mismatch_point  | 198 to 202 MHz   | 200.12 MHz  | ss_125  | 199.90 to 200.12 MHz, every sample |
 | area            | at most 10000 um2| 2790.3 um2  |         |                                  |
 
 The pushing row is open. The ring adds a VDD sensitivity of its own that is largest at ss -40 C
