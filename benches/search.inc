@@ -11,7 +11,6 @@
 * limits
 * --------------------------------------------------------------------------
 let search_supply    = @vdd[dc]
-let search_half      = search_supply / 2
 let search_vmin      = 0.1 * search_supply
 let search_vmax      = 0.9 * search_supply
 let search_tolerance = 0.005 * search_target

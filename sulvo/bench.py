@@ -11,8 +11,8 @@ from typing import NamedTuple
 import numpy as np
 
 from sulvo.args import Parser, UsageError
-from sulvo.measure import (MeasureError, printed_once, read_wrdata_named, read_wrdata_signals, rising_crossings,
-                           window_mean)
+from sulvo.measure import (MeasureError, crossing_frequency, printed_once, read_wrdata_named, read_wrdata_signals,
+                           rising_crossings, window_mean)
 
 LOG                = "run.log"
 FLOOR              = 50e6
@@ -119,6 +119,8 @@ def counted(path, time, out, vdd, window):
     A short window must count COUNTED_PERIODS whole periods, because a run
     with fewer is repeated in the floor window and only that run counts.
     """
+    # tran with a start time saves its first point one step after it, so the
+    # data may begin up to one step late
     try:
         crossings = rising_crossings(time, out, vdd.mean() / 2, window.start, window.stop,
                                      slack=window.step + WINDOW_TOLERANCE)
@@ -128,7 +130,7 @@ def counted(path, time, out, vdd, window):
     if window.short and periods < COUNTED_PERIODS:
         raise BenchError(f"{path}: {periods} whole periods in the window of {window.expected / 1e6:.6g} MHz, "
                          f"fewer than {COUNTED_PERIODS}, and no run in the floor window")
-    f = periods / (crossings[-1] - crossings[0]) if periods else 0.0
+    f = crossing_frequency(crossings)
     return f if f >= FLOOR else 0.0
 
 

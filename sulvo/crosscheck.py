@@ -113,13 +113,18 @@ def subckt_ports(path, name=TOP):
     raise CrosscheckError(f"{path}: no subcircuit {name}")
 
 
-def deck(library, corner, ports, vdd):
+def dut_nets(ports):
+    """The bench nets in the order of the block's ports."""
     # the extracted port order may differ from the schematic, so the nets
     # follow the names on the .subckt line
     upper = [port.upper() for port in ports]
     if sorted(upper) != sorted(PORTS):
         raise CrosscheckError(f"{TOP} has the ports {' '.join(ports)}, expected {' '.join(PORTS)}")
-    nets = " ".join(NETS[port] for port in upper)
+    return " ".join(NETS[port] for port in upper)
+
+
+def deck(library, corner, ports, vdd):
+    nets = dut_nets(ports)
     threshold = vdd / 2
     return "\n".join([
         f"* {DECK}  {TOP} at VCTRL = {VCTRL_FRACTION} VDD, {corner} {TEMPERATURE} C",

@@ -60,11 +60,15 @@ def rising_crossings(time, value, threshold, start, stop, slack=0.0):
     return crossings[(crossings >= start) & (crossings <= stop)]
 
 
-def frequency(time, value, threshold, start, stop, slack=0.0):
-    crossings = rising_crossings(time, value, threshold, start, stop, slack)
+def crossing_frequency(crossings):
+    """Whole periods between the first and last crossing over their span, 0 with fewer than two."""
     if crossings.size < 2:
         return 0.0
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def frequency(time, value, threshold, start, stop, slack=0.0):
+    return crossing_frequency(rising_crossings(time, value, threshold, start, stop, slack))
 
 
 def window_mean(time, value, start, stop, slack=0.0):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sulvo import hand, ngspice
 from sulvo.config import ConfigError, load_config
-from sulvo.crosscheck import LOAD as LOAD_CAPACITOR, NETS, PORTS, TOP, CrosscheckError, subckt_ports
+from sulvo.crosscheck import LOAD as LOAD_CAPACITOR, TOP, CrosscheckError, dut_nets, subckt_ports
 from sulvo.kits import KitError, load_kit
 from sulvo.measure import MeasureError, printed_once
 from sulvo.vco.bias import Bias, BiasSizes
@@ -158,10 +158,10 @@ def supply_deck(library, process, temperature, ports, vctrl, supplies):
 
     Without a library the netlist must hold its own models.
     """
-    upper = [port.upper() for port in ports]
-    if sorted(upper) != sorted(PORTS):
-        raise CheckError(f"{TOP} has the ports {' '.join(ports)}, expected {' '.join(PORTS)}")
-    nets = " ".join(NETS[port] for port in upper)
+    try:
+        nets = dut_nets(ports)
+    except CrosscheckError as error:
+        raise CheckError(str(error)) from None
     models = [f'.lib "{library}" {process}'] if library else []
     lines = [f"* supply_steps  {TOP} at VCTRL = {vctrl:.6g} V, {process} {temperature:g} C", *models,
              f'.include "{TOP}.spice"', "", f".temp {temperature:g}",
