@@ -60,37 +60,37 @@ signoff-prims: guard-check
 
 osc: ring
 	signoff extract $(SIGNOFF)_ci.toml ring_core starved_stage
-	$(RUN) -m sulvo.osc --kit $(KIT) --config $(CONFIG) --netlist build/extracted/ring_core.spice \
+	$(RUN) -m sulvo.readings.osc --kit $(KIT) --config $(CONFIG) --netlist build/extracted/ring_core.spice \
 		--stage build/extracted/starved_stage.spice --run build/osc
 
 # a second reading of range_high at tt 27 C from a plain transient, after signoff-ci
 crosscheck: setup
 	signoff extract $(SIGNOFF)_ci.toml adc_clock
-	$(RUN) -m sulvo.crosscheck --values build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci/spec/values.csv \
+	$(RUN) -m sulvo.readings.crosscheck --values build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci/spec/values.csv \
 		--netlist build/extracted/adc_clock.spice --kit $(KIT) --run build/crosscheck
 
 # a second reading of mirror_ratio at tt 27 C from a plain operating point, after signoff-prims
 mirror-check: setup
-	$(RUN) -m sulvo.mirror_check --values build/signoff/prims_$(subst ihp-,,$(KIT))/spec/values.csv \
+	$(RUN) -m sulvo.readings.mirror_check --values build/signoff/prims_$(subst ihp-,,$(KIT))/spec/values.csv \
 		--netlist views/$(subst ihp-,,$(KIT))/prims/$(MIRROR).spice --kit $(KIT) --run build/mirror_check
 
 # supply current at tt 27 C read again by hand, and f at the push bench's
 # supply steps read again from plain transients of the extracted block
 supply-check: setup
 	signoff extract $(SIGNOFF)_ci.toml adc_clock
-	$(RUN) -m sulvo.supply_check power --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
+	$(RUN) -m sulvo.readings.supply_check power --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
 		--out build/supply_check
-	$(RUN) -m sulvo.supply_check push --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
+	$(RUN) -m sulvo.readings.supply_check push --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
 		--netlist build/extracted/adc_clock.spice --out build/supply_check
 
 # RUN_DIR names the finished signoff run folder that the datasheet is written from
 datasheet: setup
-	$(RUN) -m sulvo.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
+	$(RUN) -m sulvo.documents.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
 		--out doc/datasheet-$(subst ihp-,,$(KIT)).md
 
 # searches the 200 MHz VCTRL of each corner again and keeps it in benches/mc.sp, with JOBS cores
 points: ring
-	$(RUN) -m sulvo.points --config signoff/$(CONFIG)_sky130.toml --deck benches/mc.sp --out build/points --calibrate \
+	$(RUN) -m sulvo.bench.points --config signoff/$(CONFIG)_sky130.toml --deck benches/mc.sp --out build/points --calibrate \
 		--jobs $(or $(JOBS),1)
 
 clean:

@@ -1,6 +1,6 @@
 * ring_osc.sp  extracted adc_clock ring core oscillation, tt 27 C
 * ==========================================================================
-* sulvo.osc inserts the model library (.lib ... tt) and the extracted
+* sulvo.readings.osc inserts the model library (.lib ... tt) and the extracted
 * ring_core and starved_stage netlists right below the title line.
 
 * VBP = 1.05 V and VBN = 0.75 V run the ring at about 135 MHz with an I_D

@@ -104,7 +104,7 @@ names its run.
        same supplies within 0.1 % each (U5).
      - the readings and their ratios
    * - ``doc/pushing-sky130.md``
-     - The pushing study, written by ``sulvo/pushing.py`` from signoff runs of every variant.
+     - The pushing study, written by ``sulvo/studies/pushing.py`` from signoff runs of every variant.
      -
    * - ``tests/test_arrays.py``
      - On the placed core for N = 5, 13 and 21, the references' centroid lies on the sources'
@@ -283,7 +283,7 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - medium
      - One ngspice process is kept per worst corner, sizes change by ``alterparam``, the count of
        evaluations is fixed, and one run must end within 30 minutes on 2 cores.
-     - The run time in the closure report, with ``sulvo/ngspice.py`` and ``sulvo close`` in step 6.
+     - The run time in the closure report, with ``sulvo/bench/ngspice.py`` and ``sulvo close`` in step 6.
      - 6
    * - R11
      - A whole sign-off run took most of an issue, so sizing loops did not fit.
@@ -298,7 +298,7 @@ of the plan's order of work that completes the cover, where step 1 is this one.
        folder lack. Plain ngspice also draws a new mismatch sample at every ``reset`` unless the
        deck sets ``.option seed=N``.
      - medium
-     - ``sulvo/ngspice.py`` writes the start-up lines into every run folder, and every Monte Carlo
+     - ``sulvo/bench/ngspice.py`` writes the start-up lines into every run folder, and every Monte Carlo
        deck of the project sets ``.option seed=N`` for its sample.
      - The SG13G2 comparison of ``sulvo hand`` in CI with an empty HOME (step 7). The mc bench's
        standalone tests in ``tests/test_mc.py`` set ``.option seed=N`` and get the same draw twice

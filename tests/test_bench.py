@@ -10,8 +10,8 @@ import sys
 import numpy as np
 import pytest
 
-from sulvo.bench import BenchError, Window, kvco_ratio, point, steps_down
-from sulvo.measure import MeasureError
+from sulvo.bench.figures import BenchError, Window, kvco_ratio, point, steps_down
+from sulvo.bench.measure import MeasureError
 
 from conftest import ROOT, window_lines
 

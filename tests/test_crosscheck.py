@@ -4,8 +4,8 @@
 
 import pytest
 
-from sulvo import crosscheck
-from sulvo.crosscheck import CrosscheckError, agrees, deck, signoff_figure, simulate, subckt_ports
+from sulvo.readings import crosscheck
+from sulvo.readings.crosscheck import CrosscheckError, agrees, deck, signoff_figure, simulate, subckt_ports
 
 from conftest import CASES
 

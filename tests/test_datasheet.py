@@ -12,7 +12,7 @@ import xml.etree.ElementTree as ElementTree
 
 import pytest
 
-from sulvo.datasheet import DatasheetError, commit_of, main, read_report, read_tunes, tuning_figure
+from sulvo.documents.datasheet import DatasheetError, commit_of, main, read_report, read_tunes, tuning_figure
 
 from conftest import CASES, ROOT
 
@@ -86,7 +86,7 @@ def rewrite(path, old, new):
 def test_first_lines_say_generated(sheet):
     lines = sheet[0].splitlines()
     assert "generated" in lines[0] and "must not be edited by hand" in lines[0]
-    assert f"python3 -m sulvo.datasheet --kit sky130 --run {FIXTURE} --out" in lines[1]
+    assert f"python3 -m sulvo.documents.datasheet --kit sky130 --run {FIXTURE} --out" in lines[1]
     assert f"--commit {COMMIT}" in lines[1]
 
 
@@ -182,7 +182,7 @@ def test_plot_curves():
 def test_same_bytes_twice(tmp_path):
     out = tmp_path / "doc" / "datasheet-sky130.md"
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    command = [sys.executable, "-m", "sulvo.datasheet", *arguments(FIXTURE, out)]
+    command = [sys.executable, "-m", "sulvo.documents.datasheet", *arguments(FIXTURE, out)]
     results = []
     for _ in range(2):
         subprocess.run(command, check=True, env=environment, capture_output=True)
@@ -402,7 +402,7 @@ def test_layout_row_stands_apart_from_the_corners(run, tmp_path):
 # long corner lists and samples rows
 # --------------------------------------------------------------------------
 def test_long_corner_list_is_completed_from_the_values(tmp_path):
-    from sulvo.datasheet import DatasheetError, listed_corners
+    from sulvo.documents.datasheet import DatasheetError, listed_corners
     (tmp_path / "spec").mkdir()
     values = tmp_path / "spec" / "values.csv"
     names = ["tt_m40", "tt_27", "tt_125", "ss_m40", "ss_27", "ss_125", "ff_m40"]
@@ -416,7 +416,7 @@ def test_long_corner_list_is_completed_from_the_values(tmp_path):
 
 
 def test_samples_rows_become_a_range(tmp_path):
-    from sulvo.datasheet import read_values, value_text
+    from sulvo.documents.datasheet import read_values, value_text
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from sulvo import hand
+from sulvo.studies import hand
 
 # 13-stage case of the VCO paper, section III.A
 STAGES = 13

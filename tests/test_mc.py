@@ -11,8 +11,8 @@ import sys
 import numpy as np
 import pytest
 
-from sulvo import ngspice, points
-from sulvo.points import CORNERS, PointsError
+from sulvo.bench import ngspice, points
+from sulvo.bench.points import CORNERS, PointsError
 
 from conftest import CASES, ROOT, fitted_fixture, kept_vector, window_lines
 

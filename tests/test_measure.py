@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from sulvo.measure import (MeasureError, frequency, printed_lines, printed_once, read_wrdata, read_wrdata_signals,
+from sulvo.bench.measure import (MeasureError, frequency, printed_lines, printed_once, read_wrdata, read_wrdata_signals,
                            rising_crossings)
 
 from conftest import CASES

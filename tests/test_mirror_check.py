@@ -4,8 +4,9 @@
 
 import pytest
 
-from sulvo import mirror_check, ngspice
-from sulvo.mirror_check import (CELL, PORTS, MirrorCheckError, agrees, deck, output_probes, prepare,
+from sulvo.bench import ngspice
+from sulvo.readings import mirror_check
+from sulvo.readings.mirror_check import (CELL, PORTS, MirrorCheckError, agrees, deck, output_probes, prepare,
                                 signoff_ratio, simulate)
 
 from conftest import CASES, ROOT

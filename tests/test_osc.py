@@ -4,7 +4,7 @@
 
 import pytest
 
-from sulvo.osc import OscError, printed_values, ratio_agrees
+from sulvo.readings.osc import OscError, printed_values, ratio_agrees
 
 LOG = """Circuit: ring_osc
 window_start = 6.000000e-08

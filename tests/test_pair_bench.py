@@ -4,8 +4,8 @@
 
 import pytest
 
-from sulvo import ngspice
-from sulvo.measure import printed_once
+from sulvo.bench import ngspice
+from sulvo.bench.measure import printed_once
 
 from conftest import CASES, ROOT
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from sulvo.points import CORNERS, PointsError, brackets, calibrate, compose, probe, splits
+from sulvo.bench.points import CORNERS, PointsError, brackets, calibrate, compose, probe, splits
 
 PROBES = {"ss_m40": 0.91, "tt_m40": 0.98, "ff_m40": 1.04, "ss_27": 1.00, "tt_27": 1.07, "ff_27": 1.12,
           "ss_125": 1.14, "tt_125": 1.20, "ff_125": 1.25}

@@ -4,8 +4,8 @@
 
 import pytest
 
-from sulvo import pushing
-from sulvo.pushing import CORNERS, StudyError, choice, read_values, within, worst_pushing
+from sulvo.studies import pushing
+from sulvo.studies.pushing import CORNERS, StudyError, choice, read_values, within, worst_pushing
 
 
 def figures(pushes, low=0.0, high=320.0):

@@ -9,9 +9,9 @@ import re
 import numpy as np
 import pytest
 
-from sulvo import ngspice
-from sulvo.bench import BenchError, Point, pushing
-from sulvo.measure import MeasureError, read_wrdata_named, window_mean
+from sulvo.bench import ngspice
+from sulvo.bench.figures import BenchError, Point, pushing
+from sulvo.bench.measure import MeasureError, read_wrdata_named, window_mean
 
 from conftest import CASES, ROOT, bench_command, fitted_fixture, kept_vector, printed_figures, window_lines
 

@@ -7,8 +7,8 @@ import shutil
 
 import pytest
 
-from sulvo import supply_check
-from sulvo.supply_check import (CheckError, agrees, corner_conditions, figures, push_agreement, sensitivity,
+from sulvo.readings import supply_check
+from sulvo.readings.supply_check import (CheckError, agrees, corner_conditions, figures, push_agreement, sensitivity,
                                 supply_deck, supply_runs)
 
 from conftest import CASES, fitted_fixture

@@ -8,10 +8,10 @@ import re
 import numpy as np
 import pytest
 
-from sulvo import ngspice
-from sulvo.bench import BenchError, FLOOR_WINDOW, RunLog, Window, point, short_window, step_limit, tune_window
+from sulvo.bench import ngspice
+from sulvo.bench.figures import BenchError, FLOOR_WINDOW, RunLog, Window, point, short_window, step_limit, tune_window
+from sulvo.bench.measure import MeasureError
 from sulvo.kits import load_kit
-from sulvo.measure import MeasureError
 
 from conftest import CASES, ROOT, bench_command, fitted_fixture, printed_figures, window_lines
 

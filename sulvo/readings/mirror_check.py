@@ -7,11 +7,11 @@ import shutil
 import sys
 from pathlib import Path
 
-from sulvo import ngspice
 from sulvo.args import Parser, UsageError
-from sulvo.crosscheck import CrosscheckError, signoff_figure
+from sulvo.bench import ngspice
+from sulvo.bench.measure import MeasureError, printed_once
 from sulvo.kits import KitError, load_kit
-from sulvo.measure import MeasureError, printed_once
+from sulvo.readings.crosscheck import CrosscheckError, signoff_figure
 
 ROW          = "mirror_ratio"
 CORNER       = "tt_27"
@@ -34,7 +34,7 @@ class MirrorCheckError(Exception):
 
 
 def parser():
-    top = Parser(prog="python3 -m sulvo.mirror_check",
+    top = Parser(prog="python3 -m sulvo.readings.mirror_check",
                  description="mirror_ratio of signoff against a plain ngspice run")
     top.add_argument("--values", required=True, help="values.csv of a signoff run")
     top.add_argument("--netlist", required=True, help=f"schematic netlist of {CELL}")

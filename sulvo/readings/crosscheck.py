@@ -9,10 +9,10 @@ import shutil
 import sys
 from pathlib import Path
 
-from sulvo import ngspice
 from sulvo.args import Parser, UsageError
+from sulvo.bench import ngspice
+from sulvo.bench.measure import MeasureError, printed_once
 from sulvo.kits import KitError, load_kit
-from sulvo.measure import MeasureError, printed_once
 
 ROW            = "range_high"
 CORNER         = "tt_27"
@@ -35,7 +35,7 @@ class CrosscheckError(Exception):
 
 
 def parser():
-    top = Parser(prog="python3 -m sulvo.crosscheck",
+    top = Parser(prog="python3 -m sulvo.readings.crosscheck",
                  description="range_high of signoff against a plain ngspice run")
     top.add_argument("--values", required=True, help="values.csv of a signoff run")
     top.add_argument("--netlist", required=True, help="extracted adc_clock netlist")

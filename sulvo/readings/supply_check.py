@@ -7,15 +7,15 @@ import shutil
 import sys
 from pathlib import Path
 
-from sulvo import hand, ngspice
+from sulvo.bench import ngspice
+from sulvo.bench.measure import MeasureError, printed_once
 from sulvo.config import ConfigError, load_config
-from sulvo.crosscheck import LOAD as LOAD_CAPACITOR, TOP, CrosscheckError, dut_nets, subckt_ports
 from sulvo.kits import KitError, load_kit
-from sulvo.measure import MeasureError, printed_once
+from sulvo.readings.crosscheck import LOAD as LOAD_CAPACITOR, TOP, CrosscheckError, dut_nets, subckt_ports
+from sulvo.studies import hand
 from sulvo.vco.bias import Bias, BiasSizes
 from sulvo.vco.ring import Sizes
 
-ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.05
 AGREE = (0.5, 2.0)
 LOAD = 50e-15
@@ -37,7 +37,7 @@ class CheckError(Exception):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="python -m sulvo.supply_check",
+    top = argparse.ArgumentParser(prog="python -m sulvo.readings.supply_check",
                                   description="pushing and supply current read again by hand and from DC runs")
     top.add_argument("check", choices=("push", "power"))
     top.add_argument("--kit", required=True)

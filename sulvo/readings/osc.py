@@ -8,10 +8,11 @@ import shutil
 import sys
 from pathlib import Path
 
-from sulvo import hand, ngspice
+from sulvo.bench import ngspice
+from sulvo.bench.measure import MeasureError, frequency, printed_lines, read_wrdata
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.kits import KitError, load_kit
-from sulvo.measure import MeasureError, frequency, printed_lines, read_wrdata
+from sulvo.studies import hand
 
 DECK = ROOT / "benches" / "ring_osc.sp"
 WAVEFORM = "ring_osc.txt"
@@ -24,7 +25,7 @@ class OscError(Exception):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="python -m sulvo.osc",
+    top = argparse.ArgumentParser(prog="python -m sulvo.readings.osc",
                                   description="oscillation of the extracted ring core")
     top.add_argument("--kit", required=True)
     top.add_argument("--config", default="adc_clock")

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from sulvo.args import Parser, UsageError
-from sulvo.measure import MeasureError, printed_once
+from sulvo.bench.measure import MeasureError, printed_once
 
 # corner_index order of benches/corner.inc: 3 * process + temperature
 CORNERS      = ("ss_m40", "ss_27", "ss_125", "tt_m40", "tt_27", "tt_125", "ff_m40", "ff_27", "ff_125")
@@ -33,7 +33,7 @@ class PointsError(Exception):
 
 
 def parser():
-    top = Parser(prog="python3 -m sulvo.points",
+    top = Parser(prog="python3 -m sulvo.bench.points",
                  description="find the 200 MHz VCTRL of every corner and keep it in the mc bench")
     top.add_argument("--config", default=CONFIG, help="signoff configuration with the push bench")
     top.add_argument("--deck", default=DECK, help="mc bench deck whose table is rewritten")

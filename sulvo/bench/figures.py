@@ -1,5 +1,5 @@
 # ==========================================================================
-# bench.py  figures of the range, tune, push, power and mc benches
+# figures.py  figures of the range, tune, push, power and mc benches
 # ==========================================================================
 
 import math
@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from sulvo.args import Parser, UsageError
-from sulvo.measure import (MeasureError, crossing_frequency, printed_once, read_wrdata_named, read_wrdata_signals,
+from sulvo.bench.measure import (MeasureError, crossing_frequency, printed_once, read_wrdata_named, read_wrdata_signals,
                            rising_crossings, window_mean)
 
 LOG                = "run.log"
