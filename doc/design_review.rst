@@ -14,8 +14,8 @@ The ``adc_clock`` block is a current-starved ring VCO with its bias block, built
 SKY130 at 1.8 V and later on SG13G2 at 1.2 V. Its plan ("Sulvo architecture") was reviewed in one
 round before any design work, and the twelve faults found (R1 to R12) are described in "Design
 review of the sulvo plan", section 2. The plan was changed to remove each of them, and no limit of
-the specification was eased. A second review of the plan, filed as issue 5, added two cases (S1 and
-S2).
+the specification was eased. A second review of the plan added two cases (S1 and S2), which are kept in section 4 of this document and
+in ``signoff/pending``.
 
 This edition stands in step 5 of the plan's order of work ("Sulvo architecture", section 11), after
 the bench windows were sized to the expected frequency. The bias block, the output buffer, the ``adc_clock`` top and the range, tune, push, power and mc
@@ -35,8 +35,8 @@ in section 6.
 =================
 
 The tests and runs that exist at this step are listed in the following table. Figures of a run
-are given in the closing note of the step that made them and in ``doc/datasheet-sky130.md``, which
-names its run.
+are given in ``README.md`` and ``doc/datasheet-sky130.md``, each with the run and commit that made
+it.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ names its run.
        ``make supply-check``, then ``make guard-check``, the primitive signoff whole and
        ``make mirror-check``, and prints ``signoff/pending``. It must end within 60 minutes on
        2 cores, and within 30 minutes for SKY130 so that the SG13G2 short form fits beside it.
-     - the wall time in the closing note
+     - the wall time, 935 s on 2 cores for the run of commit 5f26a5b
 
 3. Findings
 ===========
@@ -198,9 +198,8 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - CI runs the short form whole (tt 27 C and the four extremes, 40 samples at tt 27 C), and the
        full table runs outside CI. Searches take 4 secant steps from a kept bracket. The plan holds
        a CPU budget ("Sulvo architecture", section 10).
-     - The wall time of ``.ci/run`` on 2 cores is given in section 2. Each later step gives it
-       again, because the benches of steps 2 and 4 and the second kit of step 7 carry most of the
-       budget.
+     - The wall time of ``.ci/run`` on 2 cores is given in section 2, and each later step must
+       measure it again, because the benches and the second kit carry most of the budget.
      - 1 to 8
    * - R3
      - Both range_high faults reran the whole tune sweep at nine corners under the 60-minute fault
@@ -290,16 +289,18 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - medium
      - Sizing loops use ``signoff sim`` with chosen corners and samples, every issue ends with one
        whole run, and benches and sizing are separate issues.
-     - The runs named in each closing note. This step ends with the whole short-form run of
-       ``.ci/run``.
+     - The runs named in ``README.md`` and in the datasheet. Every step ends with the whole
+       short-form run of ``.ci/run``.
      - 1 to 8
    * - R12
      - SG13G2 models need the OSDI start-up lines of the kit, which an empty HOME and a fresh run
        folder lack. Plain ngspice also draws a new mismatch sample at every ``reset`` unless the
        deck sets ``.option seed=N``.
      - medium
-     - ``sulvo/bench/ngspice.py`` writes the start-up lines into every run folder, and every Monte Carlo
-       deck of the project sets ``.option seed=N`` for its sample.
+     - ``sulvo/bench/ngspice.py`` writes the start-up lines into every run folder. Under signoff
+       the mc deck sets no seed of its own, because signoff gives each sample its seed and keeps
+       its draw across ``alterparam`` and ``reset``. A standalone run of the deck must set
+       ``.option seed=N`` for its sample.
      - The SG13G2 comparison of ``sulvo hand`` in CI with an empty HOME (step 7). The mc bench's
        standalone tests in ``tests/test_mc.py`` set ``.option seed=N`` and get the same draw twice
        from one seed and another draw from another seed.
@@ -404,7 +405,7 @@ table.
        kept point and runs no search, and ``make points`` keeps the splits, brackets and points.
      - ``tests/test_search.py`` (bracket holds, misses on either side, out of reach, a forced
        bisection, every split just below and above), ``tests/test_mc.py`` and ``tests/test_points.py``,
-       and the CPU time of each bench in the closing note.
+       and the CPU time of each bench, measured again at every step.
      - 4
 
 6. Third turn
@@ -429,8 +430,8 @@ are listed in the following table, with one finding of the project's own CI runs
        short form.
      - Each transient runs in the window of its expected frequency, with the step at 0.003 of the
        period that sizes it, and only a point with too few periods runs again in the floor window.
-     - The CPU time of each bench before and after, and the wall time of ``.ci/run`` on 2 cores, in
-       the closing note of this step.
+     - The wall time of ``.ci/run`` on 2 cores, 2858 s in CI13 before and 935 s after
+       (commit 5f26a5b), in section 2.
      - 5
    * - U2
      - A window of exactly 5 periods holds 5 rising crossings and so 4 counted periods at almost
