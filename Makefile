@@ -90,7 +90,7 @@ datasheet: setup
 
 # searches the 200 MHz VCTRL of each corner again and keeps it in benches/mc.sp, with JOBS cores
 points: ring
-	$(RUN) -m sulvo.bench.points --config signoff/$(CONFIG)_sky130.toml --deck benches/mc.sp --out build/points --calibrate \
+	$(RUN) -m sulvo.bench.points --config $(SIGNOFF).toml --deck benches/mc.sp --out build/points --calibrate \
 		--jobs $(or $(JOBS),1)
 
 clean:

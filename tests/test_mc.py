@@ -11,12 +11,15 @@ import sys
 import numpy as np
 import pytest
 
-from sulvo.bench import ngspice, points
-from sulvo.bench.points import CORNERS, PointsError
+from sulvo.bench import ngspice, points, spec
+from sulvo.bench.points import PointsError
 
 from conftest import CASES, ROOT, fitted_fixture, kept_vector, window_lines
 
 VDD = 1.8
+LIMITS = spec.load("adc_clock", "sky130")
+CORNERS = points.deck_corners(LIMITS)
+BAND = points.point_bands(LIMITS)["push"]
 START, STOP = 60e-9, 160e-9
 LOG = window_lines("mc_nominal", 200e6) + window_lines("mc_sample", 200e6)
 TIME = np.concatenate([np.arange(60.005e-9, STOP, 10e-12), [STOP]])
@@ -184,11 +187,11 @@ def test_committed_table_in_corner_order():
 def test_table_rewritten(deck):
     before = deck.read_text()
     found = found_points(tt_27=(0.85, 200.0), ff_125=(0.79, 201.0), ss_m40=(0.912345, 199.0))
-    assert points.update(deck, found)
+    assert points.update(deck, found, CORNERS, BAND)
     after = deck.read_text()
     assert table_of(after) == [found[name][0] for name in CORNERS]
     assert outside_table(after) == outside_table(before)
-    assert points.update(deck, found) is False
+    assert points.update(deck, found, CORNERS, BAND) is False
     assert deck.read_text() == after
 
 
@@ -199,11 +202,11 @@ def test_table_point_limits(deck, corner, f_point, holds):
     before = deck.read_text()
     found = found_points(**{corner: (0.85, f_point)})
     if holds:
-        points.update(deck, found)
+        points.update(deck, found, CORNERS, BAND)
         assert table_of(deck.read_text())[CORNERS.index(corner)] == 0.85
     else:
         with pytest.raises(PointsError, match=corner):
-            points.update(deck, found)
+            points.update(deck, found, CORNERS, BAND)
         assert deck.read_text() == before
 
 
@@ -211,7 +214,7 @@ def test_table_point_limits(deck, corner, f_point, holds):
 def test_table_bad_vctrl(deck, vctrl):
     before = deck.read_text()
     with pytest.raises(PointsError, match="tt_27"):
-        points.update(deck, found_points(tt_27=(vctrl, 200.0)))
+        points.update(deck, found_points(tt_27=(vctrl, 200.0)), CORNERS, BAND)
     assert deck.read_text() == before
 
 
@@ -221,14 +224,14 @@ def test_table_missing_corner(deck, corner):
     found = found_points()
     del found[corner]
     with pytest.raises(PointsError, match=f"no point for {corner}"):
-        points.update(deck, found)
+        points.update(deck, found, CORNERS, BAND)
     assert deck.read_text() == before
 
 
 def test_table_unknown_corner(deck):
     before = deck.read_text()
     with pytest.raises(PointsError, match="unknown corner sf_27"):
-        points.update(deck, found_points(sf_27=(0.85, 200.0)))
+        points.update(deck, found_points(sf_27=(0.85, 200.0)), CORNERS, BAND)
     assert deck.read_text() == before
 
 
@@ -241,13 +244,13 @@ def test_table_markers(deck, edit):
     deck.write_text(edit(deck.read_text()))
     before = deck.read_text()
     with pytest.raises(PointsError, match="expected one"):
-        points.update(deck, found_points())
+        points.update(deck, found_points(), CORNERS, BAND)
     assert deck.read_text() == before
 
 
 def test_table_missing_deck(tmp_path):
     with pytest.raises(PointsError, match="no such file"):
-        points.update(tmp_path / "mc.sp", found_points())
+        points.update(tmp_path / "mc.sp", found_points(), CORNERS, BAND)
 
 
 def test_post_log_figures(tmp_path):

@@ -4,14 +4,19 @@
 
 import pytest
 
-from sulvo.bench.points import CORNERS, PointsError, brackets, calibrate, compose, probe, splits
+from sulvo.bench import spec
+from sulvo.bench.points import PointsError, brackets, calibrate, compose, deck_corners, point_bands, probe, splits
+
+LIMITS = spec.load("adc_clock", "sky130")
+CORNERS = deck_corners(LIMITS)
+BANDS = point_bands(LIMITS)
 
 PROBES = {"ss_m40": 0.91, "tt_m40": 0.98, "ff_m40": 1.04, "ss_27": 1.00, "tt_27": 1.07, "ff_27": 1.12,
           "ss_125": 1.14, "tt_125": 1.20, "ff_125": 1.25}
 
 
 def test_splits_halfway_between_the_processes():
-    slow, fast = splits(PROBES)
+    slow, fast = splits(PROBES, CORNERS)
     assert slow == pytest.approx([0.945, 1.035, 1.17])
     assert fast == pytest.approx([1.01, 1.095, 1.225])
 
@@ -19,12 +24,12 @@ def test_splits_halfway_between_the_processes():
 @pytest.mark.parametrize("corner, value", [("tt_27", 1.0), ("ff_125", 1.20), ("ss_m40", 0.98)])
 def test_splits_need_vbp_rising_with_the_process(corner, value):
     with pytest.raises(PointsError, match="does not rise"):
-        splits({**PROBES, corner: value})
+        splits({**PROBES, corner: value}, CORNERS)
 
 
 def test_splits_need_every_corner():
     with pytest.raises(PointsError, match="no probe for tt_125"):
-        splits({key: value for key, value in PROBES.items() if key != "tt_125"})
+        splits({key: value for key, value in PROBES.items() if key != "tt_125"}, CORNERS)
 
 
 def test_compose_keeps_the_rest():
@@ -60,9 +65,10 @@ def test_calibrate_writes_both_files_or_neither(tmp_path):
     power = {name: (1.0, 300.4) for name in CORNERS}
     before = (corner.read_text(), search.read_text())
     with pytest.raises(PointsError, match="300 MHz"):
-        calibrate({"push": push, "power": {**power, "tt_27": (1.0, 303.1)}}, PROBES, corner, search)
+        calibrate({"push": push, "power": {**power, "tt_27": (1.0, 303.1)}}, PROBES, corner, search, CORNERS,
+                  BANDS)
     assert (corner.read_text(), search.read_text()) == before
-    calibrate({"push": push, "power": power}, PROBES, corner, search)
+    calibrate({"push": push, "power": power}, PROBES, corner, search, CORNERS, BANDS)
     assert "compose corner_split_slow   values 0.945  1.035  1.170" in corner.read_text()
     assert "compose search_low_200 values " + "  ".join(["0.835"] * 9) in search.read_text()
     assert "compose search_high_300 values " + "  ".join(["1.040"] * 9) in search.read_text()

@@ -4,8 +4,12 @@
 
 import pytest
 
+from sulvo.bench import spec
 from sulvo.studies import pushing
-from sulvo.studies.pushing import CORNERS, StudyError, choice, read_values, within, worst_pushing
+from sulvo.studies.pushing import StudyError, choice, marked, read_values, worst_pushing
+
+LIMITS = spec.load("adc_clock", "sky130", short_form=True)
+CORNERS = LIMITS.corner_names
 
 
 def figures(pushes, low=0.0, high=320.0):
@@ -15,8 +19,8 @@ def figures(pushes, low=0.0, high=320.0):
 
 def test_choice_takes_the_least_worst_case_in_either_order():
     study = {"one": figures([0.7, 1.1, 0.7, 0.6, -0.1]), "zero": figures([0.3, 0.7, 0.4, 0.3, -0.6])}
-    assert choice(study) == "zero"
-    assert choice(dict(reversed(list(study.items())))) == "zero"
+    assert choice(study, LIMITS) == "zero"
+    assert choice(dict(reversed(list(study.items()))), LIMITS) == "zero"
     assert worst_pushing(study["zero"]) == pytest.approx(0.7)
 
 
@@ -24,15 +28,26 @@ def test_choice_skips_a_fraction_that_breaks_range_low_or_range_high():
     study = {"good": figures([0.7, 1.1, 0.7, 0.6, -0.1]),
              "fast": figures([0.1, 0.2, 0.1, 0.1, -0.1], low=100.5),
              "slow": figures([0.1, 0.2, 0.1, 0.1, -0.1], high=299.9)}
-    assert choice(study) == "good"
+    assert choice(study, LIMITS) == "good"
     with pytest.raises(StudyError):
-        choice({"fast": study["fast"]})
+        choice({"fast": study["fast"]}, LIMITS)
+
+
+def within(value, row):
+    return LIMITS.row(row).holds(value)
 
 
 def test_limits_just_past():
     assert within(0.5, "pushing") and not within(0.5001, "pushing") and not within(-0.5001, "pushing")
     assert within(100.0, "range_low") and not within(100.1, "range_low")
     assert within(300.0, "range_high") and not within(299.9, "range_high")
+    assert marked(0.5, LIMITS.row("pushing")) == "+0.500" and marked(-0.5001, LIMITS.row("pushing")) == "**-0.500**"
+    assert marked(500.1, LIMITS.row("supply_current")) == "**500.1**"
+
+
+def test_study_runs_at_the_short_form_corners():
+    assert CORNERS == ("tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125")
+    assert pushing.fast_corners(LIMITS) == ["ff_m40", "ff_125"]
 
 
 def test_values_missing_or_garbled(tmp_path):
@@ -62,8 +77,8 @@ def test_choice_with_power_needs_the_supply_current():
     for corner in CORNERS:
         good[corner]["idd"] = 460.0
         hungry[corner]["idd"] = 500.1
-    assert choice({"good": good, "hungry": hungry}, power=True) == "good"
-    assert choice({"good": good, "hungry": hungry}) == "hungry"
+    assert choice({"good": good, "hungry": hungry}, LIMITS, power=True) == "good"
+    assert choice({"good": good, "hungry": hungry}, LIMITS) == "hungry"
     del good["tt_27"]["idd"]
     with pytest.raises(StudyError):
-        choice({"good": good, "hungry": hungry}, power=True)
+        choice({"good": good, "hungry": hungry}, LIMITS, power=True)

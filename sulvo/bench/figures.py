@@ -13,9 +13,10 @@ import numpy as np
 from sulvo.args import Parser, UsageError
 from sulvo.bench.measure import (MeasureError, crossing_frequency, printed_once, read_wrdata_named, read_wrdata_signals,
                            rising_crossings, window_mean)
+from sulvo.bench.spec import FLOOR_MHZ, KVCO_BAND_MHZ, SUPPLY_STEP, TUNE_POINTS
 
 LOG                = "run.log"
-FLOOR              = 50e6
+FLOOR              = FLOOR_MHZ * 1e6
 SETTLE_PERIODS     = 3
 FLOOR_PERIODS      = 5
 RUN_PERIODS        = 7
@@ -26,15 +27,13 @@ STEP_MIN           = 10e-12
 WINDOW_TOLERANCE   = 1e-12
 EXPECTED_TOLERANCE = 1e-5
 SHORT_FROM         = 100e6
-BAND               = (100e6, 300e6)
-TUNE_POINTS        = 33
+BAND               = tuple(value * 1e6 for value in KVCO_BAND_MHZ)
 TABLE              = "tune.csv"
 SEARCH_POINT       = "search_point.txt"
 SEARCH_LIMIT       = 6
 SUPPLY_RUNS        = ("push_supply_1", "push_supply_2")
 MISMATCH_RUNS      = ("mc_nominal", "mc_sample")
 RANGE_RUNS         = ("range_low", "range_high")
-SUPPLY_STEP        = 0.05
 STEP_TOLERANCE     = 5e-4
 VCTRL_TOLERANCE    = 1e-6
 # sign that turns each supply current column into current drawn from VDD

@@ -12,19 +12,21 @@ from pathlib import Path
 
 from sulvo.args import Parser, UsageError
 from sulvo.bench.measure import MeasureError, printed_once
+from sulvo.bench.spec import SpecError, read
 
-# corner_index order of benches/corner.inc: 3 * process + temperature
-CORNERS      = ("ss_m40", "ss_27", "ss_125", "tt_m40", "tt_27", "tt_125", "ff_m40", "ff_27", "ff_125")
+# process order of corner_index in benches/corner.inc, 3 * process + temperature
+PROCESSES    = ("ss", "tt", "ff")
 CONFIG       = "signoff/adc_clock_sky130.toml"
 DECK         = "benches/mc.sp"
 BENCH        = "push"
 BEGIN        = "* --- points table begins ---"
 END          = "* --- points table ends ---"
-POINT_LIMITS = (198.0, 202.0)
 VECTOR       = "mc_points"
 CORNER_FILE  = "benches/corner.inc"
 SEARCH_FILE  = "benches/search.inc"
-TARGETS      = {"push": (200.0, 0.015), "power": (300.0, 0.04)}   # MHz, half width of the bracket in V
+# each search aims at the middle of the row that judges its point, within a
+# bracket of this half width in V
+BRACKETS     = {"push": ("pushing_point", 0.015), "power": ("supply_point", 0.04)}
 PROBE        = re.compile(r"^corner \S+, process \S+, temperature \S+, vbp (\S+) V at (\S+) C$")
 
 
@@ -35,7 +37,8 @@ class PointsError(Exception):
 def parser():
     top = Parser(prog="python3 -m sulvo.bench.points",
                  description="find the 200 MHz VCTRL of every corner and keep it in the mc bench")
-    top.add_argument("--config", default=CONFIG, help="signoff configuration with the push bench")
+    top.add_argument("--config", default=CONFIG,
+                     help="signoff configuration with the push bench, its limits file beside it")
     top.add_argument("--deck", default=DECK, help="mc bench deck whose table is rewritten")
     top.add_argument("--out", default="build/points", help="folder for the signoff runs")
     top.add_argument("--jobs", type=int, default=1, help="cores for each signoff run")
@@ -45,29 +48,66 @@ def parser():
 
 
 # --------------------------------------------------------------------------
+# corners and limits
+# --------------------------------------------------------------------------
+def limits_of(config):
+    """The full table beside a signoff configuration, signoff/NAME.limits.toml for signoff/NAME.toml."""
+    config = Path(config)
+    path = config.with_suffix(".limits.toml")
+    if not path.is_file():
+        raise PointsError(f"{config}: the configuration has no limits file for its kit ({path.name} is missing)")
+    if not config.is_file():
+        raise PointsError(f"{config}: no such signoff configuration")
+    try:
+        return read(path)
+    except SpecError as error:
+        raise PointsError(str(error)) from None
+
+
+def deck_corners(limits):
+    """The corners of the limits in corner_index order, which must be ss, tt and ff at three temperatures."""
+    named = {(corner.process, corner.temperature): corner.name for corner in limits.corners}
+    temperatures = sorted({temperature for _, temperature in named})
+    wanted = [(process, temperature) for process in PROCESSES for temperature in temperatures]
+    if len(temperatures) != 3 or len(named) != len(limits.corners) or sorted(named) != sorted(wanted):
+        raise PointsError(f"{limits.path.name}: the corners {' '.join(limits.corner_names)} are not ss, tt and "
+                          f"ff at three temperatures each, which the corner_index of {CORNER_FILE} counts")
+    return tuple(named[key] for key in wanted)
+
+
+def point_bands(limits):
+    """(low, high) in MHz of the row that judges each search's point."""
+    try:
+        return {bench: limits.row(row).bounds() for bench, (row, _) in BRACKETS.items()}
+    except SpecError as error:
+        raise PointsError(str(error)) from None
+
+
+# --------------------------------------------------------------------------
 # table
 # --------------------------------------------------------------------------
-def table_lines(points):
+def table_lines(points, corners):
     """The lines between the markers for VCTRL values in corner order."""
     width = max(len(f"{value:.6g}") for value in points) + 1
-    names = "".join(f"{name:<{width}}" for name in CORNERS).rstrip()
+    names = "".join(f"{name:<{width}}" for name in corners).rstrip()
     values = "".join(f"{value:<{width}.6g}" for value in points).rstrip()
     prefix = f"compose {VECTOR} values "
     return [f"*{' ' * (len(prefix) - 1)}{names}", f"{prefix}{values}"]
 
 
-def checked_points(found, target=200.0):
-    """VCTRL of every corner in corner order, from {corner: (vctrl_v, f_point_mhz)}, each within 1 % of target."""
-    missing = [name for name in CORNERS if name not in found]
+def checked_points(found, corners, band):
+    """VCTRL of every corner in corner order, from {corner: (vctrl_v, f_point_mhz)}, each within band."""
+    missing = [name for name in corners if name not in found]
     if missing:
         raise PointsError(f"no point for {' '.join(missing)}")
-    extra = sorted(set(found) - set(CORNERS))
+    extra = sorted(set(found) - set(corners))
     if extra:
         raise PointsError(f"unknown corner {' '.join(extra)}")
 
-    low, high = (target * 0.99, target * 1.01) if target != 200.0 else POINT_LIMITS
+    low, high = band
+    target = (low + high) / 2
     points = []
-    for name in CORNERS:
+    for name in corners:
         vctrl, f_point = found[name]
         if not (math.isfinite(vctrl) and math.isfinite(f_point)):
             raise PointsError(f"{name}: vctrl_v {vctrl} and f_point_mhz {f_point} must be finite")
@@ -80,24 +120,24 @@ def checked_points(found, target=200.0):
     return points
 
 
-def rewritten(text, points, name="deck"):
+def rewritten(text, points, corners, name="deck"):
     """The deck text with the table between the markers replaced."""
     lines = text.splitlines()
     begins = [index for index, line in enumerate(lines) if line == BEGIN]
     ends = [index for index, line in enumerate(lines) if line == END]
     if len(begins) != 1 or len(ends) != 1 or not begins[0] < ends[0]:
         raise PointsError(f"{name}: expected one {BEGIN!r} line and one {END!r} line after it")
-    lines[begins[0] + 1:ends[0]] = table_lines(points)
+    lines[begins[0] + 1:ends[0]] = table_lines(points, corners)
     return "\n".join(lines) + "\n"
 
 
-def update(deck, found):
+def update(deck, found, corners, band):
     """Rewrite the table of the deck in place; nothing is written unless every corner is good."""
     deck = Path(deck)
     if not deck.is_file():
         raise PointsError(f"{deck}: no such file")
     text = deck.read_text()
-    new = rewritten(text, checked_points(found), deck.name)
+    new = rewritten(text, checked_points(found, corners, band), corners, deck.name)
     if new != text:
         deck.write_text(new)
     return new != text
@@ -115,20 +155,23 @@ def compose(text, name, values, where):
     return pattern.sub(lambda match: match.group(1) + " " + "  ".join(f"{value:.3f}" for value in values), text)
 
 
-def splits(probes):
+def splits(probes, corners):
     """Slow and fast splits on vbp per temperature class, halfway between the process corners.
 
-    probes maps a corner name to the vbp that its probe read; vbp must rise
-    from ss through tt to ff at every temperature.
+    probes maps a corner name to the vbp that its probe read, and corners
+    are in corner_index order; vbp must rise from ss through tt to ff at
+    every temperature.
     """
     slow, fast = [], []
-    for temperature in ("m40", "27", "125"):
+    for temperature in range(3):
+        names = [corners[3 * process + temperature] for process in range(len(PROCESSES))]
         try:
-            ss, tt, ff = (probes[f"{process}_{temperature}"] for process in ("ss", "tt", "ff"))
+            ss, tt, ff = (probes[name] for name in names)
         except KeyError as missing:
             raise PointsError(f"no probe for {missing.args[0]}") from None
         if not ss < tt < ff:
-            raise PointsError(f"vbp at {temperature} C does not rise from ss ({ss:.4g}) through tt ({tt:.4g}) "
+            label = names[0].partition("_")[2]
+            raise PointsError(f"vbp at {label} C does not rise from ss ({ss:.4g}) through tt ({tt:.4g}) "
                               f"to ff ({ff:.4g}), so the process cannot be told apart")
         slow.append((ss + tt) / 2)
         fast.append((tt + ff) / 2)
@@ -155,16 +198,17 @@ def brackets(points, width):
     return [value - width for value in points], [value + width for value in points]
 
 
-def calibrate(found, probes, corner_file, search_file):
+def calibrate(found, probes, corner_file, search_file, corners, bands):
     """Rewrite the splits and the brackets of both searches; nothing is written unless all are good."""
-    slow, fast = splits(probes)
+    slow, fast = splits(probes, corners)
     texts = {}
     corner_text = Path(corner_file).read_text()
     corner_text = compose(corner_text, "corner_split_slow", slow, corner_file)
     texts[corner_file] = compose(corner_text, "corner_split_fast", fast, corner_file)
     search_text = Path(search_file).read_text()
-    for bench, (target, width) in TARGETS.items():
-        low, high = brackets(checked_points(found[bench], target), width)
+    for bench, (_, width) in BRACKETS.items():
+        target = sum(bands[bench]) / 2
+        low, high = brackets(checked_points(found[bench], corners, bands[bench]), width)
         search_text = compose(search_text, f"search_low_{target:.0f}", low, search_file)
         search_text = compose(search_text, f"search_high_{target:.0f}", high, search_file)
     texts[search_file] = search_text
@@ -191,14 +235,14 @@ def figures(log):
         raise PointsError(str(error)) from None
 
 
-def search(config, out, jobs, bench=BENCH):
+def search(config, out, jobs, corners, bench=BENCH):
     """{corner: (vctrl_v, f_point_mhz)} and {corner: vbp of the probe} of every corner whose search left them."""
     out = Path(out)
 
     # signoff empties the folder only once it has read the configuration,
     # so the post logs of an earlier run are removed here
     shutil.rmtree(out / "spec" / bench, ignore_errors=True)
-    command = ["signoff", "sim", config, bench, "--corner", ",".join(CORNERS), "-j", str(jobs), "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
     print(f"points: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -210,7 +254,7 @@ def search(config, out, jobs, bench=BENCH):
     if result.returncode:
         print(f"points: signoff sim exited with {result.returncode}, see {out / 'sim.txt'}", flush=True)
     found, probes = {}, {}
-    for corner in CORNERS:
+    for corner in corners:
         folder = out / "spec" / bench / corner
         try:
             found[corner] = figures(folder / "post.log")
@@ -228,18 +272,21 @@ def run(arguments):
         raise UsageError(f"--jobs is {arguments.jobs}, not at least 1")
     if not Path(arguments.deck).is_file():
         raise PointsError(f"{arguments.deck}: no such file")
+    limits = limits_of(arguments.config)
+    corners = deck_corners(limits)
+    bands = point_bands(limits)
 
     # every corner of both searches runs before a table is touched
-    found, probes = search(arguments.config, Path(arguments.out) / "push", arguments.jobs, "push")
+    found, probes = search(arguments.config, Path(arguments.out) / "push", arguments.jobs, corners, "push")
     if arguments.calibrate:
-        power, _ = search(arguments.config, Path(arguments.out) / "power", arguments.jobs, "power")
-        checked_points(found)
-        calibrate({"push": found, "power": power}, probes, CORNER_FILE, SEARCH_FILE)
+        power, _ = search(arguments.config, Path(arguments.out) / "power", arguments.jobs, corners, "power")
+        checked_points(found, corners, bands["push"])
+        calibrate({"push": found, "power": power}, probes, CORNER_FILE, SEARCH_FILE, corners, bands)
         generator = subprocess.run([sys.executable, "benches/insert_search.py"], capture_output=True, text=True)
         if generator.returncode:
             raise PointsError(f"benches/insert_search.py failed: {generator.stderr.strip()[:200]}")
         print(f"points: rewrote the splits of {CORNER_FILE} and the brackets of {SEARCH_FILE}")
-    changed = update(arguments.deck, found)
+    changed = update(arguments.deck, found, corners, bands["push"])
     print(f"points: {'rewrote' if changed else 'kept'} the table of {arguments.deck}")
 
 

@@ -13,17 +13,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sulvo.args import Parser, UsageError
+from sulvo.bench.spec import FLOOR_MHZ, KVCO_BAND_MHZ as KVCO_BAND, LOAD, TUNE_POINTS, WINDOW
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.kits import KitError, load_kit
 
 TABLE_HEADER   = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
 TUNE_HEADER    = ["vctrl_v", "f_mhz"]
-TUNE_POINTS    = 33
-WINDOW         = (0.1, 0.9)      # of VDD
 GRID_TOLERANCE = 1e-3            # V
-KVCO_BAND      = (100, 300)      # MHz
-FLOOR_MHZ      = 50
 HASH_SALT      = "sulvo-datasheet"
 NOT_MEASURED   = "not measured"
 CONFIG         = "adc_clock"
@@ -426,7 +423,7 @@ def design_section(kit, stages):
         "",
         "Every stage carries a load inverter on its output. The last stage's load inverter is the "
         "first stage of the output buffer and the others are dummies, so every ring node sees the same "
-        f"load. VCTRL tunes the ring over the window {volts(low)} to {volts(high)} (0.1 VDD to 0.9 VDD).",
+        f"load. VCTRL tunes the ring over the window {volts(low)} to {volts(high)} ({WINDOW[0]:g} VDD to {WINDOW[1]:g} VDD).",
     ]
 
 
@@ -437,7 +434,7 @@ def ports_section(kit):
         ("VSS", "supply", "ground of the isolated well, the ring and the bias block"),
         ("VSUB", "supply", "substrate ring outside the isolation"),
         ("VCTRL", "input", f"control voltage, window {volts(low)} to {volts(high)}"),
-        ("OUT", "output", "rail-to-rail clock, 50 fF load in every testbench"),
+        ("OUT", "output", f"rail-to-rail clock, {LOAD * 1e15:g} fF load in every testbench"),
     ]
     return ["## 2. Ports", "", f"The ports of `{CONFIG}` are listed below.", "",
             *markdown_table(["Port", "Direction", "Function"], ports)]
@@ -496,7 +493,7 @@ def specification_section(run, label, rows, values, units):
 
 def tuning_section(label, curves, plot_name):
     if curves:
-        sentence = (f"Figure 1 shows f against VCTRL on the 33-point grid at every corner of the tune "
+        sentence = (f"Figure 1 shows f against VCTRL on the {TUNE_POINTS}-point grid at every corner of the tune "
                     f"testbench, from the run {label}. Points below the {FLOOR_MHZ} MHz floor of the window "
                     "are printed as 0 by the testbench and left out of the lines. The shaded band is the "
                     f"{KVCO_BAND[0]} to {KVCO_BAND[1]} MHz range over which the kvco_ratio row is taken.")

@@ -12,6 +12,7 @@ from pathlib import Path
 from sulvo.args import Parser, UsageError
 from sulvo.bench import ngspice
 from sulvo.bench.measure import MeasureError, printed_once
+from sulvo.bench.spec import LOAD as LOAD_CAPACITANCE, WINDOW
 from sulvo.kits import KitError, load_kit
 
 ROW            = "range_high"
@@ -20,8 +21,8 @@ NETLIST_KIND   = "layout"
 COLUMNS        = ("row", "where", "value", "unit", "netlist")
 TOLERANCE      = 0.05
 TEMPERATURE    = 27
-VCTRL_FRACTION = 0.9
-LOAD           = "50f"
+VCTRL_FRACTION = WINDOW[1]
+LOAD           = f"{LOAD_CAPACITANCE * 1e15:g}f"
 TOP            = "adc_clock"
 PORTS          = ("VDD", "VSS", "VSUB", "VCTRL", "OUT")
 NETS           = {"VDD": "vdd", "VSS": "0", "VSUB": "0", "VCTRL": "vctrl", "OUT": "out"}

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from sulvo.bench import ngspice
 from sulvo.bench.measure import MeasureError, printed_once
+from sulvo.bench.spec import LOAD, SUPPLY_STEP as STEP
 from sulvo.config import ConfigError, load_config
 from sulvo.kits import KitError, load_kit
 from sulvo.readings.crosscheck import LOAD as LOAD_CAPACITOR, TOP, CrosscheckError, dut_nets, subckt_ports
@@ -16,9 +17,7 @@ from sulvo.studies import hand
 from sulvo.vco.bias import Bias, BiasSizes
 from sulvo.vco.ring import Sizes
 
-STEP = 0.05
 AGREE = (0.5, 2.0)
-LOAD = 50e-15
 PROCESSES = ("tt", "ss", "ff")
 
 # plain transients of the supply steps, each counted over PERIODS periods
