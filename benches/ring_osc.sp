@@ -1,7 +1,8 @@
 * ring_osc.sp  extracted adc_clock ring core oscillation, tt 27 C
 * ==========================================================================
-* sulvo.readings.osc inserts the model library (.lib ... tt) and the extracted
-* ring_core and starved_stage netlists right below the title line.
+* sulvo.readings.osc inserts the model library (.lib ... tt), the extracted
+* ring_core and starved_stage netlists and their instances right below the
+* title line. The instances follow the port order of those netlists.
 
 * VBP = 1.05 V and VBN = 0.75 V run the ring at about 135 MHz with an I_D
 * of about 34 uA, inside the 100 to 400 MHz band.
@@ -19,22 +20,22 @@ vbp     vbp     0   {bias_p}
 vbn     vbn     0   {bias_n}
 
 * --------------------------------------------------------------------------
-* ring under test
+* ring under test (xring)
 * --------------------------------------------------------------------------
-xring   vdd 0 vbp vbn osc oscb   ring_core
+* PREF and NREF, the drains of the mirror reference units, are tied to VBP
+* and VBN. The ideal sources stand in for the bias block, so the reference
+* units run as diodes and stay saturated, as under the block's cascodes.
 
 * The ring would rest at its metastable point, so OSC is held low for the
 * operating point and released at t = 0.
 .ic v(osc)=0
 
 * --------------------------------------------------------------------------
-* starving current fixtures
+* starving current fixtures (xpull_down, xpull_up)
 * --------------------------------------------------------------------------
 * IN high draws the pull-down current through Mn and Mncs, IN low the
 * pull-up current through Mpcs and Mp, with OUT held at VDD/2 in both.
-xpull_down  vdd  pd_out  pd_load  vbp vbn vdd 0   starved_stage
 vpull_down  pd_out  0    {supply / 2}
-xpull_up    0    pu_out  pu_load  vbp vbn vdd 0   starved_stage
 vpull_up    pu_out  0    {supply / 2}
 
 * --------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -18,6 +19,16 @@ DECK = ROOT / "benches" / "ring_osc.sp"
 WAVEFORM = "ring_osc.txt"
 LOG = "ngspice.log"
 RATIO_LIMITS = (0.5, 2.0)
+
+# bench nets of each instance, by port name
+RING = ("xring", "ring_core", {"VDD": "vdd", "VSS": "0", "VBP": "vbp", "VBN": "vbn", "OSC": "osc", "OSCB": "oscb",
+                                "PREF": "vbp", "NREF": "vbn"})
+FIXTURES = (
+    ("xpull_down", "starved_stage", {"IN": "vdd", "OUT": "pd_out", "LD": "pd_load", "VBP": "vbp", "VBN": "vbn",
+                                     "VDD": "vdd", "VSS": "0"}),
+    ("xpull_up", "starved_stage", {"IN": "0", "OUT": "pu_out", "LD": "pu_load", "VBP": "vbp", "VBN": "vbn",
+                                   "VDD": "vdd", "VSS": "0"}),
+)
 
 
 class OscError(Exception):
@@ -37,6 +48,33 @@ def parser():
 
 
 # --------------------------------------------------------------------------
+# instances in the port order of the netlists
+# --------------------------------------------------------------------------
+def subckt_ports(path, name):
+    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            return [field for field in fields[2:] if "=" not in field]
+    raise OscError(f"{path}: no subcircuit {name}")
+
+
+def instance(label, cell, nets, ports):
+    upper = [port.upper() for port in ports]
+    if sorted(upper) != sorted(nets):
+        raise OscError(f"{cell} has the ports {' '.join(ports)}, the bench connects {' '.join(nets)}")
+    return f"{label}  {' '.join(nets[port] for port in upper)}  {cell}"
+
+
+def instances(sources):
+    ring_ports = subckt_ports(sources["ring_core.spice"], "ring_core")
+    stage_ports = subckt_ports(sources["starved_stage.spice"], "starved_stage")
+    lines = [instance(*RING, ring_ports)]
+    lines += [instance(*fixture, stage_ports) for fixture in FIXTURES]
+    return lines
+
+
+# --------------------------------------------------------------------------
 # run folder
 # --------------------------------------------------------------------------
 def prepare(arguments, kit):
@@ -48,6 +86,7 @@ def prepare(arguments, kit):
     library = kit.model_library()
     if not Path(library).is_file():
         raise OscError(f"model library {library} not found (is PDK_ROOT set?)")
+    placed = instances(sources)
 
     run = Path(arguments.run)
     run.mkdir(parents=True, exist_ok=True)
@@ -60,6 +99,7 @@ def prepare(arguments, kit):
     title, _, body = deck.read_text().partition("\n")
     setup = [f'.lib "{library}" {kit.models.get("typical", "tt")}']
     setup += [f'.include "{name}"' for name in sources]
+    setup += placed
     (run / deck.name).write_text("\n".join([title, *setup, body]))
     return run, deck.name
 
