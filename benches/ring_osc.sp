@@ -4,27 +4,27 @@
 * ring_core and starved_stage netlists and their instances right below the
 * title line. The instances follow the port order of those netlists.
 
-* VBP = 1.05 V and VBN = 0.75 V run the ring at about 135 MHz with an I_D
-* of about 34 uA, inside the 100 to 400 MHz band.
+* VBP = 1.05 V runs the ring at about 187 MHz with an I_D of about 54 uA,
+* inside the 100 to 400 MHz band, and the reference units set VBN to about
+* 0.87 V.
 
 .temp 27
 .param supply = 1.8
 .param bias_p = 1.05
-.param bias_n = 0.75
 
 * --------------------------------------------------------------------------
 * supply and bias
 * --------------------------------------------------------------------------
 vdd     vdd     0   {supply}
 vbp     vbp     0   {bias_p}
-vbn     vbn     0   {bias_n}
 
 * --------------------------------------------------------------------------
 * ring under test (xring)
 * --------------------------------------------------------------------------
-* PREF and NREF, the drains of the mirror reference units, are tied to VBP
-* and VBN. The ideal sources stand in for the bias block, so the reference
-* units run as diodes and stay saturated, as under the block's cascodes.
+* PREF and NREF are both tied to VBN, so the PMOS reference units feed the
+* NMOS reference units as the diode of the NMOS mirror. VBN then carries the
+* current that VBP sets, as the bias block's mirrors do, so the pull-down
+* and pull-up currents that the hand estimate averages are about equal.
 
 * The ring would rest at its metastable point, so OSC is held low for the
 * operating point and released at t = 0.
@@ -51,6 +51,7 @@ tran 10p $&window_stop 0 10p
 meas tran i_pd avg i(vpull_down) from=$&window_start to=$&window_stop
 meas tran i_pu avg i(vpull_up)   from=$&window_start to=$&window_stop
 let i_d = (abs(i_pd) + abs(i_pu)) / 2
+meas tran vbn_level avg v(vbn) from=$&window_start to=$&window_stop
 
 print window_start
 print window_stop

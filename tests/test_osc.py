@@ -44,7 +44,7 @@ def test_missing_or_garbled_measure(text):
 # --------------------------------------------------------------------------
 VIEWS      = ROOT / "views" / "sky130"
 RING_NETS  = {"VDD": "vdd", "VSS": "0", "VBP": "vbp", "VBN": "vbn", "OSC": "osc", "OSCB": "oscb",
-              "PREF": "vbp", "NREF": "vbn"}
+              "PREF": "vbn", "NREF": "vbn"}
 
 
 def stub_kit(tmp_path):

@@ -22,7 +22,7 @@ RATIO_LIMITS = (0.5, 2.0)
 
 # bench nets of each instance, by port name
 RING = ("xring", "ring_core", {"VDD": "vdd", "VSS": "0", "VBP": "vbp", "VBN": "vbn", "OSC": "osc", "OSCB": "oscb",
-                                "PREF": "vbp", "NREF": "vbn"})
+                                "PREF": "vbn", "NREF": "vbn"})
 FIXTURES = (
     ("xpull_down", "starved_stage", {"IN": "vdd", "OUT": "pd_out", "LD": "pd_load", "VBP": "vbp", "VBN": "vbn",
                                      "VDD": "vdd", "VSS": "0"}),
