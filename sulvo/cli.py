@@ -40,7 +40,7 @@ def parser():
     mirror.add_argument("--ratio", default="1:4", help="reference to output units, a:b from 1 to 16")
     mirror.add_argument("--w", default="4", help="unit width in um")
     mirror.add_argument("--l", default="4", help="length in um")
-    mirror.add_argument("--dummies", type=int, default=2)
+    mirror.add_argument("--dummies", type=int, default=2, help=f"dummy units at each end, 0 to {LARGEST}")
     mirror.add_argument("--guard", choices=("ring", "none"), default="none")
     mirror.add_argument("--out", required=True)
     pair = kinds.add_parser("pair", help="matched differential pair")
@@ -80,9 +80,16 @@ def ratio(text):
     return int(parts[0]), int(parts[1])
 
 
+def out_path(path):
+    # Path("") is the working folder, so a blank --out would write there
+    if not path.strip():
+        raise UsageError(f"--out {path!r} names no folder")
+    return Path(path)
+
+
 def out_folder(path):
     """Make --out, or stop before anything is written."""
-    out = Path(path)
+    out = out_path(path)
     try:
         out.mkdir(parents=True, exist_ok=True)
     except OSError as error:
@@ -108,6 +115,7 @@ def write(out, cells, summary):
 # commands
 # --------------------------------------------------------------------------
 def build_ring(arguments):
+    out_path(arguments.out)
     kit = load_kit(arguments.kit)
     ring = Ring(kit, stages=arguments.stages, config=arguments.config)
     top = ring.build()
@@ -118,6 +126,7 @@ def build_ring(arguments):
 
 
 def build_prim(arguments):
+    out_path(arguments.out)
     kit = load_kit(arguments.kit)
     kit.device(arguments.device)
     w = nanometres(arguments.w, "--w", kit)

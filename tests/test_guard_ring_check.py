@@ -293,3 +293,10 @@ def test_main(tmp_path, capsys):
     assert main([path, "--kit", "sky130"]) == 2
     output = capsys.readouterr()
     assert output.out == "" and output.err.count("\n") == 1 and "--cell" in output.err
+
+
+def test_folder_is_not_a_file(tmp_path, capsys):
+    assert main([str(tmp_path), "--cell", CELL, "--kit", "sky130"]) == 2
+    output = capsys.readouterr()
+    assert output.out == "" and len(output.err.splitlines()) == 1
+    assert "is a folder" in output.err and "no such file" not in output.err

@@ -102,3 +102,35 @@ def test_finger_lines_carry_diffusion(kit):
     lines = [line for line in top.spice().splitlines() if line.startswith("xm_")]
     assert len(lines) == 2
     assert all(" ad=" in line and " as=" in line and " pd=" in line and " ps=" in line for line in lines)
+
+
+# --------------------------------------------------------------------------
+# largest drawable device
+# --------------------------------------------------------------------------
+LARGEST = 1_000_000
+
+
+@pytest.mark.parametrize("w, l", [(LARGEST + 5, 150), (420, LARGEST + 5), (10**12, 150), (420, 10**11)])
+def test_size_past_the_largest_refused(kit, w, l):
+    with pytest.raises(SizeError, match=f"largest .*{LARGEST} nm"):
+        Mos(kit, "nfet", w, l)
+
+
+def test_largest_size_builds(kit):
+    cell = Mos(kit, "nfet", LARGEST, 150).build()
+    assert cell.anchors["diff"].height() == LARGEST
+    overhead = Mos(kit, "nfet", 420, 150).diff_length() - 150
+    cell = Mos(kit, "nfet", 420, LARGEST - overhead).build()
+    assert cell.anchors["diff"].width() == LARGEST
+    with pytest.raises(SizeError, match=f"largest .*{LARGEST} nm"):
+        Mos(kit, "nfet", 420, LARGEST - overhead + kit.grid)
+
+
+def test_fingers_past_the_largest_diffusion_refused(kit):
+    one = Mos(kit, "nfet", 420, 150)
+    fingers = (LARGEST - one.diff_length()) // one.pitch() + 1
+    assert Mos(kit, "nfet", 420, 150, fingers).diff_length() <= LARGEST
+    with pytest.raises(SizeError, match=f"largest .*{LARGEST} nm"):
+        Mos(kit, "nfet", 420, 150, fingers + 1)
+    with pytest.raises(SizeError, match="largest"):
+        Mos(kit, "nfet", 420, 150, 10**9)

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import json
+import os
 import subprocess
 import sys
 
@@ -328,3 +329,40 @@ def test_block_guard_ring(kit, ring13, tmp_path, capsys):
     assert (band - top.region("nwell")).is_empty()
     vsub = [box for net, layer, box in top.pins if net == "VSUB"]
     assert len(vsub) == 1 and vsub[0].left < top.region("tap").bbox().left
+
+
+@pytest.mark.parametrize("arguments", [["mirror", "--w", "1e9"], ["mirror", "--l", "1000.005"],
+                                       ["pair", "--w", "1e6"]])
+def test_size_past_the_largest(tmp_path, arguments):
+    out = tmp_path / "out"
+    result = sulvo("prim", arguments[0], "--kit", "sky130", *arguments[1:], "--out", str(out))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "largest" in lines[0] and "1000000 nm" in lines[0], result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("command", [["prim", "mirror", "--kit", "sky130"], ["prim", "pair", "--kit", "sky130"],
+                                     ["ring", "--kit", "sky130", "--stages", "13", "--config", "adc_clock"]])
+@pytest.mark.parametrize("out", ["", " "])
+def test_empty_out(tmp_path, command, out):
+    work = tmp_path / "work"
+    work.mkdir()
+    result = subprocess.run([sys.executable, "-m", "sulvo", *command, "--out", out], cwd=work,
+                            env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "--out" in lines[0], result.stderr
+    assert list(work.iterdir()) == []
+
+
+def test_dummies_past_the_largest(kit, tmp_path):
+    assert Mirror(kit, "nfet", dummies=16).pattern.count("D") == 32
+    with pytest.raises(MirrorError, match="from 0 to 16"):
+        Mirror(kit, "nfet", dummies=17)
+    out = tmp_path / "out"
+    result = sulvo("prim", "mirror", "--kit", "sky130", "--dummies", "1000000", "--out", str(out))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "from 0 to 16" in lines[0], result.stderr
+    assert not out.exists()

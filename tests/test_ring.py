@@ -144,3 +144,51 @@ def test_garbled_configuration():
         load_config("float_config", "sky130", directory=CASES)
     with pytest.raises(ConfigError, match="no table for kit nokit"):
         load_config("adc_clock", "nokit")
+
+
+def test_configured_size_past_the_largest(tmp_path):
+    text = (ROOT / "configs" / "adc_clock.toml").read_text()
+    assert re.search(r"^wpcs *= *\d+$", text, re.M)
+    (tmp_path / "huge.toml").write_text(re.sub(r"^wpcs *= *\d+$", "wpcs = 100000000000", text, flags=re.M))
+    out = tmp_path / "out"
+    result = sulvo("ring", "--kit", "sky130", "--config", str(tmp_path / "huge"), "--out", str(out))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "largest" in lines[0] and "1000000 nm" in lines[0], result.stderr
+    assert not out.exists()
+
+
+def test_missing_config_names_the_path_looked_for(tmp_path):
+    with pytest.raises(ConfigError) as caught:
+        load_config("noconfig", "sky130")
+    assert "configs/noconfig.toml" in str(caught.value)
+    out = tmp_path / "out"
+    result = sulvo("ring", "--kit", "sky130", "--config", str(tmp_path / "none"), "--out", str(out))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and f"no file {tmp_path / 'none.toml'};" in lines[0], result.stderr
+    assert "configs/" not in lines[0].split(";")[0]
+
+
+def test_garbled_config_names_its_path(tmp_path):
+    (tmp_path / "broken.toml").write_text("[sky130\n")
+    with pytest.raises(ConfigError, match=f"{tmp_path / 'broken.toml'} is garbled"):
+        load_config(str(tmp_path / "broken"), "sky130")
+    with pytest.raises(ConfigError, match=f"{tmp_path / 'broken.toml'} is garbled"):
+        load_config("broken", "sky130", directory=tmp_path)
+
+
+def test_config_that_is_not_text(tmp_path):
+    (tmp_path / "binary.toml").write_bytes(bytes.fromhex("fffe00d8a1c3"))
+    out = tmp_path / "out"
+    result = sulvo("ring", "--kit", "sky130", "--config", str(tmp_path / "binary"), "--out", str(out))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and f"{tmp_path / 'binary.toml'} is garbled" in lines[0], result.stderr
+    assert not out.exists()
+
+
+def test_config_kit_entry_that_is_not_a_table(tmp_path):
+    (tmp_path / "flat.toml").write_text("sky130 = 3\n")
+    with pytest.raises(ConfigError, match="has no table for kit sky130"):
+        load_config("flat", "sky130", directory=tmp_path)

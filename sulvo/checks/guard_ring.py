@@ -44,6 +44,8 @@ def where(x, y):
 def read_layers(gds, name, kit):
     """Flat regions of the kit layers in one cell, and nm per database unit."""
     path = Path(gds)
+    if path.is_dir():
+        raise CheckError(f"{gds}: is a folder, not a GDS file")
     if not path.is_file():
         raise CheckError(f"{gds}: no such file")
     layout = db.Layout()

@@ -45,8 +45,8 @@ class Mirror:
         self.polarity = kit.device(device).polarity
         self.counts = unit_counts(ratio)
         self.ratio = tuple(ratio)
-        if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
-            raise MirrorError(f"dummies must be a whole number from 0, not {dummies!r}")
+        if isinstance(dummies, bool) or not isinstance(dummies, int) or not 0 <= dummies <= LARGEST:
+            raise MirrorError(f"dummies must be a whole number from 0 to {LARGEST}, not {dummies!r}")
         if guard is not None and guard not in GUARDS:
             raise MirrorError(f"guard {guard!r} is unknown; allowed: {', '.join(GUARDS)} or none")
         self.dummies = dummies

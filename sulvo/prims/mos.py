@@ -8,6 +8,11 @@ import klayout.db as db
 
 from sulvo.cell import Cell, Primitive
 
+# No analog device of this library comes near 1 mm of finger width, length or
+# diffusion, and a row of the largest mirror at this size still lies far
+# inside the 32-bit GDS coordinates (about 2.1 m at 1 nm).
+LARGEST = 1_000_000
+
 
 class SizeError(ValueError):
     pass
@@ -31,6 +36,8 @@ class Mos:
                 raise SizeError(f"{key} must be an integer in nm, not {value!r}")
             if value < least:
                 raise SizeError(f"{key} = {value} nm is under the {kind} minimum of {least} nm")
+            if value > LARGEST:
+                raise SizeError(f"{key} = {value} nm is over the largest size of {LARGEST} nm")
             if value % kit.grid:
                 raise SizeError(f"{key} = {value} nm is off the {kit.grid} nm grid")
         self.kind = kind
@@ -39,6 +46,9 @@ class Mos:
         self.fingers = fingers
         self.tie = tie
         self.gate_via = gate_via
+        if self.diff_length() > LARGEST:
+            raise SizeError(f"{fingers} fingers of l = {l} nm span {self.diff_length()} nm of diffusion, "
+                            f"over the largest size of {LARGEST} nm")
 
     @property
     def name(self):
