@@ -48,12 +48,32 @@ def test_every_patch_says_it_is_a_test_bug():
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
 
 
+def guard_check(copy):
+    build(copy)
+    return subprocess.run([sys.executable, "-m", "sulvo", "check", "guard-ring", "build/adc_clock.gds",
+                           "--cell", "adc_clock", "--kit", "sky130"], cwd=copy, capture_output=True, text=True)
+
+
 def test_half_wpcs_halves_the_stage_to_reference_ratio(tmp_path):
     clean = stage_to_reference(build(project_copy(tmp_path / "clean")))
     halved = stage_to_reference(build(project_copy(tmp_path / "fault", "half_wpcs.patch")))
     assert halved == clean / 2
 
 
-@pytest.mark.parametrize("patch", ["half_wpcs.patch", "open_stage.patch", "cut_spacing.patch"])
+def test_no_guard_ring_fails_the_guard_ring_check(tmp_path):
+    clean = guard_check(project_copy(tmp_path / "clean"))
+    assert clean.returncode == 0 and "guard.closed = 1" in clean.stdout, clean.stderr
+    fault = guard_check(project_copy(tmp_path / "fault", "no_guard_ring.patch"))
+    assert fault.returncode == 1 and "guard.closed = 0" in fault.stdout, fault.stderr
+
+
+APPLIED = ["half_wpcs.patch", "open_stage.patch", "cut_spacing.patch", "no_guard_ring.patch"]
+
+
+@pytest.mark.parametrize("patch", APPLIED)
 def test_patch_applies_to_the_sources(tmp_path, patch):
     project_copy(tmp_path, patch)
+
+
+def test_every_patch_is_applied():
+    assert sorted(patch.name for patch in FAULTS.glob("*.patch")) == sorted(APPLIED)
