@@ -11,7 +11,22 @@ METALS = ("li", "met1", "met2", "met3")
 VIAS = {"via1": ("met1", "met2"), "via2": ("met2", "met3")}
 
 
+# port roles and the LEF DIRECTION and USE that each one writes
+ROLES = {
+    "supply": ("INOUT",  "POWER"),
+    "ground": ("INOUT",  "GROUND"),
+    "input":  ("INPUT",  "SIGNAL"),
+    "output": ("OUTPUT", "SIGNAL"),
+    "inout":  ("INOUT",  "SIGNAL"),
+    "bias":   ("INOUT",  "ANALOG"),
+}
+
+
 class GridError(ValueError):
+    pass
+
+
+class PortError(ValueError):
     pass
 
 
@@ -36,13 +51,32 @@ class Cell:
     def __init__(self, kit, name, ports=()):
         self.kit = kit
         self.name = name
-        self.ports = list(ports)
+        self.ports = []
+        self.roles = {}
+        for item in ports.items() if isinstance(ports, dict) else ports:
+            if not isinstance(item, tuple) or len(item) != 2:
+                raise PortError(f"{name}: port {item!r} has no role; give (name, role)")
+            self.add_port(*item)
         self.shapes = {}
         self.pins = []
         self.labels = []
         self.instances = []
         self.primitive = None
         self.anchors = {}
+
+    # ----------------------------------------------------------------------
+    # ports
+    # ----------------------------------------------------------------------
+    def add_port(self, name, role):
+        if role not in ROLES:
+            raise PortError(f"{self.name}: port {name} has the role {role!r}; allowed: {', '.join(ROLES)}")
+        if name in self.roles:
+            raise PortError(f"{self.name}: port {name} is added twice")
+        self.ports.append(name)
+        self.roles[name] = role
+
+    def port_roles(self):
+        return [(port, self.roles[port]) for port in self.ports]
 
     # ----------------------------------------------------------------------
     # drawing
@@ -146,7 +180,7 @@ class Cell:
         texts = tuple((net, layer, str(box)) for net, layer, box in self.labels + self.pins)
         children = tuple((item.name, item.cell.name, str(item.trans), tuple(sorted(item.nets.items())))
                          for item in self.instances)
-        return (tuple(self.ports), shapes, texts, children, self.primitive)
+        return (tuple(self.port_roles()), shapes, texts, children, self.primitive)
 
     # ----------------------------------------------------------------------
     # GDS
@@ -231,8 +265,10 @@ class Cell:
             shapes = [(layer, item) for net, layer, item in self.pins if net == port]
             if not shapes:
                 raise ValueError(f"{self.name}: port {port} has no pin")
-            use = {"VDD": "POWER", "VSS": "GROUND"}.get(port, "SIGNAL")
-            lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
+            if self.roles.get(port) not in ROLES:
+                raise PortError(f"{self.name}: port {port} has no role")
+            direction, use = ROLES[self.roles[port]]
+            lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
             for layer, item in shapes:
                 metal = self.region(layer)
                 piece = metal.interacting(db.Region(item)).merged()

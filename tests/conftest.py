@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from sulvo.kits import load_kit
+from sulvo.vco.bias import BiasSizes
 from sulvo.vco.ring import Ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +27,12 @@ def kit():
 def sizes():
     table = tomllib.loads((ROOT / "configs" / "adc_clock.toml").read_text())["sky130"]
     return {key: value for key, value in table.items() if key != "stages"}
+
+
+@pytest.fixture(scope="session")
+def bias_sizes(sizes):
+    """The bias block of the shipped configuration."""
+    return BiasSizes(**{key: sizes[key] for key in BiasSizes.keys()})
 
 
 @pytest.fixture(scope="session")

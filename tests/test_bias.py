@@ -2,7 +2,7 @@
 # test_bias.py  bias block netlist, pins, grid and sizes
 # ==========================================================================
 
-from dataclasses import asdict
+from dataclasses import asdict, replace
 
 import klayout.db as db
 import pytest
@@ -18,7 +18,7 @@ INNER_NETS = {"sd", "p2", "vcp", "vcn"}
 # name    role      d      g        s      b      W     L     fingers
 TABLE = {
     "mvi":  ("bias_n", "VBP", "VCTRL", "sd",  "VSS", 5600, 500,  2),
-    "mdeg": ("bias_n", "sd",  "VDD",   "VSS", "VSS", 2360, 1000, 2),
+    "mdegc": ("bias_n", "sd", "VCTRL", "VSS", "VSS", 2360, 1000, 2),
     "mrpc": ("bias_p", "VBP", "vcp",   "P1",  "VDD", 8000, 500,  2),
     "mopc": ("bias_p", "VBN", "vcp",   "p2",  "VDD", 8000, 500,  2),
     "mbp":  ("bias_p", "vcp", "vcp",   "VDD", "VDD", 1000, 1000, 1),
@@ -50,14 +50,17 @@ SPLITS = {
     "long":        {"wdeg": 1180, "fdeg": 1, "wdegc": 1180, "fdegc": 1, "ldeg": 8000},
 }
 
-# defaults, mvi pushed right by the mdeg length, VDD wire above the NMOS row, and the splits
-REGIMES = {"defaults": BiasSizes(), "long_mdeg": BiasSizes(ldeg=8000), "wide_mdeg": BiasSizes(wdeg=4400),
-           **{name: BiasSizes(**split) for name, split in SPLITS.items()}}
+# the whole degeneration on VDD, which the pushing study turned down
+ON_VDD = {"wdeg": 2360, "fdeg": 2, "wdegc": 0, "fdegc": 0}
+
+# the shipped block, mvi pushed right by the mdeg length, VDD wire above the NMOS row, and the splits
+REGIMES = {"shipped": {}, "on_vdd": ON_VDD, "long_mdeg": {**ON_VDD, "ldeg": 8000},
+           "wide_mdeg": {**ON_VDD, "wdeg": 4400}, **SPLITS}
 
 
 @pytest.fixture(scope="module")
-def bias(kit):
-    return Bias(kit).build()
+def bias(kit, bias_sizes):
+    return Bias(kit, bias_sizes).build()
 
 
 def gds(cell, path):
@@ -169,21 +172,21 @@ def test_roles_set_the_models(kit, bias):
     assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
 
 
-@pytest.mark.parametrize("sizes", REGIMES.values(), ids=REGIMES.keys())
-def test_every_terminal_on_its_net(kit, sizes):
-    cell = Bias(kit, sizes).build()
+@pytest.mark.parametrize("change", REGIMES.values(), ids=REGIMES.keys())
+def test_every_terminal_on_its_net(kit, bias_sizes, change):
+    cell = Bias(kit, replace(bias_sizes, **change)).build()
     assert terminal_faults(kit, cell) == []
     extractor, _ = metal_nets(kit, cell)
     names = [net.name for net in extractor.netlist().circuit_by_name(cell.name).each_net() if net.name]
     assert sorted(names) == sorted(PORTS + list(INNER_NETS))
 
 
-def test_planted_short_and_open_are_caught(kit):
-    shorted = Bias(kit).build()
+def test_planted_short_and_open_are_caught(kit, bias_sizes):
+    shorted = Bias(kit, bias_sizes).build()
     vbp, vctrl = shorted.anchors["vbp"], shorted.anchors["vctrl"]
     shorted.rect("met2", vbp.left, vbp.bottom, vctrl.right, vbp.bottom + 300)
     assert any("VCTRL" in fault for fault in terminal_faults(kit, shorted))
-    opened = Bias(kit).build()
+    opened = Bias(kit, bias_sizes).build()
     track = next(box for net, layer, box in opened.labels if net == "vcn")
     middle = track.center().x
     opened.shapes["met1"] -= db.Region(db.Box(middle - 100, track.bottom, middle + 100, track.top))
@@ -236,9 +239,9 @@ def test_one_lvtn_box_over_the_pmos_row(kit, bias):
 # --------------------------------------------------------------------------
 # grid
 # --------------------------------------------------------------------------
-@pytest.mark.parametrize("sizes", REGIMES.values(), ids=REGIMES.keys())
-def test_every_coordinate_on_grid(kit, sizes):
-    layout = Bias(kit, sizes).build().layout()
+@pytest.mark.parametrize("change", REGIMES.values(), ids=REGIMES.keys())
+def test_every_coordinate_on_grid(kit, bias_sizes, change):
+    layout = Bias(kit, replace(bias_sizes, **change)).build().layout()
     points = []
     for cell in layout.each_cell():
         for layer in layout.layer_indexes():
@@ -256,28 +259,47 @@ def test_every_coordinate_on_grid(kit, sizes):
 # sizes
 # --------------------------------------------------------------------------
 @pytest.mark.parametrize("change", [
-    {"lvi": 145}, {"ldeg": 145}, {"lcn": 145}, {"lbp": 345}, {"lref": 345}, {"wcn": 415}, {"wdeg": 830},
-    {"wbp": 415}, {"wbn": 415}, {"wrp": 830}, {"wrp": 835}, {"wrn": 4002}, {"frp": 0}, {"fvi": -1},
-    {"wvi": "5600"}, {"lvi": 500.0}, {"fcn": True}, {"fcp": 1.0}, {"wcp": None},
-    {"wdegc": 415, "fdegc": 1}, {"wdegc": 835, "fdegc": 2}, {"wdegc": 1180, "fdegc": 0}, {"fdeg": 0},
-    {"wdegc": 0, "fdegc": 1}, {"wdeg": 0}, {"fdegc": -1}, {"wdegc": 420, "fdegc": -1}, {"fdegc": "0"},
-    {"fdegc": False}, {"fdegc": 0.0}, {"wdegc": None}, {"wdegc": 0.0}, {"wdegc": "0"}])
-def test_size_past_a_limit_stops(kit, change):
+    {"lvi": 145}, {"ldeg": 145}, {"lcn": 145}, {"lbp": 345}, {"lref": 345}, {"wcn": 415},
+    {**ON_VDD, "wdeg": 830}, {"wbp": 415}, {"wbn": 415}, {"wrp": 830}, {"wrp": 835}, {"wrn": 4002}, {"frp": 0},
+    {"fvi": -1}, {"wvi": "5600"}, {"lvi": 500.0}, {"fcn": True}, {"fcp": 1.0}, {"wcp": None},
+    {"wdegc": 415, "fdegc": 1}, {"wdegc": 835, "fdegc": 2}, {"wdegc": 1180, "fdegc": 0}, {**ON_VDD, "fdeg": 0},
+    {"wdegc": 0, "fdegc": 1}, {**ON_VDD, "wdeg": 0}, {"fdeg": 2}, {"wdeg": 1180}, {"fdegc": -1},
+    {"wdegc": 420, "fdegc": -1}, {"fdegc": "0"}, {"fdegc": False}, {"fdegc": 0.0}, {**ON_VDD, "wdegc": None},
+    {**ON_VDD, "wdegc": 0.0}, {**ON_VDD, "wdegc": "0"}])
+def test_size_past_a_limit_stops(kit, bias_sizes, change):
     with pytest.raises(SizeError):
-        Bias(kit, BiasSizes(**change))
+        Bias(kit, replace(bias_sizes, **change))
 
 
 @pytest.mark.parametrize("change", [
-    {"lvi": 150}, {"lbp": 350}, {"lref": 350}, {"wcn": 420}, {"wbp": 420}, {"wbn": 420}, {"wdeg": 840},
-    {"wrp": 840, "wcp": 420}, {"wdegc": 420, "fdegc": 1}, {"wdeg": 0, "fdeg": 0, "wdegc": 420, "fdegc": 1}])
-def test_size_at_a_limit_builds(kit, change):
-    cell = Bias(kit, BiasSizes(**change)).build()
+    {"lvi": 150}, {"lbp": 350}, {"lref": 350}, {"wcn": 420}, {"wbp": 420}, {"wbn": 420}, {**ON_VDD, "wdeg": 840},
+    {"wdegc": 840}, {"wrp": 840, "wcp": 420}, {"wdegc": 420, "fdegc": 1}, {**ON_VDD, "wdegc": 420, "fdegc": 1}])
+def test_size_at_a_limit_builds(kit, bias_sizes, change):
+    cell = Bias(kit, replace(bias_sizes, **change)).build()
     assert terminal_faults(kit, cell) == []
 
 
-def test_unknown_size_is_refused():
+def test_shipped_sizes_are_the_configuration(bias_sizes):
+    assert bias_sizes.wdeg == bias_sizes.fdeg == 0
+    assert (bias_sizes.wdegc, bias_sizes.fdegc) == (2360, 2)
+
+
+def test_missing_size_is_named(bias_sizes):
+    table = asdict(bias_sizes)
+    del table["wdegc"]
+    with pytest.raises(TypeError, match="wdegc"):
+        BiasSizes(**table)
+
+
+@pytest.mark.parametrize("sizes", [None, {"wvi": 5600}])
+def test_bias_without_sizes_is_refused(kit, sizes):
+    with pytest.raises(SizeError, match="BiasSizes from the configuration"):
+        Bias(kit, sizes)
+
+
+def test_unknown_size_is_refused(bias_sizes):
     with pytest.raises(TypeError):
-        BiasSizes(wref=2000)
+        BiasSizes(**asdict(bias_sizes), wref=2000)
     assert BiasSizes.keys() == ["wvi", "lvi", "fvi", "wdeg", "ldeg", "fdeg", "wdegc", "fdegc", "wrp", "lref", "frp",
                                 "wcp", "fcp", "wbp", "lbp", "fbp", "wrn", "frn", "wbn", "fbn", "wcn", "lcn", "fcn"]
 
@@ -296,16 +318,25 @@ def degeneration(cell):
     return found
 
 
-def test_default_has_no_vctrl_degeneration(bias):
+def test_shipped_block_has_no_vdd_degeneration(bias):
     found = degeneration(bias)
+    assert found["mdeg"] == []
+    assert [words[:5] for words in found["mdegc"]] == [["xmdegc_0", "sd", "VCTRL", "VSS", "VSS"],
+                                                       ["xmdegc_1", "sd", "VCTRL", "VSS", "VSS"]]
+    assert "mdeg" not in {instance.name for instance in bias.instances}
+
+
+def test_vdd_degeneration_has_no_mdegc(kit, bias_sizes):
+    cell = Bias(kit, replace(bias_sizes, **ON_VDD)).build()
+    found = degeneration(cell)
     assert found["mdegc"] == []
     assert [words[:5] for words in found["mdeg"]] == [["xmdeg_0", "sd", "VDD", "VSS", "VSS"],
                                                       ["xmdeg_1", "sd", "VDD", "VSS", "VSS"]]
-    assert "mdegc" not in {instance.name for instance in bias.instances}
+    assert terminal_faults(kit, cell) == []
 
 
-def test_vctrl_only_split_has_no_mdeg(kit):
-    cell = Bias(kit, BiasSizes(**SPLITS["vctrl_only"])).build()
+def test_vctrl_only_split_has_no_mdeg(kit, bias_sizes):
+    cell = Bias(kit, replace(bias_sizes, **SPLITS["vctrl_only"])).build()
     found = degeneration(cell)
     assert found["mdeg"] == []
     assert [words[:8] for words in found["mdegc"]] == [
@@ -315,22 +346,22 @@ def test_vctrl_only_split_has_no_mdeg(kit):
 
 
 @pytest.mark.parametrize("name", SPLITS)
-def test_split_sets_the_fingers_and_gates(kit, name):
+def test_split_sets_the_fingers_and_gates(kit, bias_sizes, name):
     split = SPLITS[name]
-    found = degeneration(Bias(kit, BiasSizes(**split)).build())
+    found = degeneration(Bias(kit, replace(bias_sizes, **split)).build())
     for device, gate, count in (("mdeg", "VDD", "fdeg"), ("mdegc", "VCTRL", "fdegc")):
         assert len(found[device]) == split[count]
         assert {(words[1], words[2], words[3]) for words in found[device]} <= {("sd", gate, "VSS")}
 
 
-def test_no_degeneration_is_refused(kit):
+def test_no_degeneration_is_refused(kit, bias_sizes):
     with pytest.raises(SizeError, match="fdeg and fdegc are both 0") as error:
-        Bias(kit, BiasSizes(wdeg=0, fdeg=0))
+        Bias(kit, replace(bias_sizes, wdegc=0, fdegc=0))
     assert "\n" not in str(error.value)
 
 
-def test_cut_vctrl_branch_is_caught(kit):
-    bias = Bias(kit, BiasSizes(**SPLITS["vctrl_only"]))
+def test_cut_vctrl_branch_is_caught(kit, bias_sizes):
+    bias = Bias(kit, bias_sizes)
     cell = bias.build()
     pad, row = bias.anchor("mdegc", "g_pad"), bias.anchor("mvi", "diff")
     cell.shapes["met2"] -= db.Region(db.Box(pad.right + 100, row.bottom, pad.right + 300, row.top))
@@ -338,8 +369,8 @@ def test_cut_vctrl_branch_is_caught(kit):
 
 
 @pytest.mark.parametrize("name", SPLITS)
-def test_split_keeps_the_pins(bias, kit, name):
-    cell = Bias(kit, BiasSizes(**SPLITS[name])).build()
+def test_split_keeps_the_pins(bias, kit, bias_sizes, name):
+    cell = Bias(kit, replace(bias_sizes, **SPLITS[name])).build()
     assert cell.ports == PORTS
     assert sorted(cell.anchors) == sorted(bias.anchors)
     order = [cell.anchors[key].center().x for key in ("n1", "vbn", "p1", "vbp")]
@@ -362,15 +393,16 @@ def risers(bias, name):
 
 
 @pytest.mark.parametrize("ldeg, count", [(1070, 1), (1075, 2)])
-def test_wide_strap_rises_on_one_riser_a_source(kit, ldeg, count):
-    bias = Bias(kit, BiasSizes(ldeg=ldeg))
+@pytest.mark.parametrize("name, change", [("mdegc", {}), ("mdeg", ON_VDD)], ids=["shipped", "on_vdd"])
+def test_wide_strap_rises_on_one_riser_a_source(kit, bias_sizes, ldeg, count, name, change):
+    bias = Bias(kit, replace(bias_sizes, ldeg=ldeg, **change))
     bias.build()
-    assert len(risers(bias, "mdeg")) == count
-    assert all(piece.bbox().width() < kit.rule("met1_huge_width") for piece in risers(bias, "mdeg"))
+    assert len(risers(bias, name)) == count
+    assert all(piece.bbox().width() < kit.rule("met1_huge_width") for piece in risers(bias, name))
 
 
-def test_many_fingers_rise_on_one_riser_a_source(kit):
-    bias = Bias(kit, BiasSizes(**SPLITS["many"]))
+def test_many_fingers_rise_on_one_riser_a_source(kit, bias_sizes):
+    bias = Bias(kit, replace(bias_sizes, **SPLITS["many"]))
     bias.build()
     assert len(risers(bias, "mdegc")) == 4
     assert all(piece.bbox().width() < kit.rule("met1_huge_width") for piece in risers(bias, "mdegc"))
@@ -392,8 +424,8 @@ def test_outputs_share_a_centroid(kit, bias):
 @pytest.mark.parametrize("change, pattern", [
     ({"frp": 4, "wrp": 16000}, "DAABAAD"), ({"fcp": 2, "wcp": 8000}, "DBAABD"),
     ({"fcp": 3, "wcp": 12000}, "DBABABD")])
-def test_other_unit_counts_stay_centred(kit, change, pattern):
-    cell = Bias(kit, BiasSizes(**change)).build()
+def test_other_unit_counts_stay_centred(kit, bias_sizes, change, pattern):
+    cell = Bias(kit, replace(bias_sizes, **change)).build()
     outputs = output_array(cell).cell
     assert outputs.pattern == pattern
     assert centroid_error(outputs, "A", "B") <= kit.grid
@@ -403,13 +435,13 @@ def test_other_unit_counts_stay_centred(kit, change, pattern):
 @pytest.mark.parametrize("change, message", [
     ({"wcp": 4010}, "must be equal"), ({"wcp": 3990}, "must be equal"), ({"wrp": 8010}, "must be equal"),
     ({"frp": 1, "wrp": 4000}, "both odd"), ({"frp": 3, "wrp": 12000}, "both odd")])
-def test_unmatched_outputs_are_refused(kit, change, message):
+def test_unmatched_outputs_are_refused(kit, bias_sizes, change, message):
     with pytest.raises(SizeError, match=message):
-        Bias(kit, BiasSizes(**change))
+        Bias(kit, replace(bias_sizes, **change))
 
 
-def test_single_finger_mrpc_leaves_no_room_for_p1(kit):
-    bias = Bias(kit, BiasSizes(frp=1, wrp=4000, fcp=2, wcp=8000))
+def test_single_finger_mrpc_leaves_no_room_for_p1(kit, bias_sizes):
+    bias = Bias(kit, replace(bias_sizes, frp=1, wrp=4000, fcp=2, wcp=8000))
     with pytest.raises(SizeError, match="no room on the mrpc source strap"):
         bias.build()
 
@@ -417,14 +449,14 @@ def test_single_finger_mrpc_leaves_no_room_for_p1(kit):
 # --------------------------------------------------------------------------
 # the reference depends only on its own sizes
 # --------------------------------------------------------------------------
-def test_stage_sizes_never_move_the_reference(kit, sizes, tmp_path):
+def test_stage_sizes_never_move_the_reference(kit, sizes, bias_sizes, tmp_path):
     stage = {key: value for key, value in sizes.items() if key in Sizes.keys()}
-    reference = asdict(BiasSizes())
-    baseline = gds(Bias(kit, BiasSizes()).build(), tmp_path / "baseline.gds")
+    reference = asdict(bias_sizes)
+    baseline = gds(Bias(kit, bias_sizes).build(), tmp_path / "baseline.gds")
     for index, change in enumerate(({"wpcs": stage["wpcs"] // 2}, {"wncs": 2 * stage["wncs"], "lcs": 1000},
                                     {"l": 180})):
         ring = Ring(kit, 13, config=None, **{**stage, **change}, **reference)
         ring.stage.build()
         assert gds(Bias(kit, ring.bias_sizes).build(), tmp_path / f"after{index}.gds") == baseline
     for index, change in enumerate(({"wrp": 8400, "wcp": 4200}, {"lref": 550}, {"wcn": 1000})):
-        assert gds(Bias(kit, BiasSizes(**change)).build(), tmp_path / f"sized{index}.gds") != baseline
+        assert gds(Bias(kit, replace(bias_sizes, **change)).build(), tmp_path / f"sized{index}.gds") != baseline

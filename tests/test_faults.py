@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from conftest import ROOT
@@ -28,6 +29,21 @@ def build(copy):
     subprocess.run([sys.executable, "-m", "sulvo", "ring", "--kit", "sky130", "--config", "adc_clock",
                     "--out", str(out)], cwd=copy, check=True, capture_output=True)
     return (out / "adc_clock.spice").read_text()
+
+
+def texts_and_layers(path, cell):
+    """Label texts and the (layer, datatype) pairs that hold shapes in one cell, hierarchy included."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    texts, layers = set(), set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for item in top.begin_shapes_rec(index):
+            layers.add((info.layer, info.datatype))
+            if item.shape().is_text():
+                texts.add(item.shape().text.string)
+    return texts, layers
 
 
 def total_width(text, subcircuit, device):
@@ -54,6 +70,27 @@ def test_half_wpcs_halves_the_stage_to_reference_ratio(tmp_path):
     assert halved == clean / 2
 
 
-@pytest.mark.parametrize("patch", ["half_wpcs.patch", "open_stage.patch", "cut_spacing.patch"])
+def test_open_stage_leaves_out_the_wire_of_n3(tmp_path):
+    wired = []
+    for name, patch in (("clean", None), ("fault", "open_stage.patch")):
+        copy = project_copy(tmp_path / name, patch)
+        build(copy)
+        texts, _ = texts_and_layers(copy / "build" / "ring_core.gds", "ring_core")
+        wired.append({"n2", "n3", "n4"} & texts)
+    assert wired == [{"n2", "n3", "n4"}, {"n2", "n4"}]
+
+
+def test_no_guard_ring_leaves_out_the_deep_nwell_and_keeps_vsub(kit, tmp_path):
+    dnwell = kit.layer("dnwell")
+    found = []
+    for name, patch in (("clean", None), ("fault", "no_guard_ring.patch")):
+        copy = project_copy(tmp_path / name, patch)
+        build(copy)
+        texts, layers = texts_and_layers(copy / "build" / "adc_clock.gds", "adc_clock")
+        found.append((tuple(dnwell) in layers, "VSUB" in texts))
+    assert found == [(True, True), (False, True)]
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
 def test_patch_applies_to_the_sources(tmp_path, patch):
     project_copy(tmp_path, patch)

@@ -1,10 +1,18 @@
 # ==========================================================================
-# test_lef.py  LEF abstract of the ring core
+# test_lef.py  LEF abstracts of the block and the primitives
 # ==========================================================================
 
 import re
 
 import klayout.db as db
+import pytest
+
+from sulvo.cell import ROLES, Cell, PortError
+from sulvo.prims.array import Array
+from sulvo.prims.guard import GuardRing
+from sulvo.prims.mirror import Mirror
+from sulvo.prims.mos import Mos
+from sulvo.prims.pair import Pair
 
 
 def pins(text):
@@ -72,3 +80,104 @@ def test_lef_obstructions_cover_the_rest(ring13):
     for box in pin_vss:
         vss.insert(box)
     assert not (vss & cell.region("met1")).is_empty()
+
+
+# --------------------------------------------------------------------------
+# pin roles
+# --------------------------------------------------------------------------
+def directions(text):
+    """DIRECTION and USE of every pin, in the order of the LEF."""
+    return {name: (direction, use) for name, direction, use in re.findall(
+        r"^  PIN (\S+)\n    DIRECTION (\S+) ;\n    USE (\S+) ;\n    PORT\n", text, re.M)}
+
+
+POWER, GROUND, BIAS = ("INOUT", "POWER"), ("INOUT", "GROUND"), ("INOUT", "ANALOG")
+INPUT, OUTPUT, INOUT = ("INPUT", "SIGNAL"), ("OUTPUT", "SIGNAL"), ("INOUT", "SIGNAL")
+
+BLOCK = {
+    "adc_clock":     {"VDD": POWER, "VSS": GROUND, "VSUB": GROUND, "VCTRL": INPUT, "OUT": OUTPUT},
+    "ring_core":     {"VDD": POWER, "VSS": GROUND, "VBP": BIAS, "VBN": BIAS, "OSC": OUTPUT, "OSCB": OUTPUT,
+                      "PREF": BIAS, "NREF": BIAS},
+    "starved_stage": {"IN": INPUT, "OUT": OUTPUT, "LD": OUTPUT, "VBP": BIAS, "VBN": BIAS, "VDD": POWER,
+                      "VSS": GROUND},
+    "bias_block":    {"VCTRL": INPUT, "VBP": BIAS, "VBN": BIAS, "VDD": POWER, "VSS": GROUND, "P1": BIAS,
+                      "N1": BIAS},
+    "out_buffer":    {"A": INPUT, "Y": OUTPUT, "VDD": POWER, "VSS": GROUND},
+}
+
+
+@pytest.mark.parametrize("name", BLOCK)
+def test_block_pins_carry_their_roles(ring13, name):
+    ring, _ = ring13
+    cell = next(cell for cell in ring.cells() if cell.name == name)
+    text = cell.lef()
+    assert directions(text) == BLOCK[name]
+    assert list(directions(text)) == cell.ports
+    assert text.count("  PIN ") == len(cell.ports)
+
+
+@pytest.mark.parametrize("device, rail", [("nfet", GROUND), ("pfet", POWER)])
+def test_mirror_pins_carry_their_roles(kit, device, rail):
+    for guard in ("ring", None):
+        cell = Mirror(kit, device, ratio=(1, 4), guard=guard).build()
+        assert directions(cell.lef()) == {"IN": BIAS, "OUT": OUTPUT, "S": rail, "B": rail}
+
+
+@pytest.mark.parametrize("device, rail", [("nfet", GROUND), ("pfet", POWER)])
+def test_pair_pins_carry_their_roles(kit, device, rail):
+    cell = Pair(kit, device).build()
+    assert directions(cell.lef()) == {"GA": INPUT, "GB": INPUT, "DA": OUTPUT, "DB": OUTPUT, "S": INOUT, "B": rail}
+
+
+@pytest.mark.parametrize("kind, role", [("p", GROUND), ("n", POWER)])
+def test_guard_ring_net_takes_the_role_of_its_tap(kit, kind, role):
+    units = Array(kit, "nfet", 840, 150, "DAD").build()
+    cell = GuardRing(kit, units, kind, net="RING").build()
+    found = directions(cell.lef())
+    assert found["RING"] == role
+    assert found["GA"] == INPUT and found["DA"] == OUTPUT and found["B"] == INOUT
+
+
+@pytest.mark.parametrize("role", ROLES)
+def test_every_role_writes_its_direction_and_use(kit, role):
+    cell = Cell(kit, "probe", ports=[("P", role)])
+    cell.pin("P", "met1", cell.rect("met1", 0, 0, 480, 480))
+    assert directions(cell.lef()) == {"P": ROLES[role]}
+
+
+def test_array_roles_follow_the_terminals(kit):
+    units = Array(kit, "nfet", 840, 150, "DABD", nets={"A": ("X", "G", "S"), "B": ("G", "G", "S")}).build()
+    assert units.roles == {"S": "inout", "X": "output", "G": "inout", "B": "inout"}
+
+
+@pytest.mark.parametrize("ports, message", [
+    ([("VDD", "power")], "role 'power'"), ([("VDD", None)], "role None"), ([("VDD", "Supply")], "role 'Supply'"),
+    (["VDD"], "'VDD' has no role"), (["IN"], "'IN' has no role"), ([("VDD",)], "has no role"),
+    ([("VDD", "supply"), ("VDD", "ground")], "added twice")])
+def test_port_without_a_known_role_is_refused(kit, ports, message):
+    with pytest.raises(PortError, match=message):
+        Cell(kit, "probe", ports=ports)
+
+
+def test_lef_refuses_a_port_without_a_role(kit):
+    cell = Cell(kit, "probe", ports=[("P", "input")])
+    cell.ports.append("Q")
+    cell.pin("P", "met1", cell.rect("met1", 0, 0, 480, 480))
+    cell.pin("Q", "met1", cell.rect("met1", 1000, 0, 1480, 480))
+    with pytest.raises(PortError, match="port Q has no role"):
+        cell.lef()
+
+
+def test_mos_terminals_have_roles(kit):
+    cell = Mos(kit, "nfet", 840, 150).build()
+    assert cell.roles == {"d": "inout", "g": "input", "s": "inout", "b": "inout"}
+
+
+def test_equal_cells_with_other_roles_clash(kit):
+    first = Cell(kit, "same", ports=[("P", "input")])
+    second = Cell(kit, "same", ports=[("P", "output")])
+    top = Cell(kit, "top")
+    top.place(first, "a", {"P": "x"})
+    top.place(second, "b", {"P": "y"})
+    with pytest.raises(ValueError, match="two different cells"):
+        top.cells()

@@ -97,7 +97,7 @@ def test_diffusion_adds_up_to_the_drawn_area(kit, fingers):
 
 def test_finger_lines_carry_diffusion(kit):
     cell = Mos(kit, "nfet", 840, 150, fingers=2).build()
-    top = type(cell)(kit, "holder", ports=["d", "g", "s", "b"])
+    top = type(cell)(kit, "holder", ports=cell.port_roles())
     top.place(cell, "m", {"d": "d", "g": "g", "s": "s", "b": "b"})
     lines = [line for line in top.spice().splitlines() if line.startswith("xm_")]
     assert len(lines) == 2

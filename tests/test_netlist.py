@@ -16,7 +16,8 @@ def subcircuit(text, name):
 
 def test_stage_devices_ports_and_sizes(kit, sizes):
     sizes = dict(sizes, wpcs=1680, fpcs=2, wncs=840, fncs=2)
-    stage = Stage(kit, finger_sizes(Ring(kit, 13, config=None, **sizes).sizes, kit.grid)).build()
+    ring = Ring(kit, 13, config=None, **sizes)
+    stage = Stage(kit, finger_sizes(ring.sizes, kit.grid), ring.reference_units()).build()
     ports, lines = subcircuit(stage.spice(), "starved_stage")
     assert ports == ["IN", "OUT", "LD", "VBP", "VBN", "VDD", "VSS"]
     devices = {line[0]: line for line in lines}

@@ -158,7 +158,7 @@ def test_names_carry_device_ratio_and_sizes(kit):
 def test_two_mirrors_in_one_top(kit, tmp_path):
     first = Mirror(kit, "nfet", ratio=(1, 4), guard="ring").build()
     second = Mirror(kit, "nfet", ratio=(1, 2), guard="ring").build()
-    top = Cell(kit, "two_mirrors", ports=["VSS"])
+    top = Cell(kit, "two_mirrors", ports=[("VSS", "ground")])
     top.place(first, "m1", {"IN": "a", "OUT": "b", "S": "VSS", "B": "VSS"})
     top.place(second, "m2", {"IN": "c", "OUT": "d", "S": "VSS", "B": "VSS"},
               db.Trans(0, first.bbox().height() + 2000))

@@ -7,13 +7,17 @@ import json
 import re
 import subprocess
 import sys
+from dataclasses import asdict
 
 import klayout.db as db
 import pytest
 
 from sulvo.cell import Cell, GridError
 from sulvo.config import ConfigError, load_config
-from sulvo.vco.ring import Ring, RingError
+from sulvo.kits import load_kit
+from sulvo.vco.bias import BiasSizes
+from sulvo.vco.ring import Ring, RingError, Sizes
+from sulvo.vco.stage import Stage, StageError
 
 from conftest import CASES, ROOT
 
@@ -144,3 +148,34 @@ def test_garbled_configuration():
         load_config("float_config", "sky130", directory=CASES)
     with pytest.raises(ConfigError, match="no table for kit nokit"):
         load_config("adc_clock", "nokit")
+
+
+# --------------------------------------------------------------------------
+# sizes come only from the configuration
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("key, message", [("won", "missing size won"), ("fncs", "missing size fncs"),
+                                          ("wdegc", "missing bias size wdegc"), ("lref", "missing bias size lref")])
+def test_missing_size_is_named(kit, sizes, key, message):
+    partial = {name: value for name, value in sizes.items() if name != key}
+    with pytest.raises(RingError, match=message):
+        Ring(kit, 13, config=None, **partial)
+
+
+def test_sizes_have_no_defaults(ring13):
+    ring, _ = ring13
+    partial = {key: value for key, value in asdict(ring.sizes).items() if key != "wop"}
+    with pytest.raises(TypeError, match="wop"):
+        Sizes(**partial)
+
+
+def test_python_build_takes_the_configuration(kit, sizes):
+    ring = Ring(load_kit("sky130"), stages=13)
+    assert asdict(ring.sizes) == {key: sizes[key] for key in Sizes.keys()}
+    assert asdict(ring.bias_sizes) == {key: sizes[key] for key in BiasSizes.keys()}
+
+
+@pytest.mark.parametrize("reference", [None, (4000, 2000), [4000, 2000, 500]])
+def test_stage_without_reference_is_refused(ring13, reference):
+    ring, _ = ring13
+    with pytest.raises(StageError, match="reference units"):
+        Stage(ring.kit, ring.stage_sizes, reference)

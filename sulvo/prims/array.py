@@ -68,6 +68,24 @@ class Array:
                 nets.append(net)
         return nets + ([self.body] if self.body not in nets else [])
 
+    def port_roles(self):
+        """Gate-only nets are inputs and drain-only nets outputs; the rest are inout."""
+        gates, drains, others = set(), set(), {self.body}
+        for letter in self.pattern:
+            drain, gate, source = self.terminal_nets(letter)
+            drains.add(drain)
+            gates.add(gate)
+            others.add(source)
+        roles = []
+        for net in self.ports():
+            if net in gates and net not in drains | others:
+                roles.append((net, "input"))
+            elif net in drains and net not in gates | others:
+                roles.append((net, "output"))
+            else:
+                roles.append((net, "inout"))
+        return roles
+
     # ----------------------------------------------------------------------
     # geometry
     # ----------------------------------------------------------------------
@@ -93,7 +111,7 @@ class Array:
         unit = self.unit.build()
         pitch = self.pitch(unit)
         above, below = self.sides()
-        cell = Cell(kit, self.name, ports=self.ports())
+        cell = Cell(kit, self.name, ports=self.port_roles())
         cell.pattern = self.pattern
 
         # units

@@ -22,9 +22,11 @@ class GuardRing:
     cell, so the p-well inside is isolated and the ring's net is its own.
     The ring's sides are sized to whole contact pitches from corner to
     corner, so every contact gap, the corners included, is one pitch.
+    Unless ports are given, the ring's net is a ground port for a p+ ring
+    and a supply port for an n+ ring.
     """
 
-    def __init__(self, kit, around, kind, net="B", dnw=False, name=None):
+    def __init__(self, kit, around, kind, net="B", dnw=False, name=None, ports=None):
         if kind not in KINDS:
             raise GuardError(f"guard ring kind {kind!r} is unknown; allowed: {', '.join(KINDS)}")
         if dnw and kind != "n":
@@ -37,10 +39,14 @@ class GuardRing:
         self.net = net
         self.dnw = dnw
         self._name = name
+        self.ports = ports
 
     @property
     def name(self):
         return self._name or f"{self.around.name}_ring{self.kind}{'_dnw' if self.dnw else ''}"
+
+    def role(self):
+        return "ground" if self.kind == "p" else "supply"
 
     # ----------------------------------------------------------------------
     # dimensions
@@ -85,7 +91,10 @@ class GuardRing:
     # ----------------------------------------------------------------------
     def build(self):
         around = self.around
-        ports = list(around.ports) + ([self.net] if self.net not in around.ports else [])
+        ports = self.ports
+        if ports is None:
+            ring = [(self.net, self.role())] if self.net not in around.ports else []
+            ports = around.port_roles() + ring
         cell = Cell(self.kit, self.name, ports=ports)
         cell.place(around, "core", {port: port for port in around.ports})
         for net, layer, box in around.pins:

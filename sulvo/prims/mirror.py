@@ -62,22 +62,26 @@ class Mirror:
         ring = "_ring" if self.guard else ""
         return f"mirror_{self.device}_{self.ratio[0]}x{self.ratio[1]}_w{self.w}_l{self.l}_d{self.dummies}{ring}"
 
+    def port_roles(self):
+        """The diode-connected input is a bias node, and S and B carry the rail of the polarity."""
+        rail = "ground" if self.polarity == "n" else "supply"
+        return list(zip(PORTS, ("bias", "output", rail, rail)))
+
     def build(self):
         units = self.array.build()
         if self.guard == "ring":
             kind = "p" if self.polarity == "n" else "n"
-            cell = GuardRing(self.kit, units, kind, net="B", name=self.name).build()
+            cell = GuardRing(self.kit, units, kind, net="B", name=self.name, ports=self.port_roles()).build()
         else:
-            cell = body_rail(self.kit, units, self.name, self.polarity)
-        cell.ports = list(PORTS)
+            cell = body_rail(self.kit, units, self.name, self.polarity, self.port_roles())
         cell.array = units
         return cell
 
 
-def body_rail(kit, units, name, polarity):
+def body_rail(kit, units, name, polarity, ports):
     """The row with a tap rail under its tracks as the body tie B."""
     rule = kit.rule
-    cell = Cell(kit, name, ports=units.ports)
+    cell = Cell(kit, name, ports=ports)
     cell.place(units, "core", {port: port for port in units.ports})
     for net, layer, box in units.pins:
         cell.pin(net, layer, box)

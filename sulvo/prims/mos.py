@@ -84,7 +84,7 @@ class Mos:
     # ----------------------------------------------------------------------
     def build(self):
         kit, rule = self.kit, self.kit.rule
-        cell = Cell(kit, self.name, ports=("d", "g", "s", "b"))
+        cell = Cell(kit, self.name, ports=(("d", "inout"), ("g", "input"), ("s", "inout"), ("b", "inout")))
         w, length = self.w, self.diff_length()
         contact = rule("licon_size")
         half = contact // 2

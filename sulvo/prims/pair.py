@@ -38,9 +38,13 @@ class Pair:
     def name(self):
         return f"pair_{self.device}_{self.centroid.lower()}_w{self.w}_l{self.l}"
 
+    def port_roles(self):
+        """The tail S is a signal node, and B carries the rail of the polarity."""
+        body = "ground" if self.polarity == "n" else "supply"
+        return list(zip(PORTS, ("input", "input", "output", "output", "inout", body)))
+
     def build(self):
         units = self.array.build()
-        cell = body_rail(self.kit, units, self.name, self.polarity)
-        cell.ports = list(PORTS)
+        cell = body_rail(self.kit, units, self.name, self.polarity, self.port_roles())
         cell.array = units
         return cell

@@ -11,37 +11,48 @@ from sulvo.prims.array import DUMMY, Array, common_centroid
 from sulvo.prims.mos import Mos, SizeError
 from sulvo.prims.tap import RAIL_WIDTH, tap_half, tap_rail
 
-PORTS = ("VCTRL", "VBP", "VBN", "VDD", "VSS", "P1", "N1")
+PORTS = {
+    "VCTRL": "input",
+    "VBP":   "bias",
+    "VBN":   "bias",
+    "VDD":   "supply",
+    "VSS":   "ground",
+    "P1":    "bias",
+    "N1":    "bias",
+}
 INNER_NETS = ("sd", "p2", "vcp", "vcn")
 
 
 @dataclass(frozen=True)
 class BiasSizes:
-    """Widths are totals over all fingers, in nm like the lengths."""
+    """Widths are totals over all fingers, in nm like the lengths.
 
-    wvi: int = 5600
-    lvi: int = 500
-    fvi: int = 2
-    wdeg: int = 2360
-    ldeg: int = 1000
-    fdeg: int = 2
-    wdegc: int = 0
-    fdegc: int = 0
-    wrp: int = 8000
-    lref: int = 500
-    frp: int = 2
-    wcp: int = 4000
-    fcp: int = 1
-    wbp: int = 1000
-    lbp: int = 1000
-    fbp: int = 1
-    wrn: int = 4000
-    frn: int = 2
-    wbn: int = 2000
-    fbn: int = 1
-    wcn: int = 840
-    lcn: int = 1500
-    fcn: int = 1
+    Every size comes from the configuration, so none has a default here.
+    """
+
+    wvi: int
+    lvi: int
+    fvi: int
+    wdeg: int
+    ldeg: int
+    fdeg: int
+    wdegc: int
+    fdegc: int
+    wrp: int
+    lref: int
+    frp: int
+    wcp: int
+    fcp: int
+    wbp: int
+    lbp: int
+    fbp: int
+    wrn: int
+    frn: int
+    wbn: int
+    fbn: int
+    wcn: int
+    lcn: int
+    fcn: int
 
     @classmethod
     def keys(cls):
@@ -121,9 +132,11 @@ class Bias:
     mdegc outermost, and either part can be left out with zero fingers.
     """
 
-    def __init__(self, kit, sizes=None):
+    def __init__(self, kit, sizes):
+        if not isinstance(sizes, BiasSizes):
+            raise SizeError(f"the bias block needs BiasSizes from the configuration, not {sizes!r}")
         self.kit = kit
-        self.sizes = sizes or BiasSizes()
+        self.sizes = sizes
         self.mos = {}
         self.nets = {}
         unit_widths = {}
@@ -190,27 +203,51 @@ class Bias:
     def tap_half(self):
         return tap_half(self.kit)
 
+    def strap_half(self):
+        return self.mos["mopc"].strap_half()
+
+    def wire_half(self):
+        return self.kit.rule("via1_size") // 2 + self.kit.rule("met2_enclose_via1")
+
+    def wire_end(self):
+        return self.kit.rule("via1_size") // 2 + self.kit.rule("met2_enclose_via1_end")
+
+    def via_reach(self):
+        return self.kit.rule("via1_size") // 2 + self.kit.rule("met1_enclose_via1_end")
+
     # ----------------------------------------------------------------------
     # layout
     # ----------------------------------------------------------------------
     def build(self):
-        kit, rule = self.kit, self.kit.rule
-        cell = Cell(kit, self.name, ports=PORTS)
-        self.cell = cell
-        self.built, self.placed = {}, {}
+        self.cell = Cell(self.kit, self.name, ports=PORTS)
+        self.built, self.placed, self.edges = {}, {}, {}
         for mos in self.mos.values():
             if mos.name not in self.built:
                 self.built[mos.name] = mos.build()
-        outputs = self.outputs.build()
+        self.place_instances()
+        self.route_channel()
+        self.route_terminals()
+        self.route_degeneration()
+        self.draw_frame()
+        self.route_edges()
+        self.draw_rails()
+        self.draw_wells()
+        self.add_pins()
+        return self.cell
 
+    # ----------------------------------------------------------------------
+    # placement
+    # ----------------------------------------------------------------------
+    def place_instances(self):
+        rule, cell = self.kit.rule, self.cell
+        outputs = self.output_row = self.outputs.build()
         spacing = rule("met1_spacing")
         m2_spacing = rule("met2_spacing")
-        half = self.mos["mopc"].strap_half()
-        wire = rule("via1_size") // 2 + rule("met2_enclose_via1")
-        wire_end = rule("via1_size") // 2 + rule("met2_enclose_via1_end")
+        half = self.strap_half()
+        wire, wire_end, along = self.wire_half(), self.wire_end(), self.via_reach()
         pad = self.built[self.mos["mopc"].name].anchors["g_pad"]
         pad_depth = -pad.bottom
-        gap = -pad.left + spacing
+        gap = self.gap = -pad.left + spacing
         rail_half = RAIL_WIDTH // 2
 
         # PMOS row on the VDD rail
@@ -223,7 +260,7 @@ class Bias:
         # channel tracks; the output row stands higher, so its gate stubs clear the VDD rail
         p_top = max(self.anchor(name, key).top for name, _, _ in PMOS_ROW for key in ("g_pad", "s_bar", "d_bar"))
         pitch = 2 * half + spacing
-        tracks = {"p2": p_top + spacing + half}
+        tracks = self.tracks = {"p2": p_top + spacing + half}
         tracks["vcp"] = tracks["p2"] + pitch
         tracks["vcn"] = tracks["vcp"] + pitch
         metal = outputs.region("met1").bbox()
@@ -231,8 +268,8 @@ class Bias:
         y_n = max(tracks["vcn"] + half, y_outputs + metal.top) + spacing + pad_depth
 
         # mrnc stands under the drain column of mopc, so the VBN climb runs straight
-        x_vbn = self.column("mopc", 1)
-        x = x_vbn - self.mos["mrnc"].column(1)
+        self.x_vbn = self.column("mopc", 1)
+        x = self.x_vbn - self.mos["mrnc"].column(1)
         self.place(cell, "mrnc", x, y_n, False, False)
         self.place(cell, "mcn", x - gap - self.mos["mcn"].diff_length(), y_n, False, True)
 
@@ -247,16 +284,16 @@ class Bias:
         self.place(cell, "mbn", x, y_n, False, True)
 
         # P1 climbs from the mrpc source strap right of the VBN gate bus and clear of the mbn drain drop
-        along = rule("via1_size") // 2 + rule("met1_enclose_via1_end")
-        bus_end = self.anchor("mbn", "g_pad").center().x + wire_end
+        self.bus_end = self.anchor("mbn", "g_pad").center().x + wire_end
         strap = self.anchor("mrpc", "s_bar")
-        x_p1 = max(strap.left + along, bus_end + m2_spacing + wire)
+        x_p1 = max(strap.left + along, self.bus_end + m2_spacing + wire)
         drop = self.column("mbn", 1)
         if abs(x_p1 - drop) < wire + m2_spacing + along:
             x_p1 = drop + wire + m2_spacing + along
         if x_p1 + along > strap.right:
             raise SizeError(f"the P1 via finds no room on the mrpc source strap right of the VBN bus; "
                             f"frp = {self.sizes.frp} is too few fingers against frn = {self.sizes.frn}")
+        self.x_p1 = x_p1
 
         # output row right of mrpc, its met2 tracks clear of the P1 climb and the mbn drain drop
         frame = outputs.anchors["tracks"]
@@ -266,10 +303,10 @@ class Bias:
         # psdm edge that contact must clear.
         contact_to_pdiff = rule("poly_licon_to_psdm") + rule("implant_enclose_diff")
         x_outputs = max(self.right_of("mrpc") + contact_to_pdiff - contact, clear - frame.left)
-        shift = db.Trans(x_outputs, y_outputs)
+        shift = self.output_shift = db.Trans(x_outputs, y_outputs)
         self.placed["outputs"] = cell.place(outputs, "outputs", {net: net for net in outputs.ports}, shift)
-        frame = frame.transformed(shift)
-        row_tracks = {net: boxes[0].transformed(shift) for net, boxes in outputs.tracks.items()}
+        frame = self.row_frame = frame.transformed(shift)
+        self.row_tracks = {net: boxes[0].transformed(shift) for net, boxes in outputs.tracks.items()}
 
         # VCTRL drops to the bottom edge right of the VBP climb, which clears the output row
         mvi = self.mos["mvi"]
@@ -277,14 +314,24 @@ class Bias:
         lengths = sum(self.mos[name].diff_length() + gap for name in self.degeneration)
         x_mvi = max(self.right_of("mbn") + gap + lengths, x_vbp - mvi.diff_length() + mvi.column(1))
         self.place(cell, "mvi", x_mvi, y_n, True, False)
-        x_vbp = self.column("mvi", 1)
-        x_vctrl = self.anchor("mvi", "g_pad").center().x
+        self.x_vbp = self.column("mvi", 1)
+        self.x_vctrl = self.anchor("mvi", "g_pad").center().x
 
         # degeneration left of mvi, drains down on sd
         x = x_mvi
         for name in reversed(self.degeneration):
             x -= gap + self.mos[name].diff_length()
             self.place(cell, name, x, y_n, True, True)
+
+    # ----------------------------------------------------------------------
+    # routing
+    # ----------------------------------------------------------------------
+    def route_channel(self):
+        """p2, vcp and vcn on met1 tracks in the channel, sd between the degeneration and mvi."""
+        rule, cell, tracks = self.kit.rule, self.cell, self.tracks
+        spacing = rule("met1_spacing")
+        half = self.strap_half()
+        wire, wire_end, along = self.wire_half(), self.wire_end(), self.via_reach()
 
         # mbp diode
         gate = self.anchor("mbp", "g_pad")
@@ -301,10 +348,10 @@ class Bias:
         reach["p2"] += [x - half, x + half]
 
         # p2 and vcn rise to the row's met2 tracks at its left end, vcn outermost
-        x_vcn = frame.left + along
+        x_vcn = self.row_frame.left + along
         x_p2 = x_vcn + along + spacing + half
         for net, x in (("vcn", x_vcn), ("p2", x_p2)):
-            y = row_tracks[net].center().y
+            y = self.row_tracks[net].center().y
             cell.rect("met1", x - half, tracks[net] - half, x + half, y)
             cell.via("via1", x, y)
             reach[net] += [x - half, x + half]
@@ -340,17 +387,28 @@ class Bias:
             y = tracks[net]
             cell.label(net, "met1", cell.rect("met1", min(reach[net]), y - half, max(reach[net]), y + half))
 
-        # drain vias of the VBN and VBP wires
-        for name, x in (("mopc", x_vbn), ("mrnc", x_vbn), ("mrpc", self.column("mrpc", 1)), ("mvi", x_vbp)):
+    def route_terminals(self):
+        """Drain vias of the VBN and VBP wires and source vias of the P1 and N1 wires."""
+        cell, along = self.cell, self.via_reach()
+        for name, x in (("mopc", self.x_vbn), ("mrnc", self.x_vbn), ("mrpc", self.column("mrpc", 1)),
+                        ("mvi", self.x_vbp)):
             cell.via("via1", x, self.anchor(name, "d_bar").center().y, horizontal=False)
 
-        # source vias of the P1 and N1 wires, pads kept inside their straps
-        sources = {}
-        for net, name, x in (("P1", "mrpc", x_p1), ("N1", "mrnc", None)):
+        # pads kept inside their straps
+        self.sources = {}
+        for net, name, x in (("P1", "mrpc", self.x_p1), ("N1", "mrnc", None)):
             strap = self.anchor(name, "s_bar")
             x = strap.left + along if x is None else x
             cell.via("via1", x, strap.center().y)
-            sources[net] = db.Point(x, strap.center().y)
+            self.sources[net] = db.Point(x, strap.center().y)
+
+    def route_degeneration(self):
+        """The mdegc gate on VCTRL and the mdeg gate on VDD."""
+        rule, cell = self.kit.rule, self.cell
+        spacing = rule("met1_spacing")
+        m2_spacing = rule("met2_spacing")
+        half = self.strap_half()
+        wire, wire_end, along = self.wire_half(), self.wire_end(), self.via_reach()
 
         # The VBP climb walls mdegc off from VCTRL on met2, so VCTRL passes under it on a
         # met1 lane just above the mvi source strap and goes on to the mdegc gate on met2.
@@ -358,7 +416,7 @@ class Bias:
         if "mdegc" in self.mos:
             pad = self.anchor("mvi", "g_pad")
             y = clear_below + half
-            x = x_vbp - wire - m2_spacing - wire_end
+            x = self.x_vbp - wire - m2_spacing - wire_end
             cell.rect("met1", pad.left, pad.bottom, pad.right, y + half)
             cell.rect("met1", x - along, y - half, pad.right, y + half)
             cell.via("via1", x, y)
@@ -369,58 +427,74 @@ class Bias:
 
         # The VDD wire to the mdeg gate crosses mvi between its straps where they leave
         # room, and runs above the NMOS row otherwise.
-        n_top = cell.region("met1").bbox().top
-        lane = None
+        self.n_top = cell.region("met1").bbox().top
+        self.lane = None
         if "mdeg" in self.mos:
             gate = self.anchor("mdeg", "g_pad")
             clear_above = self.anchor("mvi", "d_bar").center().y - wire_end - spacing
             vdd_left = self.anchor("mvi", "g_pad").right + spacing
-            vdd_right = vdd_left + 2 * half
+            self.lane_edges = (vdd_left, vdd_left + 2 * half)
             if clear_below <= gate.bottom and gate.top <= clear_above:
-                lane = cell.rect("met1", gate.left, gate.bottom, vdd_right, gate.top)
+                self.lane = cell.rect("met1", gate.left, gate.bottom, vdd_left + 2 * half, gate.top)
             else:
-                lane = cell.rect("met1", gate.left, n_top + spacing, vdd_right, n_top + spacing + 2 * half)
-                cell.rect("met1", gate.left, gate.bottom, gate.right, lane.top)
-                n_top = lane.top
+                top = self.n_top + spacing + 2 * half
+                self.lane = cell.rect("met1", gate.left, self.n_top + spacing, vdd_left + 2 * half, top)
+                cell.rect("met1", gate.left, gate.bottom, gate.right, self.lane.top)
+                self.n_top = self.lane.top
 
-        # frame
-        y_vss = n_top + spacing + rail_half
-        top = y_vss + self.tap_half() + rule("implant_enclose_diff")
-        bottom = -(self.tap_half() + rule("nwell_enclose_ntap"))
-        box = cell.bbox()
-        left = box.left - spacing // 2
-        right = box.right + spacing // 2
-        self.left, self.right = left, right
+    # ----------------------------------------------------------------------
+    # frame, edges and rails
+    # ----------------------------------------------------------------------
+    def draw_frame(self):
+        rule = self.kit.rule
+        spacing = rule("met1_spacing")
+        self.y_vss = self.n_top + spacing + RAIL_WIDTH // 2
+        self.top = self.y_vss + self.tap_half() + rule("implant_enclose_diff")
+        self.bottom = -(self.tap_half() + rule("nwell_enclose_ntap"))
+        box = self.cell.bbox()
+        self.left = box.left - spacing // 2
+        self.right = box.right + spacing // 2
 
-        # VBN from the mopc drain to the top edge, with the mbn gate bus
-        vbn = cell.rect("met2", x_vbn - wire, self.anchor("mopc", "d_bar").center().y - wire_end,
-                        x_vbn + wire, top)
+    def route_edges(self):
+        """VBN, P1, N1 and VBP up to the top edge, VCTRL down to the bottom edge."""
+        cell, edges, top = self.cell, self.edges, self.top
+        wire, wire_end = self.wire_half(), self.wire_end()
+        x_vbn, x_vbp = self.x_vbn, self.x_vbp
+
+        # VBN from the mopc drain, with the mbn gate bus
+        edges["VBN"] = cell.rect("met2", x_vbn - wire, self.anchor("mopc", "d_bar").center().y - wire_end,
+                                 x_vbn + wire, top)
         y = self.anchor("mbn", "g_pad").center().y
-        cell.rect("met2", x_vbn - wire, y - wire, bus_end, y + wire)
+        cell.rect("met2", x_vbn - wire, y - wire, self.bus_end, y + wire)
 
-        # P1 and N1 up to the top edge
-        p1, n1 = (cell.rect("met2", point.x - wire, point.y - wire, point.x + wire, top)
-                  for point in (sources["P1"], sources["N1"]))
+        # P1 and N1
+        for net in ("P1", "N1"):
+            point = self.sources[net]
+            edges[net] = cell.rect("met2", point.x - wire, point.y - wire, point.x + wire, top)
 
-        # VBP along the row's gate track from the mrpc drain, up to the top edge
-        y = row_tracks["VBP"].center().y
+        # VBP along the row's gate track from the mrpc drain
+        y = self.row_tracks["VBP"].center().y
         x = self.column("mrpc", 1)
         drain_y = self.anchor("mrpc", "d_bar").center().y
         cell.rect("met2", x - wire, y - wire, x_vbp + wire, y + wire)
         cell.rect("met2", x - wire, min(y, drain_y), x + wire, max(y, drain_y))
-        vbp = cell.rect("met2", x_vbp - wire, y - wire, x_vbp + wire, top)
+        edges["VBP"] = cell.rect("met2", x_vbp - wire, y - wire, x_vbp + wire, top)
 
-        # VCTRL down to the bottom edge
+        # VCTRL
         y = self.anchor("mvi", "g_pad").center().y
-        vctrl = cell.rect("met2", x_vctrl - wire, bottom, x_vctrl + wire, y + wire_end)
+        edges["VCTRL"] = cell.rect("met2", self.x_vctrl - wire, self.bottom, self.x_vctrl + wire, y + wire_end)
 
-        # rails with taps, sources tied
-        vdd = self.rail(cell, 0, "n")
-        vss = self.rail(cell, y_vss, "p")
-        if lane is not None:
-            cell.rect("met1", vdd_left, vdd.bottom, vdd_right, lane.top)
+    def draw_rails(self):
+        """Rails with taps, and the sources tied to them."""
+        rule, cell = self.kit.rule, self.cell
+        half = self.strap_half()
+        vdd = self.edges["VDD"] = self.rail(cell, 0, "n")
+        vss = self.edges["VSS"] = self.rail(cell, self.y_vss, "p")
+        if self.lane is not None:
+            vdd_left, vdd_right = self.lane_edges
+            cell.rect("met1", vdd_left, vdd.bottom, vdd_right, self.lane.top)
         straps = [self.anchor("mbp", "s_bar")]
-        straps += [cell.anchor(unit, "s_bar").transformed(shift) for _, unit in outputs.units]
+        straps += [cell.anchor(unit, "s_bar").transformed(self.output_shift) for _, unit in self.output_row.units]
         for strap in straps:
             cell.rect("met1", strap.left, vdd.bottom, strap.right, strap.top)
         # A wide strap rises to VSS on one riser per source column, because a solid block
@@ -434,9 +508,11 @@ class Bias:
                 x = self.column(name, index)
                 cell.rect("met1", x - half, strap.bottom, x + half, vss.top)
 
-        # implants, well and low-Vt layer
+    def draw_wells(self):
+        """Implants, the n-well and the low-Vt layer."""
+        rule, cell = self.kit.rule, self.cell
         grow = rule("implant_enclose_diff")
-        row = outputs.anchors["row"].transformed(shift)
+        row = self.output_row.anchors["row"].transformed(self.output_shift)
         for names, implant in ((PMOS_ROW, "psdm"), (NMOS_ROW, "nsdm")):
             area = db.Box()
             for name, _, _ in names:
@@ -447,18 +523,20 @@ class Bias:
             cell.box(implant, area.enlarged(grow, grow))
             if names is PMOS_ROW:
                 well = rule("nwell_enclose_pdiff")
-                cell.anchors["nwell"] = cell.rect("nwell", left, bottom, right, area.top + well)
+                cell.anchors["nwell"] = cell.rect("nwell", self.left, self.bottom, self.right, area.top + well)
                 grow_vt = rule("lvtn_enclose_gate")
                 cell.box("lvtn", area.enlarged(grow_vt, grow_vt))
 
-        # pins and frame
-        for net, layer, shape in (("VCTRL", "met2", vctrl), ("VBP", "met2", vbp), ("VBN", "met2", vbn),
-                                  ("VDD", "met1", vdd), ("VSS", "met1", vss), ("P1", "met2", p1),
-                                  ("N1", "met2", n1)):
-            cell.pin(net, layer, shape)
-            cell.anchors[net.lower()] = shape
-        cell.anchors["cell"] = db.Box(left, bottom, right, top)
-        return cell
+    # ----------------------------------------------------------------------
+    # pins
+    # ----------------------------------------------------------------------
+    def add_pins(self):
+        cell = self.cell
+        for net in PORTS:
+            layer = "met1" if net in ("VDD", "VSS") else "met2"
+            cell.pin(net, layer, self.edges[net])
+            cell.anchors[net.lower()] = self.edges[net]
+        cell.anchors["cell"] = db.Box(self.left, self.bottom, self.right, self.top)
 
     def rail(self, cell, middle, polarity):
         return tap_rail(cell, self.left, self.right, middle, polarity)

@@ -7,7 +7,7 @@ import klayout.db as db
 from sulvo.cell import Cell
 from sulvo.prims.mos import Mos
 
-PORTS = ("A", "Y", "VDD", "VSS")
+PORTS = {"A": "input", "Y": "output", "VDD": "supply", "VSS": "ground"}
 
 
 class Buffer:
@@ -19,7 +19,7 @@ class Buffer:
     track at the right.
     """
 
-    def __init__(self, kit, stage, won, wop, fon=1, fop=1, length=None):
+    def __init__(self, kit, stage, won, wop, fon, fop, length=None):
         self.kit = kit
         self.stage = stage
         length = length or stage.sizes.l

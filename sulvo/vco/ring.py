@@ -17,8 +17,24 @@ REFERENCE_UNITS = 2
 SOURCES = ("stage", "cross")
 MIN_STAGES = 5
 MAX_STAGES = 21
-PORTS = ("VDD", "VSS", "VBP", "VBN", "OSC", "OSCB", "PREF", "NREF")
-TOP_PORTS = ("VDD", "VSS", "VSUB", "VCTRL", "OUT")
+PORTS = {
+    "VDD":  "supply",
+    "VSS":  "ground",
+    "VBP":  "bias",
+    "VBN":  "bias",
+    "OSC":  "output",
+    "OSCB": "output",
+    "PREF": "bias",
+    "NREF": "bias",
+}
+# VSUB ties the p+ ring outside the deep n-well to the substrate
+TOP_PORTS = {
+    "VDD":   "supply",
+    "VSS":   "ground",
+    "VSUB":  "ground",
+    "VCTRL": "input",
+    "OUT":   "output",
+}
 
 
 class RingError(ValueError):
@@ -27,22 +43,24 @@ class RingError(ValueError):
 
 @dataclass(frozen=True)
 class Sizes:
+    """Stage and buffer sizes, every one from the configuration."""
+
     wn: int
     wp: int
     l: int
     wncs: int
     wpcs: int
     lcs: int
-    wln: int = 420
-    wlp: int = 840
-    won: int = 840
-    wop: int = 1680
-    fn: int = 1
-    fp: int = 1
-    fncs: int = 1
-    fpcs: int = 1
-    fon: int = 1
-    fop: int = 1
+    wln: int
+    wlp: int
+    won: int
+    wop: int
+    fn: int
+    fp: int
+    fncs: int
+    fpcs: int
+    fon: int
+    fop: int
 
     @classmethod
     def keys(cls):
@@ -100,7 +118,7 @@ class Ring:
         unknown = sorted(set(sizes) - set(Sizes.keys()))
         if unknown:
             raise RingError(f"unknown size {', '.join(unknown)}; allowed: {', '.join(Sizes.keys())}")
-        missing = [key for key in ("wn", "wp", "l", "wncs", "wpcs", "lcs") if key not in sizes]
+        missing = [key for key in Sizes.keys() if key not in sizes]
         if missing:
             raise RingError(f"missing size {', '.join(missing)}")
         self.kit = kit
@@ -192,14 +210,29 @@ class Ring:
         return units
 
     def build_core(self):
-        kit, rule = self.kit, self.kit.rule
-        stage = self.stage
+        self.core_cell = Cell(self.kit, "ring_core", ports=PORTS)
+        self.core_pins = {}
+        self.stage_cell = self.stage.build("stage")
+        self.place_instances()
+        self.route_stages()
+        self.route_turns()
+        self.route_loads()
+        split, _ = self.arrangement()
+        self.route_arrangement(self.core_cell, self.columns[split], self.others["spare"])
+        self.route_rails()
+        self.route_bias()
+        self.add_pins()
+        return self.core_cell
+
+    # ----------------------------------------------------------------------
+    # placement
+    # ----------------------------------------------------------------------
+    def place_instances(self):
+        """Every column of the core, the second row turned by 180 degrees."""
+        cell, stage = self.core_cell, self.stage
         pitch, height = stage.pitch, stage.height
         left, right = stage.left, stage.right
-        first, second = self.rows()
-        split, spare = self.arrangement()
-        cell = Cell(kit, "ring_core", ports=PORTS)
-        self.stage_cell = stage.build("stage")
+        first, _ = self.rows()
         cells = {}
         placed = {}
         others = {}
@@ -225,28 +258,44 @@ class Ring:
                 others[f"end{row}_{side}"] = cell.place(cells[(kind, flip)], f"end{row}_{side}",
                                                          {"VDD": "VDD", "VSS": "VSS"}, trans)
         self.column_cells = cells
-        placed = [placed[number] for number in range(1, self.stages + 1)]
-        row_start = left - pitch
-        row_end = (first + 1) * pitch + left
-        spacing = rule("met1_spacing")
+        self.columns = [placed[number] for number in range(1, self.stages + 1)]
+        self.others = others
+        self.spare = db.Trans(db.Trans.R180, -2 * pitch + left + right, 2 * height)
+        self.slots = [db.Box(left + column * pitch, -stage.rail_half(), right + column * pitch,
+                             height + stage.rail_half()) for column in range(first)]
 
-        def node_point(instance, key):
-            return db.Point(cell.anchor(instance, key).center().x, cell.anchor(instance, "node_y").center().y)
+    # ----------------------------------------------------------------------
+    # routing
+    # ----------------------------------------------------------------------
+    def row_span(self):
+        """Left edge of the first column and right edge of the last, end columns included."""
+        first, _ = self.rows()
+        return self.stage.left - self.stage.pitch, (first + 1) * self.stage.pitch + self.stage.left
 
-        # stage to stage within each row on met2, over the load inverters' drains
+    def node_point(self, instance, key):
+        cell = self.core_cell
+        return db.Point(cell.anchor(instance, key).center().x, cell.anchor(instance, "node_y").center().y)
+
+    def route_stages(self):
+        """Stage to stage within each row on met2, over the load inverters' drains."""
+        cell, placed = self.core_cell, self.columns
+        first, _ = self.rows()
         for index, instance in enumerate(placed[:-1]):
             number = index + 1
             if number == first:
                 continue
-            start, stop = node_point(instance, "out"), node_point(placed[index + 1], "in")
+            start, stop = self.node_point(instance, "out"), self.node_point(placed[index + 1], "in")
             _, pad = cell.via("via1", start.x, start.y)
             cell.via("via1", stop.x, stop.y)
             wire = cell.rect("met2", min(start.x, stop.x), pad.bottom, max(start.x, stop.x), pad.top)
             cell.label(self.node(number), "met2", wire)
 
-        # turn at the right end and closing wire at the left end on met3
+    def route_turns(self):
+        """The turn at the right end and the closing wire at the left end, on met3."""
+        rule, cell, placed = self.kit.rule, self.core_cell, self.columns
+        first, _ = self.rows()
         for source, target in ((placed[first - 1], placed[first]), (placed[-1], placed[0])):
-            start, stop = node_point(source, "out"), node_point(target, "in")
+            start, stop = self.node_point(source, "out"), self.node_point(target, "in")
             for point in (start, stop):
                 cell.via("via1", point.x, point.y)
                 cell.via("via2", point.x, point.y)
@@ -257,34 +306,36 @@ class Ring:
             if source is placed[first - 1]:
                 cell.label(self.node(first), "met3", wire)
 
-        # the last stage drives OSC, and its load inverter feeds the output buffer
-        cell.pin("OSC", "met1", cell.anchor(placed[-1], "out"))
-        cell.pin("OSCB", "met1", cell.anchor(placed[-1], "ld"))
+    def route_loads(self):
+        """The last stage drives OSC, and its load inverter feeds the output buffer."""
+        cell, placed = self.core_cell, self.columns
+        self.core_pins["OSC"] = ("met1", cell.anchor(placed[-1], "out"))
+        self.core_pins["OSCB"] = ("met1", cell.anchor(placed[-1], "ld"))
         for number, instance in enumerate(placed[:-1], start=1):
             cell.label(f"ld{number}", "met1", cell.anchor(instance, "ld"))
-        self.spare = db.Trans(db.Trans.R180, -2 * pitch + left + right, 2 * height)
         cell.anchors["vdd"] = cell.anchor(placed[0], "vdd")
         cell.anchors["osc"] = cell.anchor(placed[-1], "out")
         cell.anchors["oscb"] = cell.anchor(placed[-1], "ld")
-        self.slots = [db.Box(left + column * pitch, -stage.rail_half(), right + column * pitch,
-                             height + stage.rail_half()) for column in range(first)]
 
-        # the split stage lends a unit of each line to the spare slot, and the references join
-        self.route_arrangement(cell, placed[split], others["spare"])
-
-        # VSS rails joined past the turn
-        join_left = row_end + spacing
+    def route_rails(self):
+        """VSS rails joined past the turn."""
+        rule, cell, stage, others = self.kit.rule, self.core_cell, self.stage, self.others
+        _, row_end = self.row_span()
+        join_left = row_end + rule("met1_spacing")
         join_right = join_left + 2 * stage.rail_half()
         bottom = cell.anchor(others["end1_right"], "vss")
         top = cell.anchor(others["end2_right"], "vss")
         low_left = cell.anchor(others["end1_left"], "vss")
         cell.anchors["vss_low"] = cell.rect("met1", low_left.left, bottom.bottom, join_right, bottom.top)
         cell.rect("met1", top.left, top.bottom, join_right, top.top)
-        vss = cell.rect("met1", join_left, bottom.bottom, join_right, top.top)
-        cell.pin("VSS", "met1", vss)
-        cell.pin("VDD", "met1", cell.anchor(placed[0], "vdd"))
+        self.core_pins["VSS"] = ("met1", cell.rect("met1", join_left, bottom.bottom, join_right, top.top))
+        self.core_pins["VDD"] = ("met1", cell.anchor(self.columns[0], "vdd"))
 
-        # bias buses: VBN joined at the left, VBP at the right
+    def route_bias(self):
+        """Bias buses on met2, VBN joined at the left end and VBP at the right."""
+        rule, cell, placed = self.kit.rule, self.core_cell, self.columns
+        first, _ = self.rows()
+        row_start, row_end = self.row_span()
         via = rule("via1_size") // 2 + rule("met2_enclose_via1")
         bus_width = 2 * via
         lower = cell.anchor(placed[0], "vbn")
@@ -301,11 +352,10 @@ class Ring:
         cell.rect("met2", upper.left, upper.bottom, vbp_right, upper.top)
         low = cell.anchor(placed[0], "vbn")
         cell.anchors["vbn"] = cell.rect("met2", vbn_left, low.bottom, vbn_right, cell.anchor(placed[-1], "vbn").top)
-        cell.pin("VBN", "met2", cell.anchors["vbn"])
+        self.core_pins["VBN"] = ("met2", cell.anchors["vbn"])
         cell.anchors["vbp"] = cell.rect("met2", vbp_left, min(lower.bottom, upper.bottom), vbp_right,
                                         max(lower.top, upper.top))
-        cell.pin("VBP", "met2", cell.anchors["vbp"])
-        return cell
+        self.core_pins["VBP"] = ("met2", cell.anchors["vbp"])
 
     def route_arrangement(self, cell, split, spare):
         """met3 from the split stage to its units in the spare slot, and the references to the bias block.
@@ -386,8 +436,15 @@ class Ring:
         cell.label("psx", "met3", db.Box(x_ps - half, y_ps, x_ps + half, turn_p))
         for net, x in (("PREF", x_p1), ("NREF", x_n1)):
             end = db.Box(x - half, ends[net] - half, x + half, ends[net] + half)
-            cell.pin(net, "met3", end)
+            self.core_pins[net] = ("met3", end)
             cell.anchors[net.lower()] = end
+
+    # ----------------------------------------------------------------------
+    # pins
+    # ----------------------------------------------------------------------
+    def add_pins(self):
+        for net in PORTS:
+            self.core_cell.pin(net, *self.core_pins[net])
 
     # ----------------------------------------------------------------------
     # top cell

@@ -11,6 +11,23 @@ from sulvo.prims.tap import RAIL_WIDTH, tap_half, tap_rail
 PORTS = ("IN", "OUT", "LD", "VBP", "VBN", "VDD", "VSS")
 UNITS = 2
 
+# port roles of every column kind
+ROLES = {
+    "IN":  "input",
+    "OUT": "output",
+    "LD":  "output",
+    "VBP": "bias",
+    "VBN": "bias",
+    "VDD": "supply",
+    "VSS": "ground",
+    "NS":  "inout",
+    "PS":  "inout",
+    "NX":  "inout",
+    "PX":  "inout",
+    "NR":  "bias",
+    "PR":  "bias",
+}
+
 # column kinds: ports, and the unit in each used slot of both lines
 KINDS = {
     "stage": (PORTS,                                                ((0, "stage"), (1, "stage"))),
@@ -49,12 +66,15 @@ class Stage:
     current the same way as an upright one.
     """
 
-    def __init__(self, kit, sizes, reference=None):
+    def __init__(self, kit, sizes, reference):
         self.kit = kit
         self.sizes = sizes
         if sizes.fncs != UNITS or sizes.fpcs != UNITS:
             raise StageError(f"fncs and fpcs must be {UNITS}, one unit a slot, not {sizes.fncs} and {sizes.fpcs}")
-        wp, wn, length = reference or (sizes.wpcs, sizes.wncs, sizes.lcs)
+        if not isinstance(reference, tuple) or len(reference) != 3:
+            raise StageError(f"the reference units need their width of each polarity and length "
+                             f"(wrp / frp, wrn / frn, lref), not {reference!r}")
+        wp, wn, length = reference
         bias_n, bias_p = kit.role("bias_n"), kit.role("bias_p")
         self.units = {
             ("n", "stage"): Mos(kit, bias_n, sizes.wncs, sizes.lcs, gate_via=True),
@@ -178,7 +198,7 @@ class Stage:
             raise StageError(f"unknown column kind {kind!r}; allowed: {', '.join(KINDS)}")
         rule = self.kit.rule
         ports, slots = KINDS[kind]
-        cell = Cell(self.kit, self.cell_name(kind, flip), ports=ports)
+        cell = Cell(self.kit, self.cell_name(kind, flip), ports=[(port, ROLES[port]) for port in ports])
         left, right, height = self.left, self.right, self.height
 
         # rails with taps

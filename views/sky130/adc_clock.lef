@@ -129,7 +129,7 @@ MACRO adc_clock
   END VSS
   PIN VSUB
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT -14.190 -15.380 44.580 -15.090 ;
@@ -141,7 +141,7 @@ MACRO adc_clock
     END
   END VSUB
   PIN VCTRL
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -149,7 +149,7 @@ MACRO adc_clock
     END
   END VCTRL
   PIN OUT
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;

@@ -8,7 +8,7 @@ MACRO bias_block
   ORIGIN 1.055 0.325 ;
   SIZE 18.095 BY 11.590 ;
   PIN VCTRL
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -17,7 +17,7 @@ MACRO bias_block
   END VCTRL
   PIN VBP
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 5.415 0.410 15.690 0.670 ;
@@ -27,7 +27,7 @@ MACRO bias_block
   END VBP
   PIN VBN
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 2.965 0.580 3.225 9.740 ;
@@ -64,7 +64,7 @@ MACRO bias_block
   END VSS
   PIN P1
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 4.620 4.945 4.940 5.205 ;
@@ -73,7 +73,7 @@ MACRO bias_block
   END P1
   PIN N1
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT 2.170 7.190 2.490 7.450 ;

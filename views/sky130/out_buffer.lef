@@ -8,7 +8,7 @@ MACRO out_buffer
   ORIGIN 0.535 0.270 ;
   SIZE 5.140 BY 14.315 ;
   PIN A
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
@@ -16,7 +16,7 @@ MACRO out_buffer
     END
   END A
   PIN Y
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;

@@ -117,7 +117,7 @@ MACRO ring_core
   END VSS
   PIN VBP
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT -0.535 13.065 40.985 13.325 ;
@@ -127,7 +127,7 @@ MACRO ring_core
   END VBP
   PIN VBN
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT -6.075 0.395 35.445 0.655 ;
@@ -136,7 +136,7 @@ MACRO ring_core
     END
   END VBN
   PIN OSC
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
@@ -146,7 +146,7 @@ MACRO ring_core
     END
   END OSC
   PIN OSCB
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
@@ -155,7 +155,7 @@ MACRO ring_core
   END OSCB
   PIN PREF
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 16.815 1.095 17.145 8.695 ;
@@ -166,7 +166,7 @@ MACRO ring_core
   END PREF
   PIN NREF
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met3 ;
         RECT 19.810 0.465 20.140 2.695 ;

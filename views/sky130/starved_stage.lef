@@ -8,7 +8,7 @@ MACRO starved_stage
   ORIGIN 0.535 0.270 ;
   SIZE 5.245 BY 14.315 ;
   PIN IN
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
@@ -16,7 +16,7 @@ MACRO starved_stage
     END
   END IN
   PIN OUT
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
@@ -26,7 +26,7 @@ MACRO starved_stage
     END
   END OUT
   PIN LD
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
@@ -35,7 +35,7 @@ MACRO starved_stage
   END LD
   PIN VBP
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT -0.535 13.065 4.605 13.325 ;
@@ -43,7 +43,7 @@ MACRO starved_stage
   END VBP
   PIN VBN
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT -0.535 0.395 4.605 0.655 ;

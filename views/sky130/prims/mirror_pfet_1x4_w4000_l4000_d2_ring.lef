@@ -9,14 +9,14 @@ MACRO mirror_pfet_1x4_w4000_l4000_d2_ring
   SIZE 49.050 BY 8.590 ;
   PIN IN
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER met2 ;
         RECT -0.460 -1.205 46.800 -0.945 ;
     END
   END IN
   PIN OUT
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -25,7 +25,7 @@ MACRO mirror_pfet_1x4_w4000_l4000_d2_ring
   END OUT
   PIN S
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met2 ;
         RECT -0.460 -0.805 46.800 -0.545 ;
@@ -33,7 +33,7 @@ MACRO mirror_pfet_1x4_w4000_l4000_d2_ring
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met1 ;
         RECT -1.125 -1.960 47.445 -1.670 ;

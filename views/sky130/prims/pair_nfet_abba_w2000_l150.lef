@@ -8,7 +8,7 @@ MACRO pair_nfet_abba_w2000_l150
   ORIGIN 0.485 2.555 ;
   SIZE 8.260 BY 5.975 ;
   PIN GA
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -16,7 +16,7 @@ MACRO pair_nfet_abba_w2000_l150
     END
   END GA
   PIN GB
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -24,7 +24,7 @@ MACRO pair_nfet_abba_w2000_l150
     END
   END GB
   PIN DA
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -32,7 +32,7 @@ MACRO pair_nfet_abba_w2000_l150
     END
   END DA
   PIN DB
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
@@ -49,7 +49,7 @@ MACRO pair_nfet_abba_w2000_l150
   END S
   PIN B
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT -0.460 -2.525 7.775 -2.045 ;
