@@ -17,8 +17,9 @@ review of the sulvo plan", section 2. The plan was changed to remove each of the
 the specification was eased. A second review of the plan added two cases (S1 and S2), which are kept in section 4 of this document and
 in ``signoff/pending``.
 
-This edition stands in step 5 of the plan's order of work ("Sulvo architecture", section 11), after
-the bench windows were sized to the expected frequency. The bias block, the output buffer, the ``adc_clock`` top and the range, tune, push, power and mc
+This edition stands at the end of step 5 of the plan's order of work ("Sulvo architecture",
+section 11), after the bench windows were sized to the expected frequency and the repairs found by
+running the project as a new user were made (section 7). The bias block, the output buffer, the ``adc_clock`` top and the range, tune, push, power and mc
 benches are built on SKY130, and every row of the specification but the stretch rows extraction_drop
 and jitter is measured after extraction.
 The primitives ``Array``, ``Mirror``, ``Pair`` and ``GuardRing``, the command ``sulvo prim`` and the
@@ -28,8 +29,8 @@ on VSUB), which the own check holds in CI. The tiler draws the stage current sou
 the mirror references as two common-centroid arrangements. ``signoff/pending`` holds the rows that
 are not met, with their figures. A finding whose part is not built yet names the step that will
 cover it. The review of the drafted issues ("Design review of the sulvo
-plan", section 3) is taken up in section 5, and the cases of its third turn that this step covers
-in section 6.
+plan", section 3) is taken up in section 5, the cases of its third turn that this step covers
+in section 6, and the repairs in section 7.
 
 2. Tests and runs
 =================
@@ -81,13 +82,33 @@ it.
        ``meas`` between the 2nd and 7th rising edges after 60 ns. It must agree within 5 %.
      - the ratio of the two readings
    * - ``tests/test_faults.py``
-     - The half_wpcs patch halves the stage-to-reference width ratio exactly; every patch says it
-       is a deliberate test bug and applies to the sources.
+     - The half_wpcs patch halves the stage-to-reference width ratio exactly, open_stage leaves out
+       the wire of n3, and no_guard_ring leaves out the deep n-well, keeps VSUB and makes the own
+       check print ``guard.closed = 0``. Every patch says it is a deliberate test bug and applies
+       to the sources, and a patch in ``tests/faults`` that no test applies fails the test.
      -
+   * - ``tests/test_spec.py``
+     - The limits module reads each row and the corner order of both locked files. A value just
+       past either end of a row, a missing or garbled file, a missing row, a file of another kit
+       and the kit ``nokit`` are checked, and the figures that the specification gives in words
+       are compared with its wording.
+     -
+   * - ``tests/test_lef.py``
+     - Every port of every cell carries a role, and the LEF writes DIRECTION and USE from it. An
+       unknown role, a port without one, a port added twice and two equal cells with other roles
+       are refused.
+     -
+   * - ``make osc``, ``tests/test_osc.py``
+     - The extracted ring core alone at VBP = 1.05 V with PREF and NREF on VBN, against
+       f0 = I_D / (N C_TOT VDD) within a factor of 2. The deck is built in the port order of the
+       netlist and is tested against the committed view and against copies with a port added,
+       renamed or dropped.
+     - the ratio, 1.03 at commit 930a162
    * - ``tests/test_bias.py``
-     - The bias block's devices and its output ``Array`` on their nets, checked on the drawn metal,
-       no mirror reference left in the block, the outputs' shared centroid, its pins and labels,
-       and that stage sizes never change it.
+     - The shipped bias block of ``configs/adc_clock.toml`` and the rejected degeneration on VDD:
+       devices and the output ``Array`` on their nets, checked on the drawn metal, no mirror
+       reference left in the block, the outputs' shared centroid, its pins and labels, that stage
+       sizes never change it, and that a missing size is named.
      -
    * - ``benches/push.sp``, ``benches/power.sp``, ``benches/mc.sp``
      - The shared search to 200 MHz or 300 MHz, every step in the window of the target, then VDD
@@ -455,3 +476,56 @@ are listed in the following table, with one finding of the project's own CI runs
      - ``make supply-check`` in ``.ci/run``, and its tests on a behavioural ring with the bench's
        figures swapped and doubled.
      - 5
+
+7. Repairs
+==========
+
+The faults found by running the project as a new user and by reading it whole are listed in the
+following table. Each of the first five has a test that failed before its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 33 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Cover
+   * - N1
+     - ``make osc`` instantiated ``ring_core`` with 6 nodes after the cell had grown to 8 ports.
+     - The deck places each cell in the port order read from its netlist, with PREF and NREF on VBN.
+     - ``tests/test_osc.py`` against the committed view and altered copies, and ``make osc``.
+   * - N2
+     - ``sulvo ring ... --out ''`` exited 0 and wrote 16 files into the working folder.
+     - A blank ``--out`` stops with one line and exit 2 before anything is built.
+     - ``tests/test_prims.py`` with ``''`` and ``' '`` for each command, in an empty folder.
+   * - N3
+     - A width of 1e9 um or a configured width of 1e11 nm ended in a traceback from the GDS box.
+     - ``Mos`` refuses a width, length or diffusion length above 1 mm, and ``Mirror`` more than 16
+       dummies.
+     - ``tests/test_mos.py``, ``tests/test_prims.py`` and ``tests/test_ring.py``.
+   * - N4
+     - ``--config`` with an absolute path printed ``configs//...``, and the guard-ring check given a
+       folder said "no such file".
+     - Both messages name what was looked for. A configuration that is not text or whose kit entry
+       is not a table is reported as such.
+     - ``tests/test_ring.py`` and ``tests/test_guard_ring_check.py``.
+   * - N5
+     - ``tests/test_faults.py`` left ``no_guard_ring.patch`` out of its patch check.
+     - Every patch is applied and checked, and a patch that no test applies fails.
+     - ``tests/test_faults.py``.
+   * - N6
+     - The LEF wrote every pin as INOUT and VSUB as a signal.
+     - Ports carry a role where they are added, and the LEF writes DIRECTION and USE from it.
+     - ``tests/test_lef.py``, and ``lef`` and ``rebuilt`` of both configurations.
+   * - N7
+     - The bias block defaulted to the rejected degeneration on VDD, the ring to other buffer
+       widths than the configuration, and a stage without a reference was sized from its own
+       devices.
+     - The configuration is the only source of sizes, and a missing size or reference is an error.
+     - ``tests/test_bias.py`` and ``tests/test_ring.py``, which build the shipped sizes.
+   * - N8
+     - Limits, corners, the control window, the floor and the Kvco band were typed again in four
+       modules, and ``make points`` ignored ``KIT``.
+     - ``sulvo/bench/spec.py`` reads the locked limits files and holds the worded figures once.
+     - ``tests/test_spec.py``, and ``make -n points`` for both kits.
