@@ -16,7 +16,7 @@ PRIMS    := build/prims
 MIRROR   := mirror_nfet_1x4_w4000_l4000_d2_ring
 MIRROR_P := mirror_pfet_1x4_w4000_l4000_d2_ring
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check datasheet points clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check datasheet output-check points clean
 
 setup: $(VENV)/installed
 
@@ -84,9 +84,17 @@ supply-check: setup
 		--netlist build/extracted/adc_clock.spice --out build/supply_check
 
 # RUN_DIR names the finished signoff run folder that the datasheet is written from
+# signoff run leaves out the output testbench, as no row names it, so signoff sim runs it
 datasheet: setup
+	signoff sim $(SIGNOFF)_ci.toml output -j 3 --out build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output
 	$(RUN) -m sulvo.documents.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
-		--out doc/datasheet-$(subst ihp-,,$(KIT)).md
+		--output build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output --out doc/datasheet-$(subst ihp-,,$(KIT)).md
+
+# second readings of the clock output, the tuning curve's Kvco and its supply current, after datasheet
+output-check: setup
+	$(RUN) -m sulvo.readings.output_check --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
+		--output build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output --schematic views/$(subst ihp-,,$(KIT)) \
+		--work build/output_check
 
 # searches the 200 MHz VCTRL of each corner again and keeps it in benches/mc.sp, with JOBS cores
 points: ring

@@ -23,12 +23,15 @@ LOG = window_lines("range_low", 100e6) + window_lines("range_high", 300e6)
 TIME = np.concatenate([np.arange(60.005e-9, STOP, 10e-12), [STOP]])
 GRID = np.linspace(0.1 * VDD, 0.9 * VDD, 33)
 TUNE_MHZ = 60 + 360 * np.linspace(0, 1, 33) ** 1.3
+TUNE_IDD_PER_MHZ = 1.5e-6
 
 
-def write_wave(path, f, vctrl, vdd=VDD, swing=None, time=TIME):
+def write_wave(path, f, vctrl, vdd=VDD, swing=None, time=TIME, current=None):
     swing = vdd if swing is None else swing
     out = swing / 2 * (1 + np.sin(2 * np.pi * f * time + 0.4)) if f else np.full_like(time, 0.1)
     columns = [time, out, time, np.full_like(time, vctrl), time, np.full_like(time, vdd)]
+    if current is not None:
+        columns += [time, current(time)]
     np.savetxt(path, np.column_stack(columns), fmt="%.8e")
     return path
 
@@ -59,7 +62,13 @@ def write_tune(folder, f_mhz):
     (folder / "run.log").write_text("Circuit: adc_clock tune\n" + "".join(
         window_lines(f"tune_{index:02d}", expected) for index, expected in enumerate(previous)))
     for index, (vctrl, f) in enumerate(zip(GRID, f_mhz)):
-        write_wave(folder / f"tune_{index:02d}.txt", f * 1e6, vctrl)
+        write_wave(folder / f"tune_{index:02d}.txt", f * 1e6, vctrl, current=tune_current(f))
+
+
+def tune_current(f_mhz):
+    """i(vdd) of a grid point, negative for current drawn, with a ripple at 1 GHz that averages out."""
+    drawn = TUNE_IDD_PER_MHZ * f_mhz
+    return lambda time: -drawn * (1 + 0.3 * np.sin(2 * np.pi * 1e9 * time))
 
 
 @pytest.fixture(scope="module")
@@ -194,11 +203,12 @@ def test_tune_command(tune_copy):
     assert result.stderr == ""
 
     table = (tune_copy / "tune.csv").read_text().splitlines()
-    assert table[0] == "vctrl_v,f_mhz"
+    assert table[0] == "vctrl_v,f_mhz,idd_ua"
     rows = np.array([[float(field) for field in row.split(",")] for row in table[1:]])
-    assert rows.shape == (33, 2)
+    assert rows.shape == (33, 3)
     assert rows[:, 0] == pytest.approx(GRID, rel=1e-5)
     assert rows[:, 1] == pytest.approx(TUNE_MHZ, rel=1e-5)
+    assert rows[:, 2] == pytest.approx(TUNE_IDD_PER_MHZ * TUNE_MHZ * 1e6, rel=2e-3)
 
 
 def test_tune_kvco_cannot_be_given(tune_copy):
@@ -297,7 +307,7 @@ def test_tune_34_files(tune_copy):
 
 @pytest.mark.parametrize("vctrl", [GRID[16], GRID[16] - 0.001])
 def test_tune_vctrl_not_rising(tune_copy, vctrl):
-    write_wave(tune_copy / "tune_17.txt", TUNE_MHZ[17] * 1e6, vctrl)
+    write_wave(tune_copy / "tune_17.txt", TUNE_MHZ[17] * 1e6, vctrl, current=tune_current(TUNE_MHZ[17]))
     result = command(tune_copy, "tune")
     assert_fails(result)
     assert "VCTRL does not rise from tune_16.txt" in result.stderr
@@ -321,3 +331,18 @@ def test_folder_missing(tmp_path):
 
 def test_unknown_bench(tmp_path):
     assert_fails(command(tmp_path, "jitter"))
+
+
+def test_tune_without_supply_current(tune_copy):
+    write_wave(tune_copy / "tune_05.txt", TUNE_MHZ[5] * 1e6, GRID[5])
+    result = command(tune_copy, "tune")
+    assert_fails(result)
+    assert "tune_05.txt:1: 6 columns, expected 4 time/value pairs" in result.stderr
+    assert not (tune_copy / "tune.csv").exists()
+
+
+def test_tune_current_not_drawn(tune_copy):
+    write_wave(tune_copy / "tune_05.txt", TUNE_MHZ[5] * 1e6, GRID[5], current=lambda time: 1e-4 + 0 * time)
+    result = command(tune_copy, "tune")
+    assert_fails(result)
+    assert "not drawn from VDD" in result.stderr

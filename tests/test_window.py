@@ -224,6 +224,9 @@ def tune_run(tmp_path_factory):
     text = FIXTURE.read_text()
     body = re.sub(r"^bfreq .*\n(\+.*\n)*", f"bfreq   freq    VSS     v = pwl(v(VCTRL, VSS), {pairs})\n", text,
                   flags=re.MULTILINE)
+    # the tune post refuses a point that draws no supply current, as the
+    # stopped ring of the first points would, so the bias gets a quiescent draw
+    body = body.replace("bdraw ", "rquiet  VDD     VSS     1e6\nbdraw ", 1)
     (folder / "table_ring.spice").write_text(body)
     log, result = run_bench(folder, "tune.sp", folder / "table_ring.spice", fitted_fixture())
     return folder, log, result

@@ -140,6 +140,16 @@ def point(path, window):
     return float(vctrl.mean()), counted(path, time, out, vdd, window)
 
 
+def tune_point(path, window):
+    """VCTRL, f and the mean current drawn from VDD over the counted window of one grid point.
+
+    The file holds v(out), v(vctrl), v(vdd) and i(vdd), without names.
+    """
+    time, (out, vctrl, vdd, current) = read_wrdata_signals(path, 4)
+    drawn = drawn_current(path, time, {"i(vdd)": current}, window)
+    return float(vctrl.mean()), counted(path, time, out, vdd, window), drawn
+
+
 def operating_point(path, window):
     """VCTRL, VDD and f of one named wrdata file, and its time and signals."""
     time, signals = read_wrdata_named(path)
@@ -294,23 +304,25 @@ def tune_points(folder):
         raise BenchError(f"{folder}: {len(found)} tune files, expected tune_00.txt to "
                          f"tune_{TUNE_POINTS - 1:02d}.txt ({detail})")
 
-    vctrl, f, previous = [], [], None
+    vctrl, f, current, previous = [], [], [], None
     for index, name in enumerate(names):
-        voltage, value = point(folder / name, tune_window(log, index, previous))
+        voltage, value, drawn = tune_point(folder / name, tune_window(log, index, previous))
         vctrl.append(voltage)
         f.append(value)
+        current.append(drawn)
         previous = value
-    vctrl, f = np.array(vctrl), np.array(f)
+    vctrl, f, current = np.array(vctrl), np.array(f), np.array(current)
     falling = np.nonzero(np.diff(vctrl) <= 0)[0]
     if falling.size:
         index = int(falling[0])
         raise BenchError(f"VCTRL does not rise from {names[index]} ({vctrl[index]:.6g} V) to "
                          f"{names[index + 1]} ({vctrl[index + 1]:.6g} V)")
-    return vctrl, f
+    return vctrl, f, current
 
 
-def write_table(path, vctrl, f):
-    rows = ["vctrl_v,f_mhz"] + [f"{voltage:.6g},{value / 1e6:.6g}" for voltage, value in zip(vctrl, f)]
+def write_table(path, vctrl, f, current):
+    rows = ["vctrl_v,f_mhz,idd_ua"] + [f"{voltage:.6g},{value / 1e6:.6g},{drawn * 1e6:.6g}"
+                                       for voltage, value, drawn in zip(vctrl, f, current)]
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -342,8 +354,8 @@ def run(arguments):
 
     # a failed run must not leave the table of an earlier one behind
     (folder / TABLE).unlink(missing_ok=True)
-    vctrl, f = tune_points(folder)
-    write_table(folder / TABLE, vctrl, f)
+    vctrl, f, current = tune_points(folder)
+    write_table(folder / TABLE, vctrl, f, current)
     emit("steps_down", steps_down(f))
     emit("kvco_ratio", kvco_ratio(vctrl, f))
 

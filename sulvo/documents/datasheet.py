@@ -3,22 +3,28 @@
 # ==========================================================================
 
 import csv
+import hashlib
 import io
 import json
 import math
+import os
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from sulvo.args import Parser, UsageError
 from sulvo.config import ROOT, ConfigError, load_config
+from sulvo.documents import inputs
+from sulvo.documents.inputs import DatasheetError, read_text
+from sulvo.documents.layout_plot import PlotError, layer_properties, render
 from sulvo.kits import KitError, load_kit
 
 TABLE_HEADER   = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
-TUNE_HEADER    = ["vctrl_v", "f_mhz"]
+TUNE_HEADER    = ["vctrl_v", "f_mhz", "idd_ua"]
 TUNE_POINTS    = 33
 WINDOW         = (0.1, 0.9)      # of VDD
 GRID_TOLERANCE = 1e-3            # V
@@ -38,10 +44,6 @@ LAYOUT      = "layout"
 PASSIVES    = {"tt": "nominal", "ss": "high", "ff": "low"}
 COLOURS     = {"tt": "#222222", "ss": "#1f5fa8", "ff": "#c0392b"}
 DASHES      = {-40: "--", 27: "-", 125: ":"}
-
-
-class DatasheetError(Exception):
-    pass
 
 
 @dataclass
@@ -73,21 +75,17 @@ def parser():
     top.add_argument("--run", required=True, help="signoff run folder, build/signoff/NAME")
     top.add_argument("--out", required=True, help="markdown file, with the plot beside it")
     top.add_argument("--commit", help="commit named in the figures instead of the work tree's")
+    top.add_argument("--output", help="signoff sim run of the output testbench, build/signoff/NAME_output by default")
+    top.add_argument("--limits", help="limits file of the run, signoff/NAME.limits.toml by default")
+    top.add_argument("--pending", help="list of open items, signoff/pending by default")
+    top.add_argument("--lef", help="LEF view of the block, views/KIT/adc_clock.lef by default")
+    top.add_argument("--gds", help="layout the run judged, build/adc_clock/adc_clock.gds by default")
     return top
 
 
 # --------------------------------------------------------------------------
 # reading
 # --------------------------------------------------------------------------
-def read_text(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    try:
-        return path.read_text()
-    except UnicodeDecodeError:
-        raise DatasheetError(f"{path}: garbled: not UTF-8 text") from None
-
-
 def finite(text):
     try:
         value = float(text)
@@ -277,24 +275,27 @@ def read_tune(path, vdd):
     if points != TUNE_POINTS:
         raise DatasheetError(f"{path}: holds {points} points, not {TUNE_POINTS}")
 
-    vctrl, frequency = [], []
+    vctrl, frequency, current = [], [], []
     for line_number, line in enumerate(lines[1:], start=2):
         fields = line.strip().split(",")
         values = [finite(field) for field in fields]
-        if len(fields) != 2 or None in values:
-            raise DatasheetError(f"{path}: garbled: line {line_number} is not two numbers: {line!r}")
+        if len(fields) != len(TUNE_HEADER) or None in values:
+            raise DatasheetError(f"{path}: garbled: line {line_number} is not {len(TUNE_HEADER)} numbers: {line!r}")
         if values[1] < 0:
             raise DatasheetError(f"{path}: garbled: line {line_number} has a negative frequency")
+        if values[2] <= 0:
+            raise DatasheetError(f"{path}: garbled: line {line_number} has a supply current that is not drawn")
         if vctrl and values[0] <= vctrl[-1]:
             raise DatasheetError(f"{path}: garbled: line {line_number}: VCTRL does not rise")
         vctrl.append(values[0])
         frequency.append(values[1])
+        current.append(values[2])
 
     low, high = (fraction * vdd for fraction in WINDOW)
     if abs(vctrl[0] - low) > GRID_TOLERANCE or abs(vctrl[-1] - high) > GRID_TOLERANCE:
         raise DatasheetError(f"{path}: the grid runs from {vctrl[0]:g} to {vctrl[-1]:g} V, "
                              f"not {low:g} to {high:g} V")
-    return vctrl, frequency
+    return vctrl, frequency, current
 
 
 def read_tunes(folder, corners, vdd):
@@ -347,7 +348,7 @@ def tuning_figure(curves, vdd, title, credit):
 
     # points printed as 0 lie below the floor, so they break the line instead of diving to 0
     highest = KVCO_BAND[1]
-    for corner, (vctrl, frequency) in curves.items():
+    for corner, (vctrl, frequency, _) in curves.items():
         process, temperature = conditions(corner)
         shown = [value if value > 0 else math.nan for value in frequency]
         axes.plot(vctrl, shown, color=COLOURS[process], linestyle=DASHES.get(temperature, "-."),
@@ -385,6 +386,37 @@ def tuning_svg(curves, vdd, title, credit):
 # --------------------------------------------------------------------------
 # markdown
 # --------------------------------------------------------------------------
+TYPICAL        = "tt_27"
+KVCO_AT        = 200             # MHz
+CURRENT_AT     = (100, 200, 300) # MHz
+PORT_FUNCTIONS = {
+    "VDD":   "shared supply",
+    "VSS":   "ground of the isolated well, the ring and the bias block",
+    "VSUB":  "substrate ring outside the isolation",
+    "VCTRL": "control voltage",
+    "OUT":   "rail-to-rail clock",
+}
+
+
+@dataclass
+class Sheet:
+    kit: object
+    stages: int
+    run: Run
+    commit: str
+    label: str
+    rows: list
+    values: dict
+    units: dict
+    curves: dict
+    conditions: object
+    spec_rows: list
+    pending: tuple
+    macro: object
+    outputs: dict
+    output_label: str
+
+
 def markdown_table(header, rows):
     widths = [max(len(str(line[column])) for line in [header, *rows]) for column in range(len(header))]
     lines = ["| " + " | ".join(str(cell).ljust(width) for cell, width in zip(line, widths)) + " |"
@@ -393,23 +425,104 @@ def markdown_table(header, rows):
     return lines
 
 
+def number_text(value):
+    return f"{value:.5g}"
+
+
+def range_text(least, greatest):
+    """One value where both ends print alike, else the two ends."""
+    low, high = number_text(least), number_text(greatest)
+    return low if low == high else f"{low} to {high}"
+
+
 def value_text(value, netlist):
-    text = f"{value[0]:.5g} to {value[1]:.5g}" if isinstance(value, tuple) else f"{value:.5g}"
+    text = range_text(*value) if isinstance(value, tuple) else number_text(value)
     return text if netlist == "layout" else f"{text} ({netlist})"
+
+
+def word_list(words):
+    if len(words) == 1:
+        return words[0]
+    return f"{', '.join(words[:-1])} and {words[-1]}"
 
 
 def volts(value):
     return f"{value:.3g} V"
 
 
+def signoff_command(run):
+    names = [name for name, _ in run.checks if name not in run.not_run]
+    words = ["signoff run", f"signoff/{run.name}.toml"]
+    if run.not_run:
+        words += ["--only", ",".join(names)]
+    return " ".join(words)
+
+
+def corner_values(sheet, row):
+    found = {corner: sheet.values[row, corner][0] for corner in sheet.run.corners if (row, corner) in sheet.values}
+    if not found:
+        raise DatasheetError(f"the run has no value of row {row}")
+    return found
+
+
+def typical_and_range(found):
+    least, greatest = inputs.spread(found.values())
+    text = range_text(least, greatest)
+    if TYPICAL in found and len(found) > 1:
+        return f"{number_text(found[TYPICAL])} at {TYPICAL}, {text} over the corners"
+    return text
+
+
+# --------------------------------------------------------------------------
+# sections
+# --------------------------------------------------------------------------
+def introduction(sheet):
+    return [
+        f"`{CONFIG}` is a current-starved ring VCO of {sheet.stages} stages with its bias block, the clock source "
+        "of a mixed-signal tile whose supply is shared with digital logic. VCTRL tunes it from "
+        f"{WINDOW[0]:g} VDD to {WINDOW[1]:g} VDD, and OUT is a rail-to-rail clock.",
+    ]
+
+
+def key_figures_section(sheet):
+    rows = [
+        ("f at VCTRL = 0.1 VDD", range_text(*inputs.spread(corner_values(sheet, "range_low").values())), "MHz",
+         f"every corner, 0 below the {FLOOR_MHZ} MHz floor"),
+        ("f at VCTRL = 0.9 VDD", range_text(*inputs.spread(corner_values(sheet, "range_high").values())), "MHz",
+         "every corner"),
+    ]
+    if sheet.curves:
+        kvco = {corner: inputs.kvco_at(vctrl, f, KVCO_AT) for corner, (vctrl, f, _) in sheet.curves.items()}
+        median = {corner: inputs.kvco_median(vctrl, f, KVCO_BAND) for corner, (vctrl, f, _) in sheet.curves.items()}
+        rows += [
+            (f"Kvco at {KVCO_AT} MHz", typical_and_range(kvco), "MHz/V",
+             f"slope of the tuning-curve step that holds {KVCO_AT} MHz"),
+            (f"Kvco, median from {KVCO_BAND[0]} to {KVCO_BAND[1]} MHz", typical_and_range(median), "MHz/V",
+             "median slope of the tuning-curve steps inside the band"),
+        ]
+        for target in CURRENT_AT:
+            current = {corner: inputs.current_at(f, idd, target) for corner, (_, f, idd) in sheet.curves.items()}
+            rows.append((f"Supply current at {target} MHz", typical_and_range(current), "uA",
+                         "tuning curve, interpolated in the step that holds f"))
+    area = sheet.values.get(("area", LAYOUT))
+    if area is None:
+        raise DatasheetError("the run has no area row")
+    width, height = sheet.macro.size
+    rows += [
+        ("Area", number_text(area[0]), "um2", "bounding box, both guard rings included"),
+        ("Width by height", f"{width:g} by {height:g}", "um", f"LEF SIZE at commit {sheet.commit}"),
+    ]
+    return ["## 1. Key figures", "",
+            f"The key figures below were measured by the run {sheet.label}. A range spans the corners of the run.",
+            "", *markdown_table(["Figure", "Value", "Unit", "Condition"], rows)]
+
+
 def design_section(kit, stages):
     words = KITS[kit.name]
     low, high = (fraction * kit.vdd for fraction in WINDOW)
     return [
-        "## 1. Design",
+        "## 2. Design",
         "",
-        f"`{CONFIG}` is a current-starved ring VCO with its bias block. It is the clock source of a "
-        "mixed-signal tile whose supply is shared with digital logic. "
         f"On {words['title']} the block runs from {volts(kit.vdd)}. It sits in {words['isolation']}, whose "
         "edge lies under a well ring on VDD, so its p-well is isolated and tied to VSS. A substrate ring "
         "(VSUB) encloses the isolation, and the area row counts both rings.",
@@ -421,26 +534,96 @@ def design_section(kit, stages):
         "stand among the stage current sources and sinks in two common-centroid arrangements, so each "
         "mirror is 1:1 from its reference to a stage. The V-to-I device is degenerated by NMOS in "
         "triode, a share of them gated by VDD so that the starving current grows with VDD and the rest "
-        "by VCTRL. The pushing study (doc/pushing-sky130.md) gates all of it by VCTRL, because this ring "
-        "adds a VDD sensitivity of its own.",
+        "by VCTRL. The pushing study gates all of it by VCTRL, because this ring adds a VDD sensitivity "
+        "of its own.",
         "",
         "Every stage carries a load inverter on its output. The last stage's load inverter is the "
         "first stage of the output buffer and the others are dummies, so every ring node sees the same "
-        f"load. VCTRL tunes the ring over the window {volts(low)} to {volts(high)} (0.1 VDD to 0.9 VDD).",
+        f"load. VCTRL tunes the ring over the window {volts(low)} to {volts(high)}.",
     ]
 
 
-def ports_section(kit):
-    low, high = (fraction * kit.vdd for fraction in WINDOW)
-    ports = [
-        ("VDD", "supply", f"shared supply ({volts(kit.vdd)})"),
-        ("VSS", "supply", "ground of the isolated well, the ring and the bias block"),
-        ("VSUB", "supply", "substrate ring outside the isolation"),
-        ("VCTRL", "input", f"control voltage, window {volts(low)} to {volts(high)}"),
-        ("OUT", "output", "rail-to-rail clock, 50 fF load in every testbench"),
+def conditions_section(sheet):
+    operating = sheet.conditions
+    vdd, step = operating.vdd, operating.supply_step
+    low, high = (fraction * vdd for fraction in operating.window)
+    _, typical_temperature = conditions(TYPICAL)
+    rows = [
+        ("VDD", f"{vdd * (1 - step):.4g}", f"{vdd:g}", f"{vdd * (1 + step):.4g}", "V",
+         f"nominal at every row, -{100 * step:g} % and +{100 * step:g} % in the pushing row"),
+        ("Temperature", f"{operating.temperatures[0]:g}", f"{typical_temperature:g}",
+         f"{operating.temperatures[1]:g}", "C", "corners of the run"),
+        ("VCTRL", f"{low:.3g}", "", f"{high:.3g}", "V",
+         f"{operating.window[0]:g} VDD to {operating.window[1]:g} VDD"),
+        ("Load on OUT", "", f"{operating.load_ff:g}", "", "fF", "every testbench"),
     ]
-    return ["## 2. Ports", "", f"The ports of `{CONFIG}` are listed below.", "",
-            *markdown_table(["Port", "Direction", "Function"], ports)]
+    return ["## 3. Operating conditions", "",
+            f"The operating conditions below are those of the specification that the run {sheet.run.name} "
+            "was judged against.", "",
+            *markdown_table(["Parameter", "Min", "Typical", "Max", "Unit", "Note"], rows)]
+
+
+def pins_section(sheet):
+    macro = sheet.macro
+    rows = []
+    for pin in macro.pins:
+        sides, distance = inputs.pin_side(macro, pin)
+        side = "all four (ring)" if len(sides) == 4 else word_list(sides)
+        layers = " ".join(dict.fromkeys(pin.layers))
+        rows.append((pin.name, pin.direction.lower(), pin.use.lower(), layers, side, f"{distance:.3g}",
+                     PORT_FUNCTIONS.get(pin.name, "")))
+    width, height = macro.size
+    return ["## 4. Pins", "",
+            f"The pins of `{CONFIG}` below are read from its LEF view at commit {sheet.commit}. Side is the edge "
+            f"of the {width:g} by {height:g} um SIZE box nearest to the pin's shapes, at the distance given, and "
+            f"a pin that comes within {inputs.SIDE_MARGIN:g} um of that distance on every edge is a ring.", "",
+            *markdown_table(["Pin", "Direction", "Use", "Layer", "Side", "Distance (um)", "Function"], rows)]
+
+
+OUTPUT_ROWS = [
+    ("f_point_mhz",   "f at the point", "MHz", "mean over the whole periods from 150 to 250 ns"),
+    ("vctrl_v",       "VCTRL at the point", "V", "found by the search for 200 MHz"),
+    ("duty_pct",      "Duty cycle", "%", "share of the period above VDD/2, over the same periods"),
+    ("duty_meas_pct", "Duty cycle, second reading", "%", "one period after 200 ns, by ngspice measures"),
+    ("rise_ps",       "Rise time", "ps", "10 to 90 % of VDD, mean over the same periods"),
+    ("fall_ps",       "Fall time", "ps", "90 to 10 % of VDD, mean over the same periods"),
+    ("first_edge_ns", "First rising edge", "ns", "first rising crossing of VDD/2 after OSC is released"),
+    ("settle_ns",     "Settling", "ns", "end of the last period more than 1 % off the mean period"),
+    ("cin_ff",        "VCTRL input capacitance", "fF", "charge taken over a 20 mV step of VCTRL, over the step"),
+]
+
+
+def output_section(sheet):
+    lines = ["## 5. Clock output", ""]
+    rows = []
+    for name, label, unit, definition in OUTPUT_ROWS:
+        found = {corner: figures[name] for corner, figures in sheet.outputs.items()}
+        typical = number_text(found[TYPICAL]) if TYPICAL in found else NOT_MEASURED
+        rows.append((label, typical, range_text(*inputs.spread(found.values())), unit, definition))
+    lines += [
+        f"The clock output below was measured by the output testbench under {sheet.output_label}, on the "
+        f"extracted netlist of the run {sheet.run.name}. The testbench is part of the configuration, but signoff "
+        "run leaves out a testbench that no row names, so it runs under signoff sim. At every corner "
+        "the testbench searches the VCTRL that gives 200 MHz with 50 fF on OUT, holds OSC low for the "
+        "operating point and releases it at t = 0. One transient then runs to 330 ns, and VCTRL steps up by "
+        "20 mV in 1 ns at 250 ns.", "",
+        *markdown_table(["Figure", TYPICAL, "Over the corners", "Unit", "Definition"], rows), "",
+        "The bias block is at its operating point when OSC is released, so the start-up figures cover the ring "
+        "and not a power-up. The ring has settled at the end of the last period that differs by more than 1 % "
+        "from the mean period from 150 to 250 ns, and at its first edge when no period does. The input "
+        "capacitance is the charge that the VCTRL source delivers over the step, each side averaged over whole "
+        "periods (200 to 250 ns and 270 to 330 ns) so that the ring's ripple drops out, divided by the step. It "
+        "is a large-signal reading over 20 mV at the 200 MHz point, not an AC one.",
+    ]
+    if sheet.curves:
+        rows = []
+        for corner, (_, f, idd) in sheet.curves.items():
+            rows.append((corner, *(number_text(inputs.current_at(f, idd, target)) for target in CURRENT_AT)))
+        lines += ["", f"The supply current against f below is read from the tuning curves of the run {sheet.label}. "
+                  "Each grid point gives the mean current drawn from VDD over its counted window, and the value "
+                  "is interpolated in the grid step that holds the frequency.", "",
+                  *markdown_table(["Corner", *(f"{target} MHz (uA)" for target in CURRENT_AT)], rows)]
+    return lines
 
 
 def corners_section(kit, run, curves):
@@ -449,47 +632,72 @@ def corners_section(kit, run, curves):
         process, temperature = conditions(corner)
         rows.append((corner, process, f"{temperature} C", volts(kit.vdd), PASSIVES[process],
                      "yes" if corner in curves else "no"))
-    return ["## 3. Corners", "",
+    return ["## 6. Corners", "",
             f"The run {run.name} covered the corners below. The supply is nominal at every corner, and "
             "the binding rows are measured on the extracted netlists.", "",
             *markdown_table(["Corner", "Process", "Temperature", "VDD", "Passives", "Tuning curve"], rows)]
 
 
-def specification_section(run, label, rows, values, units):
-    lines = ["## 4. Specification", "",
+def row_names(sheet):
+    """The limits file's row for each line of the run's table, matched by its description."""
+    by_about = {row.about: row for row in sheet.spec_rows}
+    named = []
+    for row in sheet.rows:
+        if row.about not in by_about:
+            raise DatasheetError(f"the run's row {row.about[:60]!r} is not a row of the limits file")
+        named.append(by_about[row.about])
+    return named
+
+
+def specification_section(sheet):
+    run, label = sheet.run, sheet.label
+    spec, project = sheet.pending
+    lines = ["## 7. Specification", "",
              f"The rows of the specification are listed below as the run {label} judged them. "
-             "Worst is the value nearest to failing, Where its corner, and Least and Greatest the range "
-             "over every corner. Stretch rows are printed and gate nothing.", ""]
+             "Worst is the value nearest to failing, Where its corner, and Range the span over every corner. "
+             "A stretch row is printed and gates nothing. Under every open row stands its reason from the "
+             "project's list of open items.", ""]
     table = []
-    for row in rows:
+    for row, limits_row in zip(sheet.rows, row_names(sheet)):
         if row.worst:
-            table.append((row.about, row.limit, row.worst, row.unit, row.where, row.least, row.greatest, row.status))
+            span = range_text(finite(row.least), finite(row.greatest)) if row.least and row.greatest else ""
+            table.append((limits_row.name, row.about, row.limit, row.worst, row.unit, row.where, span, row.status))
         else:
-            table.append((row.about, row.limit, NOT_MEASURED, row.unit, "", "", "", row.status))
-    lines += markdown_table(TABLE_HEADER, table)
+            table.append((limits_row.name, row.about, row.limit, NOT_MEASURED, row.unit, "", "", row.status))
+        if not row.status.startswith("met"):
+            note = inputs.pending_note(limits_row.name, spec, project)
+            text = note if note else "the list of open items holds no item for this row"
+            table.append(("", f"Open: {text}", "", "", "", "", "", ""))
+    lines += markdown_table(["Row", "Description", "Limit", "Worst", "Unit", "Where", "Range", "Status"], table)
 
     lines += [""]
-    if not units:
+    if not sheet.units:
         lines += [f"No row was measured at any corner of the run {label}, so the table of values "
                   "at every corner is empty."]
         return lines
+
+    # a stretch row that judges the figure of a binding row again is shown
+    # once, in the table above, so its values are not repeated below
+    binding = {row.figure for row in sheet.spec_rows if not row.stretch}
+    repeated = {row.name for row in sheet.spec_rows if row.stretch and row.figure in binding}
     lines += [f"The value of every measured row at every corner of the run {label} is listed below. "
               "A row that the configuration holds at fewer corners reads not measured at the others, "
-              "and a value taken on the schematic is marked so.", ""]
+              "and a value taken on the schematic is marked so. A stretch row that judges the figure of "
+              "a binding row is not repeated.", ""]
     table = []
-    for name, unit in units.items():
-        if (name, LAYOUT) in values:
+    for name, unit in sheet.units.items():
+        if (name, LAYOUT) in sheet.values or name in repeated:
             continue
-        cells = [value_text(*values[name, corner]) if (name, corner) in values else NOT_MEASURED
+        cells = [value_text(*sheet.values[name, corner]) if (name, corner) in sheet.values else NOT_MEASURED
                  for corner in run.corners]
         table.append((name, unit, *cells))
     lines += markdown_table(["Row", "Unit", *run.corners], table)
 
-    layout = [(name, unit, value_text(*values[name, LAYOUT])) for name, unit in units.items()
-              if (name, LAYOUT) in values]
+    layout = [(name, unit, value_text(*sheet.values[name, LAYOUT])) for name, unit in sheet.units.items()
+              if (name, LAYOUT) in sheet.values]
     if layout:
-        lines += ["", f"The rows taken from the layout, which hold at every corner, are listed below "
-                  f"from the same run.", ""]
+        lines += ["", "The rows taken from the layout, which hold at every corner, are listed below "
+                  "from the same run.", ""]
         lines += markdown_table(["Row", "Unit", "Value"], layout)
     return lines
 
@@ -503,43 +711,115 @@ def tuning_section(label, curves, plot_name):
     else:
         sentence = (f"The tune testbench did not run in the run {label}, so Figure 1 holds only the "
                     f"{KVCO_BAND[0]} to {KVCO_BAND[1]} MHz band of the kvco_ratio row.")
-    return ["## 5. Tuning curve", "", sentence, "",
+    return ["## 8. Tuning curve", "", sentence, "",
             f"![f against VCTRL at every corner]({plot_name})", "",
             f"Figure 1. f against VCTRL, run {label}."]
+
+
+def layout_section(sheet, layout_name):
+    width, height = sheet.macro.size
+    return ["## 9. Layout", "",
+            f"Figure 2 shows the layout of `{CONFIG}` that the run {sheet.label} judged, drawn by KLayout in the "
+            "kit's own layer colours. The ring's two rows lie above the bias block, and the output buffer stands "
+            "at the left of the second row.", "",
+            f"![layout of {CONFIG}]({layout_name})", "",
+            f"Figure 2. Layout of `{CONFIG}`, {width:g} by {height:g} um, run {sheet.label}."]
 
 
 def run_section(run, commit):
     facts = [
         ("Configuration", run.name),
+        ("Command", signoff_command(run)),
         ("Signoff version", run.version),
         ("Verdict", run.verdict),
         ("Release", "yes" if run.release else "no"),
         ("Commit", commit),
         ("Checks not run", ", ".join(run.not_run) or "none"),
     ]
-    return ["## 6. Run", "",
+    return ["## 10. Run", "",
             "Every figure of this datasheet was made by the signoff run below.", "",
             *markdown_table(["Item", "Value"], facts), "",
             "The checks of the run ended as listed below.", "",
             *markdown_table(["Check", "Status"], run.checks)]
 
 
-def markdown(command, kit, stages, run, commit, rows, values, units, curves, plot_name):
-    label = f"{run.name} (signoff {run.version}, verdict {run.verdict}, commit {commit})"
+def markdown(command, sheet, plot_name, layout_name):
     lines = [
         "<!-- This file is generated by sulvo.documents.datasheet and must not be edited by hand. -->",
         f"<!-- Command: {command} -->",
         "",
-        f"# {CONFIG} on {KITS[kit.name]['title']}",
+        f"# {CONFIG} on {KITS[sheet.kit.name]['title']}",
         "",
-        *design_section(kit, stages), "",
-        *ports_section(kit), "",
-        *corners_section(kit, run, curves), "",
-        *specification_section(run, label, rows, values, units), "",
-        *tuning_section(label, curves, plot_name), "",
-        *run_section(run, commit),
+        *introduction(sheet), "",
+        *key_figures_section(sheet), "",
+        *design_section(sheet.kit, sheet.stages), "",
+        *conditions_section(sheet), "",
+        *pins_section(sheet), "",
+        *output_section(sheet), "",
+        *corners_section(sheet.kit, sheet.run, sheet.curves), "",
+        *specification_section(sheet), "",
+        *tuning_section(sheet.label, sheet.curves, plot_name), "",
+        *layout_section(sheet, layout_name), "",
+        *run_section(sheet.run, sheet.commit),
     ]
     return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------------
+# run folder extras
+# --------------------------------------------------------------------------
+def output_command(run, folder):
+    return f"signoff sim signoff/{run.name}.toml output --out {folder}"
+
+
+def read_outputs(folder, run_folder, run):
+    """Figures of the output testbench at every corner of the run, from a signoff sim run of it.
+
+    signoff run leaves out a testbench that no row names, so the output
+    testbench runs under signoff sim, and its extracted netlist must be the
+    run's.
+    """
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such folder, so run {output_command(run, folder)}")
+    netlist = Path("netlists") / f"{CONFIG}.spice"
+    if read_text(folder / netlist) != read_text(run_folder / netlist):
+        raise DatasheetError(f"{folder / netlist}: not the extracted netlist of the run {run.name}")
+    output = folder / "spec" / "output"
+    found = sorted(path.name for path in output.iterdir() if path.is_dir()) if output.is_dir() else []
+    for name in found:
+        if name not in run.corners:
+            raise DatasheetError(f"{output / name}: {name!r} is not a corner of the run ({', '.join(run.corners)})")
+    missing = [corner for corner in run.corners if corner not in found]
+    if missing:
+        raise DatasheetError(f"{output}: the output testbench did not run at {', '.join(missing)}")
+    return {corner: inputs.read_output(output / corner / "post.log") for corner in run.corners}
+
+
+def layout_input(folder, gds):
+    """The run's fingerprint of the GDS, which must be that of the file drawn."""
+    path = folder / "report.json"
+    report = json.loads(read_text(path))
+    listed = report.get("inputs")
+    if not isinstance(listed, dict):
+        raise DatasheetError(f"{path}: garbled: inputs is not a table of files")
+    digests = [digest for name, digest in listed.items() if Path(name).name == f"{CONFIG}.gds"]
+    if len(digests) != 1:
+        raise DatasheetError(f"{path}: the run lists {len(digests)} layouts of {CONFIG}, not 1")
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: missing, so build the layout the run judged")
+    if hashlib.sha256(gds.read_bytes()).hexdigest() != digests[0]:
+        raise DatasheetError(f"{gds}: not the layout that the run judged")
+
+
+def draw_layout(kit, gds):
+    try:
+        properties = layer_properties(kit.name, os.environ.get("PDK_ROOT"))
+        with tempfile.TemporaryDirectory() as scratch:
+            png = Path(scratch) / "layout.png"
+            render(gds, CONFIG, properties, png)
+            return png.read_bytes()
+    except PlotError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # --------------------------------------------------------------------------
@@ -547,8 +827,9 @@ def markdown(command, kit, stages, run, commit, rows, values, units, curves, plo
 # --------------------------------------------------------------------------
 def command_line(arguments):
     words = ["python3 -m sulvo.documents.datasheet", "--kit", arguments.kit, "--run", arguments.run, "--out", arguments.out]
-    if arguments.commit:
-        words += ["--commit", arguments.commit]
+    for option in ("output", "limits", "pending", "lef", "gds", "commit"):
+        if getattr(arguments, option):
+            words += [f"--{option}", getattr(arguments, option)]
     return " ".join(words)
 
 
@@ -578,12 +859,35 @@ def build(arguments, kit, stages):
     curves = read_tunes(folder, run.corners, kit.vdd)
     commit = arguments.commit or commit_of(ROOT)
 
+    limits = Path(arguments.limits) if arguments.limits else ROOT / "signoff" / f"{run.name}.limits.toml"
+    pending = Path(arguments.pending) if arguments.pending else ROOT / "signoff" / "pending"
+    lef = Path(arguments.lef) if arguments.lef else ROOT / "views" / short / f"{CONFIG}.lef"
+    gds = Path(arguments.gds) if arguments.gds else ROOT / "build" / CONFIG / f"{CONFIG}.gds"
+    output = Path(arguments.output) if arguments.output else Path("build") / "signoff" / f"{run.name}_output"
+    outputs = read_outputs(output if output.is_absolute() else ROOT / output, folder, run)
+    operating, spec_rows = inputs.read_limits(limits)
+    if operating.window != WINDOW:
+        raise DatasheetError(f"{limits}: the control window is {operating.window[0]:g} to {operating.window[1]:g} "
+                             f"VDD, not the {WINDOW[0]:g} to {WINDOW[1]:g} VDD of the tuning grid")
+    macro = inputs.read_lef(lef, CONFIG)
+    area = values.get(("area", LAYOUT))
+    if area is not None:
+        inputs.check_area(macro, area[0])
+    layout_input(folder, gds)
+
+    label = f"{run.name} (`{signoff_command(run)}`, signoff {run.version}, verdict {run.verdict}, commit {commit})"
+    output_label = f"`{output_command(run, output)}` at commit {commit}"
+    sheet = Sheet(kit, stages, run, commit, label, rows, values, units, curves, operating, spec_rows,
+                  inputs.read_pending(pending, run.name), macro, outputs, output_label)
+
     out = Path(arguments.out)
     plot = out.with_name(f"{out.stem}-tuning.svg")
-    label = f"run {run.name}, signoff {run.version}, verdict {run.verdict}, commit {commit}"
-    svg = tuning_svg(curves, kit.vdd, f"{CONFIG} tuning curve on {KITS[kit.name]['title']}", label)
-    text = markdown(command_line(arguments), kit, stages, run, commit, rows, values, units, curves, plot.name)
-    return {out: text.encode(), plot: svg}
+    layout = out.with_name(f"{out.stem}-layout.png")
+    credit = f"run {run.name}, signoff {run.version}, verdict {run.verdict}, commit {commit}"
+    svg = tuning_svg(curves, kit.vdd, f"{CONFIG} tuning curve on {KITS[kit.name]['title']}", credit)
+    png = draw_layout(kit, gds)
+    text = markdown(command_line(arguments), sheet, plot.name, layout.name)
+    return {out: text.encode(), plot: svg, layout: png}
 
 
 def main(argv=None):
@@ -602,7 +906,7 @@ def main(argv=None):
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet: wrote {' and '.join(str(path) for path in files)}")
+    print(f"datasheet: wrote {', '.join(str(path) for path in files)}")
     return 0
 
 
