@@ -671,10 +671,6 @@ def specification_section(sheet):
     lines += markdown_table(["Row", "Description", "Limit", "Worst", "Unit", "Where", "Range", "Status"], table)
 
     lines += [""]
-    if not sheet.units:
-        lines += [f"No row was measured at any corner of the run {label}, so the table of values "
-                  "at every corner is empty."]
-        return lines
 
     # a stretch row that judges the figure of a binding row again is shown
     # once, in the table above, so its values are not repeated below
@@ -737,7 +733,8 @@ def run_section(run, commit):
         ("Checks not run", ", ".join(run.not_run) or "none"),
     ]
     return ["## 10. Run", "",
-            "Every figure of this datasheet was made by the signoff run below.", "",
+            "Every figure of this datasheet was made by the signoff run below, except the clock output of "
+            "section 5, which comes from the signoff sim run named there on the same extracted netlist.", "",
             *markdown_table(["Item", "Value"], facts), "",
             "The checks of the run ended as listed below.", "",
             *markdown_table(["Check", "Status"], run.checks)]
