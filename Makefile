@@ -2,21 +2,22 @@
 # Makefile  sulvo build, test and sign-off steps
 # ==========================================================================
 
-KIT      ?= sky130
-STAGES   ?= 13
-CONFIG   ?= adc_clock
-PYTHON   ?= python3
-VENV     := .venv
-PY       := $(VENV)/bin/python
+KIT        ?= sky130
+STAGES     ?= 13
+CONFIG     ?= adc_clock
+PYTHON     ?= python3
+VENV       := .venv
+PY         := $(VENV)/bin/python
 # the source tree goes first so that a patched copy of the project runs its own code
-RUN      := PYTHONPATH=$(CURDIR) $(PY)
-SIGNOFF  := signoff/$(CONFIG)_$(subst ihp-,,$(KIT))
-OUT      := build/$(CONFIG)
-PRIMS    := build/prims
-MIRROR   := mirror_nfet_1x4_w4000_l4000_d2_ring
-MIRROR_P := mirror_pfet_1x4_w4000_l4000_d2_ring
+RUN        := PYTHONPATH=$(CURDIR) $(PY)
+SIGNOFF    := signoff/$(CONFIG)_$(subst ihp-,,$(KIT))
+OUT        := build/$(CONFIG)
+PRIMS      := build/prims
+OUTPUT_RUN := build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output
+MIRROR     := mirror_nfet_1x4_w4000_l4000_d2_ring
+MIRROR_P   := mirror_pfet_1x4_w4000_l4000_d2_ring
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check datasheet output-check points clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points clean
 
 setup: $(VENV)/installed
 
@@ -83,17 +84,20 @@ supply-check: setup
 	$(RUN) -m sulvo.readings.supply_check push --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
 		--netlist build/extracted/adc_clock.spice --out build/supply_check
 
-# RUN_DIR names the finished signoff run folder that the datasheet is written from
-# signoff run leaves out the output testbench, as no row names it, so signoff sim runs it
-datasheet: setup
-	signoff sim $(SIGNOFF)_ci.toml output -j 3 --out build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output
-	$(RUN) -m sulvo.documents.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
-		--output build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output --out doc/datasheet-$(subst ihp-,,$(KIT)).md
+# the clock output at the short form's corners; signoff run leaves out the
+# output testbench, as no row names it, so signoff sim runs it
+output: ring
+	signoff sim $(SIGNOFF)_ci.toml output -j $(or $(JOBS),2) --out $(OUTPUT_RUN)
 
-# second readings of the clock output, the tuning curve's Kvco and its supply current, after datasheet
-output-check: setup
+# RUN_DIR names the finished signoff run folder that the datasheet is written from
+datasheet: output
+	$(RUN) -m sulvo.documents.datasheet --kit $(KIT) --run $(or $(RUN_DIR),build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci) \
+		--output $(OUTPUT_RUN) --out doc/datasheet-$(subst ihp-,,$(KIT)).md
+
+# second readings of the clock output, the tuning curve's Kvco and its supply current, after signoff-ci
+output-check: output
 	$(RUN) -m sulvo.readings.output_check --kit $(KIT) --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci \
-		--output build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output --schematic views/$(subst ihp-,,$(KIT)) \
+		--output $(OUTPUT_RUN) --schematic views/$(subst ihp-,,$(KIT)) \
 		--work build/output_check
 
 # searches the 200 MHz VCTRL of each corner again and keeps it in benches/mc.sp, with JOBS cores

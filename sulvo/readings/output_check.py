@@ -12,6 +12,7 @@ import numpy as np
 from sulvo.args import Parser, UsageError
 from sulvo.bench import ngspice
 from sulvo.bench.measure import MeasureError, printed_once, read_wrdata_named
+from sulvo.bench.spec import LOAD
 from sulvo.documents import inputs
 from sulvo.documents.datasheet import KVCO_AT, read_report, read_tune, read_values
 from sulvo.documents.inputs import DatasheetError
@@ -27,7 +28,6 @@ EDGE_TOLERANCE  = 0.2
 CURRENT_TOLERANCE = 0.03
 KVCO_TOLERANCE  = 0.05
 DUTY_POINTS     = 1.0
-LOAD            = "50f"
 BUFFER          = "out_buffer"
 DECK            = "edges.sp"
 LOG             = "edges.log"
@@ -115,7 +115,7 @@ def edges_deck(library, section, buffer, vdd, period_time, period_wave):
     low, high = 0.1 * vdd, 0.9 * vdd
     points = [f"+ {moment:.6e} {value:.6f}" for moment, value in zip(period_time, period_wave)]
     return "\n".join([
-        f"* {DECK}  output buffer on {LOAD} driven by its input from the output testbench",
+        f"* {DECK}  output buffer on {LOAD * 1e15:g} fF driven by its input from the output testbench",
         f'.lib "{library}" {section}',
         f'.include "{buffer}"',
         "",
@@ -125,7 +125,7 @@ def edges_deck(library, section, buffer, vdd, period_time, period_wave):
         *points,
         "+ ) r=0",
         f"xbuffer a out vdd 0 {BUFFER}",
-        f"cload   out     0   {LOAD}",
+        f"cload   out     0   {LOAD * 1e15:g}f",
         "",
         ".control",
         "set num_threads=1",
