@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from sulvo.args import Parser, UsageError
-from sulvo.bench.measure import MeasureError, printed_once, read_wrdata_named
+from sulvo.bench.measure import MeasureError, printed_once, read_wrdata_named, rising_crossings, window_mean
 
 LOG            = "run.log"
 WAVES          = "output.txt"
@@ -55,22 +55,14 @@ def parser():
 # --------------------------------------------------------------------------
 def crossings(time, value, level, rising=True):
     """Linearly interpolated crossings of level in one direction."""
+    # a falling crossing of value is a rising crossing of -value
+    sign = 1.0 if rising else -1.0
     time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise OutputError(f"time and value must be 1-D arrays of one length of at least 2 points, "
-                          f"not {time.shape} and {value.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise OutputError("waveform holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise OutputError("time does not rise")
-    before, after = value[:-1], value[1:]
-    if rising:
-        index = np.nonzero((before < level) & (after >= level))[0]
-    else:
-        index = np.nonzero((before > level) & (after <= level))[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    span = (time[0], time[-1]) if time.size else (0.0, 1.0)
+    try:
+        return rising_crossings(time, sign * np.asarray(value, dtype=float), sign * level, *span)
+    except MeasureError as error:
+        raise OutputError(str(error)) from None
 
 
 def inside(times, window):
@@ -155,7 +147,7 @@ def mean_over(time, value, window):
     keep = (time >= window[0]) & (time <= window[1])
     if np.count_nonzero(keep) < 2:
         raise OutputError(f"fewer than two points from {window[0] * 1e9:g} ns to {window[1] * 1e9:g} ns")
-    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+    return window_mean(time[keep], value[keep], time[keep][0], time[keep][-1])
 
 
 def input_capacitance(time, vctrl, current, rising, before, after):
