@@ -124,6 +124,15 @@ it.
        ``meas`` over 15 periods after 60 ns at a 10 ps step, against the push bench's f at the
        same supplies within 0.1 % each (U5).
      - the readings and their ratios
+   * - ``benches/output.sp``, ``make output-check``
+     - The clock output at 200 MHz under ``signoff sim`` at the short form's corners: duty cycle,
+       rise and fall time, start-up from the release of OSC and the VCTRL input capacitance from a
+       20 mV step. ``make output-check`` reads them again at tt 27 C (Cox W L of the VCTRL gates, a
+       plain transient of the buffer's schematic on 50 fF, ngspice ``meas`` of one period), with
+       Kvco at 200 MHz from a difference over three grid steps and the tuning curve's current from
+       the power testbench. ``tests/test_output_bench.py`` and ``tests/test_output_check.py`` hold
+       the measurement code on synthetic waveforms.
+     - the readings and their bands, in ``.ci/run``
    * - ``doc/pushing-sky130.md``
      - The pushing study, written by ``sulvo/studies/pushing.py`` from signoff runs of every variant.
      -
@@ -177,11 +186,11 @@ it.
        mirror of each polarity and the ABBA pair, with wire resistance on the benched cells.
      -
    * - ``.ci/run``
-     - Runs ``make test``, builds the block, runs the short form whole, ``make crosscheck`` and
-       ``make supply-check``, then ``make guard-check``, the primitive signoff whole and
-       ``make mirror-check``, and prints ``signoff/pending``. It must end within 60 minutes on
+     - Runs ``make test``, builds the block, runs the short form whole, ``make crosscheck``,
+       ``make supply-check`` and ``make output-check``, then ``make guard-check``, the primitive
+       signoff whole and ``make mirror-check``, and prints ``signoff/pending``. It must end within 60 minutes on
        2 cores, and within 30 minutes for SKY130 so that the SG13G2 short form fits beside it.
-     - the wall time, 935 s on 2 cores for the run of commit 5f26a5b
+     - the wall time, 947 s on 2 cores for the run of commit 6d1b6dd
 
 3. Findings
 ===========
@@ -451,8 +460,8 @@ are listed in the following table, with one finding of the project's own CI runs
        short form.
      - Each transient runs in the window of its expected frequency, with the step at 0.003 of the
        period that sizes it, and only a point with too few periods runs again in the floor window.
-     - The wall time of ``.ci/run`` on 2 cores, 2858 s in CI13 before and 935 s after
-       (commit 5f26a5b), in section 2.
+     - The wall time of ``.ci/run`` on 2 cores, 2858 s in CI13 before and 935 s after at commit
+       5f26a5b. Section 2 gives the latest run.
      - 5
    * - U2
      - A window of exactly 5 periods holds 5 rising crossings and so 4 counted periods at almost
