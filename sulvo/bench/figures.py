@@ -332,13 +332,19 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run(arguments):
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
+def run_folder(directory, error=None):
+    """--dir, or the SIGNOFF_DIR of a signoff post script."""
+    folder = directory or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise UsageError("SIGNOFF_DIR is not set and no --dir is given")
     folder = Path(folder)
     if not folder.is_dir():
-        raise BenchError(f"{folder}: no such folder")
+        raise (error or BenchError)(f"{folder}: no such folder")
+    return folder
+
+
+def run(arguments):
+    folder = run_folder(arguments.dir)
 
     benches = {"range": range_figures, "push": push_figures, "power": power_figures, "mc": mc_figures}
     if arguments.bench in benches:

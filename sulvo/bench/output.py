@@ -3,14 +3,13 @@
 # ==========================================================================
 
 import math
-import os
 import sys
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
 from sulvo.args import Parser, UsageError
+from sulvo.bench.figures import run_folder
 from sulvo.bench.measure import MeasureError, printed_once, read_wrdata_named, rising_crossings, window_mean
 
 LOG            = "run.log"
@@ -244,12 +243,7 @@ def output_figures(folder):
 # command line
 # --------------------------------------------------------------------------
 def run(arguments):
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise UsageError("SIGNOFF_DIR is not set and no --dir is given")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise OutputError(f"{folder}: no such folder")
+    folder = run_folder(arguments.dir, OutputError)
 
     # every figure is worked out and checked before the first is printed
     figures = output_figures(folder)

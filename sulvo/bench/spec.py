@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sulvo.config import ROOT
+from sulvo.config import ROOT, shown
 
 SIGNOFF_DIR = ROOT / "signoff"
 
@@ -87,11 +87,6 @@ class Limits:
 # --------------------------------------------------------------------------
 # reading
 # --------------------------------------------------------------------------
-def shown(path):
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
-
-
 def short_kit(kit):
     return kit.removeprefix("ihp-")
 

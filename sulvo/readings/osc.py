@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -13,6 +12,8 @@ from sulvo.bench import ngspice
 from sulvo.bench.measure import MeasureError, frequency, printed_lines, read_wrdata
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.kits import KitError, load_kit
+from sulvo.readings import crosscheck
+from sulvo.readings.crosscheck import CrosscheckError
 from sulvo.studies import hand
 
 DECK = ROOT / "benches" / "ring_osc.sp"
@@ -51,12 +52,10 @@ def parser():
 # instances in the port order of the netlists
 # --------------------------------------------------------------------------
 def subckt_ports(path, name):
-    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
-            return [field for field in fields[2:] if "=" not in field]
-    raise OscError(f"{path}: no subcircuit {name}")
+    try:
+        return crosscheck.subckt_ports(path, name)
+    except CrosscheckError as error:
+        raise OscError(str(error)) from None
 
 
 def instance(label, cell, nets, ports):
