@@ -16,8 +16,11 @@ PRIMS      := build/prims
 OUTPUT_RUN := build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output
 MIRROR     := mirror_nfet_1x4_w4000_l4000_d2_ring
 MIRROR_P   := mirror_pfet_1x4_w4000_l4000_d2_ring
+RC_RUN     := build/rc
+RC_CORNERS := ss_m40,ss_125,ff_m40,ff_125
+RC_COMMIT  := $(shell git describe --always --dirty --abbrev=7)
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc clean
 
 setup: $(VENV)/installed
 
@@ -104,6 +107,18 @@ output-check: output
 points: ring
 	$(RUN) -m sulvo.bench.points --config $(SIGNOFF).toml --deck benches/mc.sp --out build/points --calibrate \
 		--jobs $(or $(JOBS),1)
+
+# range and power at the extreme corners on the rc and the capacitance-only
+# extraction of one build, with JOBS cores. signoff sim exits 1 when a row
+# misses its limit as well as when a run fails, so exit 1 goes on to the
+# study, which fails on every figure that a failed run did not leave.
+rc: ring
+	signoff sim -D parasitics=rc $(SIGNOFF).toml range power --corner $(RC_CORNERS) -j $(or $(JOBS),2) \
+		--out $(RC_RUN)/rc || test $$? -eq 1
+	signoff sim $(SIGNOFF).toml range power --corner $(RC_CORNERS) -j $(or $(JOBS),2) \
+		--out $(RC_RUN)/c || test $$? -eq 1
+	$(RUN) -m sulvo.studies.rc --kit $(KIT) --c $(RC_RUN)/c --rc $(RC_RUN)/rc --corners $(RC_CORNERS) \
+		--command "make rc KIT=$(KIT) JOBS=$(or $(JOBS),2)" --commit $(RC_COMMIT) --out doc/rc-$(subst ihp-,,$(KIT)).csv
 
 clean:
 	rm -rf build
