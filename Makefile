@@ -18,7 +18,7 @@ MIRROR     := mirror_nfet_1x4_w4000_l4000_d2_ring
 MIRROR_P   := mirror_pfet_1x4_w4000_l4000_d2_ring
 RC_RUN     := build/rc
 RC_CORNERS := ss_m40,ss_125,ff_m40,ff_125
-RC_COMMIT  := $(shell git describe --always --dirty --abbrev=7)
+RC_COMMIT  := $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
 
 .PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc clean
 

@@ -25,7 +25,7 @@ LABEL   = f"adc_clock_sky130_fixture (`{COMMAND}`, signoff 0.0-test, verdict OPE
 CORNERS = ["tt_27", "ss_m40", "ff_125"]
 
 SECTIONS = ["## 1. Key figures", "## 2. Design", "## 3. Operating conditions", "## 4. Pins", "## 5. Clock output",
-            "## 6. Corners", "## 7. Specification", "## 8. Tuning curve", "## 9. Layout", "## 10. Run"]
+            "## 6. Corners", "## 7. Specification", "## 8. Tuning curve", "## 9. Layout", "## 10. Wire resistance", "## 11. Run"]
 
 VALUES = {
     "range_low":       {"tt_27": "60", "ss_m40": "0", "ff_125": "90"},
@@ -66,7 +66,8 @@ def prepare(folder):
 def arguments(run, out, commit=COMMIT):
     words = ["--kit", "sky130", "--run", str(run), "--out", str(out), "--limits", str(run / "limits.toml"),
              "--pending", str(run / "pending"), "--lef", str(run / "adc_clock.lef"),
-             "--gds", str(run.parent / "adc_clock.gds"), "--output", str(run.parent / "output")]
+             "--gds", str(run.parent / "adc_clock.gds"), "--output", str(run.parent / "output"),
+             "--rc", str(CASES / "rc_table.csv")]
     return words + ["--commit", commit] if commit else words
 
 
@@ -142,7 +143,7 @@ def test_every_table_is_introduced(sheet):
     lines = sheet[0].splitlines()
     starts = [index for index, line in enumerate(lines)
               if line.startswith("|") and not lines[index - 1].startswith("|")]
-    assert len(starts) == 11
+    assert len(starts) == 12
     for start in starts:
         assert lines[start - 1] == ""
         assert lines[start - 2].endswith(".") and not lines[start - 2].startswith(("|", "#"))
@@ -255,7 +256,7 @@ def test_figures_name_the_run(sheet):
     for heading in ("## 1. Key figures", "## 7. Specification", "## 8. Tuning curve",
                     "## 9. Layout"):
         assert LABEL in section(text, heading), heading
-    facts = dict(tables(section(text, "## 10. Run"))[0][1:])
+    facts = dict(tables(section(text, "## 11. Run"))[0][1:])
     assert facts["Configuration"] == "adc_clock_sky130_fixture"
     assert facts["Command"] == COMMAND
     assert facts["Signoff version"] == "0.0-test"
@@ -339,7 +340,7 @@ def test_commit_of_project(run, tmp_path):
                           capture_output=True, text=True).stdout.strip()
     out = tmp_path / "doc" / "datasheet-sky130.md"
     assert main(arguments(run, out, commit=None)) == 0
-    facts = dict(tables(section(out.read_text(), "## 10. Run"))[0][1:])
+    facts = dict(tables(section(out.read_text(), "## 11. Run"))[0][1:])
     assert facts["Commit"] in (head, f"{head}+uncommitted changes")
 
 

@@ -16,12 +16,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sulvo.args import Parser, UsageError
-from sulvo.bench.spec import FLOOR_MHZ, KVCO_BAND_MHZ as KVCO_BAND, LOAD, TUNE_POINTS, WINDOW
+from sulvo.bench.spec import FLOOR_MHZ, KVCO_BAND_MHZ as KVCO_BAND, LOAD, TUNE_POINTS, WINDOW, SpecError
+from sulvo.bench.spec import load as load_spec
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.documents import inputs
 from sulvo.documents.inputs import DatasheetError, read_text
 from sulvo.documents.layout_plot import PlotError, layer_properties, render
 from sulvo.kits import KitError, load_kit
+from sulvo.studies import rc
 
 TABLE_HEADER   = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
@@ -77,6 +79,7 @@ def parser():
     top.add_argument("--pending", help="list of open items, signoff/pending by default")
     top.add_argument("--lef", help="LEF view of the block, views/KIT/adc_clock.lef by default")
     top.add_argument("--gds", help="layout the run judged, build/adc_clock/adc_clock.gds by default")
+    top.add_argument("--rc", help="table of make rc, doc/rc-KIT.csv by default")
     return top
 
 
@@ -412,6 +415,8 @@ class Sheet:
     macro: object
     outputs: dict
     output_label: str
+    wires: object
+    supply_point: object
 
 
 def markdown_table(header, rows):
@@ -719,6 +724,34 @@ def layout_section(sheet, layout_name):
             f"Figure 2. Layout of `{CONFIG}`, {width:g} by {height:g} um, run {sheet.label}."]
 
 
+def wire_resistance_section(sheet):
+    table, point = sheet.wires, sheet.supply_point
+    rows, missed = [], False
+    for corner in table.corners:
+        high, current, reached = (table.line(row, corner) for row in ("range_high", "supply_current", "supply_point"))
+        currents = []
+        for value, f in ((current.c, reached.c), (current.rc, reached.rc)):
+            if point.holds(f):
+                currents.append(number_text(value))
+            else:
+                currents.append(f"{number_text(value)} (at {number_text(f)} MHz)")
+                missed = True
+        rows.append((corner, number_text(high.c), number_text(high.rc), f"{high.ratio:.3f}", *currents))
+    lines = ["## 10. Wire resistance", "",
+             "The figures below were measured on Magic's extraction without (c) and with (rc) wire resistance "
+             f"of the same build, by the range and power testbenches under `{table.command}` at commit "
+             f"{table.commit}.", "",
+             *markdown_table(["Corner", "range_high c (MHz)", "range_high rc (MHz)", "rc / c",
+                              f"Supply current at {point.middle:g} MHz, c (uA)",
+                              f"Supply current at {point.middle:g} MHz, rc (uA)"], rows), ""]
+    if missed:
+        lines += [f"A supply current marked with a frequency was read where the power testbench's search ended "
+                  f"outside the {point.low:g} to {point.high:g} MHz of the supply_point row, so it is not a figure "
+                  f"at {point.middle:g} MHz.", ""]
+    lines += ["Every row of the specification in section 7 is signed off on the capacitance-only extraction."]
+    return lines
+
+
 def run_section(run, commit):
     facts = [
         ("Configuration", run.name),
@@ -729,9 +762,10 @@ def run_section(run, commit):
         ("Commit", commit),
         ("Checks not run", ", ".join(run.not_run) or "none"),
     ]
-    return ["## 10. Run", "",
+    return ["## 11. Run", "",
             "Every figure of this datasheet was made by the signoff run below, except the clock output of "
-            "section 5, which comes from the signoff sim run named there on the same extracted netlist.", "",
+            "section 5, which comes from the signoff sim run named there on the same extracted netlist, and "
+            "the wire-resistance figures of section 10, which come from the run named there.", "",
             *markdown_table(["Item", "Value"], facts), "",
             "The checks of the run ended as listed below.", "",
             *markdown_table(["Check", "Status"], run.checks)]
@@ -754,6 +788,7 @@ def markdown(command, sheet, plot_name, layout_name):
         *specification_section(sheet), "",
         *tuning_section(sheet.label, sheet.curves, plot_name), "",
         *layout_section(sheet, layout_name), "",
+        *wire_resistance_section(sheet), "",
         *run_section(sheet.run, sheet.commit),
     ]
     return "\n".join(lines) + "\n"
@@ -805,6 +840,20 @@ def layout_input(folder, gds):
         raise DatasheetError(f"{gds}: not the layout that the run judged")
 
 
+def read_wires(path, kit):
+    """The table of make rc, with every corner holding the rows of section 10, and the supply_point row."""
+    try:
+        table = rc.read(path)
+        for corner in table.corners:
+            for row in rc.ROWS:
+                table.line(row, corner)
+        point = load_spec(CONFIG, kit.name).row("supply_point")
+        point.bounds()
+    except (rc.RcError, SpecError) as error:
+        raise DatasheetError(str(error)) from None
+    return table, point
+
+
 def draw_layout(kit, gds):
     try:
         properties = layer_properties(kit.name, os.environ.get("PDK_ROOT"))
@@ -821,7 +870,7 @@ def draw_layout(kit, gds):
 # --------------------------------------------------------------------------
 def command_line(arguments):
     words = ["python3 -m sulvo.documents.datasheet", "--kit", arguments.kit, "--run", arguments.run, "--out", arguments.out]
-    for option in ("output", "limits", "pending", "lef", "gds", "commit"):
+    for option in ("output", "limits", "pending", "lef", "gds", "rc", "commit"):
         if getattr(arguments, option):
             words += [f"--{option}", getattr(arguments, option)]
     return " ".join(words)
@@ -868,11 +917,12 @@ def build(arguments, kit, stages):
     if area is not None:
         inputs.check_area(macro, area[0])
     layout_input(folder, gds)
+    wires, supply_point = read_wires(Path(arguments.rc) if arguments.rc else rc.table_path(kit.name), kit)
 
     label = f"{run.name} (`{signoff_command(run)}`, signoff {run.version}, verdict {run.verdict}, commit {commit})"
     output_label = f"`{output_command(run, output)}` at commit {commit}"
     sheet = Sheet(kit, stages, run, commit, label, rows, values, units, curves, operating, spec_rows,
-                  inputs.read_pending(pending, run.name), macro, outputs, output_label)
+                  inputs.read_pending(pending, run.name), macro, outputs, output_label, wires, supply_point)
 
     out = Path(arguments.out)
     plot = out.with_name(f"{out.stem}-tuning.svg")
