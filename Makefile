@@ -16,8 +16,9 @@ PRIMS      := build/prims
 OUTPUT_RUN := build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci_output
 MIRROR     := mirror_nfet_1x4_w4000_l4000_d2_ring
 MIRROR_P   := mirror_pfet_1x4_w4000_l4000_d2_ring
+MISMATCH   := build/mismatch
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points mismatch-budget clean
 
 setup: $(VENV)/installed
 
@@ -104,6 +105,17 @@ output-check: output
 points: ring
 	$(RUN) -m sulvo.bench.points --config $(SIGNOFF).toml --deck benches/mc.sp --out build/points --calibrate \
 		--jobs $(or $(JOBS),1)
+
+# the mismatch budget by device group at tt_27 and at the worst corner of a
+# full mc run, with JOBS cores. signoff sim exits non-zero while the mismatch
+# row is open, so the mc run is judged by the values it leaves instead.
+mismatch-budget: ring
+	-signoff sim $(SIGNOFF).toml mc -j $(or $(JOBS),2) --out $(MISMATCH)/mc
+	corners=$$($(RUN) -m sulvo.studies.mismatch_doc corners --mc $(MISMATCH)/mc --config $(SIGNOFF).toml) && \
+	signoff sim $(SIGNOFF).toml budget --corner $$corners -j $(or $(JOBS),2) --out $(MISMATCH)/budget
+	$(RUN) -m sulvo.studies.mismatch_doc write --mc $(MISMATCH)/mc --budget $(MISMATCH)/budget \
+		--config $(SIGNOFF).toml --command "make mismatch-budget KIT=$(KIT) JOBS=$(or $(JOBS),2)" \
+		--out doc/mismatch-$(subst ihp-,,$(KIT)).md
 
 clean:
 	rm -rf build
