@@ -19,8 +19,9 @@ MIRROR_P   := mirror_pfet_1x4_w4000_l4000_d2_ring
 RC_RUN     := build/rc
 RC_CORNERS := ss_m40,ss_125,ff_m40,ff_125
 RC_COMMIT  := $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
+MISMATCH   := build/mismatch
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc mismatch-budget clean
 
 setup: $(VENV)/installed
 
@@ -119,6 +120,17 @@ rc: ring
 		--out $(RC_RUN)/c || test $$? -eq 1
 	$(RUN) -m sulvo.studies.rc --kit $(KIT) --c $(RC_RUN)/c --rc $(RC_RUN)/rc --corners $(RC_CORNERS) \
 		--command "make rc KIT=$(KIT) JOBS=$(or $(JOBS),2)" --commit $(RC_COMMIT) --out doc/rc-$(subst ihp-,,$(KIT)).csv
+
+# the mismatch budget by device group at tt_27 and at the worst corner of a
+# full mc run, with JOBS cores. signoff sim exits non-zero while the mismatch
+# row is open, so the mc run is judged by the values it leaves instead.
+mismatch-budget: ring
+	-signoff sim $(SIGNOFF).toml mc -j $(or $(JOBS),2) --out $(MISMATCH)/mc
+	corners=$$($(RUN) -m sulvo.studies.mismatch_doc corners --mc $(MISMATCH)/mc --config $(SIGNOFF).toml) && \
+	signoff sim $(SIGNOFF).toml budget --corner $$corners -j $(or $(JOBS),2) --out $(MISMATCH)/budget
+	$(RUN) -m sulvo.studies.mismatch_doc write --mc $(MISMATCH)/mc --budget $(MISMATCH)/budget \
+		--config $(SIGNOFF).toml --command "make mismatch-budget KIT=$(KIT) JOBS=$(or $(JOBS),2)" \
+		--out doc/mismatch-$(subst ihp-,,$(KIT)).md
 
 clean:
 	rm -rf build
