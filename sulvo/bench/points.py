@@ -27,7 +27,7 @@ SEARCH_FILE  = "benches/search.inc"
 # each search aims at the middle of the row that judges its point, within a
 # bracket of this half width in V
 BRACKETS     = {"push": ("pushing_point", 0.015), "power": ("supply_point", 0.04)}
-PROBE        = re.compile(r"^corner \S+, process \S+, temperature \S+, vbp (\S+) V at (\S+) C$")
+PROBE        = re.compile(r"^corner (\S+), process \S+, temperature \S+, vbp (\S+) V at (\S+) C$")
 
 
 class PointsError(Exception):
@@ -178,8 +178,7 @@ def splits(probes, corners):
     return slow, fast
 
 
-def probe(log):
-    """vbp that the corner probe of a bench echoed into its run log."""
+def probe_line(log):
     log = Path(log)
     if not log.is_file():
         raise PointsError(f"{log}: no such file")
@@ -187,10 +186,38 @@ def probe(log):
     found = [match for match in found if match]
     if len(found) != 1:
         raise PointsError(f"{log}: {len(found)} corner probe lines, expected one")
+    return found[0]
+
+
+def probe(log):
+    """vbp that the corner probe of a bench echoed into its run log."""
+    line = probe_line(log)
     try:
-        return float(found[0].group(1))
+        return float(line.group(2))
     except ValueError:
-        raise PointsError(f"{log}: vbp {found[0].group(1)!r} is not a number") from None
+        raise PointsError(f"{log}: vbp {line.group(2)!r} is not a number") from None
+
+
+def told(log):
+    """The corner index that the probe of a run chose."""
+    line = probe_line(log)
+    try:
+        return int(line.group(1))
+    except ValueError:
+        raise PointsError(f"{log}: corner {line.group(1)!r} is not a whole number") from None
+
+
+def misread(indices, corners):
+    """Corners whose probe chose another corner's index, in corner order."""
+    return [name for position, name in enumerate(corners) if name in indices and indices[name] != position]
+
+
+def resplit(probes, corners, corner_file):
+    """Rewrite only the splits of the corner file."""
+    slow, fast = splits(probes, corners)
+    text = Path(corner_file).read_text()
+    text = compose(text, "corner_split_slow", slow, corner_file)
+    Path(corner_file).write_text(compose(text, "corner_split_fast", fast, corner_file))
 
 
 def brackets(points, width):
@@ -236,7 +263,7 @@ def figures(log):
 
 
 def search(config, out, jobs, corners, bench=BENCH):
-    """{corner: (vctrl_v, f_point_mhz)} and {corner: vbp of the probe} of every corner whose search left them."""
+    """{corner: (vctrl_v, f_point_mhz)}, {corner: vbp of the probe} and {corner: index the probe chose}."""
     out = Path(out)
 
     # signoff empties the folder only once it has read the configuration,
@@ -253,18 +280,25 @@ def search(config, out, jobs, corners, bench=BENCH):
     # its exit code is only reported and each corner is judged on its post log
     if result.returncode:
         print(f"points: signoff sim exited with {result.returncode}, see {out / 'sim.txt'}", flush=True)
-    found, probes = {}, {}
+    found, probes, indices = {}, {}, {}
     for corner in corners:
         folder = out / "spec" / bench / corner
         try:
-            found[corner] = figures(folder / "post.log")
             probes[corner] = probe(folder / "run.log")
+            indices[corner] = told(folder / "run.log")
+            found[corner] = figures(folder / "post.log")
         except PointsError as error:
             print(f"points: {corner}: {error}", file=sys.stderr, flush=True)
             continue
         print(f"points: {bench} {corner} {found[corner][0]:.6g} V gives {found[corner][1]:.6g} MHz, "
               f"vbp {probes[corner]:.6g} V", flush=True)
-    return found, probes
+    return found, probes, indices
+
+
+def generate():
+    generator = subprocess.run([sys.executable, "benches/insert_search.py"], capture_output=True, text=True)
+    if generator.returncode:
+        raise PointsError(f"benches/insert_search.py failed: {generator.stderr.strip()[:200]}")
 
 
 def run(arguments):
@@ -277,14 +311,26 @@ def run(arguments):
     bands = point_bands(limits)
 
     # every corner of both searches runs before a table is touched
-    found, probes = search(arguments.config, Path(arguments.out) / "push", arguments.jobs, corners, "push")
+    found, probes, indices = search(arguments.config, Path(arguments.out) / "push", arguments.jobs, corners, "push")
+
+    # After a change of the block the old splits can take one corner for
+    # another, whose bracket the search then cannot leave, so the splits
+    # follow the new probes and the push search runs once more.
+    if arguments.calibrate and misread(indices, corners):
+        wrong = ", ".join(misread(indices, corners))
+        resplit(probes, corners, CORNER_FILE)
+        generate()
+        print(f"points: the probe took {wrong} for another corner, so the splits of {CORNER_FILE} "
+              f"were rewritten and the push search runs again", flush=True)
+        found, probes, indices = search(arguments.config, Path(arguments.out) / "push", arguments.jobs, corners,
+                                        "push")
+        if misread(indices, corners):
+            raise PointsError(f"the probe still takes {', '.join(misread(indices, corners))} for another corner")
     if arguments.calibrate:
-        power, _ = search(arguments.config, Path(arguments.out) / "power", arguments.jobs, corners, "power")
+        power, _, _ = search(arguments.config, Path(arguments.out) / "power", arguments.jobs, corners, "power")
         checked_points(found, corners, bands["push"])
         calibrate({"push": found, "power": power}, probes, CORNER_FILE, SEARCH_FILE, corners, bands)
-        generator = subprocess.run([sys.executable, "benches/insert_search.py"], capture_output=True, text=True)
-        if generator.returncode:
-            raise PointsError(f"benches/insert_search.py failed: {generator.stderr.strip()[:200]}")
+        generate()
         print(f"points: rewrote the splits of {CORNER_FILE} and the brackets of {SEARCH_FILE}")
     changed = update(arguments.deck, found, corners, bands["push"])
     print(f"points: {'rewrote' if changed else 'kept'} the table of {arguments.deck}")
