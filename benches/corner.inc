@@ -13,8 +13,8 @@
 * pair of splits per temperature class. The classes part at -6.5 C and
 * 76 C, halfway between the corner temperatures.
 *                                  -40 C  27 C   125 C
-compose corner_split_slow   values 1.056  1.159  1.304
-compose corner_split_fast   values 1.129  1.229  1.368
+compose corner_split_slow   values 0.892  0.971  1.097
+compose corner_split_fast   values 0.946  1.025  1.149
 let corner_probe       = 0.9
 let corner_celsius     = 0
 let corner_vbp         = 0

@@ -77,7 +77,7 @@ DEVICES = (
     ("mcn",   "bias_n", "vcn", "vcn",   "VSS", "VSS", "wcn",   "lcn",  "fcn"),
 )
 
-# VBP mirror outputs drawn as one row of ring-sized units
+# VBP mirror outputs drawn as one row of units of mcp's finger width
 OUTPUTS = {"A": "mop", "B": "mcp"}
 
 # gate pads that carry a via1 up to met2
@@ -124,7 +124,7 @@ class Bias:
 
     The mirror references stand in the ring, so P1 and N1 leave the block on
     met2 at the top edge. The VBP outputs mop and mcp share one common-centroid
-    row of ring-sized units, raised so that its VBP gate track clears the VDD
+    row of units of mcp's finger width, raised so that its VBP gate track clears the VDD
     rail, and that track carries VBP to mrpc and past the row's right end. The
     p2, vcp and vcn nets cross on three met1 tracks in the channel left of the
     row and join its met2 tracks at its left end. met2 climbs over the devices
@@ -165,17 +165,19 @@ class Bias:
 
     def output_array(self, unit_widths):
         sizes = self.sizes
-        if unit_widths["mop"] != unit_widths["mcp"]:
-            raise SizeError(f"mop units (wrp / frp = {unit_widths['mop']} nm) and mcp units "
-                            f"(wcp / fcp = {unit_widths['mcp']} nm) must be equal to share one array")
-        if sizes.frp % 2 and sizes.fcp % 2:
-            raise SizeError(f"frp = {sizes.frp} and fcp = {sizes.fcp} are both odd, "
+        unit = unit_widths["mcp"]
+        if sizes.wrp % unit:
+            raise SizeError(f"mop (wrp = {sizes.wrp} nm) is not a whole number of mcp units "
+                            f"(wcp / fcp = {unit} nm), so the two cannot share one array")
+        units = self.mop_units = sizes.wrp // unit
+        if units % 2 and sizes.fcp % 2:
+            raise SizeError(f"mop takes {units} units and mcp fcp = {sizes.fcp}, both odd, "
                             f"so mop and mcp cannot share a centroid")
-        pattern = DUMMY + common_centroid("A", "B", (sizes.frp, sizes.fcp)) + DUMMY
+        pattern = DUMMY + common_centroid("A", "B", (units, sizes.fcp)) + DUMMY
         nets = {letter: (self.nets[name]["d"], self.nets[name]["g"], self.nets[name]["s"])
                 for letter, name in OUTPUTS.items()}
         try:
-            return Array(self.kit, self.kit.role("bias_p"), unit_widths["mop"], sizes.lref, pattern, nets=nets,
+            return Array(self.kit, self.kit.role("bias_p"), unit, sizes.lref, pattern, nets=nets,
                          dummy="VDD", body="VDD", name=f"{self.name}_outputs")
         except SizeError as error:
             raise SizeError(f"mop and mcp (wrp, wcp, lref): {error}") from None
@@ -265,6 +267,13 @@ class Bias:
         tracks["vcn"] = tracks["vcp"] + pitch
         metal = outputs.region("met1").bbox()
         y_outputs = rail_half + spacing - metal.bottom
+
+        # a row of short units rises until its p2 and vcn tracks lie level with
+        # or above the channel's, so the risers at its left end climb
+        for net in ("p2", "vcn"):
+            local = outputs.tracks[net][0].center().y
+            y_outputs = max(y_outputs, tracks[net] - local)
+        y_outputs = -(-y_outputs // self.kit.grid) * self.kit.grid
         y_n = max(tracks["vcn"] + half, y_outputs + metal.top) + spacing + pad_depth
 
         # mrnc stands under the drain column of mopc, so the VBN climb runs straight

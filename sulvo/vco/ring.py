@@ -503,8 +503,14 @@ class Ring:
         vdd, bias_vdd = at(ring, "vdd"), at(placed, "vdd")
         slot = self.slots[0].transformed(ring.trans).moved(db.Vector(-2 * self.stage.pitch, 0))
         x = (slot.left + slot.width() // 5) // kit.grid * kit.grid
+
+        # a wide bias block can end just right of that point, so the drop
+        # moves right onto its rail while it stays in the slot's left half
+        inside = -(-(bias_vdd.left + 2 * rule("met3_width")) // kit.grid) * kit.grid
+        if x < inside <= slot.left + slot.width() // 2:
+            x = inside
         if not bias_vdd.left < x < bias_vdd.right:
-            raise RingError(f"the VDD drop at x = {x} nm misses the bias block's VDD rail")
+            raise RingError(f"the VDD drop at x = {x} nm misses the bias block's VDD rail {bias_vdd.left} to {bias_vdd.right}, slot {slot.left} to {slot.right}")
         for y in (vdd.center().y, bias_vdd.center().y):
             top.via("via1", x, y)
             top.via("via2", x, y)

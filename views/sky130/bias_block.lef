@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO bias_block
   CLASS BLOCK ;
   FOREIGN bias_block 0 0 ;
-  ORIGIN 1.055 0.325 ;
-  SIZE 18.095 BY 11.590 ;
+  ORIGIN 1.555 0.325 ;
+  SIZE 37.445 BY 15.880 ;
   PIN VCTRL
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 16.655 -0.325 16.915 7.480 ;
+        RECT 35.505 -0.325 35.765 8.970 ;
     END
   END VCTRL
   PIN VBP
@@ -20,9 +20,9 @@ MACRO bias_block
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 5.415 0.410 15.690 0.670 ;
-        RECT 5.415 0.670 5.675 0.900 ;
-        RECT 15.430 0.670 15.690 11.265 ;
+        RECT 12.415 0.580 12.675 2.900 ;
+        RECT 12.415 2.900 34.040 3.160 ;
+        RECT 33.780 3.160 34.040 15.555 ;
     END
   END VBP
   PIN VBN
@@ -30,9 +30,9 @@ MACRO bias_block
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 2.965 0.580 3.225 9.740 ;
-        RECT 2.965 9.740 4.480 10.000 ;
-        RECT 2.965 10.000 3.225 11.265 ;
+        RECT 7.965 0.580 8.225 9.730 ;
+        RECT 7.965 9.730 10.480 9.990 ;
+        RECT 7.965 9.990 8.225 15.555 ;
     END
   END VBN
   PIN VDD
@@ -40,15 +40,17 @@ MACRO bias_block
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT -1.055 -0.240 17.040 0.240 ;
+        RECT -1.555 -0.240 35.890 0.240 ;
         RECT 0.000 0.240 0.290 0.670 ;
-        RECT 7.090 0.240 7.380 1.195 ;
-        RECT 13.790 0.240 14.080 1.195 ;
-        RECT 6.630 1.195 7.380 1.485 ;
-        RECT 8.765 0.240 9.055 1.485 ;
-        RECT 10.440 0.240 10.730 1.485 ;
-        RECT 12.115 0.240 12.405 1.485 ;
-        RECT 13.330 1.195 14.080 1.485 ;
+        RECT 15.090 0.240 15.380 3.685 ;
+        RECT 31.140 0.240 31.430 3.685 ;
+        RECT 14.630 3.685 15.380 3.975 ;
+        RECT 17.765 0.240 18.055 3.975 ;
+        RECT 20.440 0.240 20.730 3.975 ;
+        RECT 23.115 0.240 23.405 3.975 ;
+        RECT 25.790 0.240 26.080 3.975 ;
+        RECT 28.465 0.240 28.755 3.975 ;
+        RECT 30.680 3.685 31.430 3.975 ;
     END
   END VDD
   PIN VSS
@@ -56,10 +58,12 @@ MACRO bias_block
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.500 8.565 -0.210 10.755 ;
-        RECT 4.620 9.725 4.910 10.755 ;
-        RECT 11.185 8.905 14.035 10.755 ;
-        RECT -1.055 10.755 17.040 11.235 ;
+        RECT 27.035 11.575 31.885 11.865 ;
+        RECT -1.000 9.635 -0.710 15.045 ;
+        RECT 10.620 9.715 10.910 15.045 ;
+        RECT 27.035 11.865 27.325 15.045 ;
+        RECT 31.595 11.865 31.885 15.045 ;
+        RECT -1.555 15.045 35.890 15.525 ;
     END
   END VSS
   PIN P1
@@ -67,8 +71,8 @@ MACRO bias_block
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 4.620 4.945 4.940 5.205 ;
-        RECT 4.650 5.205 4.910 11.265 ;
+        RECT 10.620 6.945 10.940 7.205 ;
+        RECT 10.650 7.205 10.910 15.555 ;
     END
   END P1
   PIN N1
@@ -76,130 +80,144 @@ MACRO bias_block
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 2.170 7.190 2.490 7.450 ;
-        RECT 2.200 7.450 2.460 11.265 ;
+        RECT 6.170 8.680 6.490 8.940 ;
+        RECT 6.200 8.940 6.460 15.555 ;
     END
   END N1
   OBS
     LAYER li1 ;
-      RECT -0.875 -0.085 16.860 0.085 ;
+      RECT -1.375 -0.085 35.710 0.085 ;
       RECT -0.385 0.360 -0.215 0.690 ;
-      RECT 6.705 1.175 6.875 1.505 ;
-      RECT 8.380 1.175 8.550 1.505 ;
-      RECT 10.055 1.175 10.225 1.505 ;
-      RECT 11.730 1.175 11.900 1.505 ;
-      RECT 13.405 1.175 13.575 1.505 ;
-      RECT 0.060 0.440 0.230 1.805 ;
-      RECT 1.340 0.795 1.510 1.945 ;
-      RECT 3.010 0.655 3.180 4.665 ;
-      RECT 5.460 0.655 5.630 4.665 ;
-      RECT 2.230 0.935 2.400 5.160 ;
-      RECT 3.790 0.935 3.960 5.160 ;
-      RECT 4.680 0.935 4.850 5.160 ;
-      RECT 6.240 0.935 6.410 5.160 ;
-      RECT 1.785 4.910 1.955 5.240 ;
-      RECT 4.235 4.910 4.405 5.240 ;
-      RECT 7.150 1.255 7.320 5.480 ;
-      RECT 8.825 1.255 8.995 5.480 ;
-      RECT 10.500 1.255 10.670 5.480 ;
-      RECT 12.175 1.255 12.345 5.480 ;
-      RECT 13.850 1.255 14.020 5.480 ;
-      RECT 7.930 1.750 8.100 5.760 ;
-      RECT 9.605 1.750 9.775 5.760 ;
-      RECT 11.280 1.750 11.450 5.760 ;
-      RECT 12.955 1.750 13.125 5.760 ;
-      RECT 14.630 1.750 14.800 5.760 ;
-      RECT 1.785 7.155 1.955 7.485 ;
-      RECT 16.700 7.155 16.870 7.485 ;
-      RECT 1.340 7.450 1.510 8.350 ;
-      RECT 12.525 7.450 12.695 8.690 ;
-      RECT -0.440 7.680 -0.270 8.795 ;
-      RECT -0.885 8.545 -0.715 8.875 ;
-      RECT 11.245 7.680 11.415 9.135 ;
-      RECT 13.805 7.680 13.975 9.135 ;
-      RECT 14.250 8.885 14.420 9.215 ;
-      RECT 2.230 7.235 2.400 9.610 ;
-      RECT 3.790 7.235 3.960 9.610 ;
-      RECT 5.460 7.450 5.630 9.610 ;
-      RECT 3.010 7.580 3.180 9.740 ;
-      RECT 4.680 7.580 4.850 9.955 ;
-      RECT 4.235 9.705 4.405 10.035 ;
-      RECT 14.695 7.235 14.865 10.350 ;
-      RECT 16.255 7.235 16.425 10.350 ;
-      RECT 15.475 7.640 15.645 10.540 ;
-      RECT -0.920 10.910 16.905 11.080 ;
+      RECT 0.060 0.440 0.230 1.215 ;
+      RECT 5.340 0.885 5.510 1.445 ;
+      RECT 14.705 3.665 14.875 3.995 ;
+      RECT 17.380 3.665 17.550 3.995 ;
+      RECT 20.055 3.665 20.225 3.995 ;
+      RECT 22.730 3.665 22.900 3.995 ;
+      RECT 25.405 3.665 25.575 3.995 ;
+      RECT 28.080 3.665 28.250 3.995 ;
+      RECT 30.755 3.665 30.925 3.995 ;
+      RECT 8.010 0.655 8.180 6.685 ;
+      RECT 12.460 0.655 12.630 6.685 ;
+      RECT 15.150 3.745 15.320 6.960 ;
+      RECT 17.825 3.745 17.995 6.960 ;
+      RECT 20.500 3.745 20.670 6.960 ;
+      RECT 23.175 3.745 23.345 6.960 ;
+      RECT 25.850 3.745 26.020 6.960 ;
+      RECT 28.525 3.745 28.695 6.960 ;
+      RECT 31.200 3.745 31.370 6.960 ;
+      RECT 6.230 0.915 6.400 7.160 ;
+      RECT 9.790 0.915 9.960 7.160 ;
+      RECT 10.680 0.915 10.850 7.160 ;
+      RECT 14.240 0.915 14.410 7.160 ;
+      RECT 5.785 6.910 5.955 7.240 ;
+      RECT 10.235 6.910 10.405 7.240 ;
+      RECT 16.930 4.250 17.100 7.250 ;
+      RECT 19.605 4.250 19.775 7.250 ;
+      RECT 22.280 4.250 22.450 7.250 ;
+      RECT 24.955 4.250 25.125 7.250 ;
+      RECT 27.630 4.250 27.800 7.250 ;
+      RECT 30.305 4.250 30.475 7.250 ;
+      RECT 32.980 4.250 33.150 7.250 ;
+      RECT 5.785 8.645 5.955 8.975 ;
+      RECT 35.550 8.645 35.720 8.975 ;
+      RECT 5.340 8.940 5.510 9.460 ;
+      RECT 12.460 8.940 12.630 9.500 ;
+      RECT -0.940 9.130 -0.770 9.865 ;
+      RECT -1.385 9.615 -1.215 9.945 ;
+      RECT 10.680 9.170 10.850 9.945 ;
+      RECT 10.235 9.695 10.405 10.025 ;
+      RECT 6.230 8.725 6.400 11.100 ;
+      RECT 9.790 8.725 9.960 11.100 ;
+      RECT 8.010 9.070 8.180 11.230 ;
+      RECT 29.375 8.940 29.545 11.450 ;
+      RECT 27.095 9.080 27.265 11.805 ;
+      RECT 31.655 9.080 31.825 11.805 ;
+      RECT 32.100 11.555 32.270 11.885 ;
+      RECT 32.545 8.725 32.715 14.600 ;
+      RECT 35.105 8.725 35.275 14.600 ;
+      RECT 33.825 9.170 33.995 14.830 ;
+      RECT -1.420 15.200 35.755 15.370 ;
     LAYER met1 ;
-      RECT 2.965 0.580 3.225 0.595 ;
-      RECT 2.950 0.595 3.240 0.885 ;
-      RECT 2.965 0.885 3.225 0.900 ;
-      RECT 5.415 0.580 5.675 0.595 ;
-      RECT 5.400 0.595 5.690 0.885 ;
-      RECT 5.415 0.885 5.675 0.900 ;
-      RECT 8.335 0.380 8.595 1.195 ;
-      RECT 8.305 1.195 8.625 1.485 ;
-      RECT 10.010 0.380 10.270 1.195 ;
-      RECT 9.980 1.195 10.300 1.485 ;
-      RECT 11.685 0.380 11.945 1.195 ;
-      RECT 11.655 1.195 11.975 1.485 ;
-      RECT 1.710 4.930 2.030 5.220 ;
-      RECT 4.160 4.930 4.480 5.220 ;
-      RECT 4.620 4.930 6.470 5.220 ;
-      RECT -0.460 0.380 -0.140 1.715 ;
-      RECT -0.460 1.715 1.570 2.005 ;
-      RECT -0.460 2.005 -0.140 5.790 ;
-      RECT -0.460 5.790 5.705 6.080 ;
-      RECT 7.870 5.530 8.160 5.820 ;
-      RECT 7.885 5.820 8.145 6.235 ;
-      RECT 14.570 5.530 14.860 5.820 ;
-      RECT 14.585 5.820 14.845 6.235 ;
-      RECT 15.000 0.780 15.260 6.235 ;
-      RECT 2.170 4.930 4.020 5.220 ;
-      RECT 3.730 5.220 4.020 5.360 ;
-      RECT 3.730 5.360 7.380 5.650 ;
-      RECT 7.090 5.650 7.380 6.345 ;
-      RECT 7.075 6.345 7.395 6.605 ;
-      RECT 9.545 5.530 9.835 5.820 ;
-      RECT 9.560 5.820 9.820 6.635 ;
-      RECT 12.895 5.530 13.185 5.820 ;
-      RECT 12.910 5.820 13.170 6.635 ;
-      RECT 11.220 5.530 11.510 5.820 ;
-      RECT 11.235 5.820 11.495 7.035 ;
-      RECT 2.170 7.175 4.020 7.465 ;
-      RECT 12.465 7.175 16.485 7.465 ;
-      RECT 12.465 7.465 12.755 7.680 ;
-      RECT 5.415 7.375 5.675 7.390 ;
-      RECT 5.400 7.390 5.690 7.680 ;
-      RECT 5.415 7.680 5.675 7.695 ;
-      RECT 16.625 7.175 16.945 7.605 ;
-      RECT 14.970 7.605 16.945 7.895 ;
-      RECT -0.960 6.220 6.935 6.510 ;
-      RECT 6.645 6.510 6.935 6.745 ;
-      RECT 6.630 6.745 6.950 7.005 ;
-      RECT -0.960 6.510 -0.640 7.175 ;
-      RECT -0.960 7.175 2.030 7.465 ;
-      RECT 1.280 7.465 1.570 7.680 ;
-      RECT -0.960 7.465 -0.640 8.855 ;
-      RECT 14.175 8.905 14.495 9.195 ;
-      RECT 2.965 9.495 3.225 9.510 ;
-      RECT 2.950 9.510 3.240 9.800 ;
-      RECT 2.965 9.800 3.225 9.815 ;
-      RECT 4.160 9.725 4.480 10.015 ;
-      RECT 15.430 10.295 15.690 10.310 ;
-      RECT 15.415 10.310 15.705 10.600 ;
-      RECT 15.430 10.600 15.690 10.615 ;
+      RECT 7.965 0.580 8.225 0.595 ;
+      RECT 7.950 0.595 8.240 0.885 ;
+      RECT 7.965 0.885 8.225 0.900 ;
+      RECT 12.415 0.580 12.675 0.595 ;
+      RECT 12.400 0.595 12.690 0.885 ;
+      RECT 12.415 0.885 12.675 0.900 ;
+      RECT 17.335 2.870 17.595 3.685 ;
+      RECT 17.305 3.685 17.625 3.975 ;
+      RECT 20.010 2.870 20.270 3.685 ;
+      RECT 19.980 3.685 20.300 3.975 ;
+      RECT 22.685 2.870 22.945 3.685 ;
+      RECT 22.655 3.685 22.975 3.975 ;
+      RECT 25.360 2.870 25.620 3.685 ;
+      RECT 25.330 3.685 25.650 3.975 ;
+      RECT 28.035 2.870 28.295 3.685 ;
+      RECT 28.005 3.685 28.325 3.975 ;
+      RECT 5.710 6.930 6.030 7.220 ;
+      RECT 10.160 6.930 10.480 7.220 ;
+      RECT 10.620 6.930 14.470 7.220 ;
+      RECT 16.870 7.020 17.160 7.310 ;
+      RECT 16.885 7.310 17.145 7.725 ;
+      RECT 32.920 7.020 33.210 7.310 ;
+      RECT 32.935 7.310 33.195 7.725 ;
+      RECT 33.350 3.270 33.610 7.725 ;
+      RECT -0.460 0.380 -0.140 1.215 ;
+      RECT -0.460 1.215 5.570 1.505 ;
+      RECT -0.460 1.505 -0.140 7.790 ;
+      RECT -0.460 7.790 12.705 8.080 ;
+      RECT 6.170 6.930 10.020 7.220 ;
+      RECT 9.730 7.220 10.020 7.360 ;
+      RECT 9.730 7.360 15.380 7.650 ;
+      RECT 15.090 7.650 15.380 7.835 ;
+      RECT 15.075 7.835 15.395 8.095 ;
+      RECT 19.545 7.020 19.835 7.310 ;
+      RECT 19.560 7.310 19.820 8.125 ;
+      RECT 22.220 7.020 22.510 7.310 ;
+      RECT 22.235 7.310 22.495 8.125 ;
+      RECT 27.570 7.020 27.860 7.310 ;
+      RECT 27.585 7.310 27.845 8.125 ;
+      RECT 30.245 7.020 30.535 7.310 ;
+      RECT 30.260 7.310 30.520 8.125 ;
+      RECT 24.895 7.020 25.185 7.310 ;
+      RECT 24.910 7.310 25.170 8.525 ;
+      RECT 6.170 8.665 10.020 8.955 ;
+      RECT 29.315 8.665 35.335 8.955 ;
+      RECT 29.315 8.955 29.605 9.170 ;
+      RECT 12.415 8.865 12.675 8.880 ;
+      RECT 12.400 8.880 12.690 9.170 ;
+      RECT 12.415 9.170 12.675 9.185 ;
+      RECT 35.475 8.665 35.795 9.095 ;
+      RECT 33.320 9.095 35.795 9.385 ;
+      RECT -1.460 8.220 14.935 8.235 ;
+      RECT -1.460 8.235 14.950 8.495 ;
+      RECT -1.460 8.495 14.935 8.510 ;
+      RECT -1.460 8.510 -1.140 8.665 ;
+      RECT -1.460 8.665 6.030 8.955 ;
+      RECT 5.280 8.955 5.570 9.170 ;
+      RECT -1.460 8.955 -1.140 9.925 ;
+      RECT 10.160 9.715 10.480 10.005 ;
+      RECT 7.965 10.985 8.225 11.000 ;
+      RECT 7.950 11.000 8.240 11.290 ;
+      RECT 7.965 11.290 8.225 11.305 ;
+      RECT 32.025 11.575 32.345 11.865 ;
+      RECT 33.780 14.585 34.040 14.600 ;
+      RECT 33.765 14.600 34.055 14.890 ;
+      RECT 33.780 14.890 34.040 14.905 ;
     LAYER met2 ;
-      RECT 6.630 0.810 15.290 1.070 ;
-      RECT 1.740 4.915 2.000 5.805 ;
-      RECT 1.710 5.805 2.030 6.065 ;
-      RECT 4.190 4.915 4.450 5.805 ;
-      RECT 4.160 5.805 4.480 6.065 ;
-      RECT 6.630 5.945 15.290 6.205 ;
-      RECT 6.630 6.345 15.290 6.605 ;
-      RECT 6.630 6.745 15.290 7.005 ;
-      RECT 5.385 5.805 5.705 6.065 ;
-      RECT 5.415 6.065 5.675 7.695 ;
-      RECT 14.205 7.620 15.290 7.880 ;
-      RECT 14.205 7.880 14.465 9.210 ;
+      RECT 14.630 3.300 33.640 3.560 ;
+      RECT 14.630 7.435 33.640 7.695 ;
+      RECT 5.740 6.915 6.000 7.805 ;
+      RECT 5.710 7.805 6.030 8.065 ;
+      RECT 10.190 6.915 10.450 7.805 ;
+      RECT 10.160 7.805 10.480 8.065 ;
+      RECT 14.630 7.835 33.640 8.095 ;
+      RECT 14.630 8.235 33.640 8.495 ;
+      RECT 12.385 7.805 12.705 8.065 ;
+      RECT 12.415 8.065 12.675 9.185 ;
+      RECT 32.055 9.110 33.640 9.370 ;
+      RECT 32.055 9.370 32.315 11.880 ;
   END
 END bias_block
 

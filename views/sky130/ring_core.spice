@@ -2,30 +2,30 @@
 * written by sulvo for kit sky130
 
 .subckt starved_stage_end1 VDD VSS
-xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 .ends starved_stage_end1
 
 .subckt starved_stage_end0 VDD VSS
-xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 .ends starved_stage_end0
 
 .subckt starved_stage_end0_flip VDD VSS
-xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 .ends starved_stage_end0_flip
 
 .subckt starved_stage_end1_flip VDD VSS
-xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmdn VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmdp VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 .ends starved_stage_end1_flip
 
 .subckt starved_stage IN OUT LD VBP VBN VDD VSS
-xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
+xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.3135 as=0.3135 pd=2.77 ps=2.77
 xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -33,10 +33,10 @@ xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd
 .ends starved_stage
 
 .subckt starved_stage_ref IN OUT LD VBP VBN VDD VSS NS PS NR PR
-xmncs0 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmrn NR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmpcs0 PS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xmrp PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmncs0 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmrn NR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmpcs0 PS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
+xmrp PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 xmn OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.3135 as=0.3135 pd=2.77 ps=2.77
 xmp OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -44,10 +44,10 @@ xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd
 .ends starved_stage_ref
 
 .subckt starved_stage_flip IN OUT LD VBP VBN VDD VSS
-xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmncs0 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmncs1 ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
+xmpcs1 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 xmn OUT IN ns VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.3135 as=0.3135 pd=2.77 ps=2.77
 xmp OUT IN ps VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 xmln LD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -55,10 +55,10 @@ xmlp LD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd
 .ends starved_stage_flip
 
 .subckt starved_stage_spare_flip NX PX NR PR VBP VBN VDD VSS
-xmxn NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmrn NR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
-xmxp PX VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xmrp PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xmxn NX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmrn NR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xmxp PX VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
+xmrp PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.71 as=1.71 pd=12.57 ps=12.57
 .ends starved_stage_spare_flip
 
 .subckt ring_core VDD VSS VBP VBN OSC OSCB PREF NREF
