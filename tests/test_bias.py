@@ -17,14 +17,14 @@ INNER_NETS = {"sd", "p2", "vcp", "vcn"}
 
 # name    role      d      g        s      b      W     L     fingers
 TABLE = {
-    "mvi":  ("bias_n", "VBP", "VCTRL", "sd",  "VSS", 5600, 500,  2),
-    "mdegc": ("bias_n", "sd", "VCTRL", "VSS", "VSS", 2360, 1000, 2),
-    "mrpc": ("bias_p", "VBP", "vcp",   "P1",  "VDD", 8000, 500,  2),
-    "mopc": ("bias_p", "VBN", "vcp",   "p2",  "VDD", 8000, 500,  2),
-    "mbp":  ("bias_p", "vcp", "vcp",   "VDD", "VDD", 1000, 1000, 1),
-    "mrnc": ("bias_n", "VBN", "vcn",   "N1",  "VSS", 4000, 500,  2),
-    "mbn":  ("bias_n", "vcp", "VBN",   "VSS", "VSS", 2000, 500,  1),
-    "mcn":  ("bias_n", "vcn", "vcn",   "VSS", "VSS", 840,  1500, 1),
+    "mvi":  ("bias_n", "VBP", "VCTRL", "sd",  "VSS", 11200, 1000, 2),
+    "mdegc": ("bias_n", "sd", "VCTRL", "VSS", "VSS", 4720,  2000, 2),
+    "mrpc": ("bias_p", "VBP", "vcp",   "P1",  "VDD", 12000, 1500, 2),
+    "mopc": ("bias_p", "VBN", "vcp",   "p2",  "VDD", 12000, 1500, 2),
+    "mbp":  ("bias_p", "vcp", "vcp",   "VDD", "VDD", 500,   5000, 1),
+    "mrnc": ("bias_n", "VBN", "vcn",   "N1",  "VSS", 4000,  1500, 2),
+    "mbn":  ("bias_n", "vcp", "VBN",   "VSS", "VSS", 500,   1500, 1),
+    "mcn":  ("bias_n", "vcn", "vcn",   "VSS", "VSS", 420,   6000, 1),
 }
 
 # units of the output array: mop (A), mcp (B) and the dummies
@@ -32,9 +32,11 @@ TABLE = {
 UNITS = {
     "d0": ("VDD", "VDD", "VDD", "VDD"),
     "a1": ("p2",  "VBP", "VDD", "VDD"),
-    "b2": ("vcn", "VBP", "VDD", "VDD"),
-    "a3": ("p2",  "VBP", "VDD", "VDD"),
-    "d4": ("VDD", "VDD", "VDD", "VDD"),
+    "a2": ("p2",  "VBP", "VDD", "VDD"),
+    "b3": ("vcn", "VBP", "VDD", "VDD"),
+    "a4": ("p2",  "VBP", "VDD", "VDD"),
+    "a5": ("p2",  "VBP", "VDD", "VDD"),
+    "d6": ("VDD", "VDD", "VDD", "VDD"),
 }
 
 # degeneration split between mdeg (gate on VDD) and mdegc (gate on VCTRL)
@@ -153,7 +155,7 @@ def test_netlist_reads_as_the_device_table(kit, bias):
     assert ports == ["VDD", "p2", "vcn", "VBP"]
     model = kit.device(kit.role("bias_p")).model
     units = sorted(words[:8] for words in lines)
-    assert units == sorted([f"x{name}", *nets, model, "w=4", "l=0.5"] for name, nets in UNITS.items())
+    assert units == sorted([f"x{name}", *nets, model, "w=3", "l=1.5"] for name, nets in UNITS.items())
 
 
 def test_references_left_the_block(bias):
@@ -216,7 +218,7 @@ def test_ports_pins_and_labels(bias):
 def test_pins_reach_their_edges(bias):
     frame = bias.anchors["cell"]
     assert frame == bias.bbox()
-    assert frame.width() <= 24000
+    assert frame.width() <= 38000
     vbn, vbp, vctrl = bias.anchors["vbn"], bias.anchors["vbp"], bias.anchors["vctrl"]
     assert vbn.top == frame.top and vbp.top == frame.top
     assert bias.anchors["p1"].top == frame.top and bias.anchors["n1"].top == frame.top
@@ -281,7 +283,7 @@ def test_size_at_a_limit_builds(kit, bias_sizes, change):
 
 def test_shipped_sizes_are_the_configuration(bias_sizes):
     assert bias_sizes.wdeg == bias_sizes.fdeg == 0
-    assert (bias_sizes.wdegc, bias_sizes.fdegc) == (2360, 2)
+    assert (bias_sizes.wdegc, bias_sizes.fdegc) == (4720, 2)
 
 
 def test_missing_size_is_named(bias_sizes):
@@ -340,7 +342,7 @@ def test_vctrl_only_split_has_no_mdeg(kit, bias_sizes):
     found = degeneration(cell)
     assert found["mdeg"] == []
     assert [words[:8] for words in found["mdegc"]] == [
-        [f"xmdegc_{index}", "sd", "VCTRL", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=1.18", "l=1"]
+        [f"xmdegc_{index}", "sd", "VCTRL", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=1.18", "l=2"]
         for index in range(2)]
     assert terminal_faults(kit, cell) == []
 
@@ -402,7 +404,7 @@ def test_wide_strap_rises_on_one_riser_a_source(kit, bias_sizes, ldeg, count, na
 
 
 def test_many_fingers_rise_on_one_riser_a_source(kit, bias_sizes):
-    bias = Bias(kit, replace(bias_sizes, **SPLITS["many"]))
+    bias = Bias(kit, replace(bias_sizes, **SPLITS["many"], ldeg=1000))
     bias.build()
     assert len(risers(bias, "mdegc")) == 4
     assert all(piece.bbox().width() < kit.rule("met1_huge_width") for piece in risers(bias, "mdegc"))
@@ -414,16 +416,16 @@ def test_many_fingers_rise_on_one_riser_a_source(kit, bias_sizes):
 # --------------------------------------------------------------------------
 def test_outputs_share_a_centroid(kit, bias):
     outputs = output_array(bias).cell
-    assert outputs.pattern == "DABAD"
+    assert outputs.pattern == "DAABAAD"
     assert centroid_error(outputs, "A", "B") <= kit.grid
     assert centroid_error(outputs, "B", "A") <= kit.grid
     widths = {instance.cell.anchors["diff"].height() for _, instance in outputs.units}
-    assert widths == {4000}
+    assert widths == {3000}
 
 
 @pytest.mark.parametrize("change, pattern", [
-    ({"frp": 4, "wrp": 16000}, "DAABAAD"), ({"fcp": 2, "wcp": 8000}, "DBAABD"),
-    ({"fcp": 3, "wcp": 12000}, "DBABABD")])
+    ({"wrp": 8000, "wcp": 4000}, "DABAD"), ({"fcp": 2, "wcp": 6000}, "DAABBAAD"),
+    ({"fcp": 3, "wcp": 9000}, "DAABBBAAD"), ({"wrp": 18000}, "DAAABAAAD")])
 def test_other_unit_counts_stay_centred(kit, bias_sizes, change, pattern):
     cell = Bias(kit, replace(bias_sizes, **change)).build()
     outputs = output_array(cell).cell
@@ -433,11 +435,33 @@ def test_other_unit_counts_stay_centred(kit, bias_sizes, change, pattern):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"wcp": 4010}, "must be equal"), ({"wcp": 3990}, "must be equal"), ({"wrp": 8010}, "must be equal"),
-    ({"frp": 1, "wrp": 4000}, "both odd"), ({"frp": 3, "wrp": 12000}, "both odd")])
+    ({"wcp": 4010}, "whole number of mcp units"), ({"wcp": 3990}, "whole number of mcp units"),
+    ({"wrp": 8010, "wcp": 4000}, "whole number of mcp units"),
+    ({"wrp": 4000, "wcp": 4000}, "both odd"), ({"wrp": 12000, "wcp": 4000}, "both odd")])
 def test_unmatched_outputs_are_refused(kit, bias_sizes, change, message):
     with pytest.raises(SizeError, match=message):
         Bias(kit, replace(bias_sizes, **change))
+
+
+@pytest.mark.parametrize("wcp, pattern", [(2000, "DAABAAD"), (4000, "DABAD")])
+def test_mop_takes_units_of_mcp_width(kit, bias_sizes, wcp, pattern):
+    sizes = replace(bias_sizes, wrp=8000, frp=2, wcp=wcp, fcp=1)
+    cell = Bias(kit, sizes).build()
+    outputs = output_array(cell).cell
+    assert outputs.pattern == pattern
+    assert {instance.cell.anchors["diff"].height() for _, instance in outputs.units} == {wcp}
+    assert centroid_error(outputs, "A", "B") <= kit.grid
+    assert terminal_faults(kit, cell) == []
+
+
+def test_row_of_short_units_rises_over_the_channel(kit, bias_sizes):
+    """Units narrower than the cascodes put the row's tracks under the channel's; the row rises."""
+    sizes = replace(bias_sizes, wrp=8000, frp=2, wcp=2000, fcp=1, lref=1000)
+    bias = Bias(kit, sizes)
+    cell = bias.build()
+    for net in ("p2", "vcn"):
+        assert bias.row_tracks[net].center().y >= bias.tracks[net]
+    assert terminal_faults(kit, cell) == []
 
 
 def test_single_finger_mrpc_leaves_no_room_for_p1(kit, bias_sizes):

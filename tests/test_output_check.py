@@ -17,19 +17,19 @@ BIAS = ROOT / "views" / "sky130" / "bias_block.spice"
 
 def test_gate_devices_of_the_bias_block():
     devices = output_check.gate_devices(BIAS)
-    # mvi (2 x 2.8 um by 0.5 um, source on sd) and mdegc (2 x 1.18 um by 1 um, source on VSS)
-    assert sorted(devices) == sorted([(2.8e-6, 0.5e-6, False)] * 2 + [(1.18e-6, 1e-6, True)] * 2)
+    # mvi (2 x 5.6 um by 1 um, source on sd) and mdegc (2 x 2.36 um by 2 um, source on VSS)
+    assert sorted(devices) == sorted([(5.6e-6, 1e-6, False)] * 2 + [(2.36e-6, 2e-6, True)] * 2)
 
 
 def test_capacitance_bounds_by_hand():
     low, high = output_check.capacitance_bounds(output_check.gate_devices(BIAS), 4.148e-9)
     cox = 3.9 * 8.854e-12 / 4.148e-9
-    assert low == pytest.approx(2.36e-12 * cox) and low * 1e15 == pytest.approx(19.65, abs=0.01)
-    assert high == pytest.approx(1.1 * 5.16e-12 * cox) and high * 1e15 == pytest.approx(47.25, abs=0.01)
+    assert low == pytest.approx(9.44e-12 * cox) and low * 1e15 == pytest.approx(78.58, abs=0.01)
+    assert high == pytest.approx(1.1 * 20.64e-12 * cox) and high * 1e15 == pytest.approx(189.00, abs=0.01)
 
 
-@pytest.mark.parametrize("value, holds", [(29.4, True), (2 * 29.4, False), (29.4 / 2, False),
-                                          (19.7, True), (19.6, False), (47.2, True), (47.3, False)])
+@pytest.mark.parametrize("value, holds", [(120.0, True), (2 * 120.0, False), (120.0 / 2, False),
+                                          (78.6, True), (78.5, False), (189.0, True), (189.1, False)])
 def test_capacitance_reading(value, holds):
     low, high = output_check.capacitance_bounds(output_check.gate_devices(BIAS), 4.148e-9)
     assert Reading("cin_ff", value, low * 1e15, high * 1e15, "").holds() is holds

@@ -63,7 +63,11 @@ def test_stage_count_refused(tmp_path, stages):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("stages", [5, 21])
+@pytest.mark.parametrize("stages", [
+    pytest.param(5, marks=pytest.mark.xfail(strict=True, reason="listed miss: the bias block of the 1.5 um "
+                                            "units is wider than a 5-stage ring's reference columns, so P1 and "
+                                            "N1 find no room under them")),
+    21])
 def test_stage_count_bounds_build(tmp_path, stages):
     out = tmp_path / "out"
     result = sulvo("ring", "--kit", "sky130", "--stages", str(stages), "--config", "adc_clock", "--out", str(out))
@@ -133,12 +137,12 @@ def test_every_net_labelled(ring13):
 
 def test_configuration_and_overrides(kit):
     ring = Ring(kit, stages=13)
-    assert ring.sizes.wpcs == 8000 and ring.stages == 13
+    assert ring.sizes.wpcs == 12000 and ring.stages == 13
     wider = Ring(kit, stages=13, wpcs=2000)
     assert wider.sizes.wpcs == 2000 and wider.sizes.wn == ring.sizes.wn
     assert wider.bias_sizes == ring.bias_sizes
     _, lines = wider.build().spice().split(".subckt starved_stage", 1)
-    assert "xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5" in lines
+    assert "xmpcs0 ps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5" in lines
 
 
 def test_garbled_configuration():

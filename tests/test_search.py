@@ -409,7 +409,10 @@ def test_search_inside_the_bracket(tmp_path, deck):
     log, steps, ends, fixture, result = run_deck(tmp_path, deck)
     target = TARGETS[deck]
     assert fixture_f(ends[0], fixture) < target < fixture_f(ends[1], fixture)
-    assert len(steps) == 3
+    # both ends and one or two secant steps; the count follows the kept
+    # brackets, which make points moves with the block
+    assert len(steps) in (3, 4)
+    assert all(kind == 1 for _, kind, _, _ in steps[2:])
     assert result.returncode == 0, result.stderr
     figures = printed_figures(result)
     assert figures["f_point_mhz"] * 1e6 == pytest.approx(target, rel=0.005)
