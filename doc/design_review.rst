@@ -19,7 +19,8 @@ in ``signoff/pending``.
 
 This edition stands at the end of step 5 of the plan's order of work ("Sulvo architecture",
 section 11), after the bench windows were sized to the expected frequency and the repairs found by
-running the project as a new user were made (section 7). The bias block, the output buffer, the ``adc_clock`` top and the range, tune, push, power and mc
+running the project as a new user were made (section 7), and after the redesign for the mismatch
+row (section 8). The bias block, the output buffer, the ``adc_clock`` top and the range, tune, push, power and mc
 benches are built on SKY130, and every row of the specification but the stretch rows extraction_drop
 and jitter is measured after extraction.
 The primitives ``Array``, ``Mirror``, ``Pair`` and ``GuardRing``, the command ``sulvo prim`` and the
@@ -30,7 +31,7 @@ the mirror references as two common-centroid arrangements. ``signoff/pending`` h
 are not met, with their figures. A finding whose part is not built yet names the step that will
 cover it. The review of the drafted issues ("Design review of the sulvo
 plan", section 3) is taken up in section 5, the cases of its third turn that this step covers
-in section 6, and the repairs in section 7.
+in section 6, the repairs in section 7 and the mismatch redesign in section 8.
 
 2. Tests and runs
 =================
@@ -124,6 +125,25 @@ it.
        ``meas`` over 15 periods after 60 ns at a 10 ps step, against the push bench's f at the
        same supplies within 0.1 % each (U5).
      - the readings and their ratios
+   * - ``make mismatch-budget``, ``tests/test_mismatch.py``
+     - The mc bench at the nine corners, then the budget bench (``sulvo/studies/mismatch.py``) at
+       tt 27 C and at the worst corner of row 5. The budget groups every MOS of the extracted
+       block by model, size, gate and drain and source nets, shifts the delvto of each group by
+       +5 mV and -5 mV at the kept 200 MHz point, and weighs the central difference of ln f with
+       the kit's own sigma(Vt) at each device's size. ``doc/mismatch-sky130.md`` is written only
+       if the budget's total lies within 25 % of the mc bench's sigma/mean at the same corner. The
+       tests cover the grouping, the kit's coefficients and NMOS geometry factor, the arithmetic on
+       a worked case, a stand-in block simulated against a hand figure, the worst corner in both
+       orders, the 25 % check just inside and outside on both sides, and missing or garbled
+       inputs.
+     - the budget against the mc bench, section 8
+   * - ``make rc``, ``tests/test_rc.py``
+     - The range and power benches at ss -40 C, ss 125 C, ff -40 C and ff 125 C on the rc and on
+       the capacitance-only extraction of one build (``-D parasitics=rc``), and
+       ``doc/rc-sky130.csv`` with both figures and their ratio, which ``sulvo/studies/rc.py``
+       reads for later tools. A plain transient of the rc netlist at ss 125 C read 283.60 MHz
+       against signoff's 283.75 MHz on the block before the redesign.
+     - range_high and the supply current with wire resistance, section 8
    * - ``benches/output.sp``, ``make output-check``
      - The clock output at 200 MHz under ``signoff sim`` at the short form's corners: duty cycle,
        rise and fall time, start-up from the release of OSC and the VCTRL input capacitance from a
@@ -262,7 +282,10 @@ of the plan's order of work that completes the cover, where step 1 is this one.
        mc bench that of its kept point, so the three point rows judge it. ``tests/test_search.py``
        runs the search on a behavioural VCO with the target inside the bracket, beyond it on either
        side and out of reach at both window edges, where the point row fails. In the short form of
-       step 4 all three point rows are met at every corner.
+       step 4 all three point rows are met at every corner. On the rc extraction of the block
+       before the redesign the 300 MHz search at ss 125 C stopped at the top of the window at
+       283.7 MHz, and ``doc/rc-sky130.csv`` marks such a current with the frequency it was read
+       at. The redesigned block reaches 300 MHz there on both extractions (section 8).
      - 4
    * - R6
      - With f0 = I_D / (N C_TOT VDD) the pushing is S_I - 1, so a supply-independent starving
@@ -285,7 +308,8 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - The locked mismatch rows list their corners (nine in the full table, tt 27 C in the short
        form).
      - ``report.json`` of the full run of step 4 (``make signoff KIT=sky130``) shows 40 samples of
-       the mc bench at each of the nine corners.
+       the mc bench at each of the nine corners. The full run of commit 9ca8d9a meets the row at
+       all nine, from 1.04 % (ss 125 C) to 1.40 % (ff -40 C).
      - 4
    * - R8
      - Six layouts for six unknowns per net fit with zero residual by construction, and unlabelled
@@ -474,6 +498,17 @@ are listed in the following table, with one finding of the project's own CI runs
        exactly 300 MHz whose crossings fall on both ends of the window, and the schematic ring in
        the window of its own frequency.
      - 5
+   * - U1
+     - A reference unit at 1:k of a stage has 1/k of its gate area at the same current density, so
+       its sigma(Vt) grows by the square root of k, and a fraction taken to save current makes the
+       mismatch row worse.
+     - The references stay at 1:1 with units of the stage's size. Current is taken first from the
+       cascode bias feeds, which set no stage current: mbn feeds the PMOS cascode bias at an eighth
+       of the reference and mcp the NMOS cascode bias at a quarter, where both fed half of it
+       before.
+     - ``doc/mismatch-sky130-before.md`` and ``doc/mismatch-sky130.md``, the budget before and
+       after, and the full table of commit 9ca8d9a (section 8).
+     - 5
    * - U5
      - The pushing half of ``make supply-check`` compared with S_I - 1 on its sign, so it could not
        gate: the relation does not hold for this ring, and a good design whose pushing sits near 0
@@ -538,3 +573,122 @@ following table. Each of the first five has a test that failed before its repair
        modules, and ``make points`` ignored ``KIT``.
      - ``sulvo/bench/spec.py`` reads the locked limits files and holds the worded figures once.
      - ``tests/test_spec.py``, and ``make -n points`` for both kits.
+
+8. Mismatch redesign
+====================
+
+Before this step the mismatch row read 1.43 % to 2.60 % over the nine corners (full run of commit
+6d1b6dd), against a limit of 1.5 %. The budget of ``make mismatch-budget`` put 52 % of the variance
+at tt 27 C on the two PMOS reference units, 19 % on the NMOS reference units and 18 % on mop, all
+of them pfet_01v8_lvt or nfet_01v8 units 0.5 um long (``doc/mismatch-sky130-before.md``). The
+stages, averaged over the ring, carried about 4 %.
+
+The block now uses units 1.5 um long on VBP and VBN, 6 um wide for the PMOS (stage sources,
+references, mop and mcp) and 2 um wide for the NMOS (stage sinks, references and mbn). In strong
+inversion the current error of a unit falls with its length at a given overdrive, and the width
+sets the overdrive, which range_high needs at ss 125 C. The mirror units' drain headroom had to be
+restored with the longer units, because the old cascode gate biases left the references and mop in
+triode, where the cascode bias devices carried 63 % of the variance at ff -40 C (candidate D
+below). mbp is now 0.5/5 um and mcn 0.42/6 um, which keeps every mirror unit saturated at the
+kept points of all nine corners. mop is drawn as four units of mcp's 3 um width, so mcp can feed the
+NMOS cascode bias at a quarter of the reference and mbn the PMOS cascode bias at an eighth, where
+both fed half of it before. mvi and mdegc are twice as long at the same ratio of width to length.
+
+After the redesign the budget reads 1.255 % at tt 27 C against the mc bench's 1.213 %, and 1.447 %
+against 1.403 % at ff -40 C, the worst corner of the full run (``doc/mismatch-sky130.md``, made by
+``make mismatch-budget`` at commit 9ca8d9a). The PMOS reference units still carry 47.5 % of the
+variance at tt 27 C, mop 19.6 % and the NMOS reference units 19.4 %. The full run of commit 9ca8d9a
+meets the row at all nine corners, from 1.04 % to 1.40 %, and the supply current at 300 MHz fell
+from 412.9 to 461.6 uA to 279.3 to 317.8 uA.
+
+The candidates measured on the way are listed in the following table. Each was built, extracted
+by signoff and run with ``signoff sim`` on configurations that were not committed; the mc figures
+are sigma/mean of 40 samples at the corner's own 200 MHz point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 15 15 30
+
+   * - Name
+     - Units (PMOS, NMOS) and cascode bias
+     - range_high at ss 125 C
+     - mc at tt 27 C and ff -40 C
+     - Outcome
+   * - before
+     - 4/0.5, 2/0.5, old bias
+     - 310.4 MHz
+     - 2.01 %, 2.60 %
+     - the block of commit 6d1b6dd
+   * - A1
+     - 8/1, 4/1, old bias
+     - 425.5 MHz
+     - 1.67 %, 1.92 %
+     - the larger units need less current for 200 MHz, so the references' gm/ID rises
+   * - C
+     - 4/1, 2/1, old bias
+     - 314.9 MHz
+     - 1.29 %, 1.70 %
+     - fails at ff -40 C
+   * - D
+     - 4/1.5, 2/1.5, old bias
+     - 310.6 MHz
+     - 1.07 %, 1.72 %
+     - mirror units in triode, cascode bias devices 63 % of the variance at ff -40 C
+   * - H
+     - 6/1.5, 2/1.5, new bias
+     - 356.7 MHz
+     - 1.21 %, 1.40 %
+     - taken
+   * - I
+     - 8/1.5, 2/1.5, new bias
+     - 380.3 MHz
+     - 1.31 %, 1.50 %
+     - the wider PMOS units raise gm/ID again
+   * - J
+     - 8/2, 2.67/2, new bias, V-to-I 1.5 times longer
+     - 449.7 MHz
+     - not measured
+     - ``make points`` left a corner outside its point band in two runs
+   * - K
+     - H with stage units 4/1 and 1.33/1
+     - 229.8 MHz
+     - not measured
+     - range_high fails
+
+Two further levers of the plan were measured and not taken. A regular-Vt PMOS unit has a mismatch
+coefficient of 5.86 mV um against 10.89 mV um for pfet_01v8_lvt, but two 4/0.5 units need a VSG of
+1.47 V at 70 uA and tt 27 C against 0.95 V for the low-Vt device (1.56 V against 1.08 V at
+ss -40 C), which leaves VBP too low for the V-to-I device. Units 2 um and 2.5 um long (J and a
+10/2.5 um variant) raised f at a given current further, put the 200 MHz point at 0.72 V to 0.93 V of
+VCTRL, close to the V-to-I device's threshold, and left ``make points`` without a point at one
+corner.
+
+The larger starving units have two costs. The stage needs less current for a given frequency
+(A1 against the block before), so the references' gm/ID at 200 MHz rises and part of the gain in
+area is lost, which is why tt 27 C reads 1.21 % and not the 1.0 % aimed at. The pushing row moved
+from -0.55 to +0.54 to -2.20 to +0.67, most negative at the hot corners. A scratch deck held VBP at
+a fixed VSG and VBN at its operating point and read -2.21 at ff 125 C for the ring alone, against
+-2.22 with the bias block, so the sensitivity is the ring's own, and the ring's only change is the
+size of its starving units. The row stays open for the row 3 work.
+
+With wire resistance (``make rc`` at commit 9ca8d9a) range_high is 313.2 MHz at ss 125 C, 0.878
+times its capacitance-only figure, and 330.1 to 446.8 MHz at the other three extreme corners. The
+supply current at 300 MHz is 288.6 to 353.4 uA there, up to 11 % above the capacitance-only
+figure. A closure that keeps 300 MHz on the rc extraction must therefore hold 341.6 MHz on the
+capacitance-only one at ss 125 C ("Design review of the sulvo plan", section 4, U4).
+
+After the release of OSC at tt 27 C, VBP settles within 1 mV of its final value in 20 ns and VBN in
+25 ns, and f lies within 0.5 % of its final value after 20 ns. The block before settled within its
+first whole period (5.5 ns).
+
+The budget tool corrected two assumptions of the plan. The kit multiplies the nfet_01v8 mismatch
+draw by a factor that depends on W and L (the budget reads 1.285 at 2/0.5 um and 4.147 at
+0.42/0.15 um), so
+sigma(Vt) is read from the kit's own delvto expression. A source in series with the gate overstated
+the sensitivity of the pfet_01v8_lvt units (-3.69 /V against -2.83 /V through delvto at tt 27 C),
+so the budget shifts delvto, which is where the mc bench draws its mismatch.
+
+The following items of the redesign are open. A 5-stage ring no longer builds, because the wider
+bias block leaves its P1 and N1 pins no room under the references of so short a ring, and the test
+of that bound is a listed miss. The mop units are 3 um fingers where the ring's references are
+6 um fingers, so a systematic offset between the two branches is possible; it was not measured.

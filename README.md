@@ -93,34 +93,43 @@ ANALOG), because the mirrors' diode loops run through the bias block and the rin
 
 Every figure of the block in this file and in the datasheet is post-layout, from a
 capacitance-only extraction. signoff extracts each layout with Magic, with the wiring capacitance
-and without wire resistance, and simulates the extracted netlist at every corner. Only the
-primitives' benched cells are extracted with wire resistance as well.
+and without wire resistance, and simulates the extracted netlist at every corner. The primitives'
+benched cells are extracted with wire resistance as well, and `make rc` runs the block's range and
+power benches on an extraction with wire resistance at the four extreme corners, which the
+datasheet gives beside the signed-off figures.
 
 The rows of the specification are given below from the full-table run `make signoff KIT=sky130`
-(nine corners, 40 mismatch samples at each) at commit 6d1b6dd. `doc/datasheet-sky130.md` gives
+(nine corners, 40 mismatch samples at each) at commit 9ca8d9a. `doc/datasheet-sky130.md` gives
 every row at the five corners of the short form, the clock output and the pins, from the CI run
 that it names.
 
 | Row             | Limit            | Worst       | Corner  | Range over the nine corners      |
 |-----------------|------------------|-------------|---------|----------------------------------|
 | range_low       | at most 100 MHz  | 0 MHz       | every   | 0 at every corner                |
-| range_high      | at least 300 MHz | 310.4 MHz   | ss_125  | 310.4 to 534.5 MHz               |
+| range_high      | at least 300 MHz | 356.7 MHz   | ss_125  | 356.7 to 540.6 MHz               |
 | monotonic       | 0                | 0           | every   | 0 at every corner                |
-| kvco_ratio      | at most 4        | 1.43        | ss_125  | 1.06 to 1.43                     |
-| pushing         | -0.5 to 0.5      | -0.553      | ff_125  | -0.553 to +0.543, unmet at 2     |
-| pushing_point   | 198 to 202 MHz   | 199.969 MHz | ff_m40  | 199.969 to 200.027 MHz           |
-| supply_current  | at most 500 uA   | 461.6 uA    | ss_m40  | 412.9 to 461.6 uA                |
-| supply_point    | 297 to 303 MHz   | 300.57 MHz  | ss_m40  | 300.28 to 300.57 MHz             |
-| mismatch        | sigma/mean 1.5 % | 2.60 %      | ff_m40  | 1.43 to 2.60 %, unmet at 8       |
-| mismatch_point  | 198 to 202 MHz   | 199.97 MHz  | ff_m40  | 199.97 to 200.03 MHz, every sample |
-| area            | at most 10000 um2| 2790.3 um2  |         |                                  |
+| kvco_ratio      | at most 4        | 1.84        | ss_125  | 1.09 to 1.84                     |
+| pushing         | -0.5 to 0.5      | -2.197      | ff_125  | -2.197 to +0.672, unmet at 4     |
+| pushing_point   | 198 to 202 MHz   | 200.38 MHz  | tt_125  | 200.02 to 200.38 MHz             |
+| supply_current  | at most 500 uA   | 317.8 uA    | ss_m40  | 279.3 to 317.8 uA                |
+| supply_point    | 297 to 303 MHz   | 301.49 MHz  | ss_27   | 299.56 to 301.49 MHz             |
+| mismatch        | sigma/mean 1.5 % | 1.40 %      | ff_m40  | 1.04 to 1.40 %, met at all nine  |
+| mismatch_point  | 198 to 202 MHz   | 200.97 MHz  | tt_m40  | 199.08 to 200.97 MHz, every sample |
+| area            | at most 10000 um2| 4530.1 um2  |         |                                  |
 
-Two rows are open. The ring adds a VDD sensitivity of its own that is largest at ss -40 C and
-smallest at ff 125 C, and `doc/pushing-sky130.md` shows that its spread over the corners is wider
-than the pushing row's window for every fraction of supply-proportional current and every inverter
-size tried. The block takes the whole degeneration on VCTRL and Mn and Mp twice as wide. The
-mismatch row misses at eight of the nine corners, and the devices that carry it are not analysed
-yet. `signoff/pending` holds both rows with their figures.
+One row is open. The ring adds a VDD sensitivity of its own, and `doc/pushing-sky130.md` shows
+that its spread over the corners is wider than the pushing row's window for every fraction of
+supply-proportional current and every inverter size tried. The redesign for the mismatch row made
+the starving units larger, and the hot corners became much more negative (-2.20 at ff 125 C against
+-0.55 before). With VBP and VBN held, the ring alone reads the same, so the sensitivity is the
+ring's own. `signoff/pending` holds the row with its figures.
+
+The mismatch row is met at every corner since the redesign of section 8 of the design review. The
+mirror and stage units are 1.5 um long, their cascode gates keep them saturated, and the cascode
+bias feeds draw an eighth and a quarter of the reference instead of a half each.
+`doc/mismatch-sky130.md` gives the budget of the block by device group against the mc bench, and
+`doc/mismatch-sky130-before.md` the same for the block before. With wire resistance the block keeps
+range_high above 300 MHz at the four extreme corners (`doc/rc-sky130.csv`, `make rc`).
 
 ## 3. Getting started
 
@@ -158,7 +167,9 @@ takes. The times were measured on this machine in the runs of this edition (comm
 | `mirror-check`  | `signoff-prims`             | 6 s               | mirror_ratio at tt 27 C read again                                                                   |
 | `datasheet`     | `signoff-ci`, or `RUN_DIR=` | 1.5 min           | `output`, then `doc/datasheet-sky130.md` from the run                                                |
 | `osc`           |                             | 22 s              | the extracted ring core against the hand estimate                                                    |
-| `points`        |                             | 2 min at `JOBS=3` | searches the kept points and brackets of the benches again                                           |
+| `points`        |                             | 3 min at `JOBS=3` | searches the kept points and brackets of the benches again                                           |
+| `mismatch-budget` |                           | 15 min at `JOBS=5` | the mc bench at nine corners, then `doc/mismatch-sky130.md`, the budget by device group             |
+| `rc`            |                             | 20 min at `JOBS=3` | range and power at the four extreme corners with and without wire resistance, then `doc/rc-sky130.csv` |
 | `clean`         |                             |                   | removes `build`                                                                                      |
 
 One bench can be run alone on the extracted block at chosen corners, which is the quickest way to
@@ -215,7 +226,10 @@ final point's waveform is the one measured, so a search that misses fails its po
 `.inc` files are typed into the decks (and `point.inc` into `search.inc`) by
 `benches/insert_search.py`. The mc bench runs no search. It starts from the 200 MHz VCTRL kept for
 its corner. After a change of the block, `make points KIT=sky130` runs both searches at the nine
-corners and rewrites the corner splits, the brackets and the mc points.
+corners and rewrites the corner splits, the brackets and the mc points. Where the old splits take a
+corner for another, it rewrites the splits from the new probes first and runs the 200 MHz search
+again. A large change can still leave a corner outside its bracket's reach, and the target then
+stops with the corner it could not search.
 
 The limits, the corners and the figures that the specification gives only in words (the control
 window 0.1 VDD to 0.9 VDD, the 50 MHz floor, the 100 to 300 MHz band of Kvco, the 33-point grid,
