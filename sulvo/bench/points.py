@@ -27,6 +27,7 @@ SEARCH_FILE  = "benches/search.inc"
 # each search aims at the middle of the row that judges its point, within a
 # bracket of this half width in V
 BRACKETS     = {"push": ("pushing_point", 0.015), "power": ("supply_point", 0.04)}
+KINDS        = {float: "a number", int: "a whole number"}
 PROBE        = re.compile(r"^corner (\S+), process \S+, temperature \S+, vbp (\S+) V at (\S+) C$")
 
 
@@ -178,7 +179,8 @@ def splits(probes, corners):
     return slow, fast
 
 
-def probe_line(log):
+def probed(log, group, kind, name):
+    """One field of the corner probe line of a run log, converted by kind."""
     log = Path(log)
     if not log.is_file():
         raise PointsError(f"{log}: no such file")
@@ -186,25 +188,20 @@ def probe_line(log):
     found = [match for match in found if match]
     if len(found) != 1:
         raise PointsError(f"{log}: {len(found)} corner probe lines, expected one")
-    return found[0]
+    try:
+        return kind(found[0].group(group))
+    except ValueError:
+        raise PointsError(f"{log}: {name} {found[0].group(group)!r} is not {KINDS[kind]}") from None
 
 
 def probe(log):
     """vbp that the corner probe of a bench echoed into its run log."""
-    line = probe_line(log)
-    try:
-        return float(line.group(2))
-    except ValueError:
-        raise PointsError(f"{log}: vbp {line.group(2)!r} is not a number") from None
+    return probed(log, 2, float, "vbp")
 
 
 def told(log):
     """The corner index that the probe of a run chose."""
-    line = probe_line(log)
-    try:
-        return int(line.group(1))
-    except ValueError:
-        raise PointsError(f"{log}: corner {line.group(1)!r} is not a whole number") from None
+    return probed(log, 1, int, "corner")
 
 
 def misread(indices, corners):
