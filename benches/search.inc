@@ -94,12 +94,16 @@ while search_steps < search_limit
 * --------------------------------------------------------------------------
 * window and step
 * --------------------------------------------------------------------------
-* The short window settles for 3 periods of point_expected and then runs
-* 7, so at least 5 whole periods lie between its first and last rising
-* crossing down to 6/7 of that frequency. The floor window settles for 3
-* periods of the 50 MHz floor and runs 5. The maximum step is 0.003 of the
-* period that sizes the run (10 ps at 300 MHz), never below 10 ps.
+* The short window settles for 3 periods of point_expected, but never
+* less than 40 ns, and then runs 7, so at least 5 whole periods lie
+* between its first and last rising crossing down to 6/7 of that
+* frequency. The bias buses take about 10 ns a time constant to settle
+* after OSC is released, which 3 periods at 200 MHz leave 0.3 % high. The
+* floor window settles for 3 periods of the 50 MHz floor and runs 5. The
+* maximum step is 0.003 of the period that sizes the run (10 ps at
+* 300 MHz), never below 10 ps.
 let point_floor     = 50e6
+let point_settle    = 40n
 let point_half      = @vdd[dc] / 2
 let point_size      = point_floor
 let point_step      = 0
@@ -129,7 +133,10 @@ while point_pass < 2
   let point_short_run = 0
   if (point_short = 1) and (point_rerun = 0) and (point_expected > 0)
     let point_start     = 3 / point_expected
-    let point_stop      = 10 / point_expected
+    if point_start < point_settle
+      let point_start   = point_settle
+    end
+    let point_stop      = point_start + 7 / point_expected
     let point_short_run = 1
   end
   tran $&point_step $&point_stop $&point_start $&point_step

@@ -42,8 +42,11 @@ def short(expected):
 # --------------------------------------------------------------------------
 def test_windows_of_the_rule():
     assert FLOOR_WINDOW == pytest.approx((60e-9, 160e-9))
-    assert short_window(300e6) == pytest.approx((10e-9, 33.333333e-9))
-    assert short_window(200e6) == pytest.approx((15e-9, 50e-9))
+    assert short_window(300e6) == pytest.approx((40e-9, 63.333333e-9))
+    assert short_window(200e6) == pytest.approx((40e-9, 75e-9))
+    # 3 periods reach the 40 ns of settling at 75 MHz
+    assert short_window(74e6) == pytest.approx((3 / 74e6, 10 / 74e6))
+    assert short_window(76e6) == pytest.approx((40e-9, 40e-9 + 7 / 76e6))
     assert step_limit(300e6) == pytest.approx(10e-12)
     assert step_limit(450e6) == pytest.approx(10e-12)
     assert step_limit(200e6) == pytest.approx(15e-12)
@@ -84,8 +87,9 @@ def run_log(tmp_path, text):
 
 
 @pytest.mark.parametrize("expected, start, stop, step", [
-    (300e6, 10e-9, 33.333333e-9, 10e-12), (200e6, 15e-9, 50e-9, 15e-12), (0.0, 60e-9, 160e-9, 60e-12),
-    (300e6, 60e-9, 160e-9, 10e-12), (123.4567e6, 3 / 123.4567e6, 10 / 123.4567e6, 0.003 / 123.4567e6)])
+    (300e6, 40e-9, 63.333333e-9, 10e-12), (200e6, 40e-9, 75e-9, 15e-12), (0.0, 60e-9, 160e-9, 60e-12),
+    (300e6, 60e-9, 160e-9, 10e-12), (123.4567e6, 40e-9, 40e-9 + 7 / 123.4567e6, 0.003 / 123.4567e6),
+    (70e6, 3 / 70e6, 10 / 70e6, 0.003 / 70e6)])
 def test_windows_that_follow_a_rule(tmp_path, expected, start, stop, step):
     window = run_log(tmp_path, window_lines("run", expected, start, stop, step)).window("run")
     assert (window.start, window.stop) == pytest.approx((start, stop), rel=1e-6)
@@ -93,16 +97,17 @@ def test_windows_that_follow_a_rule(tmp_path, expected, start, stop, step):
 
 
 @pytest.mark.parametrize("expected, start, stop, step, message", [
-    (300e6, 10e-9, 50e-9, 10e-12, "neither the floor window"),
-    (300e6, 15e-9, 50e-9, 10e-12, "neither the floor window"),
-    (0.0, 10e-9, 33.333333e-9, 10e-12, "neither the floor window"),
-    (300e6, 10.002e-9, 33.333333e-9, 10e-12, "neither the floor window"),
-    (300e6, 10e-9, 33.335e-9, 10e-12, "neither the floor window"),
+    (300e6, 40e-9, 80e-9, 10e-12, "neither the floor window"),
+    (300e6, 10e-9, 33.333333e-9, 10e-12, "neither the floor window"),
+    (200e6, 15e-9, 50e-9, 15e-12, "neither the floor window"),
+    (0.0, 40e-9, 63.333333e-9, 10e-12, "neither the floor window"),
+    (300e6, 40.002e-9, 63.333333e-9, 10e-12, "neither the floor window"),
+    (300e6, 40e-9, 63.335e-9, 10e-12, "neither the floor window"),
     (300e6, 60e-9, 159.998e-9, 10e-12, "neither the floor window"),
     (-300e6, 60e-9, 160e-9, 10e-12, r"expects -3e\+08 Hz"),
-    (300e6, 10e-9, 33.333333e-9, 10.001e-12, "not up to 1e-11 s"),
+    (300e6, 40e-9, 63.333333e-9, 10.001e-12, "not up to 1e-11 s"),
     (0.0, 60e-9, 160e-9, 60.01e-12, "not up to 6e-11 s"),
-    (300e6, 10e-9, 33.333333e-9, 0.0, "not up to")])
+    (300e6, 40e-9, 63.333333e-9, 0.0, "not up to")])
 def test_windows_that_follow_no_rule(tmp_path, expected, start, stop, step, message):
     with pytest.raises(BenchError, match=message):
         run_log(tmp_path, window_lines("run", expected, start, stop, step)).window("run")

@@ -18,6 +18,7 @@ from sulvo.bench.spec import FLOOR_MHZ, KVCO_BAND_MHZ, SUPPLY_STEP, TUNE_POINTS
 LOG                = "run.log"
 FLOOR              = FLOOR_MHZ * 1e6
 SETTLE_PERIODS     = 3
+SETTLE_TIME        = 40e-9
 FLOOR_PERIODS      = 5
 RUN_PERIODS        = 7
 COUNTED_PERIODS    = 5
@@ -70,8 +71,9 @@ class Window(NamedTuple):
 
 
 def short_window(expected):
-    """Settling and running periods of the expected frequency."""
-    return SETTLE_PERIODS / expected, (SETTLE_PERIODS + RUN_PERIODS) / expected
+    """Settling and running periods of the expected frequency, settling for at least SETTLE_TIME."""
+    start = max(SETTLE_PERIODS / expected, SETTLE_TIME)
+    return start, start + RUN_PERIODS / expected
 
 
 def step_limit(expected):
@@ -104,8 +106,8 @@ class RunLog:
         short = expected > 0 and all(map(near, (start, stop), short_window(expected)))
         if not (floor or short):
             raise BenchError(f"{self.path}: {name} runs from {start:.6g} s to {stop:.6g} s, which is neither the "
-                             f"floor window nor {SETTLE_PERIODS} to {SETTLE_PERIODS + RUN_PERIODS} periods of its "
-                             f"expected {expected / 1e6:.6g} MHz")
+                             f"floor window nor {SETTLE_PERIODS} periods, at least {SETTLE_TIME * 1e9:g} ns, and "
+                             f"then {RUN_PERIODS} periods of its expected {expected / 1e6:.6g} MHz")
         limit = step_limit(expected)
         if not 0 < step <= limit * (1 + EXPECTED_TOLERANCE):
             raise BenchError(f"{self.path}: {name} steps by {step:.6g} s, not up to {limit:.6g} s")
