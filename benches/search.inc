@@ -24,10 +24,10 @@ let search_reach     = 0.3
 * VCTRL (V) of each end for 200 MHz and 300 MHz, about 5 % below and above
 * the target. Entry 3 * process + temperature: ss, tt, ff and -40, 27, 125 C.
 *                              ss_m40 ss_27 ss_125 tt_m40 tt_27 tt_125 ff_m40 ff_27 ff_125
-compose search_low_200  values 1.022  1.017  1.016  0.978  0.974  0.986  0.938  0.943  0.970
-compose search_high_200 values 1.052  1.047  1.046  1.008  1.004  1.016  0.968  0.973  1.000
-compose search_low_300  values 1.142  1.165  1.188  1.068  1.076  1.090  1.008  1.016  1.040
-compose search_high_300 values 1.222  1.245  1.268  1.148  1.156  1.170  1.088  1.096  1.120
+compose search_low_200  values 1.022  1.018  1.019  0.977  0.975  0.988  0.938  0.943  0.971
+compose search_high_200 values 1.052  1.048  1.049  1.007  1.005  1.018  0.968  0.973  1.001
+compose search_low_300  values 1.140  1.169  1.194  1.066  1.078  1.094  1.009  1.018  1.045
+compose search_high_300 values 1.220  1.249  1.274  1.146  1.158  1.174  1.089  1.098  1.125
 
 * vectors made here stay in the const plot, which destroy all keeps
 let search_steps      = 0

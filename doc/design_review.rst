@@ -63,7 +63,8 @@ it.
        window of its own frequency.
      -
    * - ``benches/point.inc``
-     - One transient in the window of the expected frequency (3 settling and 7 running periods),
+     - One transient in the window of the expected frequency (3 settling periods but at least
+       40 ns, and 7 running periods),
        run again in the floor window (3 settling and 5 counted periods of 50 MHz, 160 ns) where
        fewer than 5 whole periods lie between the first and last rising crossing. The maximum step
        is 0.003 of the period that sizes the run, never below 10 ps. Every run prints its expected
@@ -233,8 +234,8 @@ of the plan's order of work that completes the cover, where step 1 is this one.
        A window counted in ring periods then outlasts the 30-minute run limit of signoff, and four
        rows fail at every corner.
      - high
-     - Every transient is bounded: a window of 3 settling and 7 running periods of the expected
-       frequency, and where that counts fewer than 5 whole periods a second run in the floor
+     - Every transient is bounded: a window of 3 settling (at least 40 ns) and 7 running periods
+       of the expected frequency, and where that counts fewer than 5 whole periods a second run in the floor
        window of 3 settling and 5 counted periods of 50 MHz (160 ns). The frequency comes from
        interpolated crossings, fewer than two crossings print 0, and no ngspice measure can fail.
      - The measure is covered by ``tests/test_measure.py``, ``tests/test_bench.py`` and
@@ -678,8 +679,13 @@ figure. A closure that keeps 300 MHz on the rc extraction must therefore hold 34
 capacitance-only one at ss 125 C ("Design review of the sulvo plan", section 4, U4).
 
 After the release of OSC at tt 27 C, VBP settles within 1 mV of its final value in 20 ns and VBN in
-25 ns, and f lies within 0.5 % of its final value after 20 ns. The block before settled within its
-first whole period (5.5 ns).
+25 ns, with a time constant of about 10 ns, where the block before settled within its first whole
+period (5.5 ns). f over 7 periods read from 15 ns, the end of the old 3 settling periods at
+200 MHz, lies 0.27 % above its final value, 0.09 % from 25 ns and 0.016 % from 40 ns (a scratch
+transient of 200 ns of the extracted block). ``make supply-check`` caught the first: its plain
+transients read f at the push bench's point 0.25 % to 0.31 % below the bench in the CI run of
+commit addb21a, against its 0.1 % bound. The short windows now settle for at least 40 ns, which
+lengthens each transient at 200 MHz from 50 ns to 75 ns and at 300 MHz from 33 ns to 63 ns.
 
 The budget tool corrected two assumptions of the plan. The kit multiplies the nfet_01v8 mismatch
 draw by a factor that depends on W and L (the budget reads 1.285 at 2/0.5 um and 4.147 at

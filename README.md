@@ -190,8 +190,8 @@ extraction, and `--samples N` runs N mismatch samples.
 The benches are ngspice decks in `benches/` that signoff runs once per corner, loading the models
 once. OUT drives 50 fF, and `python3 -m sulvo.bench` takes f from interpolated rising crossings of
 OUT at VDD/2. Each transient runs in a window sized to the frequency expected at its point: 3
-periods to settle and 7 more, so that at least 5 whole periods lie between the first and last
-rising crossing down to 6/7 of that frequency. A point that shows fewer is run again in the floor
+periods to settle, but at least 40 ns for the bias buses, and 7 more, so that at least 5 whole
+periods lie between the first and last rising crossing down to 6/7 of that frequency. A point that shows fewer is run again in the floor
 window of 3 settling and 5 counted periods of 50 MHz (160 ns), and its figure comes only from that
 run, so a slow or stopped ring still ends on time and is measured. The maximum time step is 0.003
 of the period that sizes the run (10 ps at 300 MHz and above, 60 ps for the floor) and never below
