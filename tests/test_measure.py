@@ -73,6 +73,42 @@ def test_nan_in_waveform():
         frequency(time, value, HALF, 0, 100e-9)
 
 
+def write_pairs(path, rows):
+    path.write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def sine_rows(count=1001):
+    time = np.linspace(0, 100e-9, count)
+    value = HALF * (1 + np.sin(2 * np.pi * 100e6 * time))
+    return [[t, v, t, 1e-4 * v] for t, v in zip(time, value)]
+
+
+def test_repeated_last_row_is_dropped(tmp_path):
+    rows = sine_rows()
+    once = read_wrdata_signals(write_pairs(tmp_path / "once.txt", rows), 2)
+    # the repeat differs in its last digits, as ngspice writes it
+    repeat = [rows[-1][0], rows[-1][1], rows[-1][2], rows[-1][3] * (1 + 4e-4)]
+    twice = read_wrdata_signals(write_pairs(tmp_path / "twice.txt", rows + [repeat]), 2)
+    assert np.array_equal(once[0], twice[0])
+    assert frequency(twice[0], twice[1][0], HALF, 0, 100e-9) == pytest.approx(100e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("where", [0, 500, 998])
+def test_repeated_time_before_the_end_fails(tmp_path, where):
+    rows = sine_rows()
+    rows.insert(where + 1, list(rows[where]))
+    with pytest.raises(MeasureError, match="not increasing"):
+        read_wrdata_signals(write_pairs(tmp_path / "repeat.txt", rows), 2)
+
+
+def test_two_repeats_at_the_end_fail(tmp_path):
+    rows = sine_rows()
+    rows += [list(rows[-1]), list(rows[-1])]
+    with pytest.raises(MeasureError, match="not increasing"):
+        read_wrdata_signals(write_pairs(tmp_path / "repeats.txt", rows), 2)
+
+
 def test_time_going_backwards():
     time = np.linspace(0, 100e-9, 101)
     time[[40, 41]] = time[[41, 40]]

@@ -108,7 +108,19 @@ def _table(path, columns_ok, expected):
         rows.append(row)
     if not rows:
         raise MeasureError(f"{path}: empty")
-    return path, np.array(rows)
+    return path, without_repeated_end(np.array(rows))
+
+
+def without_repeated_end(table):
+    """The table less a last row that repeats the time of the row before.
+
+    ngspice can write the last point of a run twice, its values differing in
+    the last digits; the repeat adds no time to any window, so it is dropped.
+    A repeated time anywhere else still fails the time check.
+    """
+    if len(table) >= 2 and np.array_equal(table[-1, 0::2], table[-2, 0::2]):
+        return table[:-1]
+    return table
 
 
 def read_wrdata(path, signal=0):
@@ -174,7 +186,7 @@ def read_wrdata_named(path):
     if not rows:
         raise MeasureError(f"{path}: no rows below the header")
 
-    table = np.array(rows)
+    table = without_repeated_end(np.array(rows))
     time = table[:, 0]
     signals = {}
     for index, name in enumerate(names):
