@@ -20,8 +20,10 @@ RC_RUN     := build/rc
 RC_CORNERS := ss_m40,ss_125,ff_m40,ff_125
 RC_COMMIT  := $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
 MISMATCH   := build/mismatch
+TERMS_RUN  := build/pushing-terms
+TERMS_AT   := ss_m40,tt_27,ff_125
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc mismatch-budget clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc mismatch-budget pushing-terms clean
 
 setup: $(VENV)/installed
 
@@ -131,6 +133,16 @@ mismatch-budget: ring
 	$(RUN) -m sulvo.studies.mismatch_doc write --mc $(MISMATCH)/mc --budget $(MISMATCH)/budget \
 		--config $(SIGNOFF).toml --command "make mismatch-budget KIT=$(KIT) JOBS=$(or $(JOBS),2)" \
 		--out doc/mismatch-$(subst ihp-,,$(KIT)).md
+
+# the pushing split into the terms of one stage's edges at three corners, with
+# the push bench of the same build to check it against, then the terms
+# section of doc/pushing-KIT.md. signoff sim exits non-zero while the pushing
+# row is open, so the push run is judged by the values it leaves instead.
+pushing-terms: ring
+	-signoff sim $(SIGNOFF).toml push --corner $(TERMS_AT) -j $(or $(JOBS),2) --out $(TERMS_RUN)/push
+	signoff sim $(SIGNOFF).toml edges --corner $(TERMS_AT) -j $(or $(JOBS),2) --out $(TERMS_RUN)/edges
+	$(RUN) -m sulvo.studies.edges_doc --edges $(TERMS_RUN)/edges --push $(TERMS_RUN)/push --corners $(TERMS_AT) \
+		--command "make pushing-terms KIT=$(KIT) JOBS=$(or $(JOBS),2)" --doc doc/pushing-$(subst ihp-,,$(KIT)).md
 
 clean:
 	rm -rf build
