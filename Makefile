@@ -22,8 +22,9 @@ RC_COMMIT  := $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
 MISMATCH   := build/mismatch
 TERMS_RUN  := build/pushing-terms
 TERMS_AT   := ss_m40,tt_27,ff_125
+CANDIDATES := base,mp_hvt,l250,mp_hvt_ln300,rail_1v6_ideal,rail_1v7_ideal,rail_1v6_ideal_vi150,rail_1v7_ideal_vi150
 
-.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc mismatch-budget pushing-terms clean
+.PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc mismatch-budget pushing-terms pushing-candidates clean
 
 setup: $(VENV)/installed
 
@@ -143,6 +144,14 @@ pushing-terms: ring
 	signoff sim $(SIGNOFF).toml edges --corner $(TERMS_AT) -j $(or $(JOBS),2) --out $(TERMS_RUN)/edges
 	$(RUN) -m sulvo.studies.edges_doc --edges $(TERMS_RUN)/edges --push $(TERMS_RUN)/push --corners $(TERMS_AT) \
 		--command "make pushing-terms KIT=$(KIT) JOBS=$(or $(JOBS),2)" --doc doc/pushing-$(subst ihp-,,$(KIT)).md
+
+# candidate circuit changes of the pushing study, measured by the range, push
+# and power benches of the CI run (signoff-ci first) on edited copies of its
+# extracted block, then their section of doc/pushing-KIT.md
+pushing-candidates: setup
+	$(RUN) -m sulvo.studies.variants --run build/signoff/$(CONFIG)_$(subst ihp-,,$(KIT))_ci --variants $(CANDIDATES) \
+		--corners tt_27,ss_m40,ss_125,ff_m40,ff_125 --jobs $(or $(JOBS),2) --out build/variants \
+		--doc doc/pushing-$(subst ihp-,,$(KIT)).md --command "make pushing-candidates KIT=$(KIT) JOBS=$(or $(JOBS),2)"
 
 clean:
 	rm -rf build

@@ -192,26 +192,26 @@ def section(rows, bench, command, commit, number):
     return lines
 
 
-def written(text, lines):
-    """The document with its terms section replaced, or appended where it has none."""
+def written(text, lines, begin=BEGIN, end=END):
+    """The document with a marked section replaced, or appended where it has none."""
     old = text.splitlines()
-    if old.count(BEGIN) != old.count(END) or old.count(BEGIN) > 1:
-        raise DocumentError("the document holds the terms section's markers other than once each")
-    if BEGIN in old:
-        start, stop = old.index(BEGIN), old.index(END)
+    if old.count(begin) != old.count(end) or old.count(begin) > 1:
+        raise DocumentError(f"the document holds the markers {begin} and {end} other than once each")
+    if begin in old:
+        start, stop = old.index(begin), old.index(end)
         if stop < start:
-            raise DocumentError("the document's terms section ends before it begins")
+            raise DocumentError(f"the document's section {begin} ends before it begins")
         new = old[:start] + lines + old[stop + 1:]
     else:
         new = old + ([""] if old and old[-1] else []) + lines
     return "\n".join(new) + "\n"
 
 
-def next_number(text):
-    """The number of the section after the last numbered one before the terms section."""
+def next_number(text, begin=BEGIN):
+    """The number of the section after the last numbered one before a marked section."""
     numbers = []
     for line in text.splitlines():
-        if line == BEGIN:
+        if line == begin:
             break
         if line.startswith("## ") and line[3:].split(".")[0].isdigit():
             numbers.append(int(line[3:].split(".")[0]))
