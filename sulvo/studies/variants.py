@@ -175,6 +175,21 @@ def width_edit(gate, factor):
     return edit
 
 
+def inverter_width_edit(polarity, factor):
+    """The inverter devices of every stage scaled in width, with their junction areas and perimeters."""
+    def edit(lines):
+        count = 0
+        for index, line in enumerate(lines):
+            if inverter(line, polarity):
+                for key in ("w", "ad", "as", "pd", "ps"):
+                    line = re.sub(rf"\b{key}=([^\s]+)", lambda match, key=key: f"{key}={float(match.group(1)) * factor:.6g}",
+                                  line)
+                lines[index] = line
+                count += 1
+        return lines, count
+    return edit
+
+
 def dummy_line(found):
     return len(set(found[:4])) == 1
 
@@ -191,6 +206,12 @@ VARIANTS = {
                               (rail_edit(1.7),)),
     "rail_1v7_ideal_vi150": Variant("rail_1v7_ideal_vi150", "as rail_1v7_ideal, with mvi and mdegc 1.5 times as wide",
                                     (rail_edit(1.7), width_edit("VCTRL", 1.5))),
+    "rail_1v7_ideal_inv150": Variant("rail_1v7_ideal_inv150", "as rail_1v7_ideal, with the inverter pair 1.5 times "
+                                     "as wide", (rail_edit(1.7), inverter_width_edit("p", 1.5),
+                                                 inverter_width_edit("n", 1.5))),
+    "rail_1v7_ideal_inv200": Variant("rail_1v7_ideal_inv200", "as rail_1v7_ideal, with the inverter pair twice as "
+                                     "wide", (rail_edit(1.7), inverter_width_edit("p", 2.0),
+                                              inverter_width_edit("n", 2.0))),
     "rail_1v6_ideal_vi150": Variant("rail_1v6_ideal_vi150", "as rail_1v6_ideal, with mvi and mdegc 1.5 times as wide",
                                     (rail_edit(1.6), width_edit("VCTRL", 1.5))),
 }
