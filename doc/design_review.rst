@@ -211,7 +211,7 @@ it.
        ``make supply-check`` and ``make output-check``, then ``make guard-check``, the primitive
        signoff whole and ``make mirror-check``, and prints ``signoff/pending``. It must end within 60 minutes on
        2 cores, and within 30 minutes for SKY130 so that the SG13G2 short form fits beside it.
-     - the wall time, 947 s on 2 cores for the run of commit 6d1b6dd
+     - the wall time, 1263 s on 2 cores for the run of commit db5321a
 
 3. Findings
 ===========
@@ -309,8 +309,8 @@ of the plan's order of work that completes the cover, where step 1 is this one.
      - The locked mismatch rows list their corners (nine in the full table, tt 27 C in the short
        form).
      - ``report.json`` of the full run of step 4 (``make signoff KIT=sky130``) shows 40 samples of
-       the mc bench at each of the nine corners. The full run of commit 9ca8d9a meets the row at
-       all nine, from 1.04 % (ss 125 C) to 1.40 % (ff -40 C).
+       the mc bench at each of the nine corners. The full run of commit db5321a meets the row at
+       all nine, from 1.02 % (ss 125 C) to 1.41 % (ff -40 C).
      - 4
    * - R8
      - Six layouts for six unknowns per net fit with zero residual by construction, and unlabelled
@@ -508,7 +508,7 @@ are listed in the following table, with one finding of the project's own CI runs
        of the reference and mcp the NMOS cascode bias at a quarter, where both fed half of it
        before.
      - ``doc/mismatch-sky130-before.md`` and ``doc/mismatch-sky130.md``, the budget before and
-       after, and the full table of commit 9ca8d9a (section 8).
+       after, and the full table of commit db5321a (section 8).
      - 5
    * - U5
      - The pushing half of ``make supply-check`` compared with S_I - 1 on its sign, so it could not
@@ -598,9 +598,9 @@ both fed half of it before. mvi and mdegc are twice as long at the same ratio of
 After the redesign the budget reads 1.255 % at tt 27 C against the mc bench's 1.213 %, and 1.447 %
 against 1.403 % at ff -40 C, the worst corner of the full run (``doc/mismatch-sky130.md``, made by
 ``make mismatch-budget`` at commit 9ca8d9a). The PMOS reference units still carry 47.5 % of the
-variance at tt 27 C, mop 19.6 % and the NMOS reference units 19.4 %. The full run of commit 9ca8d9a
-meets the row at all nine corners, from 1.04 % to 1.40 %, and the supply current at 300 MHz fell
-from 412.9 to 461.6 uA to 279.3 to 317.8 uA.
+variance at tt 27 C, mop 19.6 % and the NMOS reference units 19.4 %. The full run of commit db5321a,
+with the 40 ns settling below, meets the row at all nine corners, from 1.02 % to 1.41 %, and the
+supply current at 300 MHz fell from 412.9 to 461.6 uA to 279.9 to 317.9 uA.
 
 The candidates measured on the way are listed in the following table. Each was built, extracted
 by signoff and run with ``signoff sim`` on configurations that were not committed; the mc figures
@@ -686,6 +686,10 @@ transient of 200 ns of the extracted block). ``make supply-check`` caught the fi
 transients read f at the push bench's point 0.25 % to 0.31 % below the bench in the CI run of
 commit addb21a, against its 0.1 % bound. The short windows now settle for at least 40 ns, which
 lengthens each transient at 200 MHz from 50 ns to 75 ns and at 300 MHz from 33 ns to 63 ns.
+The clock output bench of the CI run of commit db5321a (``doc/datasheet-sky130.md``, section 5)
+reads the ring's period within 1 % of its mean from 5.6 ns to 29.8 ns after the release over the
+short form's corners (15.4 ns at tt 27 C), against 0.5 ns to 0.6 ns for the block before, and the
+VCTRL input capacitance at 103.7 fF at tt 27 C against 29.4 fF, from the larger V-to-I device.
 
 The budget tool corrected two assumptions of the plan. The kit multiplies the nfet_01v8 mismatch
 draw by a factor that depends on W and L (the budget reads 1.285 at 2/0.5 um and 4.147 at

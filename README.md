@@ -99,28 +99,28 @@ power benches on an extraction with wire resistance at the four extreme corners,
 datasheet gives beside the signed-off figures.
 
 The rows of the specification are given below from the full-table run `make signoff KIT=sky130`
-(nine corners, 40 mismatch samples at each) at commit 9ca8d9a. `doc/datasheet-sky130.md` gives
+(nine corners, 40 mismatch samples at each) at commit db5321a. `doc/datasheet-sky130.md` gives
 every row at the five corners of the short form, the clock output and the pins, from the CI run
 that it names.
 
 | Row             | Limit            | Worst       | Corner  | Range over the nine corners      |
 |-----------------|------------------|-------------|---------|----------------------------------|
 | range_low       | at most 100 MHz  | 0 MHz       | every   | 0 at every corner                |
-| range_high      | at least 300 MHz | 356.7 MHz   | ss_125  | 356.7 to 540.6 MHz               |
+| range_high      | at least 300 MHz | 356.6 MHz   | ss_125  | 356.6 to 540.6 MHz               |
 | monotonic       | 0                | 0           | every   | 0 at every corner                |
-| kvco_ratio      | at most 4        | 1.84        | ss_125  | 1.09 to 1.84                     |
-| pushing         | -0.5 to 0.5      | -2.197      | ff_125  | -2.197 to +0.672, unmet at 4     |
-| pushing_point   | 198 to 202 MHz   | 200.38 MHz  | tt_125  | 200.02 to 200.38 MHz             |
-| supply_current  | at most 500 uA   | 317.8 uA    | ss_m40  | 279.3 to 317.8 uA                |
-| supply_point    | 297 to 303 MHz   | 301.49 MHz  | ss_27   | 299.56 to 301.49 MHz             |
-| mismatch        | sigma/mean 1.5 % | 1.40 %      | ff_m40  | 1.04 to 1.40 %, met at all nine  |
-| mismatch_point  | 198 to 202 MHz   | 200.97 MHz  | tt_m40  | 199.08 to 200.97 MHz, every sample |
+| kvco_ratio      | at most 4        | 1.82        | ss_125  | 1.09 to 1.82                     |
+| pushing         | -0.5 to 0.5      | -2.209      | ff_125  | -2.209 to +0.670, unmet at 4     |
+| pushing_point   | 198 to 202 MHz   | 199.75 MHz  | ff_125  | 199.75 to 200.17 MHz             |
+| supply_current  | at most 500 uA   | 317.9 uA    | ss_m40  | 279.9 to 317.9 uA                |
+| supply_point    | 297 to 303 MHz   | 301.42 MHz  | ss_27   | 299.81 to 301.42 MHz             |
+| mismatch        | sigma/mean 1.5 % | 1.41 %      | ff_m40  | 1.02 to 1.41 %, met at all nine  |
+| mismatch_point  | 198 to 202 MHz   | 199.75 MHz  | ff_125  | 199.75 to 200.17 MHz, every sample |
 | area            | at most 10000 um2| 4530.1 um2  |         |                                  |
 
 One row is open. The ring adds a VDD sensitivity of its own, and `doc/pushing-sky130.md` shows
 that its spread over the corners is wider than the pushing row's window for every fraction of
 supply-proportional current and every inverter size tried. The redesign for the mismatch row made
-the starving units larger, and the hot corners became much more negative (-2.20 at ff 125 C against
+the starving units larger, and the hot corners became much more negative (-2.21 at ff 125 C against
 -0.55 before). With VBP and VBN held, the ring alone reads the same, so the sensitivity is the
 ring's own. `signoff/pending` holds the row with its figures.
 
@@ -148,7 +148,7 @@ first, except where the table names a run that must have finished before it.
 
 The make targets are listed below with what must have run before them and about how long each
 takes. The times were measured on this machine in the runs of this edition (commits be020ca to
-6d1b6dd), on 2 cores (CI's share) unless the table names more.
+db5321a), on 2 cores (CI's share) unless the table names more.
 
 | Target          | Needs first                 | Time              | Does                                                                                                 |
 |-----------------|-----------------------------|-------------------|------------------------------------------------------------------------------------------------------|
@@ -157,9 +157,9 @@ takes. The times were measured on this machine in the runs of this edition (comm
 | `ring`          |                             | 1 s               | the whole `adc_clock` block in `build/adc_clock`: GDS, SPICE and LEF of every cell, and `build.json` |
 | `prims`         |                             | 1 s               | the two ringed 1:4 mirrors and the ABBA pair in `build/prims`                                        |
 | `guard-check`   |                             | 2 s               | the own guard-ring check on the ringed mirrors and the block                                         |
-| `signoff-ci`    |                             | 10 min            | the short form of the block, as CI runs it                                                           |
+| `signoff-ci`    |                             | 15 min            | the short form of the block, as CI runs it                                                           |
 | `signoff-prims` |                             | 30 s              | the primitives' sign-off                                                                             |
-| `signoff`       |                             | 14 min on 6 cores | the full table of the block, then the primitives                                                     |
+| `signoff`       |                             | 20 min on 6 cores | the full table of the block, then the primitives                                                     |
 | `crosscheck`    | `signoff-ci`                | 25 s              | range_high at tt 27 C read again                                                                     |
 | `supply-check`  | `signoff-ci`                | 1 min             | supply current and f at the supply steps read again                                                  |
 | `output`        |                             | 1.5 min           | the clock output testbench at the short form's corners                                               |
@@ -167,8 +167,8 @@ takes. The times were measured on this machine in the runs of this edition (comm
 | `mirror-check`  | `signoff-prims`             | 6 s               | mirror_ratio at tt 27 C read again                                                                   |
 | `datasheet`     | `signoff-ci`, or `RUN_DIR=` | 1.5 min           | `output`, then `doc/datasheet-sky130.md` from the run                                                |
 | `osc`           |                             | 22 s              | the extracted ring core against the hand estimate                                                    |
-| `points`        |                             | 3 min at `JOBS=3` | searches the kept points and brackets of the benches again                                           |
-| `mismatch-budget` |                           | 15 min at `JOBS=5` | the mc bench at nine corners, then `doc/mismatch-sky130.md`, the budget by device group             |
+| `points`        |                             | 4 min at `JOBS=4` | searches the kept points and brackets of the benches again                                           |
+| `mismatch-budget` |                           | 16 min at `JOBS=5` | the mc bench at nine corners, then `doc/mismatch-sky130.md`, the budget by device group             |
 | `rc`            |                             | 20 min at `JOBS=3` | range and power at the four extreme corners with and without wire resistance, then `doc/rc-sky130.csv` |
 | `clean`         |                             |                   | removes `build`                                                                                      |
 
