@@ -145,6 +145,27 @@ it.
        reads for later tools. A plain transient of the rc netlist at ss 125 C read 283.60 MHz
        against signoff's 283.75 MHz on the block before the redesign.
      - range_high and the supply current with wire resistance, section 8
+   * - ``make pushing-terms``, ``tests/test_edges.py``
+     - The push bench and the edges bench (``sulvo/studies/edges.py``) at ss -40 C, tt 27 C and
+       ff 125 C. The edges bench runs the extracted block at the kept 200 MHz point at VDD -5 %,
+       nominal and +5 % with VCTRL held, reads the channel currents of one plain stage's devices
+       from ngspice's [id] and a copy of its starving devices with the drain at VDD/2, and splits
+       the pushing into six terms of the stage's two edges. The section of
+       ``doc/pushing-sky130.md`` is written only if the terms add up to the pushing of the same
+       runs within 0.25 and that pushing meets the push bench's within 0.05. The tests cover the
+       stage's devices in both terminal orders, a stage that drives the buffer, the replicas, the
+       charges of a synthetic stage against its known currents, each term on a worked case in both
+       orders of the runs, both bounds just inside and outside, and missing or garbled inputs.
+     - the terms against the push bench, section 9
+   * - ``make pushing-candidates``, ``tests/test_variants.py``
+     - The range, push and power benches of the CI run, run again by ``sulvo/studies/variants.py``
+       on edited copies of its extracted netlist with the kit's own ngspice initialisation: the
+       inverter pair's threshold flavour or length, and the ring's PMOS side on an ideal rail.
+       The variant base makes no edit and must give the run's figures back within 1e-6. The tests
+       cover each edit on a small netlist (the buffer left alone), an edit that finds nothing, the
+       least range_high and greatest supply current in both orders, each row just past its limit,
+       a missing 200 MHz or 300 MHz point, and the kit's initialisation missing.
+     - the candidates table, section 9
    * - ``benches/output.sp``, ``make output-check``
      - The clock output at 200 MHz under ``signoff sim`` at the short form's corners: duty cycle,
        rise and fall time, start-up from the release of OSC and the VCTRL input capacitance from a
