@@ -22,7 +22,7 @@ RC_COMMIT  := $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
 MISMATCH   := build/mismatch
 TERMS_RUN  := build/pushing-terms
 TERMS_AT   := ss_m40,tt_27,ff_125
-CANDIDATES := base,mp_hvt,l250,mp_hvt_ln300,rail_1v6_ideal,rail_1v7_ideal,rail_1v6_ideal_vi150,rail_1v7_ideal_vi150,rail_1v7_ideal_inv150,rail_1v7_ideal_inv200
+CANDIDATES := base,mp_hvt,l250,mp_hvt_ln300,rail_1v6_ideal,rail_1v7_ideal,rail_1v7_track,rail_1v6_ideal_vi150,rail_1v7_ideal_vi150,rail_1v7_ideal_inv150,rail_1v7_ideal_inv200
 
 .PHONY: setup ring prims guard-check test signoff signoff-ci signoff-prims mirror-check osc crosscheck supply-check output datasheet output-check points rc mismatch-budget pushing-terms pushing-candidates clean
 

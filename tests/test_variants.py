@@ -164,8 +164,18 @@ def test_candidate_without_a_300_mhz_point_shows_no_current_and_fails():
     assert verdicts == {"mp_hvt": True}
 
 
-def test_candidate_without_a_200_mhz_point_fails():
+def test_candidate_without_a_200_mhz_point_shows_no_pushing_and_fails():
     found = results()
     found[0] = (found[0][0], {"pushing": 0.1, "f_point_mhz": 202.1}, None)
-    with pytest.raises(VariantError, match="no 200 MHz point at tt_27"):
-        variants.candidate_rows(found, [VARIANTS["mp_hvt"]], CORNERS)
+    rows, verdicts = variants.candidate_rows(found, [VARIANTS["mp_hvt"]], CORNERS)
+    assert rows[0][2:5] == ["**no 200 MHz point**", "-0.200", ""]
+    assert verdicts == {"mp_hvt": False}
+
+
+def test_tracking_rail_follows_vdd_and_draws_its_current_from_vdd_in_the_same_sense():
+    lines = edited(BLOCK.read_text(), VARIANTS["rail_1v7_track"]).splitlines()
+    assert "Evariant_rail vreg_e VSS VDD VSS 0.944444444" in lines
+    # both rails put vreg on the source's + terminal, so the current draw has one sign in both
+    assert "Vvariant_rail vreg vreg_e 0" in lines
+    assert "Vvariant_rail vreg VSS 1.7" in edited(BLOCK.read_text(), VARIANTS["rail_1v7_ideal"]).splitlines()
+    assert lines.count("Fvariant_draw VDD VSS Vvariant_rail -1") == 1

@@ -47,6 +47,7 @@ PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 # its load node, and the net that closes the ring
 RING     = re.compile(r"^(xring_(xs\d+_[pn]s|[pn]sx|n\d+|ld\d+)|osc)$")
 BUFFER   = {"oscb", "OUT"}
+NOMINAL_VDD = 1.8
 
 
 class VariantError(Exception):
@@ -131,7 +132,7 @@ def length_edit(polarity, length):
     return edit
 
 
-def rail_edit(volts, units=2, wp=6, wn=2, length=1.5):
+def rail_edit(volts, units=2, wp=6, wn=2, length=1.5, track=False):
     """The ring's PMOS side on an ideal rail, its PMOS bias a diode on the rail fed from VBN.
 
     The PMOS reference units stay on VDD as the V-to-I device's diode, so
@@ -152,7 +153,12 @@ def rail_edit(volts, units=2, wp=6, wn=2, length=1.5):
             raise VariantError(f"the netlist has {len(ends)} .ends lines, expected one")
         added = [f"Xvariant_p{unit} vbpr vbpr vreg vreg {PFET_LVT} w={wp:g} l={length:g}" for unit in range(units)]
         added += [f"Xvariant_n{unit} vbpr vbn VSS VSS {NFET} w={wn:g} l={length:g}" for unit in range(units)]
-        added.append(f"Vvariant_rail vreg VSS {volts:g}")
+        if track:
+            # the rail follows VDD in proportion, to read the ring's pushing against its own rail
+            added.append(f"Evariant_rail vreg_e VSS VDD VSS {volts / NOMINAL_VDD:.9g}")
+            added.append("Vvariant_rail vreg vreg_e 0")
+        else:
+            added.append(f"Vvariant_rail vreg VSS {volts:g}")
         # the rail's current is drawn from VDD, as a regulator without quiescent current would draw it
         added.append("Fvariant_draw VDD VSS Vvariant_rail -1")
         return lines[:ends[0]] + added + lines[ends[0]:], count
@@ -206,6 +212,8 @@ VARIANTS = {
                               (rail_edit(1.7),)),
     "rail_1v7_ideal_vi150": Variant("rail_1v7_ideal_vi150", "as rail_1v7_ideal, with mvi and mdegc 1.5 times as wide",
                                     (rail_edit(1.7), width_edit("VCTRL", 1.5))),
+    "rail_1v7_track": Variant("rail_1v7_track", "as rail_1v7_ideal, with the rail following VDD in proportion "
+                              "(the ring's pushing against its own rail)", (rail_edit(1.7, track=True),)),
     "rail_1v7_ideal_inv150": Variant("rail_1v7_ideal_inv150", "as rail_1v7_ideal, with the inverter pair 1.5 times "
                                      "as wide", (rail_edit(1.7), inverter_width_edit("p", 1.5),
                                                  inverter_width_edit("n", 1.5))),
@@ -345,25 +353,26 @@ def candidate_rows(results, variants, corners):
                    if corner not in table.get(bench, {})]
         if missing:
             raise VariantError(f"{variant.name}: no figures for {missing[0]}")
-        pushing = [table["push"][corner]["pushing"] for corner in corners]
+        # a pushing is at 200 MHz only where the push bench found its point
+        pushing = [table["push"][corner]["pushing"]
+                   if PUSH_POINT[0] <= table["push"][corner]["f_point_mhz"] <= PUSH_POINT[1] else None
+                   for corner in corners]
+        found_pushing = [value for value in pushing if value is not None]
         high = {corner: table["range"][corner]["f_high_mhz"] for corner in corners}
         low = max(table["range"][corner]["f_low_mhz"] for corner in corners)
         current = {corner: table["power"][corner]["idd_ua"] for corner in corners}
         # a supply current is at 300 MHz only where the power bench found its point
         missed = [corner for corner in corners
                   if not SUPPLY_POINT[0] <= table["power"][corner]["f_point_mhz"] <= SUPPLY_POINT[1]]
-        unpushed = [corner for corner in corners
-                    if not PUSH_POINT[0] <= table["push"][corner]["f_point_mhz"] <= PUSH_POINT[1]]
-        if unpushed:
-            raise VariantError(f"{variant.name}: the push bench found no 200 MHz point at {unpushed[0]}")
         least = min(corners, key=lambda corner: high[corner])
         most = max(corners, key=lambda corner: current[corner])
-        worst = max(abs(value) for value in pushing)
+        worst = max((abs(value) for value in found_pushing), default=math.inf)
         verdicts[variant.name] = (worst <= PUSHING and high[least] >= RANGE and current[most] <= CURRENT
-                                  and low <= 100 and not missed)
+                                  and low <= 100 and not missed and None not in pushing)
         rows.append([variant.name, variant.about,
-                     *(marked(value, lambda v: abs(v) > PUSHING, f"{value:+.3f}") for value in pushing),
-                     f"{max(pushing) - min(pushing):.3f}",
+                     *("**no 200 MHz point**" if value is None else
+                       marked(value, lambda v: abs(v) > PUSHING, f"{value:+.3f}") for value in pushing),
+                     f"{max(found_pushing) - min(found_pushing):.3f}" if len(found_pushing) > 1 else "",
                      marked(high[least], lambda v: v < RANGE, f"{high[least]:.1f} ({least})"),
                      f"**no 300 MHz point at {', '.join(missed)}**" if missed else
                      marked(current[most], lambda v: v > CURRENT, f"{current[most]:.1f} ({most})")])
