@@ -723,3 +723,56 @@ The following items of the redesign are open. A 5-stage ring no longer builds, b
 bias block leaves its P1 and N1 pins no room under the references of so short a ring, and the test
 of that bound is a listed miss. The mop units are 3 um fingers where the ring's references are
 6 um fingers, so a systematic offset between the two branches is possible; it was not measured.
+
+9. Pushing terms and candidates
+===============================
+
+The row 3 work began on the block of the mismatch redesign, whose pushing runs from +0.670 at
+ss -40 C to -2.209 at ff 125 C in the full run of commit db5321a. ``make pushing-terms`` (section
+6 of ``doc/pushing-sky130.md``, at commit 8487cc7) splits the pushing of the extracted block into
+six terms of one stage's two edges. At ss -40 C, tt 27 C and ff 125 C the terms add up to the
+pushing of the same runs within 0.011, 0.010 and 0.165, and that pushing equals the push bench's
+at each corner. Two terms carry the spread, as the plan's probe found: the charge stored on the
+starving nodes (+1.60 at ss -40 C, +0.31 at tt 27 C, -1.11 at ff 125 C) and the crowbar (-0.19,
+-1.35, -2.49). The swing term moves against them (-2.24, -1.19, -0.40), and the shape of the
+starving current in the edge is large and steady (+1.89 to +2.29).
+
+The terms show why the larger starving units made the row worse. On the rising edge at tt 27 C
+the starving node gives 8.63 fC of the 11 fC that the output takes, and the starving device only
+2.85 fC, so the delay follows a small difference of large charges, and each of them moves with
+VDD. At ff 125 C the inverter PMOS turns on before the input crosses VDD/2 (the output has risen
+by 0.31 V by then), so more of the stored charge is spent before the edge as VDD rises, and the
+falling edge loses 2.47 fC to the inverter PMOS, which the input turns off late at low |Vtp|.
+
+The output node's capacitance is the hand check of the terms. At tt 27 C the edges bench reads
+12.76 fF on the rising edge of stage 6. The extracted wiring on that node is 3.54 fF. The four gates
+on it (the next stage's inverter pair and the load inverter, 0.804 um2 at 8.33 fF/um2 from the
+kit's 4.148 nm oxide) give 6.70 fF. The two drains give 1.38 fF, from the kit's area and sidewall
+junction coefficients at half VDD of reverse bias. That adds up to 11.6 fF, 0.91 of the bench's
+figure. The rest is within the overlap and Miller capacitance that the sum leaves out.
+
+The candidates are in section 7 of ``doc/pushing-sky130.md`` (``make pushing-candidates``), each
+an edit of the extracted block of the CI run, simulated by the row benches and not drawn. None
+of the changes to the stage meets the row. The inverter PMOS on pfet_01v8_hvt removes most of
+the crowbar at ff 125 C (-0.46) but moves ss -40 C to +1.16. A longer inverter pair narrows the
+spread (0.85 at 0.25 um) but puts every corner above +1.1 and range_high far below 300 MHz. The
+ring's PMOS side on an ideal rail of its own, with its PMOS bias a diode on the rail fed from
+VBN, bounds what a regulator could give: the pushing lies within +-0.02 at the five corners at
+1.6 V and at 1.7 V. That rail costs range_high at ss 125 C (285 MHz at 1.6 V and 317 MHz at
+1.7 V, against 356.6 MHz on VDD) and raises the supply current at 300 MHz, with the rail's
+current drawn from VDD, to 550 uA and 457 uA at ss -40 C. At 1.6 V the power bench finds no
+300 MHz point at the slow corners. A wider V-to-I device adds 3 % of range_high. A wider inverter
+pair lowers it, and with it the pushing rises again (up to +0.49 at twice the width), because
+the 200 MHz point moves up the V-to-I device's characteristic towards triode, where its current
+follows VDD.
+
+A regulated ring therefore needs three things before its regulator: the ring must reach
+341.6 MHz at ss 125 C on its own rail, so that the rc extraction keeps 300 MHz; the supply
+current must stay below 500 uA with the regulator's own current; and the rail must hold within
+the line regulation that the ring's pushing against its own rail allows. The variant
+rail_1v7_track reads that pushing from -1.60 at ff 125 C to +1.12 at ss -40 C, so for the
+0.4 aimed at, the rail's relative change must stay within a quarter of VDD's (-12 dB). The dropout at VDD -5 % decides the rail: 1.7 V leaves 10 mV at 1.71 V, so the
+pass device would be in triode at the low supply step and the rail would fall by its on
+resistance times the ring's current. None of this is built. The row stays open with the figures
+of the full run of db5321a. Three attempts on the stage are recorded in section 7 of the pushing
+study. The regulated ring is not an attempt yet, because no regulator has been designed.

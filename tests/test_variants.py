@@ -179,3 +179,9 @@ def test_tracking_rail_follows_vdd_and_draws_its_current_from_vdd_in_the_same_se
     assert "Vvariant_rail vreg vreg_e 0" in lines
     assert "Vvariant_rail vreg VSS 1.7" in edited(BLOCK.read_text(), VARIANTS["rail_1v7_ideal"]).splitlines()
     assert lines.count("Fvariant_draw VDD VSS Vvariant_rail -1") == 1
+
+
+def test_names_in_a_sentence():
+    assert variants.joined(["a"]) == "a"
+    assert variants.joined(["a", "b"]) == "a and b"
+    assert variants.joined(["a", "b", "c"]) == "a, b and c"

@@ -402,11 +402,16 @@ def candidates_section(results, variants, corners, run, command, commit, number)
              f"Values outside the pushing row ({-PUSHING:g} to {PUSHING:g}), a range_high below {RANGE:g} MHz "
              f"and a supply current above {CURRENT:g} uA are in bold.", "",
              *table(header, rows, set(range(2, len(header)))), "",
-             ("Of these, " + ", ".join(met) + " meet" + ("s" if len(met) == 1 else "")
+             ("Of these, " + joined(met) + " meet" + ("s" if len(met) == 1 else "")
               + " the pushing, range and supply current rows at every corner above." if met else
               "None of these meets the pushing, range and supply current rows at every corner above."), "",
              f"The figures were made by `{command}` at commit {commit}.", "", END]
     return lines
+
+
+def joined(words):
+    """Words in a sentence: a, b and c."""
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def write_doc(path, results, variants, corners, run, command, commit):

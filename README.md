@@ -122,7 +122,11 @@ that its spread over the corners is wider than the pushing row's window for ever
 supply-proportional current and every inverter size tried. The redesign for the mismatch row made
 the starving units larger, and the hot corners became much more negative (-2.21 at ff 125 C against
 -0.55 before). With VBP and VBN held, the ring alone reads the same, so the sensitivity is the
-ring's own. `signoff/pending` holds the row with its figures.
+ring's own. `make pushing-terms` splits it into the terms of one stage's edges, and the charge
+stored on the starving nodes and the crowbar current carry its spread over the corners. No change
+to the stage measured by `make pushing-candidates` meets the row, and the ring on an ideal rail of
+its own meets it but loses range_high at ss 125 C (`doc/pushing-sky130.md`, sections 6 and 7;
+design review, section 9). `signoff/pending` holds the row with its figures.
 
 The mismatch row is met at every corner since the redesign of section 8 of the design review. The
 mirror and stage units are 1.5 um long, their cascode gates keep them saturated, and the cascode
