@@ -122,7 +122,11 @@ that its spread over the corners is wider than the pushing row's window for ever
 supply-proportional current and every inverter size tried. The redesign for the mismatch row made
 the starving units larger, and the hot corners became much more negative (-2.21 at ff 125 C against
 -0.55 before). With VBP and VBN held, the ring alone reads the same, so the sensitivity is the
-ring's own. `signoff/pending` holds the row with its figures.
+ring's own. `make pushing-terms` splits it into the terms of one stage's edges, and the charge
+stored on the starving nodes and the crowbar current carry its spread over the corners. No change
+to the stage measured by `make pushing-candidates` meets the row, and the ring on an ideal rail of
+its own meets it but loses range_high at ss 125 C (`doc/pushing-sky130.md`, sections 6 and 7;
+design review, section 9). `signoff/pending` holds the row with its figures.
 
 The mismatch row is met at every corner since the redesign of section 8 of the design review. The
 mirror and stage units are 1.5 um long, their cascode gates keep them saturated, and the cascode
@@ -170,6 +174,8 @@ db5321a), on 2 cores (CI's share) unless the table names more.
 | `points`        |                             | 4 min at `JOBS=4` | searches the kept points and brackets of the benches again                                           |
 | `mismatch-budget` |                           | 16 min at `JOBS=5` | the mc bench at nine corners, then `doc/mismatch-sky130.md`, the budget by device group             |
 | `rc`            |                             | 20 min at `JOBS=3` | range and power at the four extreme corners with and without wire resistance, then `doc/rc-sky130.csv` |
+| `pushing-terms` |                           | 1 min at `JOBS=3` | push and edges benches at ss_m40, tt_27 and ff_125, then the terms section of `doc/pushing-sky130.md` |
+| `pushing-candidates` | `signoff-ci`            | 8 min at `JOBS=6` | range, push and power on edited copies of the extracted block, then the candidates section of `doc/pushing-sky130.md` |
 | `clean`         |                             |                   | removes `build`                                                                                      |
 
 One bench can be run alone on the extracted block at chosen corners, which is the quickest way to
