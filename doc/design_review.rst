@@ -776,3 +776,11 @@ pass device would be in triode at the low supply step and the rail would fall by
 resistance times the ring's current. None of this is built. The row stays open with the figures
 of the full run of db5321a. Three attempts on the stage are recorded in section 7 of the pushing
 study. The regulated ring is not an attempt yet, because no regulator has been designed.
+
+The variants tool found that the project's own ngspice runs outside signoff read the kit's models
+without the kit's ngspice initialisation (``set ngbehavior=hsa``), which signoff sets for its
+runs. On the range deck and extracted netlist of ff 125 C, range_high read 471.34 MHz without it
+against 471.87 MHz with it. The second readings (``make crosscheck``, ``supply-check``,
+``output-check``, ``mirror-check`` and ``osc``) and the variants now write the kit's own
+initialisation, named in the kit table, into their run folders. Under signoff, which names its
+own, they write none.

@@ -21,7 +21,7 @@ def values(tmp_path, text):
 
 def run_main(tmp_path, monkeypatch, f_mhz):
     monkeypatch.setattr(crosscheck, "prepare", lambda run, netlist, kit: tmp_path)
-    monkeypatch.setattr(crosscheck, "simulate", lambda run: f_mhz * 1e6)
+    monkeypatch.setattr(crosscheck, "simulate", lambda run, init=None: f_mhz * 1e6)
     return crosscheck.main(["--values", str(VALUES), "--netlist", "adc_clock.spice", "--kit", "sky130",
                             "--run", str(tmp_path)])
 

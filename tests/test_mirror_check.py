@@ -63,7 +63,7 @@ def netlist(tmp_path, text):
 
 def run_main(tmp_path, monkeypatch, ratio, values_path=VALUES):
     monkeypatch.setattr(mirror_check, "prepare", lambda run, netlist, kit: tmp_path)
-    monkeypatch.setattr(mirror_check, "simulate", lambda run: ratio)
+    monkeypatch.setattr(mirror_check, "simulate", lambda run, init=None: ratio)
     return mirror_check.main(["--values", str(values_path), "--netlist", f"{CELL}.spice", "--kit", "sky130",
                               "--run", str(tmp_path)])
 

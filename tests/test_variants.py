@@ -6,8 +6,10 @@ import pytest
 
 from sulvo.args import UsageError
 from sulvo.studies import variants
-from sulvo.studies.variants import (VARIANTS, Variant, VariantError, base_agrees, edited, kit_init, length_edit,
-                                    model_edit, names, rail_edit, ring_pmos, terminals)
+from sulvo.bench import ngspice
+from sulvo.kits import KitError
+from sulvo.studies.variants import (VARIANTS, Variant, VariantError, base_agrees, edited, length_edit, model_edit,
+                                    names, rail_edit, ring_pmos, terminals)
 
 from conftest import CASES
 
@@ -76,17 +78,45 @@ def test_unknown_names_are_refused():
         names("", VARIANTS, "variant")
 
 
-def test_kit_init_needs_the_kit(monkeypatch, tmp_path):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(VariantError, match="PDK_ROOT"):
-        kit_init()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(VariantError, match="no such file"):
-        kit_init()
-    (tmp_path / "nokit" / "libs.tech" / "ngspice").mkdir(parents=True)
-    (tmp_path / "nokit" / "libs.tech" / "ngspice" / "spinit").write_text("set ngbehavior=hsa\n")
-    assert kit_init() == "set ngbehavior=hsa\nset num_threads=1\n"
+class Stand:
+    """A kit with only a name and the path of its ngspice initialisation."""
+
+    def __init__(self, path):
+        self.name, self.path = "nokit", path
+
+    def ngspice_init(self):
+        return str(self.path)
+
+
+def test_kit_init_reads_the_kits_file_and_fails_without_it(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="not found"):
+        ngspice.kit_init(Stand(tmp_path / "spinit"))
+    (tmp_path / "spinit").write_text("set ngbehavior=hsa\n")
+    assert ngspice.kit_init(Stand(tmp_path / "spinit")) == "set ngbehavior=hsa\nset num_threads=1\n"
+
+
+def test_sky130_names_its_ngspice_initialisation(kit):
+    assert kit.ngspice_init().endswith("sky130A/libs.tech/ngspice/spinit")
+    stripped = type(kit).__new__(type(kit))
+    stripped.__dict__.update(kit.__dict__, models={"library": "x"})
+    with pytest.raises(KitError, match="models.init"):
+        stripped.ngspice_init()
+
+
+DECK = "* init\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+
+
+def test_run_writes_the_init_only_outside_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    (tmp_path / "deck.sp").write_text(DECK)
+    ngspice.run(tmp_path, "deck.sp", "run.log", "set num_threads=1\n")
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "deck.sp").write_text(DECK)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    ngspice.run(other, "deck.sp", "run.log", "set num_threads=1\n")
+    assert not (other / ".spiceinit").exists()
 
 
 def test_base_must_give_the_run_its_figures_back(monkeypatch):

@@ -16,9 +16,25 @@ class NgspiceError(Exception):
     pass
 
 
-def run(folder, deck, log):
-    """Run one deck with one thread in folder; return the text of its log."""
+def kit_init(kit):
+    """The kit's own ngspice initialisation, with one thread, as the text of a .spiceinit."""
+    path = Path(kit.ngspice_init())
+    if not path.is_file():
+        raise NgspiceError(f"ngspice initialisation {path} of kit {kit.name} not found (is PDK_ROOT set?)")
+    return path.read_text() + "set num_threads=1\n"
+
+
+def run(folder, deck, log, init=None):
+    """Run one deck with one thread in folder; return the text of its log.
+
+    init, the text of a kit's initialisation, goes into the folder's
+    .spiceinit, which ngspice reads from its working folder. Under signoff,
+    which names its own initialisation in SPICE_USERINIT_DIR, none is
+    written.
+    """
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if init is not None and "SPICE_USERINIT_DIR" not in os.environ:
+        (Path(folder) / ".spiceinit").write_text(init)
     with open(folder / log, "w") as output:
         try:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,

@@ -87,6 +87,14 @@ class Kit:
         root = os.environ.get("PDK_ROOT", "/opt/pdk")
         return library.replace("$PDK_ROOT", root)
 
+    def ngspice_init(self):
+        """Path of the kit's own ngspice initialisation, which sets the compatibility mode its models need."""
+        init = self.models.get("init")
+        if not init:
+            raise KitError(f"kit {self.name}: no models.init, the kit's ngspice initialisation")
+        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        return init.replace("$PDK_ROOT", root)
+
     def snap(self, value):
         return -(-value // self.grid) * self.grid
 

@@ -171,9 +171,9 @@ def prepare(run, netlist, kit):
     return run
 
 
-def simulate(run):
+def simulate(run, init=None):
     try:
-        text = ngspice.run(run, DECK, LOG)
+        text = ngspice.run(run, DECK, LOG, init)
     except ngspice.NgspiceError as error:
         raise CrosscheckError(str(error)) from None
     period = printed_once(text, MEASURE, run / LOG)
@@ -191,8 +191,8 @@ def main(argv=None):
         f_signoff = signoff_figure(arguments.values)
         kit = load_kit(arguments.kit)
         run = prepare(arguments.run, arguments.netlist, kit)
-        f_measured = simulate(run) / 1e6
-    except (UsageError, CrosscheckError, KitError, MeasureError, OSError) as error:
+        f_measured = simulate(run, ngspice.kit_init(kit)) / 1e6
+    except (UsageError, CrosscheckError, ngspice.NgspiceError, KitError, MeasureError, OSError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
 

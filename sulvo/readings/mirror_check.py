@@ -179,10 +179,10 @@ def prepare(run, netlist, kit):
     return run
 
 
-def simulate(run):
+def simulate(run, init=None):
     """Iout / Iin from the sum of the output devices' drain currents."""
     try:
-        text = ngspice.run(run, DECK, LOG)
+        text = ngspice.run(run, DECK, LOG, init)
     except ngspice.NgspiceError as error:
         raise MirrorCheckError(str(error)) from None
     where = run / LOG
@@ -202,7 +202,7 @@ def main(argv=None):
         ratio_signoff = signoff_ratio(arguments.values)
         kit = load_kit(arguments.kit)
         run = prepare(arguments.run, arguments.netlist, kit)
-        ratio_measured = simulate(run)
+        ratio_measured = simulate(run, ngspice.kit_init(kit))
     except (UsageError, MirrorCheckError, ngspice.NgspiceError, KitError, MeasureError, OSError) as error:
         print(f"mirror_check: {error}", file=sys.stderr)
         return 1

@@ -103,9 +103,9 @@ def prepare(arguments, kit):
     return run, deck.name
 
 
-def simulate(run, deck):
+def simulate(run, deck, init=None):
     try:
-        text = ngspice.run(run, deck, LOG)
+        text = ngspice.run(run, deck, LOG, init)
     except ngspice.NgspiceError as error:
         raise OscError(str(error)) from None
     printed = printed_values(text, f"see {run / LOG}")
@@ -155,9 +155,9 @@ def main(argv=None):
         kit = load_kit(arguments.kit)
         sizes = load_config(arguments.config, kit.name)
         run, deck = prepare(arguments, kit)
-        printed = simulate(run, deck)
+        printed = simulate(run, deck, ngspice.kit_init(kit))
         result = figures(kit, sizes, printed, run / WAVEFORM)
-    except (OscError, KitError, ConfigError, MeasureError) as error:
+    except (OscError, ngspice.NgspiceError, KitError, ConfigError, MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
 

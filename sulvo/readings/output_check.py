@@ -157,7 +157,7 @@ def edges(work, kit, buffer, time, wave):
     (work / DECK).write_text(edges_deck(library, kit.models.get("typical", "tt"), Path(buffer).resolve(),
                                         kit.vdd, period_time, period_wave))
     try:
-        text = ngspice.run(work, DECK, LOG)
+        text = ngspice.run(work, DECK, LOG, ngspice.kit_init(kit))
         return printed_once(text, "edge_rise", work / LOG), printed_once(text, "edge_fall", work / LOG)
     except (ngspice.NgspiceError, MeasureError) as error:
         raise CheckError(str(error)) from None

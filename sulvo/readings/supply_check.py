@@ -126,7 +126,7 @@ def dc_runs(kit, sizes, corner, vctrl, loads, folder):
     units = (sizes["wrp"] // sizes["frp"], sizes["wrn"] // sizes["frn"], sizes["lref"])
     (folder / "dc.sp").write_text(dc_deck(kit, bias, units, process, temperature, vctrl, loads))
     try:
-        text = ngspice.run(folder, "dc.sp", "dc.log")
+        text = ngspice.run(folder, "dc.sp", "dc.log", ngspice.kit_init(kit))
     except ngspice.NgspiceError as error:
         raise CheckError(str(error)) from None
     rows = []
@@ -178,7 +178,7 @@ def supply_deck(library, process, temperature, ports, vctrl, supplies):
     return "\n".join(lines)
 
 
-def supply_runs(library, corner, vdd, netlist, vctrl, folder):
+def supply_runs(library, corner, vdd, netlist, vctrl, folder, init=None):
     """f in Hz at each supply step, from plain transients of the extracted block."""
     process, temperature = corner_conditions(corner)
     netlist = Path(netlist)
@@ -196,7 +196,7 @@ def supply_runs(library, corner, vdd, netlist, vctrl, folder):
     shutil.copyfile(netlist, folder / f"{TOP}.spice")
     (folder / "supply.sp").write_text(text)
     try:
-        log = ngspice.run(folder, "supply.sp", "supply.log")
+        log = ngspice.run(folder, "supply.sp", "supply.log", init)
         spans = {name: printed_once(log, f"periods_{name}", folder / "supply.log") for name, _ in supplies}
     except (ngspice.NgspiceError, MeasureError) as error:
         raise CheckError(str(error)) from None
@@ -227,7 +227,7 @@ def push_check(kit, sizes, arguments):
     if not arguments.netlist:
         raise CheckError("push needs --netlist, the extracted adc_clock")
     plain = supply_runs(kit.model_library(), arguments.corner, kit.vdd, arguments.netlist, measured["vctrl_v"],
-                        Path(arguments.out) / "push")
+                        Path(arguments.out) / "push", ngspice.kit_init(kit))
     return push_agreement(measured, plain)
 
 
@@ -258,7 +258,7 @@ def main(argv=None):
         sizes = load_config(arguments.config, kit.name, Sizes.keys() + BiasSizes.keys() + ["stages"])
         check = push_check if arguments.check == "push" else power_check
         result = check(kit, sizes, arguments)
-    except (CheckError, ConfigError, KitError) as error:
+    except (CheckError, ngspice.NgspiceError, ConfigError, KitError) as error:
         print(f"supply_check: {error}", file=sys.stderr)
         return 2
     for name, value in result.items():

@@ -16,7 +16,6 @@ makes no edit and must give the run's own figures back.
 
 import csv
 import math
-import os
 import re
 import shutil
 import sys
@@ -30,6 +29,7 @@ from sulvo.bench.figures import BenchError, power_figures, push_figures, range_f
 from sulvo.bench.measure import MeasureError
 from sulvo.config import ROOT
 from sulvo.documents.datasheet import DatasheetError, commit_of
+from sulvo.kits import KitError, load_kit
 from sulvo.studies.edges_doc import DocumentError, next_number, written
 from sulvo.studies.mismatch_doc import table
 
@@ -238,17 +238,6 @@ def edited(text, variant):
 # --------------------------------------------------------------------------
 # runs
 # --------------------------------------------------------------------------
-def kit_init():
-    """The kit's own ngspice initialisation, which sets the compatibility mode its models need."""
-    root, kit = os.environ.get("PDK_ROOT"), os.environ.get("PDK", "sky130A")
-    if not root:
-        raise VariantError("PDK_ROOT is not set, so the kit's ngspice initialisation cannot be read")
-    path = Path(root) / kit / "libs.tech" / "ngspice" / "spinit"
-    if not path.is_file():
-        raise VariantError(f"{path}: no such file")
-    return path.read_text() + "set num_threads=1\n"
-
-
 def figures_of(bench, folder):
     try:
         found = BENCHES[bench](folder)
@@ -260,7 +249,7 @@ def figures_of(bench, folder):
     return found
 
 
-def run_one(run, out, variant, bench, corner):
+def run_one(run, out, init, variant, bench, corner):
     """One bench at one corner on the variant's netlist, in a folder of its own."""
     source = Path(run) / "spec" / bench / corner
     for name in ("run.sp", "cells.spice"):
@@ -271,19 +260,18 @@ def run_one(run, out, variant, bench, corner):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(source / "run.sp", folder / "run.sp")
-    (folder / ".spiceinit").write_text(kit_init())
     (folder / "cells.spice").write_text(edited((source / "cells.spice").read_text(errors="replace"), variant))
     try:
-        ngspice.run(folder, "run.sp", "run.log")
+        ngspice.run(folder, "run.sp", "run.log", init)
     except ngspice.NgspiceError as error:
         raise VariantError(f"{variant.name} {bench} {corner}: {error}") from None
     return figures_of(bench, folder)
 
 
-def run_all(run, out, variants, benches, corners, jobs):
+def run_all(run, out, init, variants, benches, corners, jobs):
     tasks = [(variant, bench, corner) for variant in variants for bench in benches for corner in corners]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_one, run, out, *task) for task in tasks]
+        futures = [pool.submit(run_one, run, out, init, *task) for task in tasks]
         results = []
         for task, future in zip(tasks, futures):
             try:
@@ -433,6 +421,7 @@ def parser():
     top.add_argument("--variants", required=True, help=f"comma-separated, of {' '.join(VARIANTS)}")
     top.add_argument("--benches", default="range,push,power", help=f"comma-separated, of {' '.join(BENCHES)}")
     top.add_argument("--corners", required=True, help="comma-separated corners of the run")
+    top.add_argument("--kit", default="sky130", help="kit whose ngspice initialisation the runs read")
     top.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     top.add_argument("--out", required=True, help="folder of the variants' runs and of their table")
     top.add_argument("--doc", help="study whose candidates section is written from the runs")
@@ -463,7 +452,11 @@ def run(arguments):
         raise VariantError(f"{arguments.run}: no such folder")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    results = run_all(arguments.run, out, variants, benches, corners, arguments.jobs)
+    try:
+        init = ngspice.kit_init(load_kit(arguments.kit))
+    except (KitError, ngspice.NgspiceError) as error:
+        raise VariantError(str(error)) from None
+    results = run_all(arguments.run, out, init, variants, benches, corners, arguments.jobs)
     write_table(out / TABLE, results)
     failed = [(task, error) for task, _, error in results if error]
     for (variant, bench, corner), found, error in results:
