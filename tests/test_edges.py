@@ -270,3 +270,18 @@ def test_section_names_the_two_terms_that_move_most(tmp_path):
         rows.append((corner, found))
     text = "\n".join(edges_doc.section(rows, {"ss_m40": 0.1, "ff_125": 0.1}, "make pushing-terms", "abc1234", 6))
     assert "charge stored on the starving node (2.50) and the crowbar (device turning off) (0.70)" in text
+
+
+def test_figures_print_only_when_all_are_finite(capsys):
+    from sulvo.studies.mismatch import print_figures
+    print_figures([("a", 1.0), ("b", 2.5)], EdgeError)
+    assert capsys.readouterr().out == "a = 1\nb = 2.5\n"
+    with pytest.raises(EdgeError, match="b is nan"):
+        print_figures([("a", 1.0), ("b", math.nan)], EdgeError)
+    assert capsys.readouterr().out == ""
+
+
+def test_deck_refuses_a_block_with_other_ports():
+    text = BLOCK.read_text().replace(".subckt adc_clock VDD VSS VSUB VCTRL OUT", ".subckt adc_clock VDD VSS VCTRL OUT")
+    with pytest.raises(EdgeError, match="ports"):
+        edges.deck("header.spice", text, probe(), 1.0, 1.8, "* point\n", "tt_27")

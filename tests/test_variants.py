@@ -215,3 +215,13 @@ def test_names_in_a_sentence():
     assert variants.joined(["a"]) == "a"
     assert variants.joined(["a", "b"]) == "a and b"
     assert variants.joined(["a", "b", "c"]) == "a, b and c"
+
+
+def test_width_edit_scales_the_devices_on_a_gate_and_leaves_dummies():
+    text = "\n".join([".subckt adc_clock VDD VSS VSUB VCTRL OUT",
+                      "X1 vbp VCTRL sd VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=5.6 l=1",
+                      "X2 VCTRL VCTRL VCTRL VCTRL sky130_fd_pr__nfet_01v8 w=1 l=1",
+                      ".ends adc_clock"])
+    lines = edited(text, Variant("t", "", (variants.width_edit("VCTRL", 1.5),))).splitlines()
+    assert lines[1] == "X1 vbp VCTRL sd VSS sky130_fd_pr__nfet_01v8 ad=1.5 pd=6 as=3 ps=9 w=8.4 l=1"
+    assert lines[2] == "X2 VCTRL VCTRL VCTRL VCTRL sky130_fd_pr__nfet_01v8 w=1 l=1"

@@ -27,7 +27,6 @@ that of the drop across the device, from the higher of drain and source to
 the lower.
 """
 
-import math
 import re
 import sys
 from dataclasses import dataclass
@@ -40,9 +39,9 @@ from sulvo.bench import ngspice
 from sulvo.bench.figures import BenchError, RunLog, operating_point
 from sulvo.bench.measure import MeasureError
 from sulvo.bench.points import PointsError, deck_corners, limits_of
-from sulvo.bench.spec import LOAD, SUPPLY_STEP
-from sulvo.studies.mismatch import (TOP, BudgetError, joined_lines, kept_point, line_word, parse_devices, ports,
-                                    setting, top_span)
+from sulvo.bench.spec import SUPPLY_STEP
+from sulvo.studies.mismatch import (TOP, BudgetError, block_lines, joined_lines, kept_point, line_word, parse_devices,
+                                    print_figures, setting, top_span)
 
 CONFIG   = "signoff/adc_clock_sky130.toml"
 DECK     = "benches/mc.sp"
@@ -172,25 +171,12 @@ def saved_vectors(probe):
 
 
 def deck(header, text, probe, vctrl, vdd, point_text, corner):
-    nets = {"VDD": "vdd", "VSS": "0", "VSUB": "0", "VCTRL": "vctrl", "OUT": "out"}
-    terminals = ports(text)
-    if sorted(terminals) != sorted(nets):
-        raise EdgeError(f"{TOP} has the ports {' '.join(terminals)}, expected {' '.join(nets)}")
     vectors = saved_vectors(probe)
     lines = [f"* edges.sp  {TOP} stage {probe.stage} edges at VDD -5 %, 0 and +5 % at {corner}",
              f".include {header}",
              f".include {TOP}.spice",
              "",
-             f"vdd     vdd     0   {vdd:g}",
-             f"vctrl   vctrl   0   {vctrl:g}",
-             f"xdut    {' '.join(nets[port] for port in terminals)}   {TOP}",
-             f"cload   out     0   {LOAD * 1e15:g}f",
-             "",
-             ".ic v(xdut.osc)=0",
-             "",
-             ".control",
-             "set num_threads=1",
-             "set wr_vecnames",
+             *block_lines(text, vctrl, vdd, EdgeError),
              "save " + " ".join(vectors)]
     for name, step in RUNS:
         lines += ["", f"* {name}",
@@ -420,11 +406,7 @@ def run(arguments):
     total = sum(found[edge][term] for edge in EDGES for term in TERMS)
     delays = sum(found[edge]["delay"] for edge in EDGES)
     figures += [("terms_sum", total), ("delays_pushing", delays), ("residual", pushing - total)]
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise EdgeError(f"{name} is {value}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}", flush=True)
+    print_figures(figures, EdgeError)
 
 
 def main(argv=None):

@@ -471,27 +471,33 @@ def runs(groups):
     return order
 
 
-def deck(header, netlist, groups, vctrl, vdd, shift, point_text, corner):
+def block_lines(netlist, vctrl, vdd, error=BudgetError):
+    """The block under its supply, VCTRL and load, OSC held low for the operating point, and the start of
+    a control block of one thread."""
     nets = {"VDD": "vdd", "VSS": "0", "VSUB": "0", "VCTRL": "vctrl", "OUT": "out"}
     terminals = ports(netlist)
     if sorted(terminals) != sorted(nets):
-        raise BudgetError(f"{TOP} has the ports {' '.join(terminals)}, expected {' '.join(nets)}")
+        raise error(f"{TOP} has the ports {' '.join(terminals)}, expected {' '.join(nets)}")
+    return [f"vdd     vdd     0   {vdd:g}",
+            f"vctrl   vctrl   0   {vctrl:g}",
+            f"xdut    {' '.join(nets[port] for port in terminals)}   {TOP}",
+            f"cload   out     0   {LOAD * 1e15:g}f",
+            "",
+            ".ic v(xdut.osc)=0",
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_vecnames"]
+
+
+def deck(header, netlist, groups, vctrl, vdd, shift, point_text, corner):
     lines = [f"* budget.sp  {TOP} threshold shifts by group at {corner}",
              f".include {header}",
              f".include {COPIES}",
              f".include {TOP}.spice",
              *(f".param mm_{group.slug} = 0" for group in groups),
              "",
-             f"vdd     vdd     0   {vdd:g}",
-             f"vctrl   vctrl   0   {vctrl:g}",
-             f"xdut    {' '.join(nets[port] for port in terminals)}   {TOP}",
-             f"cload   out     0   {LOAD * 1e15:g}f",
-             "",
-             ".ic v(xdut.osc)=0",
-             "",
-             ".control",
-             "set num_threads=1",
-             "set wr_vecnames"]
+             *block_lines(netlist, vctrl, vdd)]
     for name, slug, sign in runs(groups):
         lines += ["", f"* {name}",
                   "alterparam mc_mm_switch = 0"]
@@ -626,9 +632,14 @@ def run(arguments):
                     (f"{group.slug}_contribution_pct", group.contribution * 100),
                     (f"{group.slug}_share_pct", share[group.slug] * 100)]
     figures.append(("sigma_mean", total(groups)))
+    print_figures(figures, BudgetError)
+
+
+def print_figures(figures, error):
+    """Print name = value for every figure, once all are finite, or raise error for the first that is not."""
     for name, value in figures:
         if not math.isfinite(value):
-            raise BudgetError(f"{name} is {value}")
+            raise error(f"{name} is {value}")
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
 

@@ -108,28 +108,53 @@ def replaced(line, field, old, new):
 # --------------------------------------------------------------------------
 # edits
 # --------------------------------------------------------------------------
-def model_edit(polarity, model):
+def device_edit(select, change):
+    """An edit that changes every line that select picks."""
     def edit(lines):
         count = 0
         for index, line in enumerate(lines):
-            if inverter(line, polarity):
-                fields = line.split()
-                fields[[i for i, field in enumerate(fields) if "=" not in field][5]] = model
-                lines[index] = " ".join(fields)
+            if select(line):
+                lines[index] = change(line)
                 count += 1
         return lines, count
     return edit
+
+
+def with_model(line, model):
+    fields = line.split()
+    fields[[index for index, field in enumerate(fields) if "=" not in field][5]] = model
+    return " ".join(fields)
+
+
+def scaled(line, factor):
+    """The line with its width, junction areas and perimeters scaled."""
+    for key in ("w", "ad", "as", "pd", "ps"):
+        line = re.sub(rf"\b{key}=([^\s]+)", lambda match, key=key: f"{key}={float(match.group(1)) * factor:.6g}", line)
+    return line
+
+
+def model_edit(polarity, model):
+    return device_edit(lambda line: inverter(line, polarity), lambda line: with_model(line, model))
 
 
 def length_edit(polarity, length):
-    def edit(lines):
-        count = 0
-        for index, line in enumerate(lines):
-            if inverter(line, polarity):
-                lines[index] = re.sub(r"\bl=[^\s]+", f"l={length:g}", line)
-                count += 1
-        return lines, count
-    return edit
+    return device_edit(lambda line: inverter(line, polarity), lambda line: re.sub(r"\bl=[^\s]+", f"l={length:g}", line))
+
+
+def inverter_width_edit(polarity, factor):
+    """The inverter devices of every stage scaled in width, with their junction areas and perimeters."""
+    return device_edit(lambda line: inverter(line, polarity), lambda line: scaled(line, factor))
+
+
+def gated(line, gate):
+    """A MOS, not a dummy, whose gate is on the net."""
+    found = terminals(line)
+    return bool(found) and found[1] == gate and len(set(found[:4])) > 1
+
+
+def width_edit(gate, factor):
+    """Every MOS whose gate is on the net scaled in width, with its junction areas and perimeters."""
+    return device_edit(lambda line: gated(line, gate), lambda line: scaled(line, factor))
 
 
 def rail_edit(volts, units=2, wp=6, wn=2, length=1.5, track=False):
@@ -163,41 +188,6 @@ def rail_edit(volts, units=2, wp=6, wn=2, length=1.5, track=False):
         added.append("Fvariant_draw VDD VSS Vvariant_rail -1")
         return lines[:ends[0]] + added + lines[ends[0]:], count
     return edit
-
-
-def width_edit(gate, factor):
-    """Every MOS whose gate is on the net scaled in width, with its junction areas and perimeters."""
-    def edit(lines):
-        count = 0
-        for index, line in enumerate(lines):
-            found = terminals(line)
-            if found and found[1] == gate and not dummy_line(found):
-                for key in ("w", "ad", "as", "pd", "ps"):
-                    line = re.sub(rf"\b{key}=([^\s]+)", lambda match, key=key: f"{key}={float(match.group(1)) * factor:.6g}",
-                                  line)
-                lines[index] = line
-                count += 1
-        return lines, count
-    return edit
-
-
-def inverter_width_edit(polarity, factor):
-    """The inverter devices of every stage scaled in width, with their junction areas and perimeters."""
-    def edit(lines):
-        count = 0
-        for index, line in enumerate(lines):
-            if inverter(line, polarity):
-                for key in ("w", "ad", "as", "pd", "ps"):
-                    line = re.sub(rf"\b{key}=([^\s]+)", lambda match, key=key: f"{key}={float(match.group(1)) * factor:.6g}",
-                                  line)
-                lines[index] = line
-                count += 1
-        return lines, count
-    return edit
-
-
-def dummy_line(found):
-    return len(set(found[:4])) == 1
 
 
 VARIANTS = {
