@@ -40,12 +40,11 @@ from sulvo.bench.figures import BenchError, RunLog, operating_point
 from sulvo.bench.measure import MeasureError
 from sulvo.bench.points import PointsError, deck_corners, limits_of
 from sulvo.bench.spec import SUPPLY_STEP
-from sulvo.studies.mismatch import (TOP, BudgetError, block_lines, joined_lines, kept_point, line_word, parse_devices,
-                                    print_figures, setting, top_span)
+from sulvo.studies.mismatch import (POINT, TOP, BudgetError, bench_inputs, block_lines, joined_lines, kept_point,
+                                    line_word, parse_devices, print_figures, top_span)
 
 CONFIG   = "signoff/adc_clock_sky130.toml"
 DECK     = "benches/mc.sp"
-POINT    = "benches/point.inc"
 EXPECTED = 200e6
 STAGE    = 6
 FOLDER   = "edges"
@@ -344,19 +343,7 @@ def write_table(path, runs, found):
 
 
 def run(arguments):
-    folder = Path(setting(arguments.dir, "SIGNOFF_DIR"))
-    netlist = Path(setting(arguments.netlist, "SIGNOFF_NETLIST"))
-    header = Path(setting(arguments.header, "SIGNOFF_HEADER"))
-    corner = setting(arguments.corner, "SIGNOFF_CORNER")
-    try:
-        vdd = float(setting(arguments.vdd, "SIGNOFF_VDD"))
-    except ValueError:
-        raise UsageError("SIGNOFF_VDD is not a number") from None
-    for path in (netlist, header, Path(arguments.deck), Path(POINT)):
-        if not path.is_file():
-            raise EdgeError(f"{path}: no such file")
-    if not folder.is_dir():
-        raise EdgeError(f"{folder}: no such folder")
+    folder, netlist, header, corner, vdd = bench_inputs(arguments, EdgeError)
 
     try:
         corners = deck_corners(limits_of(arguments.config))

@@ -576,7 +576,9 @@ def setting(given, variable):
     return value
 
 
-def run(arguments):
+def bench_inputs(arguments, error=BudgetError):
+    """Run folder, netlist, header, corner and VDD of a command bench, from its options or signoff's
+    variables, with the netlist, header, deck and point files and the folder there."""
     folder = Path(setting(arguments.dir, "SIGNOFF_DIR"))
     netlist = Path(setting(arguments.netlist, "SIGNOFF_NETLIST"))
     header = Path(setting(arguments.header, "SIGNOFF_HEADER"))
@@ -585,14 +587,19 @@ def run(arguments):
         vdd = float(setting(arguments.vdd, "SIGNOFF_VDD"))
     except ValueError:
         raise UsageError("SIGNOFF_VDD is not a number") from None
+    for path in (netlist, header, Path(arguments.deck), Path(POINT)):
+        if not path.is_file():
+            raise error(f"{path}: no such file")
+    if not folder.is_dir():
+        raise error(f"{folder}: no such folder")
+    return folder, netlist, header, corner, vdd
+
+
+def run(arguments):
     if not 0 < arguments.shift <= 50:
         raise UsageError(f"--shift is {arguments.shift:g} mV, not above 0 and up to 50")
     shift = arguments.shift / 1e3
-    for path in (netlist, header, Path(arguments.deck), Path(POINT)):
-        if not path.is_file():
-            raise BudgetError(f"{path}: no such file")
-    if not folder.is_dir():
-        raise BudgetError(f"{folder}: no such folder")
+    folder, netlist, header, corner, vdd = bench_inputs(arguments)
 
     try:
         corners = deck_corners(limits_of(arguments.config))
