@@ -152,7 +152,7 @@ first, except where the table names a run that must have finished before it.
 
 The make targets are listed below with what must have run before them and about how long each
 takes. The times were measured on this machine in the runs of this edition (commits be020ca to
-db5321a), on 2 cores (CI's share) unless the table names more.
+471b3f5), on 2 cores (CI's share) unless the table names more.
 
 | Target          | Needs first                 | Time              | Does                                                                                                 |
 |-----------------|-----------------------------|-------------------|------------------------------------------------------------------------------------------------------|
@@ -175,7 +175,7 @@ db5321a), on 2 cores (CI's share) unless the table names more.
 | `mismatch-budget` |                           | 16 min at `JOBS=5` | the mc bench at nine corners, then `doc/mismatch-sky130.md`, the budget by device group             |
 | `rc`            |                             | 20 min at `JOBS=3` | range and power at the four extreme corners with and without wire resistance, then `doc/rc-sky130.csv` |
 | `pushing-terms` |                           | 1 min at `JOBS=3` | push and edges benches at ss_m40, tt_27 and ff_125, then the terms section of `doc/pushing-sky130.md` |
-| `pushing-candidates` | `signoff-ci`            | 8 min at `JOBS=6` | range, push and power on edited copies of the extracted block, then the candidates section of `doc/pushing-sky130.md` |
+| `pushing-candidates` | `signoff-ci`            | 15 min at `JOBS=6` | range, push and power on edited copies of the extracted block, then the candidates section of `doc/pushing-sky130.md` |
 | `clean`         |                             |                   | removes `build`                                                                                      |
 
 One bench can be run alone on the extracted block at chosen corners, which is the quickest way to
