@@ -784,3 +784,17 @@ against 471.87 MHz with it. The second readings (``make crosscheck``, ``supply-c
 ``output-check``, ``mirror-check`` and ``osc``) and the variants now write the kit's own
 initialisation, named in the kit table, into their run folders. Under signoff, which names its
 own, they write none.
+
+Fewer stages give the ring the speed it needs on a rail. An 11-stage build (``make ring
+STAGES=11``, its schematic views copied over the committed 13-stage ones in a scratch worktree so
+that signoff can name the extracted nets, then ``signoff sim signoff/adc_clock_sky130_ci.toml
+range push power`` at the short form's corners and ``python3 -m sulvo.studies.variants`` on that
+run, at commit fab9c4c) reads the following. On VDD, range_high is 419.8 MHz at ss 125 C and the
+pushing runs from -2.56 at ff 125 C to +0.54 at ss -40 C. On an ideal 1.7 V rail, range_high is
+373.8 MHz at ss 125 C, the pushing lies within +-0.026, and the supply current at 300 MHz is at
+most 352.9 uA. On an ideal 1.6 V rail, range_high is 335.6 MHz. Against a rail that follows VDD,
+the pushing runs from -2.08 to +0.92, so the regulator must hold the rail's relative change within
+a fifth of VDD's (-14 dB). At VCTRL = 0.9 VDD the starving devices are in triode (a scratch
+transient at ss 125 C holds the starving PMOS node within 0.2 V of its supply), so range_high on
+a rail follows the stage count and the load per node, and not the V-to-I current or the inverter
+width. The mismatch row of an 11-stage ring was not measured.
