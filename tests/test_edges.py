@@ -241,15 +241,19 @@ def test_push_bench_agreement_just_inside_and_just_past_its_bound():
 
 
 def test_push_values_read_the_row_and_refuse_a_garbled_file(tmp_path):
-    path = tmp_path / "values.csv"
+    (tmp_path / "spec").mkdir()
+    path = tmp_path / "spec" / "values.csv"
     path.write_text("row,where,value,unit,netlist\npushing,tt_27,-0.32,,layout\nrange_high,tt_27,400,MHz,layout\n")
-    assert push_values(path) == {"tt_27": -0.32}
+    assert push_values(tmp_path) == {"tt_27": -0.32}
     path.write_text("corner,value\ntt_27,-0.32\n")
     with pytest.raises(DocumentError, match="garbled"):
-        push_values(path)
+        push_values(tmp_path)
     path.write_text("row,where,value,unit,netlist\npushing,tt_27,high,,layout\n")
     with pytest.raises(DocumentError, match="garbled"):
-        push_values(path)
+        push_values(tmp_path)
+    path.unlink()
+    with pytest.raises(DocumentError, match="no such file"):
+        push_values(tmp_path)
 
 
 def test_section_replaces_its_markers_or_is_appended():

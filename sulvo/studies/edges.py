@@ -37,11 +37,11 @@ import numpy as np
 from sulvo.args import Parser, UsageError
 from sulvo.bench import ngspice
 from sulvo.bench.figures import BenchError, RunLog, operating_point
-from sulvo.bench.measure import MeasureError
+from sulvo.bench.measure import MeasureError, rising_crossings
 from sulvo.bench.points import PointsError, deck_corners, limits_of
 from sulvo.bench.spec import SUPPLY_STEP
-from sulvo.studies.mismatch import (POINT, TOP, BudgetError, bench_inputs, block_lines, joined_lines, kept_point,
-                                    line_word, parse_devices, print_figures, top_span)
+from sulvo.studies.mismatch import (POINT, TOP, BudgetError, bench_inputs, bench_options, block_lines, joined_lines,
+                                    kept_point, line_word, parse_devices, print_figures, top_span)
 
 CONFIG   = "signoff/adc_clock_sky130.toml"
 DECK     = "benches/mc.sp"
@@ -78,11 +78,7 @@ class Probe:
 def parser():
     top = Parser(prog="python3 -m sulvo.studies.edges",
                  description="pushing of adc_clock split into the terms of one stage's edges")
-    top.add_argument("--dir", help="run folder, in place of SIGNOFF_DIR")
-    top.add_argument("--netlist", help="extracted netlist, in place of SIGNOFF_NETLIST")
-    top.add_argument("--header", help="model and corner header, in place of SIGNOFF_HEADER")
-    top.add_argument("--corner", help="corner name, in place of SIGNOFF_CORNER")
-    top.add_argument("--vdd", type=float, help="supply in V, in place of SIGNOFF_VDD")
+    bench_options(top)
     top.add_argument("--stage", type=int, default=STAGE, help="index of the probed stage")
     top.add_argument("--config", default=CONFIG, help="signoff configuration whose corners the points table follows")
     top.add_argument("--deck", default=DECK, help="bench deck with the kept 200 MHz points")
@@ -195,14 +191,12 @@ def deck(header, text, probe, vctrl, vdd, point_text, corner):
 # edges
 # --------------------------------------------------------------------------
 def crossings(time, value, level, rising):
-    """Interpolated crossings of level, rising or falling."""
-    before, after = value[:-1], value[1:]
-    if rising:
-        index = np.nonzero((before < level) & (after >= level))[0]
-    else:
-        index = np.nonzero((before > level) & (after <= level))[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    """Interpolated crossings of level over the whole waveform, rising or falling.
+
+    A falling crossing is a rising one of the negated waveform.
+    """
+    sense = 1 if rising else -1
+    return rising_crossings(time, sense * value, sense * level, time[0], time[-1])
 
 
 def integral(time, value, start, stop):

@@ -6,8 +6,6 @@ the block into the terms of one stage's edges, from a signoff sim run of the
 edges bench, and checks each corner against the push bench of a signoff run
 of the same build."""
 
-import csv
-import io
 import math
 import sys
 from pathlib import Path
@@ -18,6 +16,7 @@ from sulvo.config import ROOT
 from sulvo.documents.datasheet import DatasheetError, commit_of
 from sulvo.studies.edges import EDGES, TERMS
 from sulvo.studies.mismatch_doc import table
+from sulvo.studies.pushing import StudyError, read_values
 
 GENERATOR = "sulvo.studies.edges_doc"
 BENCH     = "edges"
@@ -27,7 +26,6 @@ END       = "<!-- terms of the pushing: end -->"
 RESIDUAL  = 0.25
 # the edges deck's pushing must meet the push bench's within this
 AGREEMENT = 0.05
-VALUES    = ("row", "where", "value", "unit", "netlist")
 NAMES     = {"current": "charging current (replica at VDD/2)", "shape": "shape of the current in the edge",
              "stored": "charge stored on the starving node", "crowbar": "crowbar (device turning off)",
              "capacitance": "capacitance of the output node", "swing": "swing to VDD/2"}
@@ -78,30 +76,13 @@ def figures(folder, corner):
     return found
 
 
-def push_values(path):
-    """pushing at every corner of a signoff run's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise DocumentError(f"{path}: no such file")
+def push_values(folder):
+    """pushing at every corner of a signoff run's spec/values.csv."""
     try:
-        lines = list(csv.reader(io.StringIO(path.read_text(errors="replace"))))
-    except csv.Error as error:
-        raise DocumentError(f"{path}: garbled: {error}") from None
-    if not lines or [field.strip() for field in lines[0]] != list(VALUES):
-        raise DocumentError(f"{path}: garbled: the first line is not the header {','.join(VALUES)}")
-    found = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(VALUES):
-            raise DocumentError(f"{path}: garbled: line {number} has {len(fields)} fields, not {len(VALUES)}")
-        if fields[0] != "pushing":
-            continue
-        try:
-            found[fields[1]] = float(fields[2])
-        except ValueError:
-            raise DocumentError(f"{path}: garbled: line {number}: pushing is {fields[2]!r}") from None
-    return found
+        values = read_values(folder)
+    except StudyError as error:
+        raise DocumentError(f"garbled or missing values: {error}") from None
+    return {where: value for (row, where), value in values.items() if row == "pushing"}
 
 
 def checked(corner, found, bench):
@@ -222,7 +203,7 @@ def run(arguments):
     corners = [corner for corner in arguments.corners.split(",") if corner]
     if not corners:
         raise UsageError("--corners names no corner")
-    bench = push_values(Path(arguments.push) / "spec" / "values.csv")
+    bench = push_values(arguments.push)
     rows = [(corner, checked(corner, figures(arguments.edges, corner), bench)) for corner in corners]
     doc = Path(arguments.doc)
     if not doc.is_file():

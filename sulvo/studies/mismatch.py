@@ -108,14 +108,19 @@ class Group:
         return abs(self.sensitivity) * self.sigma / math.sqrt(self.count)
 
 
-def parser():
-    top = Parser(prog="python3 -m sulvo.studies.mismatch",
-                 description="threshold mismatch budget of adc_clock at the kept 200 MHz point of a corner")
+def bench_options(top):
+    """The options of a command bench that stand in for signoff's variables when it runs alone."""
     top.add_argument("--dir", help="run folder, in place of SIGNOFF_DIR")
     top.add_argument("--netlist", help="extracted netlist, in place of SIGNOFF_NETLIST")
     top.add_argument("--header", help="model and corner header, in place of SIGNOFF_HEADER")
     top.add_argument("--corner", help="corner name, in place of SIGNOFF_CORNER")
     top.add_argument("--vdd", type=float, help="supply in V, in place of SIGNOFF_VDD")
+
+
+def parser():
+    top = Parser(prog="python3 -m sulvo.studies.mismatch",
+                 description="threshold mismatch budget of adc_clock at the kept 200 MHz point of a corner")
+    bench_options(top)
     top.add_argument("--kit-models", help="folder of the kit's MOS models, in place of the one the header includes")
     top.add_argument("--shift", type=float, default=SHIFT_MV, help="threshold shift of each group in mV")
     top.add_argument("--config", default=CONFIG, help="signoff configuration whose corners the points table follows")
