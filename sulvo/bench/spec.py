@@ -19,6 +19,9 @@ KVCO_BAND_MHZ = (100, 300)      # kvco_ratio, "grid steps that lie inside 100 to
 TUNE_POINTS   = 33              # monotonic, "the 33-point VCTRL grid"
 SUPPLY_STEP   = 0.05            # pushing, "from VDD -5 % to +5 %"
 LOAD          = 50e-15          # F; heading of the limits, "OUT drives 50 fF in every bench"
+STARTUP_RAMP  = 10e-9           # s; range_high_powerup, "ramp up together from 0 V in 10 ns"
+STARTUP_RISE  = 20e-9           # s; range_high_from_bottom, "VCTRL is raised in 20 ns"
+STARTUP_WAIT  = 2e-6            # s; range_high_powerup and range_high_from_bottom, "2 us after"
 
 
 class SpecError(Exception):
