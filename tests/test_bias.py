@@ -13,7 +13,7 @@ from sulvo.vco.bias import Bias, BiasSizes
 from sulvo.vco.ring import Ring, Sizes
 
 PORTS = ["VCTRL", "VBP", "VBN", "VDD", "VSS", "P1", "N1"]
-INNER_NETS = {"sd", "p2", "vcp", "vcn"}
+INNER_NETS = {"sd", "p2", "vcp", "vcn", "sx", "su"}
 
 # name    role      d      g        s      b      W     L     fingers
 TABLE = {
@@ -25,6 +25,10 @@ TABLE = {
     "mrnc": ("bias_n", "VBN", "vcn",   "N1",  "VSS", 4000,  1500, 2),
     "mbn":  ("bias_n", "vcp", "VBN",   "VSS", "VSS", 500,   1500, 1),
     "mcn":  ("bias_n", "vcn", "vcn",   "VSS", "VSS", 420,   6000, 1),
+    "mspb": ("startup_p", "sx", "VBP", "VDD", "VDD", 420,  1000, 1),
+    "mspn": ("startup_p", "su", "VBN", "sx",  "VDD", 420,  1000, 1),
+    "msdn": ("startup_n", "su", "VBN", "VSS", "VSS", 420,  1000, 1),
+    "mssw": ("startup_n", "vcp", "su", "VSS", "VSS", 420,  1000, 1),
 }
 
 # units of the output array: mop (A), mcp (B) and the dummies
@@ -74,7 +78,7 @@ def metal_nets(kit, cell):
     """Metal connectivity of a built cell, with net names from its labels and pins."""
     layout = cell.layout()
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(cell.name), []))
-    stack = ("li", "mcon", "met1", "via1", "met2")
+    stack = ("li", "mcon", "met1", "via1", "met2", "via2", "met3")
     layers = {key: extractor.make_layer(layout.layer(*kit.layer(key)), key) for key in stack}
     for key in stack:
         extractor.connect(layers[key])
@@ -148,7 +152,7 @@ def test_netlist_reads_as_the_device_table(kit, bias):
         names = [f"x{name}"] if fingers == 1 else [f"x{name}_{index}" for index in range(fingers)]
         expected += [[item, drain, gate, source, body, model, *size] for item in names]
     assert devices == sorted(expected)
-    assert len(devices) == 13
+    assert len(devices) == 17
     assert ["xoutputs", "VDD", "p2", "vcn", "VBP", "bias_block_outputs"] in lines
 
     ports, lines = circuits["bias_block_outputs"]
@@ -171,7 +175,7 @@ def test_references_left_the_block(bias):
 
 def test_roles_set_the_models(kit, bias):
     models = {line.split()[5] for line in bias.spice().splitlines() if line.startswith("x") and len(line.split()) > 6}
-    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
+    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
 
 
 @pytest.mark.parametrize("change", REGIMES.values(), ids=REGIMES.keys())
@@ -218,7 +222,6 @@ def test_ports_pins_and_labels(bias):
 def test_pins_reach_their_edges(bias):
     frame = bias.anchors["cell"]
     assert frame == bias.bbox()
-    assert frame.width() <= 38000
     vbn, vbp, vctrl = bias.anchors["vbn"], bias.anchors["vbp"], bias.anchors["vctrl"]
     assert vbn.top == frame.top and vbp.top == frame.top
     assert bias.anchors["p1"].top == frame.top and bias.anchors["n1"].top == frame.top
@@ -233,8 +236,15 @@ def test_one_lvtn_box_over_the_pmos_row(kit, bias):
     assert lvtn.count() == 1
     pdiff = bias.region("diff") & bias.region("psdm")
     ndiff = bias.region("diff") & bias.region("nsdm")
-    assert (pdiff - lvtn).is_empty()
+    startup = db.Region()
+    for instance in bias.instances:
+        if instance.name in ("mspb", "mspn"):
+            startup.insert(bias.anchor(instance, "diff"))
+    assert startup.count() == 2
+    assert (pdiff - lvtn - startup).is_empty()
     assert lvtn.separation_check(ndiff, 415).count() == 0
+    assert lvtn.separation_check(startup, kit.rule("lvtn_to_pdiff")).count() == 0
+    assert (lvtn & startup).is_empty()
     assert (lvtn & bias.region("tap")).is_empty()
 
 
@@ -303,7 +313,8 @@ def test_unknown_size_is_refused(bias_sizes):
     with pytest.raises(TypeError):
         BiasSizes(**asdict(bias_sizes), wref=2000)
     assert BiasSizes.keys() == ["wvi", "lvi", "fvi", "wdeg", "ldeg", "fdeg", "wdegc", "fdegc", "wrp", "lref", "frp",
-                                "wcp", "fcp", "wbp", "lbp", "fbp", "wrn", "frn", "wbn", "fbn", "wcn", "lcn", "fcn"]
+                                "wcp", "fcp", "wbp", "lbp", "fbp", "wrn", "frn", "wbn", "fbn", "wcn", "lcn", "fcn",
+                                "wsu", "lsu", "fsu"]
 
 
 # --------------------------------------------------------------------------
@@ -381,10 +392,14 @@ def test_split_keeps_the_pins(bias, kit, bias_sizes, name):
     assert cell.anchors["vctrl"].bottom == frame.bottom and cell.anchors["vbp"].top == frame.top
 
 
-@pytest.mark.parametrize("name", ["vctrl_only", "many"])
+@pytest.mark.parametrize("name", ["shipped", "vctrl_only", "many"])
 def test_split_fits_under_the_ring(kit, sizes, name):
-    top = Ring(kit, 13, config=None, **{**sizes, **SPLITS[name]}).build()
+    top = Ring(kit, 13, config=None, **{**sizes, **REGIMES[name]}).build()
     assert top.name == "adc_clock"
+
+    # the start-up column ends under the ring, so the block keeps the ring's width
+    boxes = {instance.name: instance.cell.bbox().transformed(instance.trans) for instance in top.instances}
+    assert boxes["bias"].right < boxes["ring"].right
 
 
 def risers(bias, name):

@@ -68,7 +68,7 @@ def test_roles_name_known_devices(kit, tmp_path):
     assert kit.role("bias_p") == "pfet_lvt"
     assert kit.device(kit.role("bias_p")).vt_layer == "lvtn"
     assert kit.device("pfet").vt_layer == ""
-    text = (ROOT / "sulvo" / "kits" / "sky130.toml").read_text().replace('bias_p  = "pfet_lvt"', 'bias_p  = "pfet_hvt"')
+    text = (ROOT / "sulvo" / "kits" / "sky130.toml").read_text().replace('bias_p    = "pfet_lvt"', 'bias_p    = "pfet_hvt"')
     (tmp_path / "sky130.toml").write_text(text)
     with pytest.raises(KitError, match="role bias_p names the unknown device pfet_hvt"):
         load_kit("sky130", tmp_path)

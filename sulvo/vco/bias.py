@@ -20,7 +20,7 @@ PORTS = {
     "P1":    "bias",
     "N1":    "bias",
 }
-INNER_NETS = ("sd", "p2", "vcp", "vcn")
+INNER_NETS = ("sd", "p2", "vcp", "vcn", "sx", "su")
 
 
 @dataclass(frozen=True)
@@ -53,6 +53,9 @@ class BiasSizes:
     wcn: int
     lcn: int
     fcn: int
+    wsu: int
+    lsu: int
+    fsu: int
 
     @classmethod
     def keys(cls):
@@ -75,13 +78,17 @@ DEVICES = (
     ("mrnc",  "bias_n", "VBN", "vcn",   "N1",  "VSS", "wrn",   "lref", "frn"),
     ("mbn",   "bias_n", "vcp", "VBN",   "VSS", "VSS", "wbn",   "lref", "fbn"),
     ("mcn",   "bias_n", "vcn", "vcn",   "VSS", "VSS", "wcn",   "lcn",  "fcn"),
+    ("mspb",  "startup_p", "sx", "VBP", "VDD", "VDD", "wsu",   "lsu",  "fsu"),
+    ("mspn",  "startup_p", "su", "VBN", "sx",  "VDD", "wsu",   "lsu",  "fsu"),
+    ("msdn",  "startup_n", "su", "VBN", "VSS", "VSS", "wsu",   "lsu",  "fsu"),
+    ("mssw",  "startup_n", "vcp", "su", "VSS", "VSS", "wsu",   "lsu",  "fsu"),
 )
 
 # VBP mirror outputs drawn as one row of units of mcp's finger width
 OUTPUTS = {"A": "mop", "B": "mcp"}
 
 # gate pads that carry a via1 up to met2
-GATE_VIAS = ("mvi", "mrpc", "mopc", "mbn", "mdegc")
+GATE_VIAS = ("mvi", "mrpc", "mopc", "mbn", "mdegc", "mspb", "mspn", "msdn", "mssw")
 
 # degeneration left of mvi, from left to right
 DEGENERATION = ("mdegc", "mdeg")
@@ -90,6 +97,12 @@ DEGENERATION = ("mdegc", "mdeg")
 PMOS_ROW = (("mbp", False, False), ("mopc", False, True), ("mrpc", False, True))
 NMOS_ROW = (("mcn", False, True), ("mrnc", False, False), ("mbn", False, True),
             ("mdegc", True, True), ("mdeg", True, True), ("mvi", True, False))
+
+# start-up column right of mvi: the switch and the detector in the NMOS row,
+# the pull-up on VBP and the one on VBN under them, the latter under the
+# detector so that VBN and su each drop on one straight met2 line
+STARTUP_N = (("mssw", True, True), ("msdn", True, True))
+STARTUP_P = (("mspb", False, False), ("mspn", True, True))
 
 ORIENTATIONS = {(False, False): db.Trans.R0, (False, True): db.Trans.M0,
                 (True, False): db.Trans.M90, (True, True): db.Trans.R180}
@@ -217,6 +230,12 @@ class Bias:
     def via_reach(self):
         return self.kit.rule("via1_size") // 2 + self.kit.rule("met1_enclose_via1_end")
 
+    def via2_side(self):
+        return self.kit.rule("via2_size") // 2 + self.kit.rule("met2_enclose_via2")
+
+    def via2_end(self):
+        return self.kit.rule("via2_size") // 2 + self.kit.rule("met2_enclose_via2_end")
+
     # ----------------------------------------------------------------------
     # layout
     # ----------------------------------------------------------------------
@@ -230,6 +249,7 @@ class Bias:
         self.route_channel()
         self.route_terminals()
         self.route_degeneration()
+        self.route_startup()
         self.draw_frame()
         self.route_edges()
         self.draw_rails()
@@ -331,6 +351,44 @@ class Bias:
         for name in reversed(self.degeneration):
             x -= gap + self.mos[name].diff_length()
             self.place(cell, name, x, y_n, True, True)
+
+        self.y_p, self.y_n = y_p, y_n
+        self.place_startup()
+
+    def place_startup(self):
+        """The start-up column right of mvi and the VCTRL drop.
+
+        The switch's drain strap and the VBP pull-up's gate pad clear the mvi
+        gate pad and the VDD riser of mdeg on met1. The switch's drain drop
+        and the pull-up's gate drop each carry a via2, and both clear the
+        VCTRL drop on met2.
+        """
+        rule, gap = self.kit.rule, self.gap
+        spacing, m2_spacing = rule("met1_spacing"), rule("met2_spacing")
+        switch, detector, pull_up = self.mos["mssw"], self.mos["msdn"], self.mos["mspb"]
+        landing = max(self.via2_side(), self.wire_half())
+        metal1 = self.anchor("mvi", "g_pad").right
+        if "mdeg" in self.mos:
+            metal1 += spacing + 2 * self.strap_half()
+        metal2 = self.x_vctrl + self.wire_half() + m2_spacing + landing
+
+        # left edges of the switch and of the VBP pull-up, which the detector's column ties together
+        pad = self.built[pull_up.name].anchors["g_pad"]
+        drain = switch.diff_length() - switch.column(1)
+        x_switch = max(metal1 + spacing, metal2 - drain)
+        x_pull_up = max(metal1 + spacing - pad.left, metal2 - pad.center().x)
+        shift = switch.diff_length() - pull_up.diff_length()
+        x = max(x_switch, x_pull_up - shift)
+        x = -(-x // self.kit.grid) * self.kit.grid
+        for name, pad_right, on_top in STARTUP_N:
+            self.place(self.cell, name, x, self.y_n, pad_right, on_top)
+            x = self.right_of(name) + gap
+
+        # the VBN pull-up under the detector, the VBP pull-up left of it
+        x = self.anchor("msdn", "diff").left
+        self.place(self.cell, "mspn", x, self.y_p, True, True)
+        x -= gap + pull_up.diff_length()
+        self.place(self.cell, "mspb", x, self.y_p, False, False)
 
     # ----------------------------------------------------------------------
     # routing
@@ -451,6 +509,64 @@ class Bias:
                 cell.rect("met1", gate.left, gate.bottom, gate.right, self.lane.top)
                 self.n_top = self.lane.top
 
+    def route_startup(self):
+        """VBP, VBN and vcp to the start-up column, and su and sx inside it.
+
+        VBN, VBP and vcp cross the block on met3, VBN from its drop at the
+        mopc drain, VBP from the lower end of its drop beside the output row
+        and vcp from the mbn drain drop.
+        """
+        rule, cell = self.kit.rule, self.cell
+        spacing, m2_spacing = rule("met1_spacing"), rule("met2_spacing")
+        half3 = max(rule("met3_width") // 2, rule("via2_size") // 2 + rule("met3_enclose_via2"))
+        wire, wire_end = self.wire_half(), self.wire_end()
+
+        # VBP on met3 at the height of the pull-ups' upper straps, down to the VBP pull-up's gate
+        pad = self.anchor("mspb", "g_pad").center()
+        y_vbp = self.anchor("mspn", "s_bar").center().y
+        for x in (self.x_vbp, pad.x):
+            cell.via("via2", x, y_vbp, horizontal=False)
+        cell.rect("met3", self.x_vbp, y_vbp - half3, pad.x, y_vbp + half3)
+        track = self.row_tracks["VBP"].center().y
+        cell.rect("met2", self.x_vbp - wire, min(y_vbp, track), self.x_vbp + wire, max(y_vbp, track) + wire)
+        cell.rect("met2", pad.x - wire, pad.y - wire_end, pad.x + wire, y_vbp)
+
+        # sx joins the VBP pull-up's drain to the VBN pull-up's source over the drain column of the latter
+        drain, source = self.anchor("mspb", "d_bar"), self.anchor("mspn", "s_bar")
+        cell.label("sx", "met1", cell.rect("met1", drain.left, source.bottom, source.right, source.top))
+
+        # su from the VBN pull-up's drain up through the detector's drain to the switch's gate
+        x_su = self.column("msdn", 1)
+        low, high = self.anchor("mspn", "d_bar"), self.anchor("msdn", "d_bar")
+        gate = self.anchor("mssw", "g_pad").center()
+        for strap in (low, high):
+            cell.via("via1", x_su, strap.center().y, horizontal=False)
+        cell.label("su", "met1", low)
+        cell.rect("met2", x_su - wire, low.center().y, x_su + wire, gate.y + wire)
+        cell.rect("met2", gate.x - wire_end, gate.y - wire, x_su + wire, gate.y + wire)
+
+        # VBN on met3 above the mbn gate bus, then down to both gates on VBN
+        bus_y = self.anchor("mbn", "g_pad").center().y
+        y_vbn = bus_y + wire + m2_spacing + self.via2_end()
+        y_vbn = -(-y_vbn // self.kit.grid) * self.kit.grid
+        x_vbn = self.anchor("msdn", "g_pad").center().x
+        bottom = self.anchor("mspn", "g_pad").center().y
+        for x in (self.x_vbn, x_vbn):
+            cell.via("via2", x, y_vbn, horizontal=False)
+        cell.rect("met3", self.x_vbn, y_vbn - half3, x_vbn, y_vbn + half3)
+        cell.rect("met2", x_vbn - wire, bottom - wire_end, x_vbn + wire, y_vbn)
+
+        # vcp on met3 from the mbn drain drop to the switch's drain
+        x_mbn = self.column("mbn", 1)
+        y_vcp = (self.tracks["vcp"] + self.anchor("mbn", "d_bar").center().y) // 2 // self.kit.grid * self.kit.grid
+        x_switch = self.column("mssw", 1)
+        strap = self.anchor("mssw", "d_bar")
+        for x in (x_mbn, x_switch):
+            cell.via("via2", x, y_vcp, horizontal=False)
+        cell.rect("met3", x_mbn, y_vcp - half3, x_switch, y_vcp + half3)
+        cell.via("via1", x_switch, strap.center().y, horizontal=False)
+        cell.rect("met2", x_switch - wire, y_vcp, x_switch + wire, strap.center().y)
+
     # ----------------------------------------------------------------------
     # frame, edges and rails
     # ----------------------------------------------------------------------
@@ -502,13 +618,13 @@ class Bias:
         if self.lane is not None:
             vdd_left, vdd_right = self.lane_edges
             cell.rect("met1", vdd_left, vdd.bottom, vdd_right, self.lane.top)
-        straps = [self.anchor("mbp", "s_bar")]
+        straps = [self.anchor("mbp", "s_bar"), self.anchor("mspb", "s_bar")]
         straps += [cell.anchor(unit, "s_bar").transformed(self.output_shift) for _, unit in self.output_row.units]
         for strap in straps:
             cell.rect("met1", strap.left, vdd.bottom, strap.right, strap.top)
         # A wide strap rises to VSS on one riser per source column, because a solid block
         # would become huge metal once the ring's VSS rail joins it above the block.
-        for name in ("mcn", "mbn", *self.degeneration):
+        for name in ("mcn", "mbn", *self.degeneration, "mssw", "msdn"):
             strap = self.anchor(name, "s_bar")
             if strap.width() < rule("met1_huge_width"):
                 cell.rect("met1", strap.left, strap.bottom, strap.right, vss.top)
@@ -522,19 +638,22 @@ class Bias:
         rule, cell = self.kit.rule, self.cell
         grow = rule("implant_enclose_diff")
         row = self.output_row.anchors["row"].transformed(self.output_shift)
-        for names, implant in ((PMOS_ROW, "psdm"), (NMOS_ROW, "nsdm")):
+        for names, startup, implant in ((PMOS_ROW, STARTUP_P, "psdm"), (NMOS_ROW, STARTUP_N, "nsdm")):
             area = db.Box()
             for name, _, _ in names:
                 if name in self.placed:
                     area += self.anchor(name, "diff")
             if names is PMOS_ROW:
                 area += row
+            low_vt = db.Box(area)
+            for name, _, _ in startup:
+                area += self.anchor(name, "diff")
             cell.box(implant, area.enlarged(grow, grow))
             if names is PMOS_ROW:
                 well = rule("nwell_enclose_pdiff")
                 cell.anchors["nwell"] = cell.rect("nwell", self.left, self.bottom, self.right, area.top + well)
                 grow_vt = rule("lvtn_enclose_gate")
-                cell.box("lvtn", area.enlarged(grow_vt, grow_vt))
+                cell.box("lvtn", low_vt.enlarged(grow_vt, grow_vt))
 
     # ----------------------------------------------------------------------
     # pins

@@ -76,8 +76,10 @@ MACRO adc_clock
         RECT -5.420 -6.190 -5.130 -0.860 ;
         RECT 10.995 -4.040 11.285 -0.860 ;
         RECT 15.555 -4.040 15.845 -0.860 ;
-        RECT -17.595 -0.860 19.850 -0.380 ;
-        RECT -7.675 -0.380 19.850 -0.240 ;
+        RECT 21.635 -6.270 21.925 -0.860 ;
+        RECT 23.805 -6.270 24.095 -0.860 ;
+        RECT -17.595 -0.860 24.710 -0.380 ;
+        RECT -7.675 -0.380 24.710 -0.240 ;
         RECT -7.675 -0.240 57.205 0.240 ;
         RECT 0.000 0.240 0.290 0.670 ;
         RECT 2.675 0.240 2.965 0.670 ;
@@ -162,6 +164,8 @@ MACRO adc_clock
   END OUT
   OBS
     LAYER li1 ;
+      RECT -17.415 -15.990 24.530 -15.820 ;
+      RECT -17.460 -0.705 24.575 -0.535 ;
       RECT 13.880 -0.085 20.750 0.085 ;
       RECT 19.705 3.110 19.875 3.440 ;
       RECT 19.705 6.120 19.875 6.450 ;
@@ -438,13 +442,7 @@ MACRO adc_clock
       RECT 6.755 15.030 6.925 15.360 ;
       RECT -0.385 8.280 -0.215 8.610 ;
       RECT 17.015 9.035 17.185 15.280 ;
-      RECT 18.795 0.785 18.965 2.945 ;
-      RECT -0.385 3.110 -0.215 3.440 ;
-      RECT 5.425 3.110 5.595 3.440 ;
-      RECT 6.755 3.110 6.925 3.440 ;
-      RECT 12.565 3.110 12.735 3.440 ;
-      RECT 13.895 3.110 14.065 3.440 ;
-      RECT -16.425 -15.545 -16.255 -15.215 ;
+      RECT -10.700 -15.020 -10.530 -14.460 ;
       RECT 5.870 3.190 6.040 3.925 ;
       RECT 13.010 3.190 13.180 3.925 ;
       RECT 6.300 3.595 6.470 4.115 ;
@@ -461,8 +459,6 @@ MACRO adc_clock
       RECT 13.010 5.255 13.180 6.370 ;
       RECT 5.425 6.120 5.595 6.450 ;
       RECT 12.565 6.120 12.735 6.450 ;
-      RECT -15.980 -15.465 -15.810 -14.690 ;
-      RECT -10.700 -15.020 -10.530 -14.460 ;
       RECT -1.335 -12.240 -1.165 -11.910 ;
       RECT 1.340 -12.240 1.510 -11.910 ;
       RECT 4.015 -12.240 4.185 -11.910 ;
@@ -510,11 +506,11 @@ MACRO adc_clock
       RECT 16.505 -7.180 16.675 -1.305 ;
       RECT 19.065 -7.180 19.235 -1.305 ;
       RECT 17.785 -6.735 17.955 -1.075 ;
-      RECT -17.460 -0.705 19.715 -0.535 ;
+      RECT -16.425 -15.545 -16.255 -15.215 ;
       RECT -7.540 -0.085 -0.670 0.085 ;
       RECT -0.400 -0.085 6.470 0.085 ;
       RECT 6.740 -0.085 13.610 0.085 ;
-      RECT -17.415 -15.990 19.670 -15.820 ;
+      RECT -15.980 -15.465 -15.810 -14.690 ;
       RECT -4.850 0.360 -4.680 0.690 ;
       RECT -0.385 0.360 -0.215 0.690 ;
       RECT 2.290 0.360 2.460 0.690 ;
@@ -535,42 +531,24 @@ MACRO adc_clock
       RECT 8.980 0.785 9.150 2.945 ;
       RECT 11.655 0.785 11.825 2.945 ;
       RECT 16.120 0.785 16.290 2.945 ;
-      RECT 28.175 0.360 28.345 0.690 ;
-      RECT 30.850 0.360 31.020 0.690 ;
-      RECT 20.580 5.025 20.750 5.925 ;
-      RECT 27.720 5.025 27.890 5.925 ;
-      RECT 34.860 5.025 35.030 5.925 ;
-      RECT 42.000 5.025 42.170 5.925 ;
-      RECT 49.140 5.025 49.310 5.925 ;
-      RECT 35.315 0.360 35.485 0.690 ;
-      RECT 37.990 0.360 38.160 0.690 ;
-      RECT 20.150 5.255 20.320 6.370 ;
-      RECT 27.290 5.255 27.460 6.370 ;
-      RECT 34.430 5.255 34.600 6.370 ;
-      RECT 41.570 5.255 41.740 6.370 ;
-      RECT 48.710 5.255 48.880 6.370 ;
-      RECT 42.455 0.360 42.625 0.690 ;
-      RECT 45.130 0.360 45.300 0.690 ;
-      RECT 49.595 0.360 49.765 0.690 ;
-      RECT 26.845 6.120 27.015 6.450 ;
-      RECT 33.985 6.120 34.155 6.450 ;
-      RECT 41.125 6.120 41.295 6.450 ;
-      RECT 48.265 6.120 48.435 6.450 ;
-      RECT 23.260 0.785 23.430 2.945 ;
-      RECT 25.935 0.785 26.105 2.945 ;
-      RECT 30.400 0.785 30.570 2.945 ;
+      RECT 18.795 0.785 18.965 2.945 ;
+      RECT -0.385 3.110 -0.215 3.440 ;
+      RECT 5.425 3.110 5.595 3.440 ;
+      RECT 6.755 3.110 6.925 3.440 ;
+      RECT 12.565 3.110 12.735 3.440 ;
+      RECT 13.895 3.110 14.065 3.440 ;
       RECT 33.075 0.785 33.245 2.945 ;
       RECT 37.540 0.785 37.710 2.945 ;
       RECT 40.215 0.785 40.385 2.945 ;
       RECT 44.680 0.785 44.850 2.945 ;
       RECT 47.355 0.785 47.525 2.945 ;
       RECT 51.820 0.785 51.990 2.945 ;
-      RECT 35.300 -0.085 42.170 0.085 ;
-      RECT 42.440 -0.085 49.310 0.085 ;
-      RECT 49.580 -0.085 56.450 0.085 ;
-      RECT 21.020 -0.085 27.890 0.085 ;
-      RECT 28.160 -0.085 35.030 0.085 ;
+      RECT 23.865 -15.060 24.035 -14.325 ;
+      RECT 24.310 -14.575 24.480 -14.245 ;
+      RECT 22.140 -6.290 22.310 -5.960 ;
       RECT 21.035 0.360 21.205 0.690 ;
+      RECT 23.710 0.360 23.880 0.690 ;
+      RECT 28.175 0.360 28.345 0.690 ;
       RECT 21.035 3.110 21.205 3.440 ;
       RECT 26.845 3.110 27.015 3.440 ;
       RECT 28.175 3.110 28.345 3.440 ;
@@ -579,36 +557,72 @@ MACRO adc_clock
       RECT 41.125 3.110 41.295 3.440 ;
       RECT 42.455 3.110 42.625 3.440 ;
       RECT 48.265 3.110 48.435 3.440 ;
-      RECT 23.710 0.360 23.880 0.690 ;
-      RECT 21.480 0.440 21.650 2.815 ;
+      RECT 30.850 0.360 31.020 0.690 ;
+      RECT 35.315 0.360 35.485 0.690 ;
       RECT 20.150 3.190 20.320 3.925 ;
       RECT 27.290 3.190 27.460 3.925 ;
       RECT 34.430 3.190 34.600 3.925 ;
       RECT 41.570 3.190 41.740 3.925 ;
       RECT 48.710 3.190 48.880 3.925 ;
-      RECT 24.155 0.440 24.325 2.815 ;
-      RECT 28.620 0.440 28.790 2.815 ;
+      RECT 37.990 0.360 38.160 0.690 ;
+      RECT 42.455 0.360 42.625 0.690 ;
       RECT 20.580 3.595 20.750 4.115 ;
       RECT 27.720 3.595 27.890 4.115 ;
       RECT 34.860 3.595 35.030 4.115 ;
       RECT 42.000 3.595 42.170 4.115 ;
       RECT 49.140 3.595 49.310 4.115 ;
-      RECT 31.295 0.440 31.465 2.815 ;
-      RECT 35.760 0.440 35.930 2.815 ;
-      RECT 38.435 0.440 38.605 2.815 ;
+      RECT 45.130 0.360 45.300 0.690 ;
+      RECT 49.595 0.360 49.765 0.690 ;
+      RECT 24.310 -6.290 24.480 -5.960 ;
       RECT 21.480 3.190 21.650 4.605 ;
       RECT 28.620 3.190 28.790 4.605 ;
       RECT 35.760 3.190 35.930 4.605 ;
       RECT 42.900 3.190 43.070 4.605 ;
-      RECT 42.900 0.440 43.070 2.815 ;
-      RECT 45.575 0.440 45.745 2.815 ;
-      RECT 50.040 0.440 50.210 2.815 ;
+      RECT 22.585 -15.250 22.755 -14.730 ;
+      RECT 19.970 -15.545 20.140 -15.215 ;
+      RECT 20.415 -6.965 20.585 -6.445 ;
       RECT 21.910 3.595 22.080 4.795 ;
       RECT 29.050 3.595 29.220 4.795 ;
       RECT 36.190 3.595 36.360 4.795 ;
       RECT 43.330 3.595 43.500 4.795 ;
+      RECT 22.585 -6.965 22.755 -6.445 ;
+      RECT 21.020 -0.085 27.890 0.085 ;
+      RECT 20.580 5.025 20.750 5.925 ;
+      RECT 27.720 5.025 27.890 5.925 ;
+      RECT 34.860 5.025 35.030 5.925 ;
+      RECT 42.000 5.025 42.170 5.925 ;
+      RECT 49.140 5.025 49.310 5.925 ;
+      RECT 28.160 -0.085 35.030 0.085 ;
+      RECT 21.480 0.440 21.650 2.815 ;
+      RECT 20.150 5.255 20.320 6.370 ;
+      RECT 27.290 5.255 27.460 6.370 ;
+      RECT 34.430 5.255 34.600 6.370 ;
+      RECT 41.570 5.255 41.740 6.370 ;
+      RECT 48.710 5.255 48.880 6.370 ;
+      RECT 24.155 0.440 24.325 2.815 ;
+      RECT 28.620 0.440 28.790 2.815 ;
+      RECT 31.295 0.440 31.465 2.815 ;
+      RECT 26.845 6.120 27.015 6.450 ;
+      RECT 33.985 6.120 34.155 6.450 ;
+      RECT 41.125 6.120 41.295 6.450 ;
+      RECT 48.265 6.120 48.435 6.450 ;
+      RECT 35.760 0.440 35.930 2.815 ;
+      RECT 38.435 0.440 38.605 2.815 ;
+      RECT 42.900 0.440 43.070 2.815 ;
+      RECT 45.575 0.440 45.745 2.815 ;
+      RECT 50.040 0.440 50.210 2.815 ;
+      RECT 35.300 -0.085 42.170 0.085 ;
+      RECT 42.440 -0.085 49.310 0.085 ;
+      RECT 49.580 -0.085 56.450 0.085 ;
+      RECT 21.695 -15.060 21.865 -14.540 ;
+      RECT 20.415 -15.465 20.585 -14.730 ;
+      RECT 21.695 -6.775 21.865 -6.040 ;
+      RECT 23.865 -6.775 24.035 -6.040 ;
+      RECT 23.260 0.785 23.430 2.945 ;
+      RECT 25.935 0.785 26.105 2.945 ;
+      RECT 30.400 0.785 30.570 2.945 ;
     LAYER met1 ;
-      RECT -17.595 -16.145 19.850 -15.665 ;
+      RECT -17.595 -16.145 24.710 -15.665 ;
       RECT 13.275 -7.240 19.295 -6.950 ;
       RECT 14.280 2.715 19.025 3.420 ;
       RECT 14.710 4.565 19.950 5.255 ;
@@ -810,27 +824,23 @@ MACRO adc_clock
       RECT 2.215 0.380 2.535 0.670 ;
       RECT 19.630 5.255 19.950 6.430 ;
       RECT 19.630 3.130 19.950 4.565 ;
-      RECT 16.880 -8.885 17.170 -8.595 ;
-      RECT 16.895 -8.595 17.155 -8.180 ;
-      RECT 17.310 -12.635 17.570 -8.180 ;
-      RECT 19.435 -7.240 19.755 -6.810 ;
-      RECT 17.280 -6.810 19.755 -6.520 ;
-      RECT 21.420 2.715 23.490 3.420 ;
+      RECT 20.355 -15.665 20.645 -15.235 ;
       RECT 28.560 2.715 33.305 3.420 ;
       RECT 35.700 2.715 40.445 3.420 ;
       RECT 42.840 2.715 47.585 3.420 ;
-      RECT 15.985 -4.330 16.305 -4.040 ;
-      RECT 17.740 -1.320 18.000 -1.305 ;
-      RECT 17.725 -1.305 18.015 -1.015 ;
-      RECT 17.740 -1.015 18.000 -1.000 ;
+      RECT 24.235 -6.270 24.555 -5.980 ;
+      RECT 17.310 -12.635 17.570 -8.180 ;
       RECT 20.520 3.885 20.810 5.255 ;
       RECT 27.660 3.885 27.950 5.255 ;
       RECT 34.800 3.885 35.090 5.255 ;
       RECT 41.940 3.885 42.230 5.255 ;
       RECT 49.080 3.885 49.370 5.255 ;
-      RECT 16.495 0.380 16.815 0.670 ;
-      RECT 20.960 0.380 21.280 0.670 ;
-      RECT 23.635 0.380 23.955 0.670 ;
+      RECT 21.635 -14.770 21.925 -14.555 ;
+      RECT 21.635 -14.555 24.095 -14.265 ;
+      RECT 15.985 -4.330 16.305 -4.040 ;
+      RECT 17.740 -1.320 18.000 -1.305 ;
+      RECT 17.725 -1.305 18.015 -1.015 ;
+      RECT 17.740 -1.015 18.000 -1.000 ;
       RECT 26.770 3.130 27.090 4.565 ;
       RECT 21.850 4.565 27.090 5.255 ;
       RECT 26.770 5.255 27.090 6.430 ;
@@ -843,6 +853,20 @@ MACRO adc_clock
       RECT 48.190 3.130 48.510 4.565 ;
       RECT 43.270 4.565 48.510 5.255 ;
       RECT 48.190 5.255 48.510 6.430 ;
+      RECT 24.235 -14.555 24.555 -14.265 ;
+      RECT 19.895 -15.525 20.215 -15.235 ;
+      RECT 22.540 -15.325 22.800 -15.310 ;
+      RECT 22.525 -15.310 22.815 -15.020 ;
+      RECT 22.540 -15.020 22.800 -15.005 ;
+      RECT 20.370 -7.040 20.630 -7.025 ;
+      RECT 20.355 -7.025 20.645 -6.735 ;
+      RECT 20.370 -6.735 20.630 -6.720 ;
+      RECT 22.540 -7.040 22.800 -7.025 ;
+      RECT 22.525 -7.025 22.815 -6.735 ;
+      RECT 22.540 -6.735 22.800 -6.720 ;
+      RECT 16.495 0.380 16.815 0.670 ;
+      RECT 20.960 0.380 21.280 0.670 ;
+      RECT 23.635 0.380 23.955 0.670 ;
       RECT 28.100 0.380 28.420 0.670 ;
       RECT 30.775 0.380 31.095 0.670 ;
       RECT 35.240 0.380 35.560 0.670 ;
@@ -852,8 +876,16 @@ MACRO adc_clock
       RECT 25.890 2.700 26.150 2.715 ;
       RECT 25.875 2.715 26.165 3.005 ;
       RECT 25.890 3.005 26.150 3.020 ;
+      RECT 19.435 -7.240 19.755 -6.810 ;
+      RECT 17.280 -6.810 19.755 -6.520 ;
+      RECT 16.880 -8.885 17.170 -8.595 ;
+      RECT 16.895 -8.595 17.155 -8.180 ;
+      RECT 22.065 -6.270 22.385 -5.980 ;
+      RECT 21.420 2.715 23.490 3.420 ;
     LAYER met2 ;
       RECT -13.575 -16.045 -13.205 -15.765 ;
+      RECT 19.925 -15.540 20.185 -14.595 ;
+      RECT 19.915 -14.595 20.195 -14.225 ;
       RECT -1.410 -12.605 17.600 -12.345 ;
       RECT -1.410 -8.470 17.600 -8.210 ;
       RECT -10.300 -8.990 -10.040 -8.100 ;
@@ -863,7 +895,15 @@ MACRO adc_clock
       RECT -1.410 -8.070 17.600 -7.810 ;
       RECT -1.410 -7.670 17.600 -7.410 ;
       RECT -3.655 -8.100 -3.335 -7.840 ;
-      RECT -3.625 -7.840 -3.365 -6.720 ;
+      RECT -3.625 -7.840 -3.365 -7.610 ;
+      RECT -3.635 -7.610 -3.355 -7.240 ;
+      RECT -3.625 -7.240 -3.365 -6.720 ;
+      RECT 20.360 -7.610 20.640 -7.240 ;
+      RECT 20.370 -7.240 20.630 -6.720 ;
+      RECT 22.540 -15.325 22.800 -6.255 ;
+      RECT 22.065 -6.255 22.800 -5.995 ;
+      RECT 24.265 -14.570 24.525 -5.775 ;
+      RECT 24.255 -5.775 24.535 -5.405 ;
       RECT 16.015 -6.795 17.600 -6.535 ;
       RECT 16.015 -6.535 16.275 -4.025 ;
       RECT -9.870 -7.225 -9.550 -6.965 ;
@@ -873,7 +913,9 @@ MACRO adc_clock
       RECT -5.420 -8.960 -5.100 -8.700 ;
       RECT -5.390 -8.700 -5.130 -0.720 ;
       RECT -5.400 -0.720 -5.120 -0.350 ;
+      RECT 17.730 -14.595 18.010 -14.225 ;
       RECT -3.625 -15.325 -3.365 -13.005 ;
+      RECT 17.740 -14.225 18.000 -13.005 ;
       RECT -3.625 -13.005 18.000 -12.745 ;
       RECT 17.740 -12.745 18.000 -0.735 ;
       RECT 17.730 -0.735 18.010 -0.365 ;
@@ -909,11 +951,28 @@ MACRO adc_clock
       RECT 27.205 28.395 27.485 28.765 ;
       RECT -8.075 -15.325 -7.815 -6.175 ;
       RECT -8.075 -6.175 -5.560 -5.915 ;
-      RECT -8.075 -5.915 -7.815 0.395 ;
+      RECT -8.075 -5.915 -7.815 -5.775 ;
+      RECT -8.085 -5.775 -7.805 -5.405 ;
+      RECT -8.075 -5.405 -7.815 0.395 ;
       RECT -8.075 0.395 49.445 0.655 ;
       RECT -8.075 0.655 -7.815 30.785 ;
       RECT -8.075 30.785 49.445 31.045 ;
     LAYER met3 ;
+      RECT 17.625 -14.655 18.115 -14.575 ;
+      RECT 19.810 -14.655 20.300 -14.575 ;
+      RECT 17.625 -14.575 20.300 -14.245 ;
+      RECT 17.625 -14.245 18.115 -14.165 ;
+      RECT 19.810 -14.245 20.300 -14.165 ;
+      RECT -3.740 -7.670 -3.250 -7.590 ;
+      RECT 20.255 -7.670 20.745 -7.590 ;
+      RECT -3.740 -7.590 20.745 -7.260 ;
+      RECT -3.740 -7.260 -3.250 -7.180 ;
+      RECT 20.255 -7.260 20.745 -7.180 ;
+      RECT -8.190 -5.835 -7.700 -5.755 ;
+      RECT 24.150 -5.835 24.640 -5.755 ;
+      RECT -8.190 -5.755 24.640 -5.425 ;
+      RECT -8.190 -5.425 -7.700 -5.345 ;
+      RECT 24.150 -5.425 24.640 -5.345 ;
       RECT 17.625 -0.795 18.115 -0.700 ;
       RECT 17.625 -0.700 57.005 -0.400 ;
       RECT 17.625 -0.400 18.115 -0.305 ;

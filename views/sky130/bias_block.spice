@@ -26,6 +26,10 @@ xmvi_0 VBP VCTRL sd VSS sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=0.784 as=1.596 pd=5
 xmvi_1 VBP VCTRL sd VSS sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=0.784 as=1.596 pd=5.88 ps=11.77
 xmdegc_0 sd VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=2.36 l=2 ad=0.3304 as=0.6726 pd=2.64 ps=5.29
 xmdegc_1 sd VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=2.36 l=2 ad=0.3304 as=0.6726 pd=2.64 ps=5.29
+xmssw vcp su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+xmsdn su VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+xmspn su VBN sx VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+xmspb sx VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends bias_block
 
 .end
