@@ -178,6 +178,15 @@ it.
    * - ``doc/pushing-sky130.md``
      - The pushing study, written by ``sulvo/studies/pushing.py`` from signoff runs of every variant.
      -
+   * - ``benches/startup.sp``, ``tests/test_startup.py``
+     - Three transients of the extracted block: VDD and VCTRL ramped from 0 V in 10 ns with no
+       operating point, VCTRL raised in 20 ns after a rest at 0.1 VDD, and a power cycle with 1 us
+       off, each read over the 50 ns before 2 us after its last step, where no step may exceed
+       10 ps. The tests cover the post script on synthetic runs (each timing line, level and
+       window step just past its limit, both sides of the floor, the first edge after the ramp,
+       missing and garbled files) and the deck on a behavioural ring that runs and on one that
+       never starts.
+     - range_high_powerup and range_high_from_bottom at every corner of the run
    * - ``tests/test_arrays.py``
      - On the placed core for N = 5, 13 and 21, the references' centroid lies on the sources'
        centroid within one grid step in x and y, in both arrangements. Every unit carries its
@@ -595,6 +604,11 @@ following table. Each of the first five has a test that failed before its repair
        modules, and ``make points`` ignored ``KIT``.
      - ``sulvo/bench/spec.py`` reads the locked limits files and holds the worded figures once.
      - ``tests/test_spec.py``, and ``make -n points`` for both kits.
+   * - N9
+     - After a power-up, a power cycle or a rest at 0.1 VDD, the cascode bias loop stayed without
+       current.
+     - A start-up circuit pulls the PMOS cascode gate down.
+     - The startup bench's two rows.
 
 8. Mismatch redesign
 ====================

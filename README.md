@@ -27,6 +27,16 @@ PMOS unit. The PMOS current sources and mirrors are the kit's low-Vt pfet, becau
 pfet_01v8 needs about 1.4 V of VSG at L = 0.5 um and would leave the V-to-I device under 0.4 V of
 headroom at ss -40 C.
 
+The cascoded mirrors have a second stable state that carries no current. The gate of the PMOS
+cascodes (vcp) then sits just under VDD, both cascodes are off and `mvi` pulls VBP to 0 V, and the
+block lands there after a power-up, a power cycle or a rest at the bottom of the window. A start-up
+circuit of four regular-Vt devices of 0.42/1 um takes it out. Two PMOS in series, gated by VBP
+(`mspb`) and by VBN (`mspn`), pull the node su up only while VBP and VBN are both low. An NMOS gated
+by VBN (`msdn`) pulls su down once the NMOS reference carries current, and an NMOS gated by su
+(`mssw`) pulls vcp to VSS, which turns both cascodes on. In the working state VBP is high at the
+bottom of the window and VBN at the top, so the series pair carries no current at either end, and
+the low-Vt pfet would still conduct there.
+
 Each ring stage is a current-starved inverter: a PMOS current source (Mpcs, gate VBP), the
 inverter pair (Mp, Mn, gates IN) and an NMOS current sink (Mncs, gate VBN). Each stage also holds a
 load inverter on its output. The load inverter of the last stage is the first stage of the output
@@ -56,7 +66,8 @@ The tiler folds N stages (odd, 5 to 21) into two rows of (N+1)/2 and (N-1)/2. Th
 turned by 180 degrees onto the shared VDD rail and runs back. Stage-to-stage wires run on met2 over
 the load inverters. The turn, the closing wire and the VDD and VBP connections of the bias block
 cross the rows on met3. The bias block sits under the ring with its VSS rail beside the ring's
-lowest one.
+lowest one. Its start-up devices stand in a column at its right end, outside the low-Vt layer, and
+VBN, VBP and vcp reach them on met3.
 
 Every stage draws its Mpcs and its Mncs as two equal one-finger units side by side along its rail,
 so the units of all columns form two lines for each polarity, one in each row. Each line holds N
@@ -82,7 +93,7 @@ The cells are listed below.
 | `adc_clock`     | the top: ring core, bias block and output buffer            | VDD VSS VSUB VCTRL OUT             |
 | `ring_core`     | N stages, the spare slot and the end columns in two rows    | VDD VSS VBP VBN OSC OSCB PREF NREF |
 | `starved_stage` | one stage with its load inverter                            | IN OUT LD VBP VBN VDD VSS          |
-| `bias_block`    | V-to-I device, cascodes and mirror outputs                  | VCTRL VBP VBN VDD VSS P1 N1        |
+| `bias_block`    | V-to-I device, cascodes, mirror outputs and start-up        | VCTRL VBP VBN VDD VSS P1 N1        |
 | `out_buffer`    | the buffer's second inverter                                | A Y VDD VSS                        |
 
 Every port is added with its role (supply, ground, input, output, inout or bias), and the LEF
@@ -99,7 +110,7 @@ power benches on an extraction with wire resistance at the four extreme corners,
 datasheet gives beside the signed-off figures.
 
 The rows of the specification are given below from the full-table run `make signoff KIT=sky130`
-(nine corners, 40 mismatch samples at each) at commit db5321a. `doc/datasheet-sky130.md` gives
+(nine corners, 40 mismatch samples at each) at commit 42ded83. `doc/datasheet-sky130.md` gives
 every row at the five corners of the short form, the clock output and the pins, from the CI run
 that it names.
 
@@ -109,13 +120,20 @@ that it names.
 | range_high      | at least 300 MHz | 356.6 MHz   | ss_125  | 356.6 to 540.6 MHz               |
 | monotonic       | 0                | 0           | every   | 0 at every corner                |
 | kvco_ratio      | at most 4        | 1.82        | ss_125  | 1.09 to 1.82                     |
-| pushing         | -0.5 to 0.5      | -2.209      | ff_125  | -2.209 to +0.670, unmet at 4     |
-| pushing_point   | 198 to 202 MHz   | 199.75 MHz  | ff_125  | 199.75 to 200.17 MHz             |
-| supply_current  | at most 500 uA   | 317.9 uA    | ss_m40  | 279.9 to 317.9 uA                |
-| supply_point    | 297 to 303 MHz   | 301.42 MHz  | ss_27   | 299.81 to 301.42 MHz             |
-| mismatch        | sigma/mean 1.5 % | 1.41 %      | ff_m40  | 1.02 to 1.41 %, met at all nine  |
-| mismatch_point  | 198 to 202 MHz   | 199.75 MHz  | ff_125  | 199.75 to 200.17 MHz, every sample |
+| pushing         | -0.5 to 0.5      | -2.210      | ff_125  | -2.210 to +0.670, unmet at 4     |
+| pushing_point   | 198 to 202 MHz   | 199.74 MHz  | ff_125  | 199.74 to 200.16 MHz             |
+| supply_current  | at most 500 uA   | 317.9 uA    | ss_m40  | 280.0 to 317.9 uA                |
+| supply_point    | 297 to 303 MHz   | 301.42 MHz  | ss_27   | 299.82 to 301.42 MHz             |
+| mismatch        | sigma/mean 1.5 % | 1.37 %      | ff_m40  | 1.03 to 1.37 %, met at all nine  |
+| mismatch_point  | 198 to 202 MHz   | 199.73 MHz  | ff_125  | 199.73 to 200.16 MHz, every sample |
+| range_high_powerup | at least 300 MHz | 356.8 MHz | ss_125 | 356.8 to 541.0 MHz              |
+| range_high_from_bottom | at least 300 MHz | 356.8 MHz | ss_125 | 356.8 to 541.0 MHz          |
 | area            | at most 10000 um2| 4530.1 um2  |         |                                  |
+
+The start-up bench of the same run gives the same frequency 2 us after a power cycle, and the first
+rising edge of OUT comes 12.0 ns (ff_m40) to 20.7 ns (ss_125) after the end of the power-up ramp.
+Its frequencies lie 0.03 to 0.08 % above range_high at every corner, because the steps in its
+window are finer than the range bench's 10 ps.
 
 One row is open. The ring adds a VDD sensitivity of its own, and `doc/pushing-sky130.md` shows
 that its spread over the corners is wider than the pushing row's window for every fraction of
@@ -215,7 +233,21 @@ The expected frequency of each bench is given below.
 | `power.sp`      | search to 300 MHz, mean supply current over its counted window | 300 MHz | f_point_mhz, vctrl_v, idd_ua |
 | `mc.sp`         | kept 200 MHz point, mismatch off and then on | 200 MHz               | f_point_mhz, f_mhz         |
 | `output.sp`     | search to 200 MHz, then one 330 ns transient from the release of OSC, with a 20 mV step of VCTRL at 250 ns | 200 MHz | duty cycle, rise and fall time, start-up, VCTRL input capacitance |
+| `startup.sp`    | 3 transients: a power-up, a rise from a rest at 0.1 VDD and a power cycle, each read 2 us after its last step | none, a 50 ns window | f_powerup_mhz, f_from_bottom_mhz, f_power_cycle_mhz, first_edge_ns |
 | `ring_osc.sp`   | 1 transient of the ring core (`make osc`) | fixed 160 ns window      | f against the hand estimate |
+
+The start-up bench runs three transients in one process. The power-up ramps VDD and VCTRL
+(0.9 VDD) from 0 V in 10 ns with no operating point. The rest starts from the operating point at
+VCTRL = 0.1 VDD and raises VCTRL to 0.9 VDD in 20 ns after 100 ns. The power cycle starts from the
+operating point at 0.9 VDD, takes VDD to 0 V in 100 ns after 100 ns of running, holds it off for
+1 us and brings it back in 100 ns, with VCTRL held at 0.9 VDD. Each run is read over the 50 ns
+before 2 us have passed since its last step, and `first_edge_ns` is the time from the end of the
+power-up ramp to the first rising crossing of VDD/2 on OUT. A run of 2 us at the 10 ps step of the
+other benches would cost about 700 CPU-s a corner, and ngspice keeps one maximum step for a whole
+transient, so the runs step by up to 100 ps. A 23 GHz sine on an RC of its own, flat until 5 ns
+before each window, holds the step under 10 ps in the window, and the post script fails a run
+whose window holds a longer step. 100 ps must not hold a whole number of the sine's half periods,
+or steps of 100 ps from its delay would land on its zero crossings.
 
 No row of the specification names the output testbench, so `signoff run` leaves it out and
 `make output` runs it with `signoff sim`. `make output-check` reads its figures again at tt 27 C:
