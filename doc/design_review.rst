@@ -241,7 +241,8 @@ it.
        ``make supply-check`` and ``make output-check``, then ``make guard-check``, the primitive
        signoff whole and ``make mirror-check``, and prints ``signoff/pending``. It must end within 60 minutes on
        2 cores, and within 30 minutes for SKY130 so that the SG13G2 short form fits beside it.
-     - the wall time, 1263 s on 2 cores for the run of commit db5321a
+     - the wall time, 2423 s on 2 cores for the run of commit e1d3f36, over the 30 minutes
+       of the SKY130 share since the start-up bench (about 1430 CPU-s at five corners)
 
 3. Findings
 ===========

@@ -170,7 +170,8 @@ first, except where the table names a run that must have finished before it.
 
 The make targets are listed below with what must have run before them and about how long each
 takes. The times were measured on this machine in the runs of this edition (commits be020ca to
-471b3f5), on 2 cores (CI's share) unless the table names more.
+471b3f5, and e1d3f36 for `signoff-ci` and `signoff`), on 2 cores (CI's share) unless the table
+names more.
 
 | Target          | Needs first                 | Time              | Does                                                                                                 |
 |-----------------|-----------------------------|-------------------|------------------------------------------------------------------------------------------------------|
@@ -179,9 +180,9 @@ takes. The times were measured on this machine in the runs of this edition (comm
 | `ring`          |                             | 1 s               | the whole `adc_clock` block in `build/adc_clock`: GDS, SPICE and LEF of every cell, and `build.json` |
 | `prims`         |                             | 1 s               | the two ringed 1:4 mirrors and the ABBA pair in `build/prims`                                        |
 | `guard-check`   |                             | 2 s               | the own guard-ring check on the ringed mirrors and the block                                         |
-| `signoff-ci`    |                             | 15 min            | the short form of the block, as CI runs it                                                           |
+| `signoff-ci`    |                             | 31 min            | the short form of the block, as CI runs it                                                           |
 | `signoff-prims` |                             | 30 s              | the primitives' sign-off                                                                             |
-| `signoff`       |                             | 20 min on 6 cores | the full table of the block, then the primitives                                                     |
+| `signoff`       |                             | 28 min on 8 cores | the full table of the block, then the primitives                                                     |
 | `crosscheck`    | `signoff-ci`                | 25 s              | range_high at tt 27 C read again                                                                     |
 | `supply-check`  | `signoff-ci`                | 1 min             | supply current and f at the supply steps read again                                                  |
 | `output`        |                             | 1.5 min           | the clock output testbench at the short form's corners                                               |
