@@ -36,6 +36,8 @@ VALUES = {
     "supply_current":  {"tt_27": "300", "ss_m40": "200", "ff_125": "400"},
     "mismatch":        {"tt_27": "0.02"},
     "mismatch_point":  {"tt_27": "200"},
+    "range_high_powerup":     {"tt_27": "380", "ss_m40": "312", "ff_125": "570"},
+    "range_high_from_bottom": {"tt_27": "380", "ss_m40": "312", "ff_125": "570"},
     "extraction_drop": {"tt_27": "5 (schematic)"},
 }
 
@@ -195,6 +197,76 @@ def test_clock_output(sheet, good_run):
     assert current[1:] == [["tt_27", "220", "420", "620"], ["ss_m40", "210", "410", "610"],
                            ["ff_125", "240", "440", "640"]]
     assert f"`signoff sim signoff/adc_clock_sky130_fixture.toml output --out {good_run.parent / 'output'}` at commit {COMMIT}" in text
+
+
+# --------------------------------------------------------------------------
+# start-up after a power-up
+# --------------------------------------------------------------------------
+STARTED = ("The bias block is at its operating point when OSC is released, so the start-up figures cover the ring "
+           "and not a power-up. After a power-up (VDD and VCTRL from 0 V in 10 ns) the first rising edge of OUT at "
+           "VCTRL = 0.9 VDD comes within {} ns of the end of the ramp at every corner of the run, and the block also "
+           "starts again after VCTRL has rested at 0.1 VDD. The ring has settled")
+
+
+def startup_log(run, corner):
+    return run / "spec" / "startup" / corner / "post.log"
+
+
+def clock_output(run, tmp_path):
+    out = tmp_path / "doc" / "datasheet-sky130.md"
+    assert main(arguments(run, out)) == 0
+    return " ".join(section(out.read_text(), "## 5. Clock output").split())
+
+
+def test_startup_sentence_gives_the_latest_first_edge(sheet):
+    assert STARTED.format(20) in " ".join(section(sheet[0], "## 5. Clock output").split())
+
+
+@pytest.mark.parametrize("edges, latest", [((30, 20, 12), 30), ((15, 20, 31), 31), ((15, 20.5, 20.4), 20.5)])
+def test_startup_sentence_in_either_order(run, tmp_path, edges, latest):
+    for corner, edge in zip(CORNERS, edges):
+        rewrite(startup_log(run, corner), "first_edge_ns = ", f"first_edge_ns = {edge}\nold_edge = ")
+    assert STARTED.format(f"{latest:g}") in clock_output(run, tmp_path)
+
+
+@pytest.mark.parametrize("changes, corners", [
+    ({("range_high_powerup", "ss_m40"): "299.9"}, "ss -40 C"),
+    ({("range_high_from_bottom", "ff_125"): "0"}, "ff 125 C"),
+    ({("range_high_powerup", "tt_27"): "0", ("range_high_from_bottom", "ss_m40"): "0"}, "tt 27 C and ss -40 C"),
+])
+def test_startup_sentence_names_the_failing_corners(run, tmp_path, changes, corners):
+    for (row, corner), value in changes.items():
+        good = VALUES[row][corner]
+        rewrite(run / "spec" / "values.csv", f"{row},{corner},{good},", f"{row},{corner},{value},")
+    text = clock_output(run, tmp_path)
+    assert ("not a power-up. After a power-up, or after VCTRL has rested at 0.1 VDD, the block does not start at "
+            f"{corners}. The ring has settled") in text
+    assert "comes within" not in text
+
+
+def test_startup_row_at_its_limit_holds(run, tmp_path):
+    rewrite(run / "spec" / "values.csv", "range_high_powerup,ss_m40,312,", "range_high_powerup,ss_m40,300,")
+    assert STARTED.format(20) in clock_output(run, tmp_path)
+
+
+def test_startup_row_missing_at_a_corner_fails_it(run, tmp_path):
+    rewrite(run / "spec" / "values.csv", "range_high_from_bottom,tt_27,380,MHz,layout\n", "")
+    assert "the block does not start at tt 27 C." in clock_output(run, tmp_path)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda run: shutil.rmtree(run / "spec" / "startup"), "holds no startup testbench"),
+    (lambda run: startup_log(run, "ff_125").unlink(), "post.log: missing"),
+    (lambda run: rewrite(startup_log(run, "tt_27"), "first_edge_ns = 15", "first_edge_ns = fifteen"), "not a number"),
+    (lambda run: rewrite(startup_log(run, "tt_27"), "first_edge_ns = 15", "first_edge_ns = 15\nfirst_edge_ns = 16"),
+     "printed 2 times"),
+    (lambda run: rewrite(startup_log(run, "ss_m40"), "first_edge_ns = 20\n", "the power-up run shows no rising edge\n"),
+     "printed no first edge at ss_m40"),
+])
+def test_bad_startup_figures(run, tmp_path, capsys, change, reason):
+    change(run)
+    assert main(arguments(run, tmp_path / "doc" / "datasheet-sky130.md")) == 1
+    assert reason in capsys.readouterr().err
 
 
 def test_corners(sheet):

@@ -154,7 +154,7 @@ def test_temperature_range_in_either_order(tmp_path):
     ("vdd = 1.8\ntemp = 27", "vdd = 1.7\ntemp = 27", "not one nominal"),
     ('name = "monotonic"\n', "", "lacks its name"),
     ("VDD -5 % to +5 %", "VDD -5 % to +4 %", "supply steps"),
-    ("(VCTRL = 0.9 VDD)", "(VCTRL = 0.1 VDD)", "control levels"),
+    ("VCTRL = 0.9 VDD", "VCTRL = 0.1 VDD", "control levels"),
     ("OUT drives 50 fF", "OUT drives fifty fF", "loads"),
     ('kind = "analog"', "kind = ", "garbled"),
 ])
@@ -162,7 +162,7 @@ def test_bad_limits(tmp_path, old, new, reason):
     text = (FIXTURE / "limits.toml").read_text()
     assert old in text
     with pytest.raises(DatasheetError, match=reason):
-        inputs.read_limits(write(tmp_path, "a.toml", text.replace(old, new, 1)))
+        inputs.read_limits(write(tmp_path, "a.toml", text.replace(old, new)))
 
 
 def test_limits_without_rows_or_corners(tmp_path):

@@ -16,8 +16,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sulvo.args import Parser, UsageError
-from sulvo.bench.spec import FLOOR_MHZ, KVCO_BAND_MHZ as KVCO_BAND, LOAD, TUNE_POINTS, WINDOW, SpecError
-from sulvo.bench.spec import load as load_spec
+from sulvo.bench.spec import FLOOR_MHZ, KVCO_BAND_MHZ as KVCO_BAND, LOAD, STARTUP_RAMP, TUNE_POINTS, WINDOW, SpecError
+from sulvo.bench.spec import load as load_spec, read as read_spec
 from sulvo.config import ROOT, ConfigError, load_config
 from sulvo.documents import inputs
 from sulvo.documents.inputs import DatasheetError, read_text
@@ -37,6 +37,8 @@ KITS = {
     "sky130":     {"title": "SKY130", "isolation": "a deep n-well"},
     "ihp-sg13g2": {"title": "SG13G2", "isolation": "an nBuLay"},
 }
+
+STARTUP_ROWS = ("range_high_powerup", "range_high_from_bottom")
 
 CORNER_NAME = re.compile(r"^(tt|ss|ff)_(m?)(\d+)$")
 LAYOUT      = "layout"
@@ -417,6 +419,7 @@ class Sheet:
     output_label: str
     wires: object
     supply_point: object
+    startup: str
 
 
 def markdown_table(header, rows):
@@ -614,7 +617,7 @@ def output_section(sheet):
         "20 mV in 1 ns at 250 ns.", "",
         *markdown_table(["Figure", TYPICAL, "Over the corners", "Unit", "Definition"], rows), "",
         "The bias block is at its operating point when OSC is released, so the start-up figures cover the ring "
-        "and not a power-up. The ring has settled at the end of the last period that differs by more than 1 % "
+        f"and not a power-up. {sheet.startup} The ring has settled at the end of the last period that differs by more than 1 % "
         "from the mean period from 150 to 250 ns, and at its first edge when no period does. The input "
         "capacitance is the charge that the VCTRL source delivers over the step, each side averaged over whole "
         "periods (200 to 250 ns and 270 to 330 ns) so that the ring's ripple drops out, divided by the step. It "
@@ -843,6 +846,56 @@ def layout_input(folder, gds):
         raise DatasheetError(f"{gds}: not the layout that the run judged")
 
 
+def read_first_edges(folder, run):
+    """first_edge_ns of the startup testbench at every corner of the run, None where it printed none."""
+    bench = folder / "spec" / "startup"
+    if not bench.is_dir():
+        raise DatasheetError(f"{bench}: missing, so the run holds no startup testbench")
+    edges = {}
+    for corner in run.corners:
+        path = bench / corner / "post.log"
+        found = []
+        for line in read_text(path).splitlines():
+            match = inputs.PRINTED.match(line.strip())
+            if match and match.group(1) == "first_edge_ns":
+                found.append(match.group(2))
+        if len(found) > 1:
+            raise DatasheetError(f"{path}: first_edge_ns is printed {len(found)} times")
+        value = finite(found[0]) if found else None
+        if found and value is None:
+            raise DatasheetError(f"{path}: garbled: first_edge_ns = {found[0]!r} is not a number")
+        edges[corner] = value
+    return edges
+
+
+def corner_words(corner):
+    process, temperature = conditions(corner)
+    return f"{process} {temperature} C"
+
+
+def startup_sentence(run, values, limits, edges):
+    """The start-up after a power-up and after a rest at the bottom of the window, from the startup testbench."""
+    failing = []
+    for corner in run.corners:
+        for name in STARTUP_ROWS:
+            value = values.get((name, corner))
+            if value is None or not limits.row(name).holds(value[0]):
+                failing.append(corner)
+                break
+    low, high = (f"{fraction:g} VDD" for fraction in WINDOW)
+    if failing:
+        return (f"After a power-up, or after VCTRL has rested at {low}, the block does not start at "
+                f"{word_list([corner_words(corner) for corner in failing])}.")
+    missing = [corner for corner in run.corners if edges[corner] is None]
+    if missing:
+        raise DatasheetError(f"both start-up rows hold, but the startup testbench printed no first edge at "
+                             f"{', '.join(missing)}")
+    latest = max(edges.values())
+    return (f"After a power-up (VDD and VCTRL from 0 V in {STARTUP_RAMP * 1e9:g} ns) the first rising edge of OUT at VCTRL = {high} "
+            f"comes within {number_text(latest)} ns of the end of the ramp at every corner of the run, and the "
+            f"block also starts again after VCTRL has rested at {low}.")
+
+
 def read_wires(path, kit):
     """The table of make rc, with every corner holding the rows of section 10, and the supply_point row."""
     try:
@@ -920,12 +973,17 @@ def build(arguments, kit, stages):
     if area is not None:
         inputs.check_area(macro, area[0])
     layout_input(folder, gds)
+    try:
+        startup = startup_sentence(run, values, read_spec(limits), read_first_edges(folder, run))
+    except SpecError as error:
+        raise DatasheetError(str(error)) from None
     wires, supply_point = read_wires(Path(arguments.rc) if arguments.rc else rc.table_path(kit.name), kit)
 
     label = f"{run.name} (`{signoff_command(run)}`, signoff {run.version}, verdict {run.verdict}, commit {commit})"
     output_label = f"`{output_command(run, output)}` at commit {commit}"
     sheet = Sheet(kit, stages, run, commit, label, rows, values, units, curves, operating, spec_rows,
-                  inputs.read_pending(pending, run.name), macro, outputs, output_label, wires, supply_point)
+                  inputs.read_pending(pending, run.name), macro, outputs, output_label, wires, supply_point,
+                  startup)
 
     out = Path(arguments.out)
     plot = out.with_name(f"{out.stem}-tuning.svg")

@@ -61,6 +61,20 @@ figure = "mc.f_point_mhz"
 about = "f without mismatch at the 200 MHz point, in every sample"
 
 [[spec]]
+name = "range_high_powerup"
+figure = "startup.f_powerup_mhz"
+min = 300
+unit = "MHz"
+about = "f at the top of the control window (VCTRL = 0.9 VDD), 2 us after VDD and VCTRL ramp up together from 0 V in 10 ns, with no initial condition"
+
+[[spec]]
+name = "range_high_from_bottom"
+figure = "startup.f_from_bottom_mhz"
+min = 300
+unit = "MHz"
+about = "f at VCTRL = 0.9 VDD, 2 us after VCTRL is raised in 20 ns from 0.1 VDD, where the block has rested from its operating point"
+
+[[spec]]
 name = "area"
 figure = "adc_clock.area_um2"
 about = "bounding box of the block, guard ring included"
