@@ -334,6 +334,15 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def emit_checked(figures, error=BenchError):
+    """Every figure, once all of them are known to be finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise error(f"{name} is {value}")
+    for name, value in figures.items():
+        emit(name, value)
+
+
 def run_folder(directory, error=None):
     """--dir, or the SIGNOFF_DIR of a signoff post script."""
     folder = directory or os.environ.get("SIGNOFF_DIR")
@@ -351,12 +360,7 @@ def run(arguments):
     benches = {"range": range_figures, "push": push_figures, "power": power_figures, "mc": mc_figures}
     if arguments.bench in benches:
         # every figure is worked out and checked before the first is printed
-        figures = benches[arguments.bench](folder)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise BenchError(f"{name} is {value}")
-        for name, value in figures.items():
-            emit(name, value)
+        emit_checked(benches[arguments.bench](folder))
         return
 
     # a failed run must not leave the table of an earlier one behind

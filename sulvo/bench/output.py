@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from sulvo.args import Parser, UsageError
-from sulvo.bench.figures import run_folder
+from sulvo.bench.figures import emit_checked, run_folder
 from sulvo.bench.measure import MeasureError, printed_once, read_wrdata_named, rising_crossings, window_mean
 
 LOG            = "run.log"
@@ -246,12 +246,7 @@ def run(arguments):
     folder = run_folder(arguments.dir, OutputError)
 
     # every figure is worked out and checked before the first is printed
-    figures = output_figures(folder)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise OutputError(f"{name} is {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    emit_checked(output_figures(folder), OutputError)
 
 
 def main(argv=None):

@@ -2,14 +2,13 @@
 # startup.py  figures of the start-up bench
 # ==========================================================================
 
-import math
 import sys
 from typing import NamedTuple
 
 import numpy as np
 
 from sulvo.args import Parser, UsageError
-from sulvo.bench.figures import FLOOR, emit, run_folder, step_limit
+from sulvo.bench.figures import FLOOR, emit_checked, run_folder, step_limit
 from sulvo.bench.measure import MeasureError, crossing_frequency, printed_once, read_wrdata_named, rising_crossings
 from sulvo.bench.spec import STARTUP_RAMP, STARTUP_RISE, STARTUP_WAIT, WINDOW
 
@@ -215,11 +214,7 @@ def run(arguments):
 
     # every figure is worked out and checked before the first is printed
     figures = startup_figures(folder)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise StartupError(f"{name} is {value}")
-    for name, value in figures.items():
-        emit(name, value)
+    emit_checked(figures, StartupError)
 
     # signoff reads name = value lines only, so this line gives no figure
     if "first_edge_ns" not in figures:

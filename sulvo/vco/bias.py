@@ -365,7 +365,7 @@ class Bias:
         """
         rule, gap = self.kit.rule, self.gap
         spacing, m2_spacing = rule("met1_spacing"), rule("met2_spacing")
-        switch, detector, pull_up = self.mos["mssw"], self.mos["msdn"], self.mos["mspb"]
+        switch, pull_up = self.mos["mssw"], self.mos["mspb"]
         landing = max(self.via2_side(), self.wire_half())
         metal1 = self.anchor("mvi", "g_pad").right
         if "mdeg" in self.mos:
@@ -386,9 +386,9 @@ class Bias:
 
         # the VBN pull-up under the detector, the VBP pull-up left of it
         x = self.anchor("msdn", "diff").left
-        self.place(self.cell, "mspn", x, self.y_p, True, True)
-        x -= gap + pull_up.diff_length()
-        self.place(self.cell, "mspb", x, self.y_p, False, False)
+        (_, *left), (_, *under) = STARTUP_P
+        self.place(self.cell, "mspn", x, self.y_p, *under)
+        self.place(self.cell, "mspb", x - gap - pull_up.diff_length(), self.y_p, *left)
 
     # ----------------------------------------------------------------------
     # routing
@@ -517,7 +517,7 @@ class Bias:
         and vcp from the mbn drain drop.
         """
         rule, cell = self.kit.rule, self.cell
-        spacing, m2_spacing = rule("met1_spacing"), rule("met2_spacing")
+        m2_spacing = rule("met2_spacing")
         half3 = max(rule("met3_width") // 2, rule("via2_size") // 2 + rule("met3_enclose_via2"))
         wire, wire_end = self.wire_half(), self.wire_end()
 
